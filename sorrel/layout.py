@@ -61,8 +61,8 @@ class Cell:
             self.lines.append(f"port use {use}")
 
     def hint(self, layer, boxes):
-        values = " ".join(str(internal(v)) for box in boxes for v in box)
-        self.properties[f"MASKHINTS_{layer}"] = values
+        # Magic reads box properties in lambda unless each value carries its unit
+        self.properties[f"MASKHINTS_{layer}"] = " ".join(um(v) for box in boxes for v in box)
 
     # ------------------------------------------------------------------
     # Row template
@@ -82,11 +82,12 @@ class Cell:
         head = [
             "drc off",
             f"load {self.name} -silent",
+            "scalegrid 1 2",
         ]
-        tail = [f"property FIXED_BBOX {{0 0 {internal(self.width)} {internal(self.height)}}}"]
-        tail += [f"property LEFclass CORE", "property LEFsite unithd", "property LEFsymmetry {X Y}"]
+        tail = [f"property FIXED_BBOX 0um 0um {um(self.width)} {um(self.height)}"]
+        tail += ["property LEFclass CORE", "property LEFsite unithd", "property LEFsymmetry {X Y}"]
         for key, value in sorted(self.properties.items()):
-            tail.append(f"property {key} {{{value}}}")
+            tail.append(f"property {key} {value}")
         tail += [
             f"cellname timestamp {self.name} {TIMESTAMP}",
             f"file mkdir {build}/mag {build}/gds {build}/lef",

@@ -25,6 +25,8 @@ WNO, WPO = 650, 1000       # output
 # ----------------------------------------------------------------------
 NB = 235                   # n diffusion bottom
 PT = 2485                  # p diffusion top
+SVT_TOP = 2350             # p diffusion top of low-threshold pfets
+HVTP_STRIP = 2530          # hvtp strip along the top edge, to 2.91 um
 ENDCAP = 130
 RN = (845, 1015)           # poly contact row above narrow n devices
 RP = (1660, 1830)          # poly contact row below narrow p devices
@@ -88,6 +90,20 @@ def gate_map():
     return {gate[0]: gate for gate in GATES}
 
 
+def span(gate, row):
+    """Diffusion y range of one device. Low-threshold pfets stop 0.18 um short
+    of the hvtp strip that runs along the top of every row."""
+    if row == "n":
+        return NB, NB + gate[2]
+    top = PT if gate[4] else SVT_TOP
+    return top - gate[3], top
+
+
+def common(sides, row):
+    spans = [span(gate, row) for gate in sides]
+    return max(y0 for y0, _ in spans), min(y1 for _, y1 in spans)
+
+
 # ----------------------------------------------------------------------
 # Diffusion, gates and contacts
 # ----------------------------------------------------------------------
@@ -96,14 +112,11 @@ def diffusion(cell):
     for n_net, p_net, x, left, right in NODES:
         sides = [gates[name] for name in (left, right) if name]
         for row in ("n", "p"):
-            widths = [gate[2] if row == "n" else gate[3] for gate in sides]
-            height = min(widths)
-            y0, y1 = (NB, NB + height) if row == "n" else (PT - height, PT)
             layer = "ndiff" if row == "n" else "pdiff"
+            y0, y1 = common(sides, row)
             cell.box(layer, x - 125, y0, x + 125, y1)
             for gate in sides:
-                width = gate[2] if row == "n" else gate[3]
-                gy0, gy1 = (NB, NB + width) if row == "n" else (PT - width, PT)
+                gy0, gy1 = span(gate, row)
                 # at least 0.25 um of diffusion beyond every gate (poly.7)
                 if x > gate[1]:
                     x0, x1 = gate[1], max(x, gate[1] + 75 + 250)
@@ -113,19 +126,19 @@ def diffusion(cell):
 
 
 def poly(cell):
-    for name, x, wn, wp, hvt, n_net, p_net in GATES:
-        nt, pb = NB + wn, PT - wp
-        cell.box("nfet", x - 75, NB, x + 75, nt)
-        cell.box("pfethvt" if hvt else "pfet", x - 75, pb, x + 75, PT)
+    for gate in GATES:
+        name, x, wn, wp, hvt, n_net, p_net = gate
+        nb, nt = span(gate, "n")
+        pb, pt = span(gate, "p")
+        cell.box("nfet", x - 75, nb, x + 75, nt)
+        cell.box("pfethvt" if hvt else "pfet", x - 75, pb, x + 75, pt)
+        cell.box("poly", x - 75, nb - ENDCAP, x + 75, nb)
+        cell.box("poly", x - 75, pt, x + 75, pt + ENDCAP)
         if n_net == p_net:
-            cell.box("poly", x - 75, NB - ENDCAP, x + 75, NB)
             cell.box("poly", x - 75, nt, x + 75, pb)
-            cell.box("poly", x - 75, PT, x + 75, PT + ENDCAP)
         else:
-            cell.box("poly", x - 75, NB - ENDCAP, x + 75, NB)
             cell.box("poly", x - 75, nt, x + 75, RN[0])
             cell.box("poly", x - 75, RP[1], x + 75, pb)
-            cell.box("poly", x - 75, PT, x + 75, PT + ENDCAP)
 
 
 def node_contacts(cell):
@@ -134,20 +147,23 @@ def node_contacts(cell):
     verticals = {}
     for n_net, p_net, x, left, right in NODES:
         sides = [gates[name] for name in (left, right) if name]
+        n0, n1 = common(sides, "n")
+        p0, p1 = common(sides, "p")
         if n_net in SUPPLY:
-            wn = max(gate[2] for gate in sides)
-            wp = max(gate[3] for gate in sides)
             # one cut at the rail side keeps the band free for gate wiring
-            cut = cell.cuts("ndiffc", x - 125, NB, x + 125, NB + 290, SIDE)
+            cut = cell.cuts("ndiffc", x - 125, n0, x + 125, n0 + 290, SIDE)
             cell.box("locali", x - 165, -RAIL_LI1, x + 165, max(c[3] for c in cut))
-            cut = cell.cuts("pdiffc", x - 125, PT - 290, x + 125, PT, SIDE)
+            cut = cell.cuts("pdiffc", x - 125, p1 - 290, x + 125, p1, SIDE)
             cell.box("locali", x - 165, min(c[1] for c in cut), x + 165, cell.height + RAIL_LI1)
             continue
-        wn = min(gate[2] for gate in sides)
-        wp = min(gate[3] for gate in sides)
         # verticals keep 0.17 um of li1 space to the rails
-        n_cuts = cell.cuts("ndiffc", x - 125, NB + 40, x + 125, NB + wn, SIDE)
-        p_cuts = cell.cuts("pdiffc", x - 125, PT - wp, x + 125, PT - 40, SIDE)
+        n_cuts = cell.cuts("ndiffc", x - 125, max(n0, NB + 40), x + 125, n1, SIDE)
+        if p1 - p0 >= 290:
+            p_cuts = cell.cuts("pdiffc", x - 125, p0, x + 125, min(p1, PT - 40), SIDE)
+        else:
+            # where a low-threshold pfet meets a transmission gate the two
+            # diffusions overlap by 0.285 um: the 0.06 um side runs along x
+            p_cuts = cell.cuts("pdiffc", x - 145, p0, x + 145, p1, (0.06, 0.04))
         bottom = min(c[1] for c in n_cuts) - 80
         top = max(c[3] for c in p_cuts) + 80
         cell.box("locali", x - 85, bottom, x + 85, top)
@@ -271,20 +287,30 @@ def metal_rows(cell, verticals):
 # ----------------------------------------------------------------------
 def wells(cell):
     cell.box("nwell", -190, NWELL_Y, cell.width + 190, 2910)
-    cell.box("pwell", 145, -85, 315, 85)
+    cell.box("pwell", 605, -85, 775, 85)
     cell.hint("NSDM", [(0, -190, cell.width, 1015)])
     cell.hint("PSDM", [(0, 1355, cell.width, 2910)])
-    # hvtp is cut around the loop inverters' pfets
     gates = gate_map()
+
+    # hvtp everywhere but around the loop pfets, closed by a strip on top
     edge = 75 + 180
-    cuts = [(gates["mfb"][1] + edge, gates["sin"][1] - edge),
-            (gates["sfb"][1] + edge, gates["out"][1] - edge)]
+    holes = [(gates["mfb"][1] + edge, gates["sin"][1] - edge),
+             (gates["sfb"][1] + edge, gates["out"][1] - edge)]
     spans, start = [], 0
-    for x0, x1 in cuts:
-        spans.append((start, 1250, x0, cell.height))
+    for x0, x1 in holes:
+        spans.append((start, 1250, x0, 2910))
         start = x1
-    spans.append((start, 1250, cell.width, cell.height))
+    spans.append((start, 1250, cell.width, 2910))
+    spans.append((0, HVTP_STRIP, cell.width, 2910))
     cell.hint("HVTP", spans)
+
+    # npc as the kit's cells draw it, a band across the row, so that it
+    # merges with a neighbour's; transmission gates add their upper pads
+    npc = [(0, 975, cell.width, 1345)]
+    for name in ("min", "mfb", "sin", "sfb"):
+        x = gates[name][1]
+        npc.append((x - 185, 975, x + 185, RP[1] + 100))
+    cell.hint("NPC", npc)
     cell.hint("STDCELL", [(0, 0, cell.width, cell.height)])
 
 
@@ -297,8 +323,8 @@ def ports(cell, verticals):
     cell.label("Q", "locali", x - 85, 1100, x + 85, 1270, index["Q"], "output")
     cell.label("VGND", "metal1", 145, -85, 315, 85, index["VGND"], "inout", "ground")
     cell.label("VPWR", "metal1", 145, 2635, 315, 2805, index["VPWR"], "inout", "power")
-    cell.label("VNB", "pwell", 145, -85, 315, 85, index["VNB"], "inout", "ground")
-    cell.label("VPB", "nwell", 145, 2635, 315, 2805, index["VPB"], "inout", "power")
+    cell.label("VNB", "pwell", 605, -85, 775, 85, index["VNB"], "inout", "ground")
+    cell.label("VPB", "nwell", 605, 2635, 775, 2805, index["VPB"], "inout", "power")
     for net, (x, bottom, top) in verticals.items():
         if net != "Q":
             cell.label(net, "locali", x - 85, 1500, x + 85, 1580)

@@ -1,0 +1,96 @@
+# Each case copies the kit's rule file, replaces every `find` with `replace`
+# and expects the error to name `error`. Cases under [[load]] must stop the
+# rule reader; cases under [[plan]] must stop a contact plan of `layer`.
+
+[[load]]
+name    = "ct.2 renamed"
+file    = "deck"
+find    = '.output("ct.2", "ct.2 :'
+replace = '.output("ct.2x", "ct.2x :'
+error   = "rule ct.2 not found"
+
+[[load]]
+name    = "li.5 renamed"
+file    = "deck"
+find    = '.output("li.5", "li.5 :'
+replace = '.output("li.05", "li.05 :'
+error   = "rule li.5 not found"
+
+[[load]]
+name    = "ct.2 number garbled"
+file    = "deck"
+find    = "min. mcon spacing : 0.19um"
+replace = "min. mcon spacing : 0.1.9um"
+error   = "rule ct.2"
+
+[[load]]
+name    = "m1.5 number dropped"
+file    = "deck"
+find    = "enclosure of mcon of 2 adjacent edges : 0.06um"
+replace = "enclosure of mcon of 2 adjacent edges"
+error   = "rule m1.5"
+
+[[load]]
+name    = "li1 on another datatype"
+file    = "deck"
+find    = 'li_wildcard = "67/20"'
+replace = 'li_wildcard = "67/21"'
+error   = "li as 67/21"
+
+[[load]]
+name    = "licon declared under another name"
+file    = "deck"
+find    = "licon = polygons(66, 44)"
+replace = "cont = polygons(66, 44)"
+error   = "no layer licon"
+
+[[load]]
+name    = "licon.7 renamed"
+file    = "tech"
+find    = '(licon.7)"'
+replace = '(licon.77)"'
+error   = "rule licon.7 not found"
+
+[[load]]
+name    = "nsd.5b renamed"
+file    = "tech"
+find    = '(nsd.5b)"'
+replace = '(nsd.5)"'
+error   = "rule nsd.5b not found"
+
+[[load]]
+name    = "licon.5c number garbled"
+file    = "tech"
+find    = "npd,npass,nfetlvt,rnd 60 directional"
+replace = "npd,npass,nfetlvt,rnd 6O directional"
+error   = "rule licon.5c"
+
+[[load]]
+name    = "licon.1 with two values"
+file    = "tech"
+find    = "width ndc/li 170"
+replace = "width ndc/li 160"
+error   = "licon.1 has several values"
+
+[[load]]
+name    = "DRC distances not in nm"
+file    = "tech"
+find    = " scalefactor 10 \n cifstyle drc"
+replace = " scalefactor 20 \n cifstyle drc"
+error   = "scalefactor"
+
+[[plan]]
+name    = "licon.7 above the tap default"
+file    = "tech"
+find    = "120 directional"
+replace = "130 directional"
+layer   = "psubdiffcont"
+error   = "below rule licon.7"
+
+[[plan]]
+name    = "ct.2 above the mcon default"
+file    = "deck"
+find    = "min. mcon spacing : 0.19um"
+replace = "min. mcon spacing : 0.20um"
+layer   = "mcon"
+error   = "below rule ct.2"
