@@ -1,0 +1,114 @@
+# ======================================================================
+# Makefile  build and test the sorrel-sync library
+# ======================================================================
+SHELL    := /bin/bash
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+PY       := .venv/bin/python
+SORREL   := .venv/bin/sorrel
+CONFIG   := signoff/sorrel.toml
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PDK_ROOT
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+LIBRARY := $(shell $(PYTHON) -c 'from sorrel.paths import CELLS; print(*CELLS)')
+ifeq ($(strip $(LIBRARY)),)
+$(error no cells read from sorrel/paths.py with $(PYTHON))
+endif
+
+ifdef CELL
+ifeq ($(filter $(CELL),$(LIBRARY)),)
+$(error unknown cell $(CELL), the cells are $(LIBRARY))
+endif
+CELLS := $(CELL)
+else
+CELLS := $(LIBRARY)
+endif
+
+.DEFAULT_GOAL := all
+.NOTPARALLEL: all test
+.PHONY: all test .venv cdl layout views extract signoff unit clean \
+        $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-%)
+
+STEPS_ALL  := cdl layout extract
+STEPS_TEST := unit cdl layout extract signoff
+
+# each step is timed, so that CI logs show where the budget goes
+all test:
+	@for step in $(STEPS_$(shell echo $@ | tr a-z A-Z)); do \
+	  start=$$SECONDS; echo "== $$step"; \
+	  $(MAKE) --no-print-directory $$step || exit $$?; \
+	  echo "$$step: $$((SECONDS - start)) s"; \
+	done
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+.venv: .venv/.done
+
+.venv/.done: pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) is not on PATH"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { \
+	  echo "make: $(PYTHON) is Python $$($(PYTHON) -c 'import platform; print(platform.python_version())'), the project needs 3.11 (make PYTHON=python3.11)"; \
+	  exit 1; }
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------
+cdl: $(CELLS:%=cdl-%)
+
+$(CELLS:%=cdl-%): cdl-%: .venv/.done
+	$(SORREL) netlist $* --out build/cdl
+
+layout: $(CELLS:%=layout-%)
+
+# Magic can finish with status 0 after a Tcl error, so the three
+# outputs are removed first and required afterwards.
+$(CELLS:%=layout-%): layout-%: .venv/.done
+	@test -f $(MAGICRC) || { echo "layout: no $(MAGICRC), set PDK_ROOT"; exit 1; }
+	@mkdir -p build/tcl build/mag build/gds build/lef
+	@rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
+	$(PY) cells/$*/layout.py build/tcl/$*.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/tcl/$*.tcl </dev/null
+	@missing=""; \
+	for file in build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef; do \
+	  test -s $$file || missing="$$missing $$file"; \
+	done; \
+	test -z "$$missing" || { echo "layout: Magic did not write$$missing"; exit 1; }
+
+views: $(CELLS:%=views-%)
+
+$(CELLS:%=views-%): views-%:
+	cp build/cdl/$*.cdl cdl/$*.cdl
+	cp build/mag/$*.mag mag/$*.mag
+	cp build/lef/$*.lef lef/$*.lef
+
+# ----------------------------------------------------------------------
+# Extraction and sign-off
+# ----------------------------------------------------------------------
+extract:
+	signoff extract $(CONFIG) $(CELLS)
+
+signoff: .venv/.done
+	@echo "signoff run $(CONFIG)"; \
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	echo; \
+	echo "== signoff/pending"; \
+	if test -f signoff/pending; then cat signoff/pending; else echo "no file signoff/pending"; fi; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+unit: .venv/.done
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

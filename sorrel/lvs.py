@@ -1,0 +1,73 @@
+# ======================================================================
+# lvs.py  layout against schematic through signoff extract
+# ======================================================================
+import re
+import shutil
+import subprocess
+
+from sorrel import paths
+from sorrel.errors import SorrelError
+
+CONFIG = "signoff/sorrel.toml"
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("lvs", help="match a cell's layout against its CDL")
+    parser.add_argument("cell")
+    parser.set_defaults(func=run)
+
+
+def excerpt(lines):
+    if not lines:
+        return "no output"
+    line = lines[-1]
+    return line if len(line) <= 160 else line[:157] + "..."
+
+
+def verdict(cell, returncode, output):
+    """The extracted netlist that signoff reports for the cell, or a SorrelError."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    name = re.escape(cell)
+
+    # matched
+    if returncode == 0:
+        written = [found.group(1) for line in lines if (found := re.fullmatch(rf"wrote ((?:\S*/)?{name}\.spice)", line))]
+        failed = [line for line in lines if line.startswith("FAIL")]
+        if len(written) == 1 and not failed:
+            return written[0]
+        raise SorrelError(f"cannot read signoff extract's output for {cell} (exit 0): {excerpt(lines)}")
+
+    # no match, or no extraction
+    if returncode == 1:
+        for line in lines:
+            if found := re.fullmatch(rf"FAIL\s+{name}: (.+)", line):
+                raise SorrelError(f"{cell}: {found.group(1)}")
+
+    # configuration refused
+    if returncode == 2:
+        for line in lines:
+            if line.startswith("SIGNOFF ERROR: "):
+                raise SorrelError(f"signoff extract: {line.removeprefix('SIGNOFF ERROR: ')}")
+
+    raise SorrelError(f"signoff extract failed for {cell} (exit {returncode}): {excerpt(lines)}")
+
+
+def run(args):
+    cell = paths.check_cell(args.cell)
+    program = shutil.which("signoff")
+    if program is None:
+        raise SorrelError("signoff is not on PATH")
+    if not (paths.ROOT / CONFIG).is_file():
+        raise SorrelError(f"missing {CONFIG}")
+
+    try:
+        result = subprocess.run([program, "extract", CONFIG, cell], cwd=paths.ROOT, stdin=subprocess.DEVNULL,
+                                capture_output=True, encoding="utf-8", errors="replace")
+    except OSError as error:
+        raise SorrelError(f"cannot run {program}: {error.strerror}") from None
+
+    netlist = verdict(cell, result.returncode, result.stdout + "\n" + result.stderr)
+    if not (paths.ROOT / netlist).is_file():
+        raise SorrelError(f"signoff extract reported {netlist}, which does not exist")
+    print(f"{cell}: layout matches the schematic, extracted netlist {netlist}")
+    return 0

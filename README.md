@@ -1,0 +1,71 @@
+# sorrel-sync
+
+sorrel-sync is a standard-cell library for SKY130 that adds the clock-domain-crossing cells that sky130_fd_sc_hd lacks. Every cell is drawn on the sky130_fd_sc_hd row template, so it is placed in the same rows as the kit's cells, shares their rails and taps, and is routed by the same flow. Each cell has one xschem schematic and one layout generator, and every other view is built from them.
+
+## 1. Cells
+
+The cells built so far are listed below, each with the kit cell that it is compared with.
+
+| cell | function | rows | reference |
+|---|---|---|---|
+| sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | sky130_fd_sc_hd__dfxtp_1 |
+
+## 2. Building
+
+A fresh clone needs two commands. `make` builds the library, which means the CDL netlists, the layouts (.mag, GDS and LEF) and the extracted netlists. `make test` runs the unit tests, then the whole build and `signoff run`. The first target that needs Python creates a Python 3.11 virtual environment in .venv, so no other set-up is needed. Every step can be narrowed to one cell, as in `make CELL=sosy_dfxmh_1 layout`.
+
+The targets are given in the next table.
+
+| target | what it does |
+|---|---|
+| `cdl` | writes build/cdl/CELL.cdl with `sorrel netlist` |
+| `layout` | runs cells/CELL/layout.py in Magic and writes build/mag, build/gds and build/lef |
+| `extract` | runs `signoff extract`, which matches each layout against its CDL |
+| `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
+| `unit` | runs the unit tests in tests/ |
+| `views` | copies the built CDL, .mag and LEF over the committed views |
+| `clean` | removes build/ |
+
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step.
+
+## 3. Sign-off
+
+The library is judged by `signoff`, which is installed on the machine and is not part of this repository. Its configuration is signoff/sorrel.toml, which includes the locked specification in signoff/sorrel.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row each with its reason. `sorrel lvs CELL` runs the same layout match for one cell.
+
+## 4. Tools
+
+The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (default /opt/pdk).
+
+| tool | version | used for |
+|---|---|---|
+| Magic | 8.3 | layout, GDS, LEF and extraction |
+| netgen | | layout against schematic |
+| xschem | 3.4 | schematics and CDL |
+| ngspice | | simulation |
+| KLayout | | DRC |
+| Python | 3.11 | the `sorrel` command and the tests |
+| signoff | | sign-off |
+| sky130A | | process, under PDK_ROOT |
+
+## 5. Repository layout
+
+The repository is laid out as a cell library, with one folder for each cell and one for each view.
+
+| path | contents |
+|---|---|
+| cells/CELL/ | schematic, symbol and layout generator of one cell |
+| cdl/, mag/, lef/, lib/, verilog/ | committed views |
+| sorrel/ | the Python package behind the `sorrel` command |
+| block/ | RTL, bench, ORFS configuration and SDC of the CDC block |
+| signoff/ | signoff configuration, locked limits and the pending list |
+| doc/ | datasheets and the design review table |
+| tests/ | unit tests, tests/cases, tests/fixtures and tests/faults |
+| Makefile, pyproject.toml, README.md, .ci/run | build, package, this file, CI |
+
+## 6. Committed views
+
+The CDL, .mag and LEF views are committed, and on every run signoff's rebuilt check compares them with the views just built. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout views`. GDS and extraction results are never committed.
+
+## 7. Packages
+
+pytest is the only package taken from PyPI. It is installed into .venv with the test extra.
