@@ -1,0 +1,156 @@
+.. ======================================================================
+.. design_review.rst  findings against the plan and where each stands
+.. ======================================================================
+
+=====================================
+sorrel-sync design review, findings
+=====================================
+
+1. Findings of the first review
+===============================
+
+The first review of the library plan found eleven cases, each shown by a run or by the
+kit's own files. Each row below gives the case, its severity, the fix that the project
+carries, and the test or run that covers it. Where the part that a finding concerns is not
+built yet, the row names the line of signoff/pending that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - test, run or pending row
+   * - DR-1
+     - serious
+     - The KLayout deck holds no number for licon.5a, licon.5c or licon.7; Magic's
+       sky130A.tech does. A 1.0 um tap corner with 3 x 3 cuts at 0.075 um breaks licon.7.
+     - sorrel/rules.py reads every default from the file that holds its number, and a tap
+       array takes 0.12 um along the axis with room (2 x 3 cuts in a 1.0 um corner).
+     - tests/test_rules.py finds every named rule with its number and fails on a renamed
+       one. tests/test_ring.py runs Magic's DRC on the rings of the reference example
+       (3.4 um emitter, 1.0 um rings) and finds no error, and on a lone 3 x 3 corner, which
+       Magic flags under licon.7. In the reference's own ring layout Magic reports licon.2
+       rather than licon.7: its side arrays end 0.065 um from their box, so cuts across each
+       joint are 0.14 um apart. The ring command keeps 0.18 um there.
+   * - DR-2
+     - serious
+     - ngspice's $& substitution keeps six digits, so a data edge at 3 ns moves in 10 fs
+       steps and tau came out 30% off.
+     - Times and offsets go to ngspice as full doubles; the fit uses k = 12 to 15.
+     - Not built yet: plan:command:sorrel_tau and plan:command:sorrel_char. The unit test
+       with decks at t0 + 1e-15 s and t0 + 1e-16 s comes with those commands.
+   * - DR-3
+     - serious
+     - Latch decay started from the tied DC voltage, where both signs resolved the same way.
+     - Equilibrium by .op from a .nodeset; two runs at plus and minus 0.5 mV must resolve
+       apart.
+     - Not built yet: plan:command:sorrel_tau. The dfxtp_1 run and the tied-start listed
+       miss come with that command.
+   * - DR-4
+     - serious
+     - Tw from the capture side only is 3.6 times too small, and MTBF 3.6 times optimistic.
+     - Tw is the sum of both sides' windows, averaged over both data edges.
+     - Not built yet: plan:command:sorrel_tau, with the one-sided case that must fail.
+   * - DR-5
+     - serious
+     - Stock sky130hd taps are staggered by 13.8 um, so a double-height cell of 31 sites
+       fails detailed placement.
+     - Double-height cells are at most 29 sites, refused wider by the generator.
+     - Not built yet: plan:cell:sosy_sync3r_1 and plan:site:sosy_dbl. The row-cell writer
+       (sorrel/layout.py) draws single-height cells only so far.
+   * - DR-6
+     - serious
+     - OpenROAD's access-point type is a bare SWIG pointer, and openroad -python cannot
+       import the project's environment.
+     - A standard-library and odb script writes JSON; on-grid is judged from the block's
+       li1 columns and met1 tracks.
+     - Not built yet: plan:command:sorrel_access and sorrel:spec:access_min_points.
+   * - DR-7
+     - serious
+     - With the master feedback cut the decay fit fails and the bench exits non-zero, which
+       the faults check does not count as a catch.
+     - The bench always prints regen_db, and a locked row asks at least 40 dB.
+     - Not built yet: plan:fault:master_loop_cut and sorrel:spec:dfxmh_1_regen.
+   * - DR-8
+     - serious
+     - The CI table had no row for tau and priced a three-stage job at a one-flop transient.
+     - Jobs by arc group, kit tau once per corner, pin fault on a placed fixture; CI prints
+       each step's time.
+     - make test prints the time of unit, cdl, layout, extract and signoff, and .ci/run the
+       time of its own steps. The transient work of the table is not built yet, so the table
+       has not been compared with a 2-core run.
+   * - DR-9
+     - minor
+     - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
+       the balance point.
+     - Constraints are judged on the labelled first-stage net in a one-edge window.
+     - Not built yet: plan:command:sorrel_char. sosy_dfxmh_1 labels its latch nodes ma, mb,
+       mc, sa, sb and sc in the layout and the schematic, so they can be probed.
+   * - DR-10
+     - minor
+     - Two one-cell Liberty files with one library name make OpenSTA print Warning 1140.
+     - Every file has its own library name (CELL__CORNER).
+     - Not built yet: sorrel:liberty. The writer, its test with two files of one name, and
+       the corner entries come with the characterisation of sosy_dfxmh_1.
+   * - DR-11
+     - minor
+     - A pin that covers two li1 columns still covers one after a 0.23 um move, so the pin
+       fault could be missed.
+     - The fault moves a pin whose shape covers a single li1 column.
+     - Not built yet: plan:fault:pin_off_grid. The D and Q pins of sosy_dfxmh_1 are 0.17 um
+       li1 strips on one column each (x = 2.07 um and 8.51 um), so either can carry it.
+
+2. Cases of the second review
+=============================
+
+A second review of the plan and the specification gave five cases, found by reading and
+not by simulation. Each case below held for the plan as written. None of the parts that
+they concern is built yet, so each stands as a rule for that part and as a row of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - case
+     - what fails
+     - rule for the part
+     - pending row
+   * - 1
+     - Both tau methods hold CLK in the master's latching phase. The slave of the first
+       stage, which must finish resolving after the falling edge, and the second stage of
+       sosy_sync3r_1 are never measured, so a slow slave passes every row and the datasheet
+       MTBF is too high.
+     - Latch decay tau is measured for both latches of every stage that must resolve, each
+       in its own holding phase. tau_ratio is the worst of them, and MTBF is computed from
+       each latch's tau over its own clock phase.
+     - plan:review2:slave_tau
+   * - 2
+     - Internal energy comes only from transients in which Q changes, so a synchroniser with
+       D steady and CLK running shows leakage alone.
+     - Energy is also simulated for CLK rising and falling with Q unchanged, for D toggling at
+       each CLK level, and for earlier stages changing, and written as internal_power on CLK
+       and D by state.
+     - plan:review2:quiet_energy
+   * - 3
+     - A minimum pulse width judged at the first stage can clear stage 1 while the last stage
+       of sosy_sync2r_4 keeps its 1.
+     - A pulse width is the least at which every stage reaches and keeps its correct state,
+       for RESET_B and SET_B at both CLK levels, and the worst is taken.
+     - plan:review2:pulse_all_stages
+   * - 4
+     - tcq_ratio names no edge, input slew or load, so a light load and one edge let a slow
+       output stage pass.
+     - tcq_ratio is the worst ratio over rising and falling Q, at a stated clock slew, at a
+       light load and at a high load scaled to the reference cell's drive.
+     - plan:review2:tcq_definition
+   * - 5
+     - Four Release 2 cells add characterisation, tau benches and three kit references, about
+       75 minutes on 2 cores against 60, and the named levers act on characterisation alone.
+     - Constraint and balance-offset bisections start from a narrow bracket around the
+       committed value and widen when its ends do not bracket the result; all eight cells are
+       budgeted with the final tolerances.
+     - plan:review2:release2_budget
