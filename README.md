@@ -6,9 +6,11 @@ sorrel-sync is a standard-cell library for SKY130 that adds the clock-domain-cro
 
 The cells built so far are listed below, each with the kit cell that it is compared with.
 
-| cell | function | rows | reference |
-|---|---|---|---|
-| sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | sky130_fd_sc_hd__dfxtp_1 |
+| cell | function | rows | width | reference |
+|---|---|---|---|---|
+| sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | 20 sites (25.024 um2) | sky130_fd_sc_hd__dfxtp_1 |
+
+The regenerative loops of the master and slave latches use nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
 
 ## 2. Building
 
@@ -28,11 +30,24 @@ The targets are given in the next table.
 
 CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step.
 
-## 3. Sign-off
+## 3. Commands
+
+The `sorrel` command is installed into .venv, and its subcommands are given in the next table. Each exits non-zero with one line on bad input or a failed tool run.
+
+| command | what it does |
+|---|---|
+| `sorrel contacts LAYER --box X0 Y0 X1 Y1` | prints the rows, columns and offsets of a contact array, then the Magic Tcl that draws it |
+| `sorrel ring tap --inner W H --width W` | prints the Magic Tcl of a contacted tap ring |
+| `sorrel netlist CELL [--out DIR]` | writes the LVS netlist of a schematic by xschem in batch |
+| `sorrel lvs CELL` | matches one layout against its CDL through `signoff extract` |
+
+Contact and ring defaults are read before use from the two rule sets that sign-off runs, the KLayout deck and Magic's sky130A.tech, and a default below its rule stops the command before any Tcl is written.
+
+## 4. Sign-off
 
 The library is judged by `signoff`, which is installed on the machine and is not part of this repository. Its configuration is signoff/sorrel.toml, which includes the locked specification in signoff/sorrel.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row each with its reason. `sorrel lvs CELL` runs the same layout match for one cell.
 
-## 4. Tools
+## 5. Tools
 
 The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (default /opt/pdk).
 
@@ -47,7 +62,7 @@ The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (d
 | signoff | | sign-off |
 | sky130A | | process, under PDK_ROOT |
 
-## 5. Repository layout
+## 6. Repository layout
 
 The repository is laid out as a cell library, with one folder for each cell and one for each view.
 
@@ -62,10 +77,10 @@ The repository is laid out as a cell library, with one folder for each cell and 
 | tests/ | unit tests, tests/cases, tests/fixtures and tests/faults |
 | Makefile, pyproject.toml, README.md, .ci/run | build, package, this file, CI |
 
-## 6. Committed views
+## 7. Committed views
 
 The CDL, .mag and LEF views are committed, and on every run signoff's rebuilt check compares them with the views just built. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout views`. GDS and extraction results are never committed.
 
-## 7. Packages
+## 8. Packages
 
 pytest is the only package taken from PyPI. It is installed into .venv with the test extra.
