@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect -38 261 1878 582
+rect -38 261 1786 582
 << pwell >>
 rect 121 -17 155 17
 << nmos >>
@@ -12,29 +12,29 @@ rect 303 47 333 131
 rect 399 47 429 131
 rect 537 47 567 131
 rect 675 47 705 131
-rect 813 47 843 131
-rect 909 47 939 157
-rect 1047 47 1077 131
-rect 1185 47 1215 131
-rect 1323 47 1353 131
-rect 1419 47 1449 157
-rect 1638 47 1668 177
+rect 804 47 834 175
+rect 900 47 930 175
+rect 1038 47 1068 131
+rect 1176 47 1206 131
+rect 1305 47 1335 175
+rect 1401 47 1431 175
+rect 1620 47 1650 177
 << pmos >>
-rect 813 342 843 470
-rect 909 302 939 470
-rect 1323 342 1353 470
-rect 1419 302 1449 470
+rect 804 302 834 470
+rect 900 302 930 470
+rect 1305 302 1335 470
+rect 1401 302 1431 470
 << pmoshvt >>
 rect 84 369 114 497
 rect 303 369 333 497
 rect 399 369 429 497
 rect 537 413 567 497
 rect 675 413 705 497
-rect 1047 413 1077 497
-rect 1185 413 1215 497
-rect 1638 297 1668 497
+rect 1038 413 1068 497
+rect 1176 413 1206 497
+rect 1620 297 1650 497
 << ndiff >>
-rect 859 131 909 157
+rect 754 131 804 175
 rect 28 93 84 131
 rect 28 59 36 93
 rect 70 59 84 93
@@ -59,44 +59,38 @@ rect 567 110 675 131
 rect 567 76 604 110
 rect 638 76 675 110
 rect 567 47 675 76
-rect 705 110 813 131
-rect 705 76 742 110
-rect 776 76 813 110
-rect 705 47 813 76
-rect 843 93 909 131
-rect 843 59 859 93
-rect 893 59 909 93
-rect 843 47 909 59
-rect 939 131 993 157
-rect 1369 131 1419 157
-rect 939 110 1047 131
-rect 939 76 976 110
-rect 1010 76 1047 110
-rect 939 47 1047 76
-rect 1077 110 1185 131
-rect 1077 76 1114 110
-rect 1148 76 1185 110
-rect 1077 47 1185 76
-rect 1215 110 1323 131
-rect 1215 76 1252 110
-rect 1286 76 1323 110
-rect 1215 47 1323 76
-rect 1353 93 1419 131
-rect 1353 59 1369 93
-rect 1403 59 1419 93
-rect 1353 47 1419 59
-rect 1449 123 1528 157
-rect 1449 89 1486 123
-rect 1520 89 1528 123
-rect 1449 47 1528 89
-rect 1582 93 1638 177
-rect 1582 59 1590 93
-rect 1624 59 1638 93
-rect 1582 47 1638 59
-rect 1668 133 1724 177
-rect 1668 99 1682 133
-rect 1716 99 1724 133
-rect 1668 47 1724 99
+rect 705 47 804 131
+rect 834 93 900 175
+rect 834 59 850 93
+rect 884 59 900 93
+rect 834 47 900 59
+rect 930 131 984 175
+rect 1255 131 1305 175
+rect 930 110 1038 131
+rect 930 76 967 110
+rect 1001 76 1038 110
+rect 930 47 1038 76
+rect 1068 110 1176 131
+rect 1068 76 1105 110
+rect 1139 76 1176 110
+rect 1068 47 1176 76
+rect 1206 47 1305 131
+rect 1335 93 1401 175
+rect 1335 59 1351 93
+rect 1385 59 1401 93
+rect 1335 47 1401 59
+rect 1431 132 1510 175
+rect 1431 98 1468 132
+rect 1502 98 1510 132
+rect 1431 47 1510 98
+rect 1564 93 1620 177
+rect 1564 59 1572 93
+rect 1606 59 1620 93
+rect 1564 47 1620 59
+rect 1650 133 1706 177
+rect 1650 99 1664 133
+rect 1698 99 1706 133
+rect 1650 47 1706 99
 << pdiff >>
 rect 28 485 84 497
 rect 28 451 36 485
@@ -122,57 +116,49 @@ rect 567 468 675 497
 rect 567 434 604 468
 rect 638 434 675 468
 rect 567 413 675 434
-rect 705 470 759 497
-rect 993 470 1047 497
-rect 705 458 813 470
-rect 705 424 742 458
-rect 776 424 813 458
-rect 705 413 813 424
+rect 705 470 755 497
+rect 984 470 1038 497
+rect 705 413 804 470
 rect 429 369 483 413
-rect 759 342 813 413
-rect 843 458 909 470
-rect 843 424 859 458
-rect 893 424 909 458
-rect 843 342 909 424
-rect 859 302 909 342
-rect 939 458 1047 470
-rect 939 424 976 458
-rect 1010 424 1047 458
-rect 939 413 1047 424
-rect 1077 468 1185 497
-rect 1077 434 1114 468
-rect 1148 434 1185 468
-rect 1077 413 1185 434
-rect 1215 470 1269 497
-rect 1582 485 1638 497
-rect 1215 458 1323 470
-rect 1215 424 1252 458
-rect 1286 424 1323 458
-rect 1215 413 1323 424
-rect 939 302 993 413
-rect 1269 342 1323 413
-rect 1353 458 1419 470
-rect 1353 424 1369 458
-rect 1403 424 1419 458
-rect 1353 342 1419 424
-rect 1369 302 1419 342
-rect 1449 437 1528 470
-rect 1449 403 1486 437
-rect 1520 403 1528 437
-rect 1449 369 1528 403
-rect 1449 335 1486 369
-rect 1520 335 1528 369
-rect 1449 302 1528 335
-rect 1582 451 1590 485
-rect 1624 451 1638 485
-rect 1582 297 1638 451
-rect 1668 444 1724 497
-rect 1668 410 1682 444
-rect 1716 410 1724 444
-rect 1668 376 1724 410
-rect 1668 342 1682 376
-rect 1716 342 1724 376
-rect 1668 297 1724 342
+rect 754 302 804 413
+rect 834 458 900 470
+rect 834 424 850 458
+rect 884 424 900 458
+rect 834 302 900 424
+rect 930 458 1038 470
+rect 930 424 967 458
+rect 1001 424 1038 458
+rect 930 413 1038 424
+rect 1068 468 1176 497
+rect 1068 434 1105 468
+rect 1139 434 1176 468
+rect 1068 413 1176 434
+rect 1206 470 1256 497
+rect 1564 485 1620 497
+rect 1206 413 1305 470
+rect 930 302 984 413
+rect 1255 302 1305 413
+rect 1335 458 1401 470
+rect 1335 424 1351 458
+rect 1385 424 1401 458
+rect 1335 302 1401 424
+rect 1431 437 1510 470
+rect 1431 403 1468 437
+rect 1502 403 1510 437
+rect 1431 369 1510 403
+rect 1431 335 1468 369
+rect 1502 335 1510 369
+rect 1431 302 1510 335
+rect 1564 451 1572 485
+rect 1606 451 1620 485
+rect 1564 297 1620 451
+rect 1650 444 1706 497
+rect 1650 410 1664 444
+rect 1698 410 1706 444
+rect 1650 376 1706 410
+rect 1650 342 1664 376
+rect 1698 342 1706 376
+rect 1650 297 1706 342
 << ndiffc >>
 rect 36 59 70 93
 rect 128 76 162 110
@@ -180,15 +166,13 @@ rect 232 76 266 110
 rect 349 59 383 93
 rect 466 76 500 110
 rect 604 76 638 110
-rect 742 76 776 110
-rect 859 59 893 93
-rect 976 76 1010 110
-rect 1114 76 1148 110
-rect 1252 76 1286 110
-rect 1369 59 1403 93
-rect 1486 89 1520 123
-rect 1590 59 1624 93
-rect 1682 99 1716 133
+rect 850 59 884 93
+rect 967 76 1001 110
+rect 1105 76 1139 110
+rect 1351 59 1385 93
+rect 1468 98 1502 132
+rect 1572 59 1606 93
+rect 1664 99 1698 133
 << pdiffc >>
 rect 36 451 70 485
 rect 128 412 162 446
@@ -196,28 +180,26 @@ rect 232 412 266 446
 rect 349 451 383 485
 rect 466 434 500 468
 rect 604 434 638 468
-rect 742 424 776 458
-rect 859 424 893 458
-rect 976 424 1010 458
-rect 1114 434 1148 468
-rect 1252 424 1286 458
-rect 1369 424 1403 458
-rect 1486 403 1520 437
-rect 1486 335 1520 369
-rect 1590 451 1624 485
-rect 1682 410 1716 444
-rect 1682 342 1716 376
+rect 850 424 884 458
+rect 967 424 1001 458
+rect 1105 434 1139 468
+rect 1351 424 1385 458
+rect 1468 403 1502 437
+rect 1468 335 1502 369
+rect 1572 451 1606 485
+rect 1664 410 1698 444
+rect 1664 342 1698 376
 << poly >>
 rect 84 497 114 523
 rect 303 497 333 523
 rect 399 497 429 523
 rect 537 497 567 523
 rect 675 497 705 523
-rect 1047 497 1077 523
-rect 1185 497 1215 523
-rect 1638 497 1668 523
-rect 813 470 843 496
-rect 909 470 939 496
+rect 1038 497 1068 523
+rect 1176 497 1206 523
+rect 1620 497 1650 523
+rect 804 470 834 496
+rect 900 470 930 496
 rect 537 376 567 413
 rect 675 376 705 413
 rect 84 219 114 369
@@ -231,24 +213,24 @@ rect 657 366 723 376
 rect 657 332 673 366
 rect 707 332 723 366
 rect 657 322 723 332
-rect 813 264 843 342
-rect 1323 470 1353 496
-rect 1419 470 1449 496
-rect 1047 376 1077 413
-rect 1185 376 1215 413
-rect 1029 366 1095 376
-rect 1029 332 1045 366
-rect 1079 332 1095 366
-rect 1029 322 1095 332
-rect 1167 366 1233 376
-rect 1167 332 1183 366
-rect 1217 332 1233 366
-rect 1167 322 1233 332
-rect 909 264 939 302
-rect 1323 264 1353 342
-rect 1419 264 1449 302
-rect 1638 265 1668 297
-rect 801 248 855 264
+rect 1305 470 1335 496
+rect 1401 470 1431 496
+rect 1038 376 1068 413
+rect 1176 376 1206 413
+rect 1020 366 1086 376
+rect 1020 332 1036 366
+rect 1070 332 1086 366
+rect 1020 322 1086 332
+rect 1158 366 1224 376
+rect 1158 332 1174 366
+rect 1208 332 1224 366
+rect 1158 322 1224 332
+rect 804 264 834 302
+rect 900 264 930 302
+rect 1305 264 1335 302
+rect 1401 264 1431 302
+rect 1620 265 1650 297
+rect 792 248 846 264
 rect 49 203 114 219
 rect 49 169 59 203
 rect 93 169 114 203
@@ -258,8 +240,8 @@ rect 291 169 301 203
 rect 335 169 345 203
 rect 291 153 345 169
 rect 387 203 441 219
-rect 801 214 811 248
-rect 845 214 855 248
+rect 792 214 802 248
+rect 836 214 846 248
 rect 387 169 397 203
 rect 431 169 441 203
 rect 387 153 441 169
@@ -270,73 +252,73 @@ rect 519 159 585 169
 rect 657 203 723 213
 rect 657 169 673 203
 rect 707 169 723 203
-rect 801 198 855 214
-rect 897 248 951 264
-rect 897 214 907 248
-rect 941 214 951 248
-rect 897 198 951 214
-rect 1311 248 1365 264
-rect 1311 214 1321 248
-rect 1355 214 1365 248
-rect 1029 203 1095 213
+rect 792 198 846 214
+rect 888 248 942 264
+rect 888 214 898 248
+rect 932 214 942 248
+rect 888 198 942 214
+rect 1293 248 1347 264
+rect 1293 214 1303 248
+rect 1337 214 1347 248
+rect 1020 203 1086 213
+rect 804 175 834 198
+rect 900 175 930 198
 rect 657 159 723 169
 rect 84 131 114 153
 rect 303 131 333 153
 rect 399 131 429 153
 rect 537 131 567 159
 rect 675 131 705 159
-rect 813 131 843 198
-rect 909 157 939 198
-rect 1029 169 1045 203
-rect 1079 169 1095 203
-rect 1029 159 1095 169
-rect 1167 203 1233 213
-rect 1167 169 1183 203
-rect 1217 169 1233 203
-rect 1311 198 1365 214
-rect 1407 248 1461 264
-rect 1407 214 1417 248
-rect 1451 214 1461 248
-rect 1407 198 1461 214
-rect 1603 249 1668 265
-rect 1603 215 1613 249
-rect 1647 215 1668 249
-rect 1603 199 1668 215
-rect 1167 159 1233 169
-rect 1047 131 1077 159
-rect 1185 131 1215 159
-rect 1323 131 1353 198
-rect 1419 157 1449 198
-rect 1638 177 1668 199
+rect 1020 169 1036 203
+rect 1070 169 1086 203
+rect 1020 159 1086 169
+rect 1158 203 1224 213
+rect 1158 169 1174 203
+rect 1208 169 1224 203
+rect 1293 198 1347 214
+rect 1389 248 1443 264
+rect 1389 214 1399 248
+rect 1433 214 1443 248
+rect 1389 198 1443 214
+rect 1585 249 1650 265
+rect 1585 215 1595 249
+rect 1629 215 1650 249
+rect 1585 199 1650 215
+rect 1305 175 1335 198
+rect 1401 175 1431 198
+rect 1620 177 1650 199
+rect 1158 159 1224 169
+rect 1038 131 1068 159
+rect 1176 131 1206 159
 rect 84 21 114 47
 rect 303 21 333 47
 rect 399 21 429 47
 rect 537 21 567 47
 rect 675 21 705 47
-rect 813 21 843 47
-rect 909 21 939 47
-rect 1047 21 1077 47
-rect 1185 21 1215 47
-rect 1323 21 1353 47
-rect 1419 21 1449 47
-rect 1638 21 1668 47
+rect 804 21 834 47
+rect 900 21 930 47
+rect 1038 21 1068 47
+rect 1176 21 1206 47
+rect 1305 21 1335 47
+rect 1401 21 1431 47
+rect 1620 21 1650 47
 << polycont >>
 rect 535 332 569 366
 rect 673 332 707 366
-rect 1045 332 1079 366
-rect 1183 332 1217 366
+rect 1036 332 1070 366
+rect 1174 332 1208 366
 rect 59 169 93 203
 rect 301 169 335 203
-rect 811 214 845 248
+rect 802 214 836 248
 rect 397 169 431 203
 rect 535 169 569 203
 rect 673 169 707 203
-rect 907 214 941 248
-rect 1321 214 1355 248
-rect 1045 169 1079 203
-rect 1183 169 1217 203
-rect 1417 214 1451 248
-rect 1613 215 1647 249
+rect 898 214 932 248
+rect 1303 214 1337 248
+rect 1036 169 1070 203
+rect 1174 169 1208 203
+rect 1399 214 1433 248
+rect 1595 215 1629 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -357,8 +339,7 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1840 561
+rect 1719 527 1748 561
 rect 20 485 86 527
 rect 20 451 36 485
 rect 70 451 86 485
@@ -389,13 +370,15 @@ rect 535 316 569 332
 rect 535 203 569 248
 rect 535 153 569 169
 rect 604 203 638 434
-rect 742 458 776 474
-rect 843 458 909 527
-rect 843 424 859 458
-rect 893 424 909 458
-rect 976 458 1010 474
+rect 834 458 900 527
+rect 834 424 850 458
+rect 884 424 900 458
+rect 967 458 1001 474
 rect 673 366 707 382
+rect 967 362 1001 424
+rect 1105 468 1139 484
 rect 673 288 707 332
+rect 802 248 836 328
 rect 232 60 266 76
 rect 20 17 86 59
 rect 333 59 349 93
@@ -403,64 +386,59 @@ rect 383 59 399 93
 rect 466 60 500 76
 rect 604 110 638 169
 rect 673 203 707 219
+rect 802 198 836 214
+rect 898 248 932 264
+rect 898 203 932 214
 rect 673 119 707 169
-rect 742 110 776 424
-rect 976 362 1010 424
-rect 1114 468 1148 484
-rect 811 248 845 328
-rect 811 198 845 214
-rect 907 248 941 264
-rect 907 203 941 214
+rect 967 110 1001 328
+rect 1036 366 1070 382
+rect 1036 288 1070 332
 rect 604 60 638 76
-rect 976 110 1010 328
-rect 1045 366 1079 382
-rect 1045 288 1079 332
-rect 742 60 776 76
 rect 333 17 399 59
-rect 843 59 859 93
-rect 893 59 909 93
-rect 1045 203 1079 219
-rect 1045 119 1079 169
-rect 1114 203 1148 434
-rect 1183 366 1217 425
-rect 1183 316 1217 332
-rect 1252 458 1286 474
-rect 1353 458 1419 527
-rect 1353 424 1369 458
-rect 1403 424 1419 458
-rect 1574 485 1640 527
-rect 1486 437 1520 453
-rect 1574 451 1590 485
-rect 1624 451 1640 485
-rect 1114 110 1148 169
-rect 1183 203 1217 248
-rect 1183 153 1217 169
-rect 976 60 1010 76
-rect 1114 60 1148 76
-rect 1252 110 1286 424
-rect 1486 369 1520 403
-rect 1321 248 1355 328
-rect 1321 198 1355 214
-rect 1417 248 1451 264
-rect 1417 203 1451 214
-rect 1486 249 1520 328
-rect 1682 444 1716 460
-rect 1682 376 1716 410
-rect 1613 249 1647 265
-rect 1486 215 1613 249
-rect 1486 123 1520 215
-rect 1613 199 1647 215
-rect 1252 60 1286 76
-rect 843 17 909 59
-rect 1353 59 1369 93
-rect 1403 59 1419 93
-rect 1682 133 1716 342
-rect 1486 73 1520 89
-rect 1353 17 1419 59
-rect 1574 59 1590 93
-rect 1624 59 1640 93
-rect 1682 83 1716 99
-rect 1574 17 1640 59
+rect 834 59 850 93
+rect 884 59 900 93
+rect 1036 203 1070 219
+rect 1036 119 1070 169
+rect 1105 203 1139 434
+rect 1174 366 1208 425
+rect 1335 458 1401 527
+rect 1335 424 1351 458
+rect 1385 424 1401 458
+rect 1556 485 1622 527
+rect 1468 437 1502 453
+rect 1556 451 1572 485
+rect 1606 451 1622 485
+rect 1468 369 1502 403
+rect 1174 316 1208 332
+rect 1105 110 1139 169
+rect 1174 203 1208 248
+rect 1303 248 1337 328
+rect 1303 198 1337 214
+rect 1399 248 1433 264
+rect 1399 203 1433 214
+rect 1468 249 1502 328
+rect 1664 444 1719 460
+rect 1698 410 1719 444
+rect 1664 376 1719 410
+rect 1698 342 1719 376
+rect 1595 249 1629 265
+rect 1468 215 1595 249
+rect 1174 153 1208 169
+rect 967 60 1001 76
+rect 1468 132 1502 215
+rect 1595 199 1629 215
+rect 1105 60 1139 76
+rect 834 17 900 59
+rect 1335 59 1351 93
+rect 1385 59 1401 93
+rect 1468 82 1502 98
+rect 1664 133 1719 342
+rect 1698 99 1719 133
+rect 1335 17 1401 59
+rect 1556 59 1572 93
+rect 1606 59 1622 93
+rect 1664 83 1719 99
+rect 1556 17 1622 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -480,8 +458,7 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1840 17
+rect 1719 -17 1748 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -502,7 +479,6 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
-rect 1777 527 1811 561
 rect 128 248 162 282
 rect 232 446 266 459
 rect 232 425 266 446
@@ -512,20 +488,20 @@ rect 232 85 266 110
 rect 535 425 569 459
 rect 535 248 569 282
 rect 673 254 707 288
+rect 802 328 836 362
+rect 967 328 1001 362
 rect 604 169 638 203
+rect 898 169 932 203
 rect 673 85 707 119
-rect 811 328 845 362
-rect 976 328 1010 362
-rect 907 169 941 203
-rect 1045 254 1079 288
-rect 1045 85 1079 119
-rect 1183 425 1217 459
-rect 1114 169 1148 203
-rect 1183 248 1217 282
-rect 1321 328 1355 362
-rect 1486 335 1520 362
-rect 1486 328 1520 335
-rect 1417 169 1451 203
+rect 1036 254 1070 288
+rect 1036 85 1070 119
+rect 1174 425 1208 459
+rect 1303 328 1337 362
+rect 1105 169 1139 203
+rect 1174 248 1208 282
+rect 1468 335 1502 362
+rect 1468 328 1502 335
+rect 1399 169 1433 203
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -545,9 +521,8 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 1777 -17 1811 17
 << metal1 >>
-rect 0 561 1840 592
+rect 0 561 1748 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -567,9 +542,8 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1840 561
-rect 0 496 1840 527
+rect 1719 527 1748 561
+rect 0 496 1748 527
 rect 220 459 278 465
 rect 220 425 232 459
 rect 266 456 278 459
@@ -580,25 +554,25 @@ rect 266 425 278 428
 rect 220 419 278 425
 rect 523 425 535 428
 rect 569 456 581 459
-rect 1171 459 1229 465
-rect 1171 456 1183 459
-rect 569 428 1183 456
+rect 1162 459 1220 465
+rect 1162 456 1174 459
+rect 569 428 1174 456
 rect 569 425 581 428
 rect 523 419 581 425
-rect 1171 425 1183 428
-rect 1217 425 1229 459
-rect 1171 419 1229 425
+rect 1162 425 1174 428
+rect 1208 425 1220 459
+rect 1162 419 1220 425
 rect 332 322 496 368
-rect 799 362 1022 368
-rect 799 328 811 362
-rect 845 328 976 362
-rect 1010 328 1022 362
-rect 799 322 1022 328
-rect 1309 362 1532 368
-rect 1309 328 1321 362
-rect 1355 328 1486 362
-rect 1520 328 1532 362
-rect 1309 322 1532 328
+rect 790 362 1013 368
+rect 790 328 802 362
+rect 836 328 967 362
+rect 1001 328 1013 362
+rect 790 322 1013 328
+rect 1291 362 1514 368
+rect 1291 328 1303 362
+rect 1337 328 1468 362
+rect 1502 328 1514 362
+rect 1291 322 1514 328
 rect 332 294 360 322
 rect 116 282 360 294
 rect 116 248 128 282
@@ -606,26 +580,26 @@ rect 162 248 301 282
 rect 335 248 360 282
 rect 116 242 360 248
 rect 468 294 496 322
-rect 468 288 1229 294
+rect 468 288 1220 294
 rect 468 282 673 288
 rect 468 248 535 282
 rect 569 254 673 282
-rect 707 254 1045 288
-rect 1079 282 1229 288
-rect 1079 254 1183 282
-rect 569 248 1183 254
-rect 1217 248 1229 282
-rect 468 242 1229 248
-rect 592 203 953 209
+rect 707 254 1036 288
+rect 1070 282 1220 288
+rect 1070 254 1174 282
+rect 569 248 1174 254
+rect 1208 248 1220 282
+rect 468 242 1220 248
+rect 592 203 944 209
 rect 592 169 604 203
-rect 638 169 907 203
-rect 941 169 953 203
-rect 592 163 953 169
-rect 1102 203 1463 209
-rect 1102 169 1114 203
-rect 1148 169 1417 203
-rect 1451 169 1463 203
-rect 1102 163 1463 169
+rect 638 169 898 203
+rect 932 169 944 203
+rect 592 163 944 169
+rect 1093 203 1445 209
+rect 1093 169 1105 203
+rect 1139 169 1399 203
+rect 1433 169 1445 203
+rect 1093 163 1445 169
 rect 220 119 278 125
 rect 220 85 232 119
 rect 266 116 278 119
@@ -636,15 +610,15 @@ rect 266 85 278 88
 rect 220 79 278 85
 rect 661 85 673 88
 rect 707 116 719 119
-rect 1033 119 1091 125
-rect 1033 116 1045 119
-rect 707 88 1045 116
+rect 1024 119 1082 125
+rect 1024 116 1036 119
+rect 707 88 1036 116
 rect 707 85 719 88
 rect 661 79 719 85
-rect 1033 85 1045 88
-rect 1079 85 1091 119
-rect 1033 79 1091 85
-rect 0 17 1840 48
+rect 1024 85 1036 88
+rect 1070 85 1082 119
+rect 1024 79 1082 85
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -664,15 +638,14 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1840 17
-rect 0 -48 1840 -17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
 rlabel locali 29 220 63 254 0 CLK
 port 1 nsew signal input
 rlabel locali 397 220 431 254 0 D
 port 2 nsew signal input
-rlabel locali 1682 220 1716 254 0 Q
+rlabel locali 1685 220 1719 254 0 Q
 port 7 nsew signal output
 rlabel metal1 29 -17 63 17 0 VGND
 port 3 nsew ground bidirectional
@@ -686,19 +659,17 @@ rlabel locali 128 300 162 316 0 clkn
 rlabel locali 232 300 266 316 0 clkp
 rlabel locali 466 300 500 316 0 dn
 rlabel locali 604 300 638 316 0 ma
-rlabel locali 742 300 776 316 0 mc
-rlabel locali 976 300 1010 316 0 mb
-rlabel locali 1114 300 1148 316 0 sa
-rlabel locali 1252 300 1286 316 0 sc
-rlabel locali 1486 300 1520 316 0 sb
+rlabel locali 967 300 1001 316 0 mb
+rlabel locali 1105 300 1139 316 0 sa
+rlabel locali 1468 300 1502 316 0 sb
 << properties >>
-string FIXED_BBOX 0 0 1840 544
+string FIXED_BBOX 0 0 1748 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 506 1840 582 0 250 741 506 1011 250 1251 506 1602 250 1840 506
-string MASKHINTS_NPC 515 269 589 386 653 269 727 386 1025 269 1099 386 1163 269 1237 386 0 195 1840 269
-string MASKHINTS_NSDM 0 -38 1840 203
-string MASKHINTS_PSDM 0 271 1840 582
-string MASKHINTS_STDCELL 0 0 1840 544
+string MASKHINTS_HVTP 0 506 1748 582 0 250 741 506 1002 250 1242 506 1584 250 1748 506
+string MASKHINTS_NPC 515 269 589 386 653 269 727 386 1016 269 1090 386 1154 269 1228 386 0 195 1748 269
+string MASKHINTS_NSDM 0 -38 1748 203
+string MASKHINTS_PSDM 0 271 1748 582
+string MASKHINTS_STDCELL 0 0 1748 544
 << end >>

@@ -93,8 +93,7 @@ def test_pins_sit_on_the_track_grid():
     columns = [230 + 460 * k for k in range(20)]
     clk = (145, 315)
     d = (gates["d"][1] - 85, gates["d"][1] + 85)
-    q_x = [node[2] for node in module.NODES if node[0] == "Q"][0]
-    q = (q_x - 85, q_x + 85)
+    q = (module.Q_COLUMN - 85, module.Q_COLUMN + 85)
     for low, high in (clk, d, q):
         assert any(low <= column <= high for column in columns)
 

@@ -13,7 +13,7 @@ from sorrel.errors import SorrelError
 
 CELL = "sosy_dfxmh_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
-NETS = {"clkn", "clkp", "dn", "ma", "mb", "mc", "sa", "sb", "sc"}
+NETS = {"clkn", "clkp", "dn", "ma", "mb", "mfn", "mfp", "sa", "sb", "sfn", "sfp"}
 
 N, P, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -27,20 +27,20 @@ DEVICES = {
     "MP3":  ("dn",   "D",    "VPWR", PH, 0.64),
     "MN4":  ("ma",   "clkn", "dn",   N,  0.42),
     "MP4":  ("ma",   "clkp", "dn",   PH, 0.42),
-    "MN5":  ("mb",   "ma",   "VGND", N,  0.55),
+    "MN5":  ("mb",   "ma",   "VGND", N,  0.64),
     "MP5":  ("mb",   "ma",   "VPWR", P,  0.84),
-    "MN6":  ("mc",   "mb",   "VGND", N,  0.42),
-    "MP6":  ("mc",   "mb",   "VPWR", P,  0.64),
-    "MN7":  ("ma",   "clkp", "mc",   N,  0.42),
-    "MP7":  ("ma",   "clkn", "mc",   PH, 0.42),
+    "MN6":  ("mfn",  "mb",   "VGND", N,  0.64),
+    "MP6":  ("mfp",  "mb",   "VPWR", P,  0.84),
+    "MN7":  ("ma",   "clkp", "mfn",  N,  0.42),
+    "MP7":  ("ma",   "clkn", "mfp",  PH, 0.42),
     "MN8":  ("sa",   "clkp", "mb",   N,  0.42),
     "MP8":  ("sa",   "clkn", "mb",   PH, 0.42),
-    "MN9":  ("sb",   "sa",   "VGND", N,  0.55),
+    "MN9":  ("sb",   "sa",   "VGND", N,  0.64),
     "MP9":  ("sb",   "sa",   "VPWR", P,  0.84),
-    "MN10": ("sc",   "sb",   "VGND", N,  0.42),
-    "MP10": ("sc",   "sb",   "VPWR", P,  0.64),
-    "MN11": ("sa",   "clkn", "sc",   N,  0.42),
-    "MP11": ("sa",   "clkp", "sc",   PH, 0.42),
+    "MN10": ("sfn",  "sb",   "VGND", N,  0.64),
+    "MP10": ("sfp",  "sb",   "VPWR", P,  0.84),
+    "MN11": ("sa",   "clkn", "sfn",  N,  0.42),
+    "MP11": ("sa",   "clkp", "sfp",  PH, 0.42),
     "MN12": ("Q",    "sb",   "VGND", N,  0.65),
     "MP12": ("Q",    "sb",   "VPWR", PH, 1.00),
 }

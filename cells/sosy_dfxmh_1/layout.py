@@ -9,15 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from sorrel.layout import RAIL_LI1, Cell  # noqa: E402
 
 NAME = "sosy_dfxmh_1"
-SITES = 20
+SITES = 19
 
 # ----------------------------------------------------------------------
 # Device sizes (nm), as in the schematic
 # ----------------------------------------------------------------------
 WN, WP = 420, 640          # clock and D inverters
-WTG = 420                  # transmission gates, n and p
-WNF, WPF = 550, 840        # loop, forward
-WNB, WPB = 420, 640        # loop, back
+WTG = 420                  # transmission gates and feedback clock devices
+WNF, WPF = 640, 840        # loop, forward inverter
+WNB, WPB = 640, 840        # loop, feedback data devices
 WNO, WPO = 650, 1000       # output
 
 # ----------------------------------------------------------------------
@@ -49,36 +49,38 @@ GATES = [
     ("clkp", 1590, WN, WP, True, "clkn", "clkn"),
     ("d", 2070, WN, WP, True, "D", "D"),
     ("min", 2760, WTG, WTG, True, "clkn", "clkp"),
-    ("mfb", 3450, WTG, WTG, True, "clkp", "clkn"),
-    ("mbk", 4140, WNB, WPB, False, "mb", "mb"),
-    ("mf", 4620, WNF, WPF, False, "ma", "ma"),
-    ("sin", 5310, WTG, WTG, True, "clkp", "clkn"),
-    ("sfb", 6000, WTG, WTG, True, "clkn", "clkp"),
-    ("sbk", 6690, WNB, WPB, False, "sb", "sb"),
-    ("sf", 7170, WNF, WPF, False, "sa", "sa"),
-    ("out", 8265, WNO, WPO, True, "sb", "sb"),
+    ("mfc", 3450, WTG, WTG, True, "clkp", "clkn"),
+    ("mfd", 4095, WNB, WPB, False, "mb", "mb"),
+    ("mf", 4575, WNF, WPF, False, "ma", "ma"),
+    ("sin", 5265, WTG, WTG, True, "clkp", "clkn"),
+    ("sfc", 5955, WTG, WTG, True, "clkn", "clkp"),
+    ("sfd", 6600, WNB, WPB, False, "sb", "sb"),
+    ("sf", 7080, WNF, WPF, False, "sa", "sa"),
+    ("out", 8175, WNO, WPO, True, "sb", "sb"),
 ]
 
-# node: net of n side, net of p side, x, gates either side
+# node: net of n side, net of p side, x, gates either side; None is a
+# stack node with no contact
 NODES = [
     ("VGND", "VPWR", 265, None, "clk"),
     ("clkn", "clkn", 725, "clk", None),
     ("clkp", "clkp", 1245, None, "clkp"),
     ("VGND", "VPWR", 1830, "clkp", "d"),
     ("dn", "dn", 2415, "d", "min"),
-    ("ma", "ma", 3105, "min", "mfb"),
-    ("mc", "mc", 3795, "mfb", "mbk"),
-    ("VGND", "VPWR", 4380, "mbk", "mf"),
-    ("mb", "mb", 4965, "mf", "sin"),
-    ("sa", "sa", 5655, "sin", "sfb"),
-    ("sc", "sc", 6345, "sfb", "sbk"),
-    ("VGND", "VPWR", 6930, "sbk", "sf"),
-    ("sb", "sb", 7515, "sf", None),
-    ("VGND", "VPWR", 8035, None, "out"),
-    ("Q", "Q", 8495, "out", None),
+    ("ma", "ma", 3105, "min", "mfc"),
+    (None, None, 3770, "mfc", "mfd"),
+    ("VGND", "VPWR", 4335, "mfd", "mf"),
+    ("mb", "mb", 4920, "mf", "sin"),
+    ("sa", "sa", 5610, "sin", "sfc"),
+    (None, None, 6275, "sfc", "sfd"),
+    ("VGND", "VPWR", 6840, "sfd", "sf"),
+    ("sb", "sb", 7425, "sf", None),
+    ("VGND", "VPWR", 7945, None, "out"),
+    ("Q", "Q", 8405, "out", None),
 ]
 
 SUPPLY = {"VGND", "VPWR"}
+Q_COLUMN = 8510
 
 # diffusion contacts: 0.04 um across the gate direction, 0.06 um along it
 SIDE = (0.04, 0.06)
@@ -114,7 +116,10 @@ def diffusion(cell):
         for row in ("n", "p"):
             layer = "ndiff" if row == "n" else "pdiff"
             y0, y1 = common(sides, row)
-            cell.box(layer, x - 125, y0, x + 125, y1)
+            if n_net is None:
+                cell.box(layer, sides[0][1], y0, sides[1][1], y1)
+            else:
+                cell.box(layer, x - 125, y0, x + 125, y1)
             for gate in sides:
                 gy0, gy1 = span(gate, row)
                 # at least 0.25 um of diffusion beyond every gate (poly.7)
@@ -146,6 +151,8 @@ def node_contacts(cell):
     gates = gate_map()
     verticals = {}
     for n_net, p_net, x, left, right in NODES:
+        if n_net is None:
+            continue
         sides = [gates[name] for name in (left, right) if name]
         n0, n1 = common(sides, "n")
         p0, p1 = common(sides, "p")
@@ -193,11 +200,11 @@ def poly_contact(cell, x, row, wide_x):
     cell.box("locali", x - 85, y0 - 80, x + 85, y1 + 80)
 
 
-def transmission_gates(cell):
+def split_gates(cell):
     # pattern A: n piece up to the clkn row, p piece up to the clkp row above
     # pattern B: n piece down to the clkp row below, p piece down to clkn
     gates = gate_map()
-    for name in ("min", "mfb", "sin", "sfb"):
+    for name in ("min", "mfc", "sin", "sfc"):
         _, x, _, _, _, n_net, p_net = gates[name]
         poly_contact(cell, x, RN, True)
         poly_contact(cell, x, RP, True)
@@ -235,7 +242,7 @@ def inverter_gates(cell, verticals):
     cell.box("locali", x - 85, RN[0] - 80, x + 85, 1735)
 
     # loop inverters: forward gates from row a, back gates from row c
-    for name, row_y in (("mf", A_Y), ("sf", A_Y), ("mbk", C_Y), ("sbk", C_Y)):
+    for name, row_y in (("mf", A_Y), ("sf", A_Y), ("mfd", C_Y), ("sfd", C_Y)):
         x = gates[name][1]
         poly_contact(cell, x, RX, False)
         y0 = min(RX[0] - 80, row_y - 85)
@@ -262,21 +269,21 @@ def metal_rows(cell, verticals):
     cell.box("metal1", jog0, M_BUS[0], jog0 + 140, C_Y + 115)
     cell.box("metal1", jog0, C_Y - 115, jog1, C_Y + 115)
     cell.box("metal1", jog1 - 140, M_BUS[0], jog1, C_Y + 115)
-    cell.box("metal1", jog1 - 140, M_BUS[0], gates["sfb"][1] + 145, M_BUS[1])
+    cell.box("metal1", jog1 - 140, M_BUS[0], gates["sfc"][1] + 145, M_BUS[1])
 
     # clkp: low and high rows
     for y in (B_Y, T_Y):
         mcon(cell, clkp_x, y)
         met1_pad(cell, clkp_x, y)
     cell.box("metal1", clkp_x, B_Y - 70, gates["sin"][1], B_Y + 70)
-    cell.box("metal1", clkp_x, T_Y - 70, gates["sfb"][1], T_Y + 70)
+    cell.box("metal1", clkp_x, T_Y - 70, gates["sfc"][1], T_Y + 70)
 
     # row a: latch node to forward gate; row c: forward output to back gate
     for node, gate in (("ma", "mf"), ("sa", "sf")):
         x0, x1 = verticals[node][0], gates[gate][1]
         mcon(cell, x0, A_Y)
         cell.box("metal1", x0 - 145, A_Y - 115, x1 + 145, A_Y + 115)
-    for gate, node in (("mbk", "mb"), ("sbk", "sb")):
+    for gate, node in (("mfd", "mb"), ("sfd", "sb")):
         x0, x1 = gates[gate][1], verticals[node][0]
         mcon(cell, x1, C_Y)
         cell.box("metal1", x0 - 145, C_Y - 115, x1 + 145, C_Y + 115)
@@ -294,8 +301,8 @@ def wells(cell):
 
     # hvtp everywhere but around the loop pfets, closed by a strip on top
     edge = 75 + 180
-    holes = [(gates["mfb"][1] + edge, gates["sin"][1] - edge),
-             (gates["sfb"][1] + edge, gates["out"][1] - edge)]
+    holes = [(gates["mfc"][1] + edge, gates["sin"][1] - edge),
+             (gates["sfc"][1] + edge, gates["out"][1] - edge)]
     spans, start = [], 0
     for x0, x1 in holes:
         spans.append((start, 1250, x0, 2910))
@@ -305,9 +312,9 @@ def wells(cell):
     cell.hint("HVTP", spans)
 
     # npc as the kit's cells draw it, a band across the row, so that it
-    # merges with a neighbour's; transmission gates add their upper pads
+    # merges with a neighbour's; split gates add their upper pads
     npc = [(0, 975, cell.width, 1345)]
-    for name in ("min", "mfb", "sin", "sfb"):
+    for name in ("min", "mfc", "sin", "sfc"):
         x = gates[name][1]
         npc.append((x - 185, 975, x + 185, RP[1] + 100))
     cell.hint("NPC", npc)
@@ -319,8 +326,10 @@ def ports(cell, verticals):
     cell.label("CLK", "locali", 145, 1100, 315, 1270, index["CLK"], "input")
     x = gate_map()["d"][1]
     cell.label("D", "locali", x - 85, 1100, x + 85, 1270, index["D"], "input")
-    x = verticals["Q"][0]
-    cell.label("Q", "locali", x - 85, 1100, x + 85, 1270, index["Q"], "output")
+    # Q widens to the right to take the li1 column at x = 8.51 um
+    x, bottom, top = verticals["Q"]
+    cell.box("locali", x, bottom, Q_COLUMN + 85, top)
+    cell.label("Q", "locali", Q_COLUMN - 85, 1100, Q_COLUMN + 85, 1270, index["Q"], "output")
     cell.label("VGND", "metal1", 145, -85, 315, 85, index["VGND"], "inout", "ground")
     cell.label("VPWR", "metal1", 145, 2635, 315, 2805, index["VPWR"], "inout", "power")
     cell.label("VNB", "pwell", 605, -85, 775, 85, index["VNB"], "inout", "ground")
@@ -336,7 +345,7 @@ def build():
     diffusion(cell)
     poly(cell)
     verticals = node_contacts(cell)
-    transmission_gates(cell)
+    split_gates(cell)
     inverter_gates(cell, verticals)
     metal_rows(cell, verticals)
     wells(cell)

@@ -57,32 +57,9 @@ N 1460 -20 1460 10 {}
 N 1460 190 1460 220 {}
 N 1460 40 1570 40 {}
 N 1460 160 1570 160 {}
-N 1620 340 1620 400 {}
-N 1620 400 1620 460 {}
-N 1580 370 1580 400 {}
-N 1580 400 1580 430 {}
-N 1580 280 1580 310 {}
-N 1580 490 1580 520 {}
-N 1470 340 1580 340 {}
-N 1470 460 1580 460 {}
-N 1020 400 1020 420 {}
-N 1260 400 1260 420 {}
-N 1020 400 1260 400 {}
-N 1020 480 1020 500 {}
-N 1020 500 1260 500 {}
-N 1260 480 1260 500 {}
-N 1060 450 1080 450 {}
-N 1200 450 1220 450 {}
-N 910 450 1020 450 {}
-N 1260 450 1370 450 {}
 N 600 100 840 100 {}
 N 840 100 1420 100 {}
-N 840 100 840 500 {}
-N 840 500 1020 500 {}
-N 1260 400 1580 400 {}
 N 1460 100 1660 100 {}
-N 1660 100 1660 400 {}
-N 1620 400 1660 400 {}
 N 20 0 360 0 {}
 N 1830 100 1830 120 {}
 N 2070 100 2070 120 {}
@@ -102,32 +79,9 @@ N 2930 80 2930 110 {}
 N 2930 290 2930 320 {}
 N 2930 140 3040 140 {}
 N 2930 260 3040 260 {}
-N 3090 440 3090 500 {}
-N 3090 500 3090 560 {}
-N 3050 470 3050 500 {}
-N 3050 500 3050 530 {}
-N 3050 380 3050 410 {}
-N 3050 590 3050 620 {}
-N 2940 440 3050 440 {}
-N 2940 560 3050 560 {}
-N 2490 500 2490 520 {}
-N 2730 500 2730 520 {}
-N 2490 500 2730 500 {}
-N 2490 580 2490 600 {}
-N 2490 600 2730 600 {}
-N 2730 580 2730 600 {}
-N 2530 550 2550 550 {}
-N 2670 550 2690 550 {}
-N 2380 550 2490 550 {}
-N 2730 550 2840 550 {}
 N 2070 200 2310 200 {}
 N 2310 200 2890 200 {}
-N 2310 200 2310 600 {}
-N 2310 600 2490 600 {}
-N 2730 500 3050 500 {}
 N 2930 200 3130 200 {}
-N 3130 200 3130 500 {}
-N 3090 500 3130 500 {}
 N 1660 100 1830 100 {}
 N 3200 140 3200 200 {}
 N 3200 200 3200 260 {}
@@ -139,6 +93,42 @@ N 3240 140 3350 140 {}
 N 3240 260 3350 260 {}
 N 3130 200 3200 200 {}
 N 3240 200 3420 200 {}
+N 1400 280 1400 310 {}
+N 1400 370 1400 430 {}
+N 1400 490 1400 520 {}
+N 1400 520 1400 550 {}
+N 1400 610 1400 670 {}
+N 1400 730 1400 760 {}
+N 1290 340 1400 340 {}
+N 1290 460 1400 460 {}
+N 1290 580 1400 580 {}
+N 1290 700 1400 700 {}
+N 1440 460 1480 460 {}
+N 1440 580 1480 580 {}
+N 1440 340 1660 340 {}
+N 1440 700 1660 700 {}
+N 1660 100 1660 340 {}
+N 1660 340 1660 700 {}
+N 840 100 840 520 {}
+N 840 520 1400 520 {}
+N 2870 380 2870 410 {}
+N 2870 470 2870 530 {}
+N 2870 590 2870 620 {}
+N 2870 620 2870 650 {}
+N 2870 710 2870 770 {}
+N 2870 830 2870 860 {}
+N 2760 440 2870 440 {}
+N 2760 560 2870 560 {}
+N 2760 680 2870 680 {}
+N 2760 800 2870 800 {}
+N 2910 560 2950 560 {}
+N 2910 680 2950 680 {}
+N 2910 440 3130 440 {}
+N 2910 800 3130 800 {}
+N 3130 200 3130 440 {}
+N 3130 440 3130 800 {}
+N 2310 200 2310 620 {}
+N 2310 620 2870 620 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -460 0 0 {name=MP1
 W=0.64
 L=0.15
@@ -232,7 +222,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=MN5
-W=0.55
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -243,35 +233,15 @@ C {devices/lab_pin.sym} 1460 -20 0 0 {name=l21 lab=VPWR}
 C {devices/lab_pin.sym} 1460 220 0 0 {name=l22 lab=VGND}
 C {devices/lab_pin.sym} 1570 40 0 1 {name=l23 lab=VPB}
 C {devices/lab_pin.sym} 1570 160 0 1 {name=l24 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 1 {name=MP6
-W=0.64
+C {sky130_fd_pr/pfet_01v8.sym} 1420 340 0 1 {name=MP6
+W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 1 {name=MN6
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 280 0 0 {name=l25 lab=VPWR}
-C {devices/lab_pin.sym} 1580 520 0 0 {name=l26 lab=VGND}
-C {devices/lab_pin.sym} 1470 340 0 0 {name=l27 lab=VPB}
-C {devices/lab_pin.sym} 1470 460 0 0 {name=l28 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 450 2 0 {name=MN7
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 450 0 0 {name=MP7
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1420 460 0 1 {name=MP7
 W=0.42
 L=0.15
 nf=1
@@ -279,14 +249,35 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 450 0 1 {name=l29 lab=clkp}
-C {devices/lab_pin.sym} 1200 450 0 0 {name=l30 lab=clkn}
-C {devices/lab_pin.sym} 910 450 0 0 {name=l31 lab=VNB}
-C {devices/lab_pin.sym} 1370 450 0 1 {name=l32 lab=VPB}
-C {devices/lab_wire.sym} 1040 100 0 0 {name=l33 lab=ma}
-C {devices/lab_wire.sym} 1600 100 0 0 {name=l34 lab=mb}
-C {devices/lab_wire.sym} 1380 400 0 0 {name=l35 lab=mc}
-C {devices/lab_wire.sym} 200 0 0 0 {name=l36 lab=dn}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 580 0 1 {name=MN7
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 700 0 1 {name=MN6
+W=0.64
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1400 280 0 0 {name=l25 lab=VPWR}
+C {devices/lab_pin.sym} 1400 760 0 0 {name=l26 lab=VGND}
+C {devices/lab_pin.sym} 1290 340 0 0 {name=l27 lab=VPB}
+C {devices/lab_pin.sym} 1290 460 0 0 {name=l28 lab=VPB}
+C {devices/lab_pin.sym} 1290 580 0 0 {name=l29 lab=VNB}
+C {devices/lab_pin.sym} 1290 700 0 0 {name=l30 lab=VNB}
+C {devices/lab_pin.sym} 1480 460 0 1 {name=l31 lab=clkn}
+C {devices/lab_pin.sym} 1480 580 0 1 {name=l32 lab=clkp}
+C {devices/lab_wire.sym} 1400 400 3 0 {name=l33 lab=mfp}
+C {devices/lab_wire.sym} 1400 640 3 0 {name=l34 lab=mfn}
+C {devices/lab_wire.sym} 1040 100 0 0 {name=l35 lab=ma}
+C {devices/lab_wire.sym} 1600 100 0 0 {name=l36 lab=mb}
+C {devices/lab_wire.sym} 200 0 0 0 {name=l37 lab=dn}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 150 2 0 {name=MN8
 W=0.42
 L=0.15
@@ -303,10 +294,10 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1890 150 0 1 {name=l37 lab=clkp}
-C {devices/lab_pin.sym} 2010 150 0 0 {name=l38 lab=clkn}
-C {devices/lab_pin.sym} 1720 150 0 0 {name=l39 lab=VNB}
-C {devices/lab_pin.sym} 2180 150 0 1 {name=l40 lab=VPB}
+C {devices/lab_pin.sym} 1890 150 0 1 {name=l38 lab=clkp}
+C {devices/lab_pin.sym} 2010 150 0 0 {name=l39 lab=clkn}
+C {devices/lab_pin.sym} 1720 150 0 0 {name=l40 lab=VNB}
+C {devices/lab_pin.sym} 2180 150 0 1 {name=l41 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 2910 140 0 0 {name=MP9
 W=0.84
 L=0.15
@@ -316,46 +307,26 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2910 260 0 0 {name=MN9
-W=0.55
+W=0.64
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2930 80 0 0 {name=l41 lab=VPWR}
-C {devices/lab_pin.sym} 2930 320 0 0 {name=l42 lab=VGND}
-C {devices/lab_pin.sym} 3040 140 0 1 {name=l43 lab=VPB}
-C {devices/lab_pin.sym} 3040 260 0 1 {name=l44 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 3070 440 0 1 {name=MP10
-W=0.64
+C {devices/lab_pin.sym} 2930 80 0 0 {name=l42 lab=VPWR}
+C {devices/lab_pin.sym} 2930 320 0 0 {name=l43 lab=VGND}
+C {devices/lab_pin.sym} 3040 140 0 1 {name=l44 lab=VPB}
+C {devices/lab_pin.sym} 3040 260 0 1 {name=l45 lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 2890 440 0 1 {name=MP10
+W=0.84
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 3070 560 0 1 {name=MN10
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3050 380 0 0 {name=l45 lab=VPWR}
-C {devices/lab_pin.sym} 3050 620 0 0 {name=l46 lab=VGND}
-C {devices/lab_pin.sym} 2940 440 0 0 {name=l47 lab=VPB}
-C {devices/lab_pin.sym} 2940 560 0 0 {name=l48 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 2510 550 2 0 {name=MN11
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2710 550 0 0 {name=MP11
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2890 560 0 1 {name=MP11
 W=0.42
 L=0.15
 nf=1
@@ -363,13 +334,34 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2550 550 0 1 {name=l49 lab=clkn}
-C {devices/lab_pin.sym} 2670 550 0 0 {name=l50 lab=clkp}
-C {devices/lab_pin.sym} 2380 550 0 0 {name=l51 lab=VNB}
-C {devices/lab_pin.sym} 2840 550 0 1 {name=l52 lab=VPB}
-C {devices/lab_wire.sym} 2510 200 0 0 {name=l53 lab=sa}
-C {devices/lab_wire.sym} 3070 200 0 0 {name=l54 lab=sb}
-C {devices/lab_wire.sym} 2850 500 0 0 {name=l55 lab=sc}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 680 0 1 {name=MN11
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2890 800 0 1 {name=MN10
+W=0.64
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2870 380 0 0 {name=l46 lab=VPWR}
+C {devices/lab_pin.sym} 2870 860 0 0 {name=l47 lab=VGND}
+C {devices/lab_pin.sym} 2760 440 0 0 {name=l48 lab=VPB}
+C {devices/lab_pin.sym} 2760 560 0 0 {name=l49 lab=VPB}
+C {devices/lab_pin.sym} 2760 680 0 0 {name=l50 lab=VNB}
+C {devices/lab_pin.sym} 2760 800 0 0 {name=l51 lab=VNB}
+C {devices/lab_pin.sym} 2950 560 0 1 {name=l52 lab=clkp}
+C {devices/lab_pin.sym} 2950 680 0 1 {name=l53 lab=clkn}
+C {devices/lab_wire.sym} 2870 500 3 0 {name=l54 lab=sfp}
+C {devices/lab_wire.sym} 2870 740 3 0 {name=l55 lab=sfn}
+C {devices/lab_wire.sym} 2510 200 0 0 {name=l56 lab=sa}
+C {devices/lab_wire.sym} 3070 200 0 0 {name=l57 lab=sb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3220 140 0 0 {name=MP12
 W=1.00
 L=0.15
@@ -386,12 +378,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3240 80 0 0 {name=l56 lab=VPWR}
-C {devices/lab_pin.sym} 3240 320 0 0 {name=l57 lab=VGND}
-C {devices/lab_pin.sym} 3350 140 0 1 {name=l58 lab=VPB}
-C {devices/lab_pin.sym} 3350 260 0 1 {name=l59 lab=VNB}
-C {devices/opin.sym} 3420 200 0 0 {name=l60 lab=Q}
-C {devices/iopin.sym} -300 -160 0 1 {name=l61 lab=VGND}
-C {devices/iopin.sym} -300 -120 0 1 {name=l62 lab=VNB}
-C {devices/iopin.sym} -300 -80 0 1 {name=l63 lab=VPB}
-C {devices/iopin.sym} -300 -40 0 1 {name=l64 lab=VPWR}
+C {devices/lab_pin.sym} 3240 80 0 0 {name=l58 lab=VPWR}
+C {devices/lab_pin.sym} 3240 320 0 0 {name=l59 lab=VGND}
+C {devices/lab_pin.sym} 3350 140 0 1 {name=l60 lab=VPB}
+C {devices/lab_pin.sym} 3350 260 0 1 {name=l61 lab=VNB}
+C {devices/opin.sym} 3420 200 0 0 {name=l62 lab=Q}
+C {devices/iopin.sym} -300 -160 0 1 {name=l63 lab=VGND}
+C {devices/iopin.sym} -300 -120 0 1 {name=l64 lab=VNB}
+C {devices/iopin.sym} -300 -80 0 1 {name=l65 lab=VPB}
+C {devices/iopin.sym} -300 -40 0 1 {name=l66 lab=VPWR}
