@@ -8,9 +8,9 @@ The cells built so far are listed below, each with the kit cell that it is compa
 
 | cell | function | rows | width | reference |
 |---|---|---|---|---|
-| sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | 20 sites (25.024 um2) | sky130_fd_sc_hd__dfxtp_1 |
+| sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | 19 sites (23.773 um2) | sky130_fd_sc_hd__dfxtp_1 |
 
-The regenerative loops of the master and slave latches use nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
+Each latch is an inverter closed by a clocked inverter whose data devices sit at the rails. The devices of these regenerative loops are nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
 
 ## 2. Building
 
