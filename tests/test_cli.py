@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from helpers import fails_in_one_line, fake_tool
 
 from sorrel import lvs, paths
 from sorrel.cli import main
@@ -14,23 +15,6 @@ from sorrel.errors import SorrelError
 
 CASES = Path(__file__).parent / "cases" / "lvs"
 CELL = paths.CELLS[0]
-
-
-def fails_in_one_line(capsys, argv):
-    assert main(argv) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert len(err.splitlines()) == 1
-    assert err.startswith("sorrel: error: ")
-    return err
-
-
-def fake_signoff(folder, script):
-    folder.mkdir(exist_ok=True)
-    program = folder / "signoff"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return folder
 
 
 @pytest.fixture
@@ -91,7 +75,7 @@ def test_lvs_without_signoff(capsys, tmp_path, monkeypatch):
 
 def test_lvs_without_configuration(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
-    monkeypatch.setenv("PATH", str(fake_signoff(tmp_path / "bin", "exit 0\n")))
+    monkeypatch.setenv("PATH", str(fake_tool(tmp_path / "bin", "signoff", "exit 0\n")))
     assert lvs.CONFIG in fails_in_one_line(capsys, ["lvs", CELL])
 
 
@@ -106,20 +90,20 @@ def test_lvs_without_configuration(capsys, tmp_path, monkeypatch):
     pytest.param("echo 'FAIL  other_cell: no layout'\nexit 1\n", id="other-cell-fails"),
 ])
 def test_lvs_garbled_output(capsys, project, monkeypatch, script):
-    folder = fake_signoff(project / "bin", script)
+    folder = fake_tool(project / "bin", "signoff", script)
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     fails_in_one_line(capsys, ["lvs", CELL])
 
 
 def test_lvs_reported_file_missing(capsys, project, monkeypatch):
-    folder = fake_signoff(project / "bin", f"echo 'wrote build/extracted/{CELL}.spice'\n")
+    folder = fake_tool(project / "bin", "signoff", f"echo 'wrote build/extracted/{CELL}.spice'\n")
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     assert "does not exist" in fails_in_one_line(capsys, ["lvs", CELL])
 
 
 def test_lvs_mismatch(capsys, project, monkeypatch):
     reason = "the layout does not match the schematic: MN is nfet_01v8 W=0.42 L=0.15 in the schematic"
-    folder = fake_signoff(project / "bin", f"echo 'FAIL  {CELL}: {reason}'\nexit 1\n")
+    folder = fake_tool(project / "bin", "signoff", f"echo 'FAIL  {CELL}: {reason}'\nexit 1\n")
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     assert fails_in_one_line(capsys, ["lvs", CELL]).strip() == f"sorrel: error: {CELL}: {reason}"
 
@@ -130,7 +114,7 @@ def test_lvs_match(capsys, project, monkeypatch):
     netlist.write_text(f"* {CELL}, extracted by Magic\n")
     script = f'test "$1 $2 $3 $PWD" = "extract {lvs.CONFIG} {CELL} {project}" || exit 3\n' \
              f"echo 'wrote build/extracted/{CELL}.spice'\n"
-    folder = fake_signoff(project / "bin", script)
+    folder = fake_tool(project / "bin", "signoff", script)
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     assert main(["lvs", CELL]) == 0
     out, err = capsys.readouterr()

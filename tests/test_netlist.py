@@ -6,10 +6,10 @@ import shutil
 import subprocess
 
 import pytest
+from helpers import fails_in_one_line, fake_tool
 
 from sorrel import netlist, paths
 from sorrel.cli import main
-from sorrel.errors import SorrelError
 
 CELL = "sosy_dfxmh_1"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
@@ -73,22 +73,6 @@ def clone(tmp_path, missing=None):
     if missing:
         (root / "cells" / CELL / missing).unlink()
     return root
-
-
-def fake_xschem(folder, script):
-    folder.mkdir(exist_ok=True)
-    program = folder / "xschem"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return folder
-
-
-def fails_in_one_line(capsys, argv):
-    assert main(argv) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert len(err.splitlines()) == 1
-    return err
 
 
 # ----------------------------------------------------------------------
@@ -201,14 +185,14 @@ WRITE = 'while [ $# -gt 0 ]; do case $1 in -o) dir=$2; shift;; -N) name=$2; shif
     pytest.param("echo 'Segmentation fault'\nexit 139\n", id="crash"),
     pytest.param("exit 0\n", id="no-file"),
     pytest.param(WRITE + "printf '** sch_path: x\\n* nothing\\n' > \"$dir/$name\"\n", id="no-subckt"),
-    pytest.param(WRITE + f"printf '.subckt other A\\nX1 A B m\\n.ends\\n' > \"$dir/$name\"\n", id="other-cell"),
+    pytest.param(WRITE + "printf '.subckt other A\\nX1 A B m\\n.ends\\n' > \"$dir/$name\"\n", id="other-cell"),
     pytest.param(WRITE + f"printf '.subckt {CELL} CLK D Q\\n.ends\\n' > \"$dir/$name\"\n", id="no-devices"),
     pytest.param(WRITE + f"printf '.subckt {CELL} CLK\\nX1 CLK m\\n' > \"$dir/$name\"\n", id="no-ends"),
     pytest.param(WRITE + "echo 'Error: undriven node: #net1'\n"
                  f"printf '.subckt {CELL} CLK\\nX1 CLK m\\n.ends\\n' > \"$dir/$name\"\n", id="error-exit-0"),
 ])
 def test_xschem_faults(capsys, tmp_path, monkeypatch, script):
-    folder = fake_xschem(tmp_path / "bin", script)
+    folder = fake_tool(tmp_path / "bin", "xschem", script)
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     fails_in_one_line(capsys, ["netlist", CELL, "--out", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
