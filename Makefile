@@ -37,12 +37,19 @@ STEPS_ALL  := cdl layout extract
 STEPS_TEST := unit cdl layout extract signoff
 
 # each step is timed, so that CI logs show where the budget goes
-all test:
-	@for step in $(STEPS_$(shell echo $@ | tr a-z A-Z)); do \
-	  start=$$SECONDS; echo "== $$step"; \
-	  $(MAKE) --no-print-directory $$step || exit $$?; \
-	  echo "$$step: $$((SECONDS - start)) s"; \
-	done
+define timed
+@for step in $(1); do \
+  start=$$SECONDS; echo "== $$step"; \
+  $(MAKE) --no-print-directory $$step || exit $$?; \
+  echo "$$step: $$((SECONDS - start)) s"; \
+done
+endef
+
+all:
+	$(call timed,$(STEPS_ALL))
+
+test:
+	$(call timed,$(STEPS_TEST))
 
 # ----------------------------------------------------------------------
 # Python environment
