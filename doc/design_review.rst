@@ -88,7 +88,7 @@ built yet, the row names the line of signoff/pending that holds it open.
        the balance point.
      - Constraints are judged on the labelled first-stage net in a one-edge window.
      - Not built yet: plan:command:sorrel_char. sosy_dfxmh_1 labels its latch nodes ma, mb,
-       mc, sa, sb and sc in the layout and the schematic, so they can be probed.
+       sa and sb in the layout and the schematic, so they can be probed.
    * - DR-10
      - minor
      - Two one-cell Liberty files with one library name make OpenSTA print Warning 1140.
@@ -100,8 +100,8 @@ built yet, the row names the line of signoff/pending that holds it open.
      - A pin that covers two li1 columns still covers one after a 0.23 um move, so the pin
        fault could be missed.
      - The fault moves a pin whose shape covers a single li1 column.
-     - Not built yet: plan:fault:pin_off_grid. The D and Q pins of sosy_dfxmh_1 are 0.17 um
-       li1 strips on one column each (x = 2.07 um and 8.51 um), so either can carry it.
+     - Not built yet: plan:fault:pin_off_grid. The D and Q pins of sosy_dfxmh_1 each cover a
+       single li1 column (x = 2.07 um and 8.51 um), so either can carry it.
 
 2. Cases of the second review
 =============================

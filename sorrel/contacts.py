@@ -78,9 +78,12 @@ class Array:
     def tcl(self):
         lines = []
         for cut in self.cuts:
-            lines.append("box " + " ".join(f"{value:.3f}um" for value in cut))
-            lines.append(f"paint {self.layer}")
+            lines += [box_tcl(cut), f"paint {self.layer}"]
         return "\n".join(lines) + "\n"
+
+
+def box_tcl(corners):
+    return "box " + " ".join(f"{value:.3f}um" for value in corners)
 
 
 def nm(value):

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 
 from sorrel import paths
-from sorrel.errors import SorrelError
+from sorrel.errors import SorrelError, clip
 
 CONFIG = "signoff/sorrel.toml"
 
@@ -18,10 +18,7 @@ def register(subparsers):
 
 
 def excerpt(lines):
-    if not lines:
-        return "no output"
-    line = lines[-1]
-    return line if len(line) <= 160 else line[:157] + "..."
+    return clip(lines[-1]) if lines else "no output"
 
 
 def verdict(cell, returncode, output):

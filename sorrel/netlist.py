@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from sorrel import paths
-from sorrel.errors import SorrelError
+from sorrel.errors import SorrelError, clip
 
 RCFILE = "libs.tech/xschem/xschemrc"
 
@@ -56,10 +56,6 @@ def user_folder():
         folder.mkdir(parents=True, exist_ok=True)
     except (OSError, RuntimeError) as error:
         raise SorrelError(f"cannot make the xschem folder ~/.xschem: {error}") from None
-
-
-def clip(line):
-    return line if len(line) <= 160 else line[:157] + "..."
 
 
 def first_line(text):

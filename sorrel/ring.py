@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from sorrel import contacts
 from sorrel import rules as rulebook
-from sorrel.contacts import nm, um
+from sorrel.contacts import box_tcl, nm, um
 from sorrel.errors import SorrelError
 
 IMPLANT = 0.125  # implant beyond the tap, drawn by Magic
@@ -40,15 +40,11 @@ class Ring:
         tap = TAPS[self.tap_type]
         lines = []
         if self.well:
-            lines += [box(self.well), "paint nwell"]
+            lines += [box_tcl(self.well), "paint nwell"]
         for strip in self.strips:
-            lines += [box(strip), f"paint {tap.diffusion}", "paint locali"]
+            lines += [box_tcl(strip), f"paint {tap.diffusion}", "paint locali"]
         text = "\n".join(lines) + "\n"
         return text + "".join(array.tcl() for array in self.arrays.values())
-
-
-def box(corners):
-    return "box " + " ".join(f"{value:.3f}um" for value in corners)
 
 
 def listed(values):

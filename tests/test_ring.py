@@ -11,6 +11,7 @@ import subprocess
 import pytest
 
 from sorrel import cli, contacts, paths, ring, rules
+from sorrel.contacts import box_tcl
 from sorrel.errors import SorrelError
 
 # A sliver of li1 is painted after the count, so a run whose DRC never
@@ -151,8 +152,8 @@ def test_ring_too_narrow(kit):
 
 def test_reference_example_and_non_square_rings_are_drc_clean(tmp_path, kit):
     emitter, base, collector = reference_rings(kit)
-    tcl = ring.box((0, 0, 3.4, 3.4)) + "\npaint pdiff\n"
-    tcl += ring.box(emitter.bounds(0.08)) + "\npaint locali\n"
+    tcl = box_tcl((0, 0, 3.4, 3.4)) + "\npaint pdiff\n"
+    tcl += box_tcl(emitter.bounds(0.08)) + "\npaint locali\n"
     tcl += emitter.tcl() + base.tcl() + collector.tcl()
     for type, x0 in (("p", 20.0), ("n", 40.0)):
         tcl += ring.plan_ring(x0, 0, x0 + 5.4, 2.0, 0.8, type, rules=kit).tcl()
@@ -166,7 +167,7 @@ def test_reference_corner_breaks_licon7(tmp_path, kit):
     tcl += "box -0.1um -0.1um 1.1um 1.1um\npaint locali\n"
     for row, col in itertools.product(range(3), repeat=2):
         x, y = 0.075 + 0.34 * col, 0.075 + 0.34 * row
-        tcl += ring.box((x, y, x + 0.17, y + 0.17)) + "\npaint psubdiffcont\n"
+        tcl += box_tcl((x, y, x + 0.17, y + 0.17)) + "\npaint psubdiffcont\n"
     count, why = magic_drc(tmp_path, tcl)
     assert count > 0
     assert "(licon.7)" in why
