@@ -29,12 +29,18 @@ built yet, the row names the line of signoff/pending that holds it open.
        sky130A.tech does. A 1.0 um tap corner with 3 x 3 cuts at 0.075 um breaks licon.7.
      - sorrel/rules.py reads every default from the file that holds its number, and a tap
        array takes 0.12 um along the axis with room (2 x 3 cuts in a 1.0 um corner).
+       licon.7 is the only rule for tap around a tap cut. The 0.06 um along the other axis
+       is held to licon.5b, the space from a tap cut to a butting diffusion.
      - tests/test_rules.py finds every named rule with its number and fails on a renamed
-       one. tests/test_ring.py runs Magic's DRC on the rings of the reference example
-       (3.4 um emitter, 1.0 um rings) and finds no error, and on a lone 3 x 3 corner, which
-       Magic flags under licon.7. In the reference's own ring layout Magic reports licon.2
-       rather than licon.7: its side arrays end 0.065 um from their box, so cuts across each
-       joint are 0.14 um apart. The ring command keeps 0.18 um there.
+       one, and stops a contact plan or a tap ring on a copy of the rule files with one
+       rule set just past its default (licon.2, licon.5b, licon.7, li.5, ct.1_b, ct.2,
+       nsd.5b, psd.5b, diff/tap.10). tests/test_ring.py runs Magic's DRC on the rings of
+       the reference example (3.4 um emitter, 1.0 um rings) and finds no error, and on a
+       lone 3 x 3 corner, which Magic flags under licon.7. In the reference's own ring
+       layout Magic reports licon.2 rather than licon.7: its side arrays end 0.065 um from
+       their box, so cuts across each joint are 0.14 um apart. The ring command keeps
+       0.18 um there. The collector's 9.9 um sides hold 28 cuts at 0.275 um, where the
+       reference's single lowering of the count leaves 29 at 0.105 um.
    * - DR-2
      - serious
      - ngspice's $& substitution keeps six digits, so a data edge at 3 ns moves in 10 fs

@@ -1,12 +1,16 @@
 # ======================================================================
 # contacts.py  contact arrays drawn as Magic Tcl
 # ======================================================================
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 from sorrel import rules as rulebook
 from sorrel.errors import SorrelError
 
-GRID = 5  # nm
+GRID = 5                    # nm
+LI1_ENCLOSURE = 0.08        # um of li1 beyond a licon array, along one axis (li.5)
+EXTENT_LIMIT = 100.0        # um, the longest side of one array's box
+COORDINATE_LIMIT = 10000.0  # um
 
 
 @dataclass(frozen=True)
@@ -25,6 +29,7 @@ class Contact:
     minor: float      # enclosure along the other
     major_rule: str
     minor_rule: str
+    minor_what: str = "enclosure"
 
 
 # ----------------------------------------------------------------------
@@ -36,14 +41,28 @@ CUTS = {
     "mcon":  Cut(0.17, 0.19, "ct.1_a", "ct.1_b", "ct.2"),
 }
 
+# Neither rule file asks for tap around a tap cut across its licon.7 axis.
+# The 0.06 um kept there lets a diffusion butt the tap (licon.5b).
+BUTTING = "space to butting diffusion"
 CONTACTS = {
     "ndiffc":       Contact("licon", 0.06, 0.06, "licon.5c", "licon.5a"),
     "pdiffc":       Contact("licon", 0.06, 0.06, "licon.5c", "licon.5a"),
-    "psubdiffcont": Contact("licon", 0.12, 0.06, "licon.7",  "licon.5b"),
-    "nsubdiffcont": Contact("licon", 0.12, 0.06, "licon.7",  "licon.5b"),
+    "psubdiffcont": Contact("licon", 0.12, 0.06, "licon.7",  "licon.5b", BUTTING),
+    "nsubdiffcont": Contact("licon", 0.12, 0.06, "licon.7",  "licon.5b", BUTTING),
     "polycont":     Contact("licon", 0.08, 0.05, "licon.8a", "licon.8"),
     "viali":        Contact("mcon",  0.09, 0.09, "m1.5",     "791_m1.4"),
 }
+
+# licon takes its Magic contact type from the layer under it
+UNDER_LICON = {
+    "ndiff":    "ndiffc",
+    "pdiff":    "pdiffc",
+    "psubdiff": "psubdiffcont",
+    "nsubdiff": "nsubdiffcont",
+    "poly":     "polycont",
+}
+DEFAULT_UNDER = "ndiff"
+CUT_NAMES = ["licon", "mcon", *CONTACTS]
 
 
 # ----------------------------------------------------------------------
@@ -61,6 +80,7 @@ class Array:
     size: float
     pitch: float
     enclosure: tuple  # x, y in um
+    li1: tuple = ()   # li1 box over a licon array, um
 
     @property
     def cuts(self):
@@ -79,6 +99,8 @@ class Array:
         lines = []
         for cut in self.cuts:
             lines += [box_tcl(cut), f"paint {self.layer}"]
+        if self.li1:
+            lines += [box_tcl(self.li1), "paint locali"]
         return "\n".join(lines) + "\n"
 
 
@@ -95,6 +117,10 @@ def um(value):
 
 
 def on_grid(value, what):
+    if not math.isfinite(value):
+        raise SorrelError(f"{what} {value} is not a finite number")
+    if abs(value) > COORDINATE_LIMIT:
+        raise SorrelError(f"{what} {value:g} um is beyond {COORDINATE_LIMIT:g} um")
     exact = value * 1000
     if abs(exact - round(exact / GRID) * GRID) > 1e-3:
         raise SorrelError(f"{what} {value} um is off the {GRID} nm grid")
@@ -105,13 +131,20 @@ def on_grid(value, what):
 # Rule checks
 # ----------------------------------------------------------------------
 
-def contact_type(layer, rules):
+def contact_type(layer, rules, under=None):
+    if layer == "licon":
+        under = under or DEFAULT_UNDER
+        name = UNDER_LICON.get(rules.types.get(under))
+        if name is None:
+            raise SorrelError(f"licon cannot sit on {under}; the layers under licon are "
+                              f"{', '.join(UNDER_LICON)}")
+        return name
+    if under is not None:
+        raise SorrelError(f"a layer under the cut is chosen for licon only, not for {layer}")
     name = rules.types.get(layer)
-    if name is None:
-        raise SorrelError(f"unknown layer {layer} (no such type in Magic's sky130A tech)")
     if name not in CONTACTS:
-        raise SorrelError(f"{layer} is not a contact type that sorrel draws "
-                          f"({', '.join(CONTACTS)})")
+        raise SorrelError(f"{layer} is not a cut layer that sorrel draws; "
+                          f"the names are {', '.join(CUT_NAMES)}")
     return name
 
 
@@ -122,10 +155,12 @@ def check_defaults(name, rules, enclosure=None):
     if cut.greatest:
         rulebook.check(rules, cut.greatest, cut.size, f"{contact.cut} size", at_most=True)
     rulebook.check(rules, cut.space_rule, cut.space, f"{contact.cut} space")
+    if contact.cut == "licon":
+        rulebook.check(rules, "li.5", LI1_ENCLOSURE, "li1 enclosure of licon")
 
     major, minor = (max(enclosure), min(enclosure)) if enclosure else (contact.major, contact.minor)
     rulebook.check(rules, contact.major_rule, major, f"{name} enclosure")
-    rulebook.check(rules, contact.minor_rule, minor, f"{name} enclosure")
+    rulebook.check(rules, contact.minor_rule, minor, f"{name} {contact.minor_what}")
 
 
 # ----------------------------------------------------------------------
@@ -140,17 +175,23 @@ def count(extent, size, space, enclosure):
     return cuts
 
 
+def shortfall(width, height, size, enclosure):
+    """How much the box lacks for one cut, summed over both axes, nm."""
+    return sum(max(0, size + 2 * nm(margin) - extent)
+               for extent, margin in zip((width, height), enclosure))
+
+
 def offset(extent, cuts, size, space):
     # Centre, then snap down to the grid. The far margin takes the odd 5 nm.
     slack = extent - cuts * size - (cuts - 1) * space
     return slack // (2 * GRID) * GRID
 
 
-def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None):
+def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None, under=None):
     """Contact array of LAYER centred in the box. axis names the axis that
     takes the larger enclosure; without it the one giving more cuts is used."""
     rules = rules or rulebook.load()
-    name = contact_type(layer, rules)
+    name = contact_type(layer, rules, under)
     contact = CONTACTS[name]
     cut = CUTS[contact.cut]
     check_defaults(name, rules, enclosure)
@@ -161,6 +202,9 @@ def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None):
     if right <= left or top <= bottom:
         raise SorrelError(f"box {x0} {y0} {x1} {y1} is empty")
     width, height = right - left, top - bottom
+    if max(width, height) > nm(EXTENT_LIMIT):
+        raise SorrelError(f"box side {um(max(width, height)):.3f} um is over the "
+                          f"{EXTENT_LIMIT:g} um that one array may span")
     size, space = nm(cut.size), nm(cut.space)
 
     # enclosure choices, y first so a tie takes the larger one along y
@@ -186,11 +230,12 @@ def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None):
             best = (rows, cols, (enclose_x, enclose_y))
     rows, cols, chosen = best
     if rows * cols == 0:
+        chosen = min(choices, key=lambda choice: shortfall(width, height, size, choice))
         need = [f"{um(size + 2 * nm(value)):.3f}" for value in chosen]
         raise SorrelError(f"{name} box {um(width):.3f} x {um(height):.3f} um holds no cut "
                           f"(one cut needs {need[0]} x {need[1]} um)")
 
-    return Array(
+    array = Array(
         layer=name,
         box=(um(left), um(bottom), um(right), um(top)),
         rows=rows,
@@ -201,6 +246,21 @@ def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None):
         pitch=um(size + space),
         enclosure=chosen,
     )
+    if contact.cut == "licon":
+        array = replace(array, li1=li1_box(array))
+    return array
+
+
+def li1_box(array):
+    # li.5 asks its 0.08 um on one of two adjacent edges only, so li1 runs
+    # past the cuts along the axis of the larger enclosure and is flush along
+    # the other, as the kit's cells draw it. Inside a tap ring it then stays
+    # within the tap, and the li1 of neighbouring arrays leaves no notch.
+    x0, y0, x1, y1 = array.bounds()
+    grow = nm(LI1_ENCLOSURE)
+    if array.enclosure[0] > array.enclosure[1]:
+        return (um(nm(x0) - grow), y0, um(nm(x1) + grow), y1)
+    return (x0, um(nm(y0) - grow), x1, um(nm(y1) + grow))
 
 
 # ----------------------------------------------------------------------
@@ -209,7 +269,7 @@ def plan(layer, x0, y0, x1, y1, axis=None, enclosure=None, rules=None):
 
 def summary(array):
     box = " ".join(f"{value:.3f}" for value in array.box)
-    return "\n".join([
+    lines = [
         f"# {array.layer} array in box {box} um",
         f"# rows       {array.rows}",
         f"# columns    {array.cols}",
@@ -217,20 +277,26 @@ def summary(array):
         f"# y offset   {array.y_offset:.3f} um",
         f"# pitch      {array.pitch:.3f} um",
         f"# enclosure  {array.enclosure[0]:.3f} x {array.enclosure[1]:.3f} um",
-    ]) + "\n"
+    ]
+    if array.li1:
+        lines.append(f"# li1        {' '.join(f'{value:.3f}' for value in array.li1)} um")
+    return "\n".join(lines) + "\n"
 
 
 def register(subparsers):
     parser = subparsers.add_parser("contacts", help="contact array in a box, as Magic Tcl")
     parser.add_argument("layer", metavar="LAYER",
-                        help="Magic contact type (ndiffc, pdiffc, psubdiffcont, "
-                             "nsubdiffcont, polycont, viali or mcon)")
+                        help="cut layer: licon or mcon, or a Magic contact type "
+                             "(ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali)")
+    parser.add_argument("--on", metavar="LAYER", dest="under",
+                        help=f"layer under a licon array: {', '.join(UNDER_LICON)} "
+                             f"or a Magic alias such as ptap (default {DEFAULT_UNDER})")
     parser.add_argument("--box", nargs=4, type=float, required=True,
                         metavar=("X0", "Y0", "X1", "Y1"), help="box in um")
     parser.set_defaults(func=run)
 
 
 def run(args):
-    array = plan(args.layer, *args.box)
+    array = plan(args.layer, *args.box, under=args.under)
     print(summary(array) + array.tcl(), end="")
     return 0

@@ -70,14 +70,12 @@ def plan_ring(x0, y0, x1, y1, width, tap_type="p", rules=None):
     for name in (tap.diffusion, tap.contact, "locali", "nwell"):
         rules.magic_type(name)
 
-    # defaults against their rules
-    contact = contacts.CONTACTS[tap.contact]
+    # Defaults against their rules. Cuts of neighbouring arrays are at least
+    # the two enclosures apart (0.18 um), more than the licon space.
     contacts.check_defaults(tap.contact, rules)
     rulebook.check(rules, tap.implant_rule, IMPLANT, f"{tap.implant} enclosure of tap")
-    rulebook.check(rules, "diff/tap.10", WELL, "nwell enclosure of n tap")
-    rulebook.check(rules, "li.5", contact.major, "li1 enclosure of tap licon")
-    rulebook.check(rules, "licon.2", contact.major + contact.minor,
-                   "tap licon space between arrays")
+    if tap_type == "n":
+        rulebook.check(rules, "diff/tap.10", WELL, "nwell enclosure of n tap")
 
     # geometry in nm
     left, bottom = contacts.on_grid(x0, "inner x0"), contacts.on_grid(y0, "inner y0")

@@ -62,6 +62,7 @@ class Rules:
     values: dict = field(default_factory=dict)   # rule name to um
     layers: dict = field(default_factory=dict)   # layer name to (layer, datatype)
     types: dict = field(default_factory=dict)    # Magic type or alias to type
+    cif_layers: set = field(default_factory=set) # GDS layer names of Magic's output
     sources: dict = field(default_factory=dict)  # rule name to file
 
     def __getitem__(self, name):
@@ -69,8 +70,13 @@ class Rules:
 
     def magic_type(self, name):
         if name not in self.types:
-            raise SorrelError(f"Magic tech has no type {name}")
+            raise SorrelError(f"{name} is not a type of Magic's sky130A tech")
         return self.types[name]
+
+    def cif_layer(self, name):
+        if name not in self.cif_layers:
+            raise SorrelError(f"{name} is not a GDS layer of Magic's sky130A output")
+        return name
 
 
 # ----------------------------------------------------------------------
@@ -201,7 +207,7 @@ def read_tech(path):
                 raise SorrelError(f"rule {rule} in {path} has no number ({token!r})")
             found.append(int(token) / 1000)
         values[rule] = agreed(rule, found, path)
-    return values, tech_types(text, path)
+    return values, tech_types(text, path), cif_layers(text, path)
 
 
 def tech_types(text, path):
@@ -214,6 +220,17 @@ def tech_types(text, path):
         for name in names:
             types[name] = names[0]
     return types
+
+
+def cif_layers(text, path):
+    names = set()
+    for line in section(text, "cifoutput", path):
+        found = re.match(r"\s*layer\s+(\w+)\s", line)
+        if found:
+            names.add(found.group(1))
+    if not names:
+        raise SorrelError(f"Magic tech {path} cifoutput section names no layer")
+    return names
 
 
 # ----------------------------------------------------------------------
@@ -232,7 +249,7 @@ def load(deck=None, tech=None):
 def cached(deck, tech, stamps):
     rules = Rules()
     deck_values, rules.layers = read_deck(deck)
-    tech_values, rules.types = read_tech(tech)
+    tech_values, rules.types, rules.cif_layers = read_tech(tech)
     rules.values = {**deck_values, **tech_values}
     rules.sources = {**{name: deck for name in deck_values},
                      **{name: tech for name in tech_values}}

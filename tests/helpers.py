@@ -1,6 +1,8 @@
 # ======================================================================
 # helpers.py  shared pieces of the command tests
 # ======================================================================
+from math import ceil
+
 from sorrel.cli import main
 
 
@@ -20,3 +22,11 @@ def fake_tool(folder, name, script):
     program.write_text("#!/bin/sh\n" + script)
     program.chmod(0o755)
     return folder
+
+
+def reference_count(extent, size, space, enclosure):
+    """Cuts along one axis as the reference counts them, lowered once at most."""
+    count = ceil(extent / (size + space))
+    if (extent - count * size - (count - 1) * space) / 2 < enclosure:
+        count -= 1
+    return count

@@ -1,9 +1,8 @@
 # ======================================================================
 # test_contacts.py  contact array arithmetic and command
 # ======================================================================
-from math import ceil
-
 import pytest
+from helpers import fails_in_one_line, reference_count
 
 from sorrel import cli, contacts, rules
 from sorrel.errors import SorrelError
@@ -103,13 +102,6 @@ def test_mcon_at_ct2_space(kit):
     assert emitter.x_offset == 0.175
 
 
-def reference_count(extent, size, space, enclosure):
-    count = ceil(extent / (size + space))
-    if (extent - count * size - (count - 1) * space) / 2 < enclosure:
-        count -= 1
-    return count
-
-
 def test_count_lowered_until_margin_holds(kit):
     # 0.70 um along y at 0.12: 3 cuts overflow, 2 leave (0.70 - 0.51) / 2 = 0.095,
     # still below 0.12, so one more comes off and 1 cut leaves 0.265.
@@ -146,10 +138,76 @@ def test_off_grid_box(kit):
 
 
 def test_unknown_and_wrong_layers(kit):
-    with pytest.raises(SorrelError, match="unknown layer licon"):
-        plan("licon", 0, 0, 1.0, 1.0, kit=kit)
-    with pytest.raises(SorrelError, match="not a contact type"):
-        plan("metal1", 0, 0, 1.0, 1.0, kit=kit)
+    for layer in ("nolayer", "metal1", "via"):
+        with pytest.raises(SorrelError) as caught:
+            plan(layer, 0, 0, 1.0, 1.0, kit=kit)
+        assert layer in str(caught.value)
+        assert "licon, mcon" in str(caught.value)
+
+
+def test_cut_layer_under_licon(kit):
+    # licon takes its contact type from the layer under it, ndiff by default
+    assert plan("licon", 0, 0, 1.0, 1.0, kit=kit).layer == "ndiffc"
+    for under, contact in (("pdiff", "pdiffc"), ("ptap", "psubdiffcont"),
+                           ("nsubdiff", "nsubdiffcont"), ("poly", "polycont")):
+        assert plan("licon", 0, 0, 1.0, 1.0, under=under, kit=kit).layer == contact
+    with pytest.raises(SorrelError, match="ndiff, pdiff, psubdiff, nsubdiff, poly"):
+        plan("licon", 0, 0, 1.0, 1.0, under="metal1", kit=kit)
+    with pytest.raises(SorrelError, match="licon only"):
+        plan("mcon", 0, 0, 1.0, 1.0, under="poly", kit=kit)
+    with pytest.raises(SorrelError, match="licon only"):
+        plan("ndiffc", 0, 0, 1.0, 1.0, under="poly", kit=kit)
+
+
+def test_no_cut_names_the_closest_orientation(kit):
+    # 0.40 x 0.28 tap: 0.12 along x needs 0.41 x 0.29 (0.02 um short in all),
+    # 0.12 along y needs 0.29 x 0.41 (0.13 um short)
+    with pytest.raises(SorrelError, match=r"one cut needs 0\.410 x 0\.290 um"):
+        plan("psubdiffcont", 0, 0, 0.40, 0.28, kit=kit)
+    with pytest.raises(SorrelError, match=r"one cut needs 0\.290 x 0\.410 um"):
+        plan("psubdiffcont", 0, 0, 0.28, 0.40, kit=kit)
+
+
+@pytest.mark.parametrize("box, message", [
+    ((0, 0, float("nan"), 1.0), "finite"),
+    ((0, float("inf"), 1.0, 1.0), "finite"),
+    ((float("-inf"), 0, 1.0, 1.0), "finite"),
+    ((0, 0, 100.005, 1.0), "100 um"),
+    ((0, 0, 1.0, 100.005), "100 um"),
+    ((-1e6, 0, -1e6 + 1.0, 1.0), "10000 um"),
+])
+def test_numbers_out_of_bounds(kit, box, message):
+    with pytest.raises(SorrelError, match=message):
+        plan("ndiffc", *box, kit=kit)
+
+
+def test_largest_box_plans(kit):
+    array = plan("ndiffc", 0, 0, 100.0, 0.5, kit=kit)
+    assert array.cols == 294
+
+
+def test_li1_around_licon_arrays(kit):
+    # cuts from 0.085 to 3.315 um; li1 0.08 um beyond them along y, the axis
+    # that a tie of enclosures gives, and flush along x
+    emitter = plan("pdiffc", 0, 0, 3.4, 3.4, kit=kit)
+    assert emitter.li1 == (0.085, 0.005, 3.315, 3.395)
+    assert emitter.tcl().endswith("box 0.085um 0.005um 3.315um 3.395um\npaint locali\n")
+
+    # a 2.0 x 0.6 tap takes 0.12 along y: li1 from 0.215 - 0.08 to 0.385 + 0.08
+    wide = plan("psubdiffcont", 0, 0, 2.0, 0.6, kit=kit)
+    assert wide.li1 == (0.065, 0.135, 1.935, 0.465)
+    tall = plan("psubdiffcont", 0, 0, 0.6, 2.0, kit=kit)
+    assert tall.li1 == (0.135, 0.065, 0.465, 1.935)
+    assert plan("mcon", 0, 0, 1.0, 0.5, kit=kit).li1 == ()
+    assert "locali" not in plan("mcon", 0, 0, 1.0, 0.5, kit=kit).tcl()
+
+
+def test_tap_rules_by_name(kit):
+    # licon.7 holds the tap's enclosure; licon.5b is a space to butting diffusion
+    tap = contacts.CONTACTS["psubdiffcont"]
+    assert (tap.major, tap.major_rule) == (0.12, "licon.7")
+    with pytest.raises(SorrelError, match="space to butting diffusion 0.050 um is below rule licon.5b"):
+        plan("psubdiffcont", 0, 0, 1.0, 1.0, enclosure=(0.12, 0.05), kit=kit)
 
 
 def test_enclosure_below_rule(kit):
@@ -172,7 +230,33 @@ def test_command_prints_summary_then_tcl(capsys):
     assert "# x offset   0.170 um" in lines
     tcl = [line for line in lines if not line.startswith("#")]
     assert tcl[:2] == ["box 0.380um 0.655um 0.550um 0.825um", "paint ndiffc"]
-    assert len(tcl) == 6
+    assert tcl[6:] == ["box 0.380um 0.575um 1.230um 0.905um", "paint locali"]
+    assert len(tcl) == 8
+
+
+def test_licon_as_typed(capsys):
+    # the reference's 3.4 um emitter: 10 x 10 cuts at 0.085 um
+    assert cli.main(["contacts", "licon", "--box", "0", "0", "3.4", "3.4"]) == 0
+    out = capsys.readouterr().out
+    for line in ("# rows       10", "# columns    10", "# x offset   0.085 um", "# y offset   0.085 um"):
+        assert line in out.splitlines()
+    assert out.count("paint ndiffc") == 100
+    assert cli.main(["contacts", "licon", "--on", "poly", "--box", "0", "0", "0.4", "0.4"]) == 0
+    assert "paint polycont" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [
+    ["contacts", "licon", "--box", "0", "0", "nan", "1"],
+    ["contacts", "licon", "--box", "0", "0", "inf", "1"],
+    ["contacts", "licon", "--box", "0", "0", "1e6", "1"],
+    ["contacts", "licon", "--on", "metal1", "--box", "0", "0", "1", "1"],
+    ["contacts", "via", "--box", "0", "0", "1", "1"],
+    ["ring", "tap", "--inner", "nan", "2", "--width", "1"],
+    ["ring", "tap", "--inner", "2", "2", "--width", "inf"],
+    ["ring", "tap", "--inner", "1e6", "2", "--width", "1"],
+])
+def test_command_bad_numbers_and_names(capsys, argv):
+    fails_in_one_line(capsys, argv)
 
 
 def test_command_errors_write_no_tcl(capsys):

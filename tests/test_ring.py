@@ -9,6 +9,7 @@ import struct
 import subprocess
 
 import pytest
+from helpers import reference_count
 
 from sorrel import cli, contacts, paths, ring, rules
 from sorrel.contacts import box_tcl
@@ -121,6 +122,41 @@ def test_cuts_of_neighbouring_arrays_keep_licon_space(kit):
     for (place, first), (other, second) in itertools.combinations(cuts, 2):
         if place != other:
             assert gap(first, second) >= 0.17 - 1e-9, (place, other, first, second)
+
+
+def test_tall_ring_by_hand(kit):
+    # inner 2.0 x 5.4 um, width 0.8 um
+    # left and right, 0.8 x 5.4 at 0.12 along y: 15 rows leave (5.4 - 29 * 0.17) / 2 = 0.235,
+    #   3 columns overflow 0.8, 2 leave (0.8 - 3 * 0.17) / 2 = 0.145
+    # bottom and top, 2.0 x 0.8 at 0.12 along x: 6 columns leave 0.065, 5 leave 0.235;
+    #   2 rows leave 0.145
+    # corners, 0.8 x 0.8: 2 x 2 at 0.145 either way
+    tall = ring.plan_ring(0, 0, 2.0, 5.4, 0.8, rules=kit)
+    for place in ("left", "right"):
+        side = tall.arrays[place]
+        assert (side.rows, side.cols, side.x_offset, side.y_offset) == (15, 2, 0.145, 0.235)
+    for place in ("bottom", "top"):
+        side = tall.arrays[place]
+        assert (side.rows, side.cols, side.x_offset, side.y_offset) == (2, 5, 0.235, 0.145)
+    for place in ("lower left", "lower right", "upper left", "upper right"):
+        corner = tall.arrays[place]
+        assert (corner.rows, corner.cols, corner.x_offset, corner.y_offset) == (2, 2, 0.145, 0.145)
+    assert tall.arrays["left"].cuts[0] == (-0.655, 0.235, -0.485, 0.405)
+    assert tall.outer == (-0.8, -0.8, 2.8, 6.2)
+
+
+def test_collector_sides_by_hand(kit):
+    # 9.9 um sides at 0.12: 30 cuts overflow, 29 leave (9.9 - 57 * 0.17) / 2 = 0.105,
+    # below 0.12, and 28 leave (9.9 - 55 * 0.17) / 2 = 0.275. The reference lowers
+    # the count once and stops at 29.
+    assert reference_count(9.9, 0.17, 0.17, 0.12) == 29
+    _, _, collector = reference_rings(kit)
+    for place in ("left", "right"):
+        side = collector.arrays[place]
+        assert (side.rows, side.y_offset) == (28, 0.275)
+    for place in ("bottom", "top"):
+        side = collector.arrays[place]
+        assert (side.cols, side.x_offset) == (28, 0.275)
 
 
 def test_non_square_ring_both_orientations(kit):

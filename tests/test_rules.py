@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sorrel import contacts, paths, rules
+from sorrel import contacts, paths, ring, rules
 from sorrel.errors import SorrelError
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/rules/mutations.toml").read_text())
@@ -74,8 +74,15 @@ def test_contact_types_named_by_magic():
     for name in contacts.CONTACTS:
         assert found.magic_type(name) == name
     assert found.magic_type("mcon") == "viali"
-    with pytest.raises(SorrelError, match="no type"):
+    with pytest.raises(SorrelError, match="licon is not a type of Magic's sky130A tech"):
         found.magic_type("licon")
+
+
+def test_mask_hint_layers_named_by_magic():
+    found = rules.load()
+    assert {"NSDM", "PSDM", "HVTP", "NPC", "STDCELL"} <= found.cif_layers
+    with pytest.raises(SorrelError, match="HVTPP is not a GDS layer"):
+        found.cif_layer("HVTPP")
 
 
 # ----------------------------------------------------------------------
@@ -112,3 +119,10 @@ def test_default_below_rule_stops_plan(tmp_path, case):
     found = rules.load(**mutated(tmp_path, case))
     with pytest.raises(SorrelError, match=case["error"]):
         contacts.plan(case["layer"], 0, 0, 2.0, 2.0, rules=found)
+
+
+@pytest.mark.parametrize("case", CASES["ring"], ids=lambda case: case["name"])
+def test_default_below_rule_stops_ring(tmp_path, case):
+    found = rules.load(**mutated(tmp_path, case))
+    with pytest.raises(SorrelError, match=case["error"]):
+        ring.plan_ring(0, 0, 2.0, 2.0, 1.0, case["tap"], rules=found)

@@ -1,6 +1,7 @@
 # Each case copies the kit's rule file, replaces every `find` with `replace`
 # and expects the error to name `error`. Cases under [[load]] must stop the
-# rule reader; cases under [[plan]] must stop a contact plan of `layer`.
+# rule reader, cases under [[plan]] a contact plan of `layer`, and cases
+# under [[ring]] a tap ring of type `tap`.
 
 [[load]]
 name    = "ct.2 renamed"
@@ -94,3 +95,67 @@ find    = "min. mcon spacing : 0.19um"
 replace = "min. mcon spacing : 0.20um"
 layer   = "mcon"
 error   = "below rule ct.2"
+
+[[plan]]
+name    = "ct.1_b below the mcon size"
+file    = "deck"
+find    = "maximum length of mcon : 0.17um"
+replace = "maximum length of mcon : 0.165um"
+layer   = "mcon"
+error   = "above rule ct.1_b"
+
+[[plan]]
+name    = "li.5 above the li1 default"
+file    = "deck"
+find    = "li enclosure of licon of 2 adjacent edges : 0.08um"
+replace = "li enclosure of licon of 2 adjacent edges : 0.085um"
+layer   = "ndiffc"
+error   = "below rule li.5"
+
+[[ring]]
+name    = "diff/tap.10 above the nwell default"
+file    = "tech"
+find    = "surround *nsd allnwell 180 absence_illegal"
+replace = "surround *nsd allnwell 185 absence_illegal"
+tap     = "n"
+error   = "below rule diff/tap.10"
+
+[[ring]]
+name    = "nsd.5b above the implant default"
+file    = "tech"
+find    = "nsd)/a 125 ~(*"
+replace = "nsd)/a 130 ~(*"
+tap     = "n"
+error   = "below rule nsd.5b"
+
+[[ring]]
+name    = "psd.5b above the implant default"
+file    = "tech"
+find    = "psd)/a 125 ~(*"
+replace = "psd)/a 130 ~(*"
+tap     = "p"
+error   = "below rule psd.5b"
+
+[[ring]]
+name    = "li.5 above the li1 default"
+file    = "deck"
+find    = "li enclosure of licon of 2 adjacent edges : 0.08um"
+replace = "li enclosure of licon of 2 adjacent edges : 0.085um"
+tap     = "p"
+error   = "below rule li.5"
+
+[[ring]]
+name    = "licon.2 above the licon space"
+file    = "deck"
+find    = "licon.2: min. licon spacing in periphery : 0.17um"
+replace = "licon.2: min. licon spacing in periphery : 0.175um"
+tap     = "p"
+error   = "below rule licon.2"
+
+[[ring]]
+name    = "licon.5b above the tap's space to butting diffusion"
+file    = "tech"
+find    = "nontap 60 touching_illegal"
+replace = "nontap 65 touching_illegal"
+tap     = "n"
+error   = "below rule licon.5b"
