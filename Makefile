@@ -7,7 +7,6 @@ PDK_ROOT ?= /opt/pdk
 PY       := .venv/bin/python
 SORREL   := .venv/bin/sorrel
 CONFIG   := signoff/sorrel.toml
-MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
@@ -31,7 +30,7 @@ endif
 .DEFAULT_GOAL := all
 .NOTPARALLEL: all test
 .PHONY: all test .venv cdl layout views extract signoff unit clean \
-        $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-%)
+        $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-%) $(CELLS:%=extract-%)
 
 STEPS_ALL  := cdl layout extract
 STEPS_TEST := unit cdl layout extract signoff
@@ -75,19 +74,8 @@ $(CELLS:%=cdl-%): cdl-%: .venv/.done
 
 layout: $(CELLS:%=layout-%)
 
-# Magic can finish with status 0 after a Tcl error, so the three
-# outputs are removed first and required afterwards.
 $(CELLS:%=layout-%): layout-%: .venv/.done
-	@test -f $(MAGICRC) || { echo "layout: no $(MAGICRC), set PDK_ROOT"; exit 1; }
-	@mkdir -p build/tcl build/mag build/gds build/lef
-	@rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
-	$(PY) cells/$*/layout.py build/tcl/$*.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) build/tcl/$*.tcl </dev/null
-	@missing=""; \
-	for file in build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef; do \
-	  test -s $$file || missing="$$missing $$file"; \
-	done; \
-	test -z "$$missing" || { echo "layout: Magic did not write$$missing"; exit 1; }
+	$(SORREL) layout $*
 
 views: $(CELLS:%=views-%)
 
@@ -99,8 +87,10 @@ $(CELLS:%=views-%): views-%:
 # ----------------------------------------------------------------------
 # Extraction and sign-off
 # ----------------------------------------------------------------------
-extract:
-	signoff extract $(CONFIG) $(CELLS)
+extract: $(CELLS:%=extract-%)
+
+$(CELLS:%=extract-%): extract-%: .venv/.done
+	$(SORREL) lvs $*
 
 signoff: .venv/.done
 	@echo "signoff run $(CONFIG)"; \

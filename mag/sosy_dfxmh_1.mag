@@ -664,6 +664,7 @@ rlabel locali 1105 300 1139 316 0 sa
 rlabel locali 1468 300 1502 316 0 sb
 << properties >>
 string FIXED_BBOX 0 0 1748 544
+string generator cells/sosy_dfxmh_1/layout.py
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

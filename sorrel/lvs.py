@@ -1,19 +1,32 @@
 # ======================================================================
 # lvs.py  layout against schematic through signoff extract
 # ======================================================================
+import math
 import re
 import shutil
-import subprocess
 
-from sorrel import paths
+from sorrel import paths, tools
 from sorrel.errors import SorrelError, clip
 
 CONFIG = "signoff/sorrel.toml"
+TIMEOUT = 600  # s; signoff extract takes seconds on a row cell
+
+
+def seconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SorrelError(f"time-out {text} is not a number of seconds") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SorrelError(f"time-out {text} is not a positive number of seconds")
+    return value
 
 
 def register(subparsers):
     parser = subparsers.add_parser("lvs", help="match a cell's layout against its CDL")
     parser.add_argument("cell")
+    parser.add_argument("--timeout", type=seconds, default=TIMEOUT, metavar="SECONDS",
+                        help=f"time allowed to signoff extract (default {TIMEOUT} s)")
     parser.set_defaults(func=run)
 
 
@@ -57,12 +70,8 @@ def run(args):
     if not (paths.ROOT / CONFIG).is_file():
         raise SorrelError(f"missing {CONFIG}")
 
-    try:
-        result = subprocess.run([program, "extract", CONFIG, cell], cwd=paths.ROOT, stdin=subprocess.DEVNULL,
-                                capture_output=True, encoding="utf-8", errors="replace")
-    except OSError as error:
-        raise SorrelError(f"cannot run {program}: {error.strerror}") from None
-
+    result = tools.run([program, "extract", CONFIG, cell], f"signoff extract of {cell}",
+                       args.timeout, cwd=paths.ROOT)
     netlist = verdict(cell, result.returncode, result.stdout + "\n" + result.stderr)
     if not (paths.ROOT / netlist).is_file():
         raise SorrelError(f"signoff extract reported {netlist}, which does not exist")

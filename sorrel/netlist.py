@@ -4,14 +4,14 @@
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
-from sorrel import paths
+from sorrel import paths, tools
 from sorrel.errors import SorrelError, clip
 
 RCFILE = "libs.tech/xschem/xschemrc"
+TIMEOUT = 300  # s
 
 # The kit's xschemrc opens a TCP port for bespice, which the second of
 # several parallel runs cannot get, so it is switched off.
@@ -82,13 +82,7 @@ def xschem(schematic, folder):
     name = schematic.stem + ".cdl"
     command = [program, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", SETTINGS,
                "-o", str(folder), "-N", name, str(schematic)]
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, encoding="utf-8", errors="replace", timeout=300)
-    except subprocess.TimeoutExpired:
-        raise SorrelError(f"xschem did not finish netlisting {shown} in 300 s") from None
-    except OSError as error:
-        raise SorrelError(f"cannot run {program}: {error.strerror}") from None
+    result = tools.run(command, f"xschem on {shown}", TIMEOUT, cwd=folder, env=environment)
 
     output = result.stdout + "\n" + result.stderr
     if result.returncode != 0:

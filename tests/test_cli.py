@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -106,6 +107,29 @@ def test_lvs_mismatch(capsys, project, monkeypatch):
     folder = fake_tool(project / "bin", "signoff", f"echo 'FAIL  {CELL}: {reason}'\nexit 1\n")
     monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
     assert fails_in_one_line(capsys, ["lvs", CELL]).strip() == f"sorrel: error: {CELL}: {reason}"
+
+
+def test_lvs_times_out(capsys, project, monkeypatch):
+    # the stand-in's child keeps the pipes open, as Magic under signoff would
+    folder = fake_tool(project / "bin", "signoff", "sleep 30 &\nwait\n")
+    monkeypatch.setenv("PATH", str(folder) + os.pathsep + os.environ["PATH"])
+    start = time.monotonic()
+    message = fails_in_one_line(capsys, ["lvs", CELL, "--timeout", "1"])
+    assert f"signoff extract of {CELL} did not finish in 1 s" in message
+    assert time.monotonic() - start < 10
+
+
+@pytest.mark.parametrize("value", ["0", "-5", "nan", "inf", "x"])
+def test_lvs_bad_timeout(capsys, project, value):
+    fails_in_one_line(capsys, ["lvs", CELL, "--timeout", value])
+
+
+def test_make_extract_goes_through_sorrel_lvs():
+    result = subprocess.run(["make", "-n", "extract"], cwd=paths.ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHON=sys.executable), stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "sorrel lvs" in line or "signoff" in line]
+    assert commands == [f".venv/bin/sorrel lvs {cell}" for cell in paths.CELLS]
 
 
 def test_lvs_match(capsys, project, monkeypatch):

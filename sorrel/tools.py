@@ -1,0 +1,36 @@
+# ======================================================================
+# tools.py  external tool runs with a time-out
+# ======================================================================
+import os
+import signal
+import subprocess
+from dataclasses import dataclass
+
+from sorrel.errors import SorrelError
+
+
+@dataclass(frozen=True)
+class Result:
+    returncode: int
+    stdout: str
+    stderr: str
+
+
+def run(command, what, timeout, cwd=None, env=None):
+    """Run a tool to its end. A run past its time-out is killed with every
+    process that it started, so that no child keeps the pipes open."""
+    try:
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   start_new_session=True)
+    except OSError as error:
+        raise SorrelError(f"cannot run {command[0]}: {error.strerror}") from None
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise SorrelError(f"{what} did not finish in {timeout:g} s") from None
+    return Result(process.returncode,
+                  stdout.decode("utf-8", errors="replace"),
+                  stderr.decode("utf-8", errors="replace"))

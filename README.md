@@ -21,8 +21,8 @@ The targets are given in the next table.
 | target | what it does |
 |---|---|
 | `cdl` | writes build/cdl/CELL.cdl with `sorrel netlist` |
-| `layout` | runs cells/CELL/layout.py in Magic and writes build/mag, build/gds and build/lef |
-| `extract` | runs `signoff extract`, which matches each layout against its CDL |
+| `layout` | runs `sorrel layout`, which writes build/mag, build/gds and build/lef from cells/CELL/layout.py |
+| `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract` |
 | `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
 | `unit` | runs the unit tests in tests/ |
 | `views` | copies the built CDL, .mag and LEF over the committed views |
@@ -36,12 +36,17 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 
 | command | what it does |
 |---|---|
-| `sorrel contacts LAYER --box X0 Y0 X1 Y1` | prints the rows, columns and offsets of a contact array, then the Magic Tcl that draws it |
-| `sorrel ring tap --inner W H --width W` | prints the Magic Tcl of a contacted tap ring |
+| `sorrel contacts LAYER [--on LAYER] --box X0 Y0 X1 Y1` | prints the rows, columns and offsets of a contact array, then the Magic Tcl that draws it |
+| `sorrel ring tap --inner W H --width W [--type p\|n]` | prints the Magic Tcl of a contacted tap ring |
 | `sorrel netlist CELL [--out DIR]` | writes the LVS netlist of a schematic by xschem in batch |
-| `sorrel lvs CELL` | matches one layout against its CDL through `signoff extract` |
+| `sorrel layout CELL [--build DIR]` | runs the cell's generator and Magic, and writes its .mag, GDS and LEF |
+| `sorrel lvs CELL [--timeout SECONDS]` | matches one layout against its CDL through `signoff extract` (default time-out 600 s) |
 
-Contact and ring defaults are read before use from the two rule sets that sign-off runs, the KLayout deck and Magic's sky130A.tech, and a default below its rule stops the command before any Tcl is written.
+The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
+
+Contact and ring defaults are read before use from the two rule sets that sign-off runs, the KLayout deck and Magic's sky130A.tech, and a default below its rule stops the command before any Tcl is written. A tap contact's enclosure is licon.7 (0.12 um along one axis). Neither rule set asks for tap around a tap cut along the other axis, and the 0.06 um drawn there is held to licon.5b, the space from a tap cut to a butting diffusion.
+
+`sorrel layout` refuses a layer that is not a type of Magic's sky130A tech, and a mask hint that is not one of its GDS layers, before any Tcl is written. Magic prints its errors on standard error and still exits 0, so the layout step fails on any line that Magic prints there, and on a view that Magic did not write.
 
 ## 4. Sign-off
 
@@ -79,7 +84,7 @@ The repository is laid out as a cell library, with one folder for each cell and 
 
 ## 7. Committed views
 
-The CDL, .mag and LEF views are committed, and on every run signoff's rebuilt check compares them with the views just built. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout views`. GDS and extraction results are never committed.
+The CDL, .mag and LEF views are committed, and on every run signoff's rebuilt check compares them with the views just built. Each view names its source: the CDL in its first comment, the .mag in its generator property, and the LEF in its first line. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout views`. GDS and extraction results are never committed.
 
 ## 8. Packages
 
