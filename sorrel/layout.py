@@ -184,7 +184,7 @@ def run(args):
     views = [folder / "mag" / f"{cell}.mag", folder / "gds" / f"{cell}.gds",
              folder / "lef" / f"{cell}.lef"]
 
-    # Magic writes over nothing it is asked for, so stale views go first
+    # stale views go first, so that one Magic did not write cannot pass
     for view in views:
         view.unlink(missing_ok=True)
     script = folder / "tcl" / f"{cell}.tcl"
