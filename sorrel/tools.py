@@ -4,16 +4,8 @@
 import os
 import signal
 import subprocess
-from dataclasses import dataclass
 
 from sorrel.errors import SorrelError
-
-
-@dataclass(frozen=True)
-class Result:
-    returncode: int
-    stdout: str
-    stderr: str
 
 
 def run(command, what, timeout, cwd=None, env=None):
@@ -31,6 +23,6 @@ def run(command, what, timeout, cwd=None, env=None):
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
         raise SorrelError(f"{what} did not finish in {timeout:g} s") from None
-    return Result(process.returncode,
-                  stdout.decode("utf-8", errors="replace"),
-                  stderr.decode("utf-8", errors="replace"))
+    return subprocess.CompletedProcess(command, process.returncode,
+                                       stdout.decode("utf-8", errors="replace"),
+                                       stderr.decode("utf-8", errors="replace"))

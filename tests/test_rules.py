@@ -83,6 +83,8 @@ def test_mask_hint_layers_named_by_magic():
     assert {"NSDM", "PSDM", "HVTP", "NPC", "STDCELL"} <= found.cif_layers
     with pytest.raises(SorrelError, match="HVTPP is not a GDS layer"):
         found.cif_layer("HVTPP")
+    with pytest.raises(SorrelError, match="names no layer"):
+        rules.cif_layers("cifoutput\nstyle gdsii\n scalefactor 10 nanometers\nend\n", "probe.tech")
 
 
 # ----------------------------------------------------------------------

@@ -80,6 +80,13 @@ find    = " scalefactor 10 \n cifstyle drc"
 replace = " scalefactor 20 \n cifstyle drc"
 error   = "scalefactor"
 
+[[load]]
+name    = "cifoutput section renamed"
+file    = "tech"
+find    = "\ncifoutput\n"
+replace = "\ncif_output\n"
+error   = "no cifoutput section"
+
 [[plan]]
 name    = "licon.7 above the tap default"
 file    = "tech"
