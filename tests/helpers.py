@@ -3,6 +3,7 @@
 # ======================================================================
 from math import ceil
 
+from sorrel import paths
 from sorrel.cli import main
 
 
@@ -30,3 +31,21 @@ def reference_count(extent, size, space, enclosure):
     if (extent - count * size - (count - 1) * space) / 2 < enclosure:
         count -= 1
     return count
+
+
+def kit_cut(library, prefix, stop):
+    """Lines of a kit Liberty file from the first that starts with prefix
+    up to its closing brace, or up to the first that starts with stop."""
+    lines, depth = [], 0
+    with open(paths.kit_file(library)) as kit:
+        for line in kit:
+            if not lines and not line.lstrip().startswith(prefix):
+                continue
+            if stop and line.lstrip().startswith(stop):
+                break
+            lines.append(line)
+            depth += line.count("{") - line.count("}")
+            if depth == 0:
+                break
+    assert lines, f"{prefix} not found in {library}"
+    return "".join(lines)

@@ -1,0 +1,3 @@
+cell ("sosy_dfxmh_1") {
+    area : 23.772800000;
+}

@@ -1,0 +1,14 @@
+library ("sosy_dfxmh_1__tt_025C_1v80") {
+    cell ("sosy_dfxmh_1") {
+        pin ("Q") {
+            timing () {
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000");
+                    index_2("0.0005000000, 0.0013104500, 0.0034345500");
+                    values("0.2000000000, 0.3000000000, 0.4000000000", \
+                        "0.2100000000, 0.3100000000");
+                }
+            }
+        }
+    }
+}
