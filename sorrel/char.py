@@ -1,0 +1,725 @@
+# ======================================================================
+# char.py  cell characterisation into Liberty by ngspice
+# ======================================================================
+import json
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sorrel import corners as corner_table
+from sorrel import liberty, measure, paths, spice
+from sorrel.errors import SorrelError
+
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+NS, PF, PJ = 1e-9, 1e-12, 1e-12
+STEP = 10e-12            # largest step of every transient
+RAMP_SHARE = 0.6         # 20% to 80% of a straight ramp
+DATA_SLEW = 0.1224745    # ns, slew of D where D is not an index
+CONSTRAINT_LOAD = 0.0005  # pF on Q in constraint and pulse runs
+PUSH_OUT = 1.10          # a captured edge may be 10% slower than settled
+SETTLED = 0.01           # share of the supply that counts as a rail
+TOLERANCE = 0.05e-12     # s, final bracket of every bisection
+WIDENINGS = 10           # fourfold widenings of a bracket before giving up
+WIDE = {"setup": (-1.5 * NS, 2.5 * NS), "hold": (-1.5 * NS, 2.5 * NS), "pulse": (0.0, 3.0 * NS)}
+
+
+@dataclass(frozen=True)
+class Stages:
+    """Nets of a flip-flop that the benches preset and judge: the first
+    stage's output, and the true and complement node of each latch."""
+    first: str
+    master: tuple
+    slave: tuple
+
+
+# a latch node holds the value of the state that it follows
+CELL_NETS = {
+    "sosy_dfxmh_1": Stages(first="q", master=("xdut.mb", "xdut.ma"), slave=("xdut.sa", "xdut.sb")),
+}
+
+GROUPS = ["delay", "constraint", "pulse", "static", "energy"]
+
+# transients of each group at one corner, for planning jobs
+COST = {"delay": 49, "constraint": 180, "pulse": 30, "static": 12, "energy": 28}
+
+
+def ramp(slew_ns):
+    """Full 0% to 100% time of a straight ramp whose 20% to 80% slew is given."""
+    return slew_ns * NS / RAMP_SHARE
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise SorrelError(f"{netlist} has no subcircuit {cell}")
+
+
+def deck(cell, corner, netlist):
+    ports = subckt_ports(netlist, cell)
+    nodes = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise SorrelError(f"{cell} in {netlist} has ports that the bench cannot drive: {' '.join(unknown)}")
+    missing = [port for port in nodes if port not in ports]
+    if missing:
+        raise SorrelError(f"{cell} in {netlist} lacks ports {' '.join(missing)}")
+    stages = CELL_NETS[cell]
+    nodeset = []
+    for true, complement in (stages.master, stages.slave):
+        name = "master" if (true, complement) == stages.master else "slave"
+        nodeset += [f"v({true})={{{name}*vdd}}", f"v({complement})={{(1-{name})*vdd}}"]
+    lines = [
+        f"* sorrel char {cell} {corner.name}",
+        f".lib \"{paths.kit_file(MODELS)}\" {corner.process}",
+        f".include \"{Path(netlist).resolve()}\"",
+        f".temp {corner.temp!r}",
+        f".param vdd={corner.vdd!r} master=0 slave=0",
+        ".options noinit",
+        "VPWR vpwr 0 {vdd}",
+        "VCLK clk 0 pwl(0 0 1 0)",
+        "VD d 0 pwl(0 0 1 0)",
+        f"XDUT {' '.join(nodes[port] for port in ports)} {cell}",
+        "CLOAD q 0 1e-15",
+        ".nodeset " + " ".join(nodeset),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    """One held-open ngspice session with the cell, a straight-ramp driver
+    on CLK and D, and a load on Q."""
+
+    def __init__(self, cell, corner, netlist, folder, timeout=spice.TIMEOUT):
+        self.cell = cell
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.stages = CELL_NETS[cell]
+        self.transients = 0
+        self.session = spice.Session(deck(cell, corner, netlist), folder, timeout)
+
+    def close(self):
+        self.session.close()
+
+    def run(self, clock, data, load, stop, extra=()):
+        """A transient with CLK and D as pwl points (time, volts) and load
+        in farads; returns the waveforms of the ports and the supply."""
+        self.session.command(f"alter @vclk[pwl] = {spice.pwl(clock)}",
+                             f"alter @vd[pwl] = {spice.pwl(data)}",
+                             f"alter cload = {spice.number(load)}")
+        self.transients += 1
+        vectors = ["v(clk)", "v(d)", "v(q)", "i(vpwr)", "i(vclk)", "i(vd)"] + list(extra)
+        return self.session.tran(STEP, stop, vectors)
+
+    def op(self, clock, data, master, slave):
+        self.session.command(f"alterparam master={master}", f"alterparam slave={slave}", "reset",
+                             f"alter @vclk[pwl] = {spice.pwl([(0, clock), (1, clock)])}",
+                             f"alter @vd[pwl] = {spice.pwl([(0, data), (1, data)])}")
+        return self.session.op(["v(q)", "i(vpwr)", f"v({self.stages.master[0]})", f"v({self.stages.slave[0]})"])
+
+
+def levels(vdd, start, edges):
+    """pwl points of a digital input: a starting level, then each edge as
+    (start time, full ramp time), each edge toggling the level."""
+    level = start
+    points = [(0.0, level * vdd)]
+    for begin, length in edges:
+        if begin < points[-1][0] or length <= 0:
+            raise SorrelError(f"input edges overlap at {begin:.4g} s")
+        if begin > points[-1][0]:
+            points.append((begin, level * vdd))
+        level = 1 - level
+        points.append((begin + length, level * vdd))
+    return points
+
+
+def settled(waves, net, when, value, vdd, what):
+    volts = measure.value_at(waves.time, waves[f"v({net})"], when)
+    if abs(volts - value * vdd) > SETTLED * vdd:
+        raise SorrelError(f"{what}: {net} is {volts:.3f} V at {when / NS:.3f} ns, expected {value * vdd:.3f} V")
+
+
+def supply_energy(bench, waves, start, end):
+    """Energy drawn from VPWR in a window, less the leakage that the
+    window's last 10% shows once every node has settled."""
+    power = [-bench.vdd * current for current in waves["i(vpwr)"]]
+    total = measure.integral(waves.time, power, start, end)
+    tail = end - 0.1 * (end - start)
+    leakage = measure.integral(waves.time, power, tail, end) / (end - tail)
+    return total - leakage * (end - start)
+
+
+# ----------------------------------------------------------------------
+# Delay tables and the energy of Q's arcs
+# ----------------------------------------------------------------------
+
+def half_period(slew_ns, load_pf, corner):
+    """CLK phase long enough for Q to settle at this slew and load."""
+    slow = 1.0 if corner.process == "tt" else 1.8
+    return ramp(slew_ns) + slow * (1.5 * NS + 60 * NS * load_pf)
+
+
+def delay_point(bench, slew_ns, load_pf):
+    vdd, r = bench.vdd, ramp(slew_ns)
+    h = half_period(slew_ns, load_pf, bench.corner)
+    rd = ramp(DATA_SLEW)
+    start = 0.2 * NS
+
+    # CLK edges: preset Q low, then Q rises, then Q falls
+    edges = [start + k * h for k in range(6)]
+    clock = levels(vdd, 0, [(edge, r) for edge in edges[:5]])
+    data = levels(vdd, 0, [(start + 1.5 * h, rd), (start + 3.5 * h, rd)])
+    waves = bench.run(clock, data, load_pf * PF, edges[5])
+
+    results = {}
+    for rising, edge in ((True, 2), (False, 4)):
+        begin, end = edges[edge], edges[edge + 1]
+        what = f"CLK slew {slew_ns} ns, load {load_pf} pF, Q {'rise' if rising else 'fall'}"
+        settled(waves, "q", begin, 0 if rising else 1, vdd, what)
+        settled(waves, "q", end, 1 if rising else 0, vdd, what)
+        clock_time = measure.crossing(waves.time, waves["v(clk)"], 0.5 * vdd, True, begin, "CLK")
+        output_time = measure.crossing(waves.time, waves["v(q)"], 0.5 * vdd, rising, begin, "Q")
+        low, high = measure.transition(waves.time, waves["v(q)"], 0.2 * vdd, 0.8 * vdd, rising, begin, "Q")
+        energy = supply_energy(bench, waves, begin, end)
+        if rising:
+            energy -= load_pf * PF * vdd ** 2
+        key = "rise" if rising else "fall"
+        results[f"cell_{key}"] = (output_time - clock_time) / NS
+        results[f"{key}_transition"] = (high - low) / NS
+        results[f"{key}_power"] = energy / PJ
+    return results
+
+
+def delay_group(bench, guesses):
+    tables = {}
+    for i, slew in enumerate(liberty.SLEWS):
+        for j, load in enumerate(liberty.LOADS):
+            for key, value in delay_point(bench, slew, load).items():
+                tables.setdefault(key, [[None] * len(liberty.LOADS) for _ in liberty.SLEWS])[i][j] = value
+    return tables
+
+
+# ----------------------------------------------------------------------
+# Setup and hold
+# ----------------------------------------------------------------------
+
+def least_passing(passes, guess, wide, tolerance=TOLERANCE, widenings=WIDENINGS, what="bisection"):
+    """Least value at which passes() holds, for a test that fails below
+    some value and passes above it. The bracket starts two tolerances
+    wide around a guess and widens fourfold until it holds a miss and a
+    pass, or spans the wide range when there is no guess; either way
+    the bracket ends no wider than the tolerance."""
+    if guess is None or not math.isfinite(guess):
+        low, high = wide
+    else:
+        low, high = guess - tolerance, guess + tolerance
+    low_passes, high_passes = passes(low), passes(high)
+    width = high - low
+    widened = 0
+    while not (high_passes and not low_passes):
+        if widened == widenings:
+            raise SorrelError(f"{what}: no miss and pass found from {low:.4g} to {high:.4g} s")
+        widened += 1
+        width *= 4
+        if not high_passes:
+            low, low_passes = high, False
+            high = high + width
+            high_passes = passes(high)
+        else:
+            high, high_passes = low, True
+            low = low - width
+            low_passes = passes(low)
+    steps = max(0, math.ceil(math.log2((high - low) / tolerance)))
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset):
+    """One constraint transient. Setup: D takes the new value offset
+    before the CLK edge (50% points). Hold: D holds the captured value
+    and leaves it offset after the edge. Returns Q's clock-to-output
+    delay in seconds, or None where the wrong value is captured."""
+    vdd, rc, rd = bench.vdd, ramp(clock_slew_ns), ramp(data_slew_ns)
+    stages = bench.stages
+    span = 1.0 * NS + rc + rd
+    first_edge = 0.2 * NS
+    edge = first_edge + 2 * span + 2 * abs(offset)
+    clock_middle = edge + rc / 2
+    clock = levels(vdd, 0, [(first_edge, rc), ((first_edge + edge) / 2, rc), (edge, rc)])
+
+    if kind == "setup":
+        captured = 1 if data_rising else 0
+        data = levels(vdd, 1 - captured, [(clock_middle - offset - rd / 2, rd)])
+    else:
+        captured = 0 if data_rising else 1
+        preset_end = first_edge + rc + 0.5 * NS
+        data = levels(vdd, 1 - captured, [(preset_end, rd), (clock_middle + offset - rd / 2, rd)])
+
+    stop = max(clock_middle, clock_middle + offset) + rd + 2.0 * NS
+    waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop)
+    first = f"v({stages.first})"
+    before = measure.value_at(waves.time, waves[first], edge)
+    if abs(before - (1 - captured) * vdd) > SETTLED * vdd:
+        raise SorrelError(f"{kind} bench: the preset state did not hold at {edge / NS:.3f} ns")
+    after = measure.value_at(waves.time, waves[first], stop)
+    if abs(after - captured * vdd) > SETTLED * vdd:
+        return None
+    clock_time = measure.crossing(waves.time, waves["v(clk)"], 0.5 * vdd, True, edge, "CLK")
+    output = measure.crossing(waves.time, waves[first], 0.5 * vdd, captured == 1, edge, stages.first)
+    return output - clock_time
+
+
+def constraint_group(bench, guesses):
+    tables = {}
+    count = len(liberty.CONSTRAINT_SLEWS)
+    for kind in ("setup", "hold"):
+        for data_rising in (True, False):
+            key = f"{kind}_{'rise' if data_rising else 'fall'}"
+            table = [[None] * count for _ in range(count)]
+            for i, clock_slew in enumerate(liberty.CONSTRAINT_SLEWS):
+                for j, data_slew in enumerate(liberty.CONSTRAINT_SLEWS):
+                    settled_delay = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS)
+                    if settled_delay is None:
+                        raise SorrelError(f"{key} bench: no capture with D 3 ns clear of the edge")
+
+                    def passes(offset):
+                        delay = capture(bench, kind, data_rising, clock_slew, data_slew, offset)
+                        return delay is not None and delay <= PUSH_OUT * settled_delay
+
+                    guess = guess_at(guesses, key, i, j)
+                    value = least_passing(passes, guess, WIDE[kind], what=f"{key} at CLK {clock_slew} ns, D {data_slew} ns")
+                    table[i][j] = value / NS
+            tables[key] = table
+    return tables
+
+
+def guess_at(guesses, key, i, j=None):
+    table = (guesses or {}).get(key)
+    try:
+        value = table[i] if j is None else table[i][j]
+    except (TypeError, IndexError):
+        return None
+    return None if value is None else value * NS
+
+
+# ----------------------------------------------------------------------
+# Minimum pulse widths
+# ----------------------------------------------------------------------
+
+def pulse_holds(bench, high, slew_ns, width, value):
+    """A CLK pulse of the given 50% width (high or low) that must move a
+    stored 1 - value to value, after which Q and every latch hold it."""
+    vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
+    stages = bench.stages
+    first_edge = 0.2 * NS
+    settle = 1.0 * NS + r
+    if high:
+        # preset, D changes in the low phase, then the high pulse
+        fall = first_edge + r + settle
+        data_edge = fall + r + 0.5 * NS
+        pulse = data_edge + rd + settle
+        clock = levels(vdd, 0, [(first_edge, r), (fall, r), (pulse, r), (pulse + width, r)])
+    else:
+        # preset, D changes in the high phase, then the low pulse
+        data_edge = first_edge + r + 0.5 * NS
+        pulse = data_edge + rd + settle
+        clock = levels(vdd, 0, [(first_edge, r), (pulse, r), (pulse + width, r)])
+    data = levels(vdd, 1 - value, [(data_edge, rd)])
+    stop = pulse + width + r + settle
+    nets = ["q", stages.master[0], stages.slave[0]]
+    waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=[f"v({net})" for net in nets[1:]])
+    settled(waves, "q", pulse, 1 - value, vdd, "pulse bench preset")
+    return all(abs(measure.value_at(waves.time, waves[f"v({net})"], stop) - value * vdd) <= SETTLED * vdd
+               for net in nets)
+
+
+def least_width(bench, high, slew_ns, value, guess):
+    # the pulse must reach the rail, so it is never narrower than its ramp
+    shortest = ramp(slew_ns)
+    if pulse_holds(bench, high, slew_ns, shortest, value):
+        return shortest
+    passes = lambda width: width >= shortest and pulse_holds(bench, high, slew_ns, width, value)
+    return least_passing(passes, guess, (shortest, shortest + WIDE["pulse"][1]),
+                         what=f"{'high' if high else 'low'} pulse at CLK {slew_ns} ns, D={value}")
+
+
+def pulse_group(bench, guesses):
+    """Least CLK pulse widths, the wider of the two values that a pulse
+    can store being written."""
+    tables = {}
+    for high in (True, False):
+        key = "pulse_high" if high else "pulse_low"
+        tables[key] = [max(least_width(bench, high, slew, value, guess_at(guesses, key, i)) for value in (0, 1)) / NS
+                       for i, slew in enumerate(liberty.CONSTRAINT_SLEWS)]
+    return tables
+
+
+# ----------------------------------------------------------------------
+# Leakage and pin capacitance
+# ----------------------------------------------------------------------
+
+def static_group(bench, guesses):
+    vdd = bench.vdd
+    leakage = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            for stored in (0, 1):
+                master = stored if clock else data
+                point = bench.op(clock * vdd, data * vdd, master, stored)
+                if abs(point["v(q)"] - stored * vdd) > SETTLED * vdd:
+                    raise SorrelError(f"leakage at CLK={clock} D={data}: Q did not hold {stored}")
+                leakage.append({"clock": clock, "data": data, "q": stored,
+                                "power": -vdd * point["i(vpwr)"] / 1e-9})
+    # pin capacitance by the charge that a D or CLK edge draws from its driver
+    r = ramp(DATA_SLEW)
+    settle = 2.0 * NS
+    start = 0.2 * NS
+    capacitance = {}
+    for pin, source in (("CLK", "i(vclk)"), ("D", "i(vd)")):
+        edges = [(start, r), (start + r + settle, r)]
+        quiet = levels(vdd, 0, [])
+        clock, data = (levels(vdd, 0, edges), quiet) if pin == "CLK" else (quiet, levels(vdd, 0, edges))
+        stop = start + 2 * (r + settle)
+        waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop)
+        rise = -measure.integral(waves.time, waves[source], start, start + r + settle) / vdd
+        fall = measure.integral(waves.time, waves[source], start + r + settle, stop) / vdd
+        capacitance[pin] = {"rise": rise / PF, "fall": fall / PF}
+    return {"leakage": leakage, "capacitance": capacitance}
+
+
+# ----------------------------------------------------------------------
+# Energy with Q unchanged
+# ----------------------------------------------------------------------
+
+def energy_group(bench, guesses):
+    vdd = bench.vdd
+    rd = ramp(DATA_SLEW)
+    start = 0.2 * NS
+    tables = {}
+    for i, slew in enumerate(liberty.SLEWS):
+        r = ramp(slew)
+        h = r + 2.0 * NS
+
+        # CLK edges with D steady and Q equal to D
+        for state in (0, 1):
+            clock = levels(vdd, 0, [(start + k * h, r) for k in range(5)])
+            data = levels(vdd, state, [])
+            waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, start + 5 * h)
+            settled(waves, "q", start + 5 * h, state, vdd, f"CLK energy, D={state}")
+            for key, edge in (("rise", 2), ("fall", 3)):
+                begin = start + edge * h
+                value = supply_energy(bench, waves, begin, begin + h) / PJ
+                tables.setdefault(f"clock_{state}_{key}", [None] * len(liberty.SLEWS))[i] = value
+
+        # D edges at each CLK level with Q steady low
+        h = r + 2.0 * NS
+        for level in (0, 1):
+            preset = [(start, rd)] if level else [(start, rd), (start + rd + h, rd)]
+            clock = levels(vdd, 0, preset)
+            ready = preset[-1][0] + rd + h
+            data = levels(vdd, 0, [(ready, r), (ready + r + h, r)])
+            stop = ready + 2 * (r + h)
+            waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop)
+            settled(waves, "q", stop, 0, vdd, f"D energy, CLK={level}")
+            for key, begin in (("rise", ready), ("fall", ready + r + h)):
+                value = supply_energy(bench, waves, begin, begin + r + h) / PJ
+                tables.setdefault(f"data_{level}_{key}", [None] * len(liberty.SLEWS))[i] = value
+    return tables
+
+
+RUNNERS = {"delay": delay_group, "constraint": constraint_group, "pulse": pulse_group,
+           "static": static_group, "energy": energy_group}
+
+
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+
+@dataclass
+class Job:
+    cell: str
+    corner: object
+    groups: list
+
+    @property
+    def cost(self):
+        return sum(COST[group] for group in self.groups)
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.corner.name} {'+'.join(self.groups)}"
+
+
+def plan(cells, corners, workers):
+    """Jobs for the given worker count. Each cell and corner starts as one
+    job that runs its groups in turn in one session, so that the model
+    library is read once; the costliest job then gives up its costliest
+    group to a job of its own while workers are left over."""
+    jobs = [Job(cell, corner, list(GROUPS)) for cell in cells for corner in corners]
+    while len(jobs) < workers:
+        splittable = [job for job in jobs if len(job.groups) > 1]
+        if not splittable:
+            break
+        job = max(splittable, key=lambda job: job.cost)
+        group = max(job.groups, key=lambda group: COST[group])
+        job.groups.remove(group)
+        jobs.append(Job(job.cell, job.corner, [group]))
+    return sorted(jobs, key=lambda job: -job.cost)
+
+
+def results_folder(build, cell, corner):
+    return Path(build) / "char" / cell / corner.name
+
+
+def committed_guesses(cell, corner):
+    """Constraint tables of the committed Liberty, where it exists, as the
+    centres of the bisection brackets."""
+    path = paths.ROOT / "lib" / corner.name / f"{cell}.lib"
+    if not path.is_file():
+        return {}
+    return liberty_guesses(liberty.parse(path.read_text(), str(path)), cell)
+
+
+def run_job(job, build, netlists, guesses, timeout):
+    folder = results_folder(build, job.cell, job.corner)
+    started = time.monotonic()
+    bench = Bench(job.cell, job.corner, netlists[job.cell], folder / "run" / "+".join(job.groups), timeout)
+    try:
+        for group in job.groups:
+            result = RUNNERS[group](bench, guesses.get((job.cell, job.corner.name), {}))
+            (folder / f"{group}.json").write_text(json.dumps(result, indent=1) + "\n")
+    finally:
+        bench.close()
+    return bench.transients, bench.session.stalls, time.monotonic() - started
+
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+def area(cell):
+    path = paths.ROOT / "lef" / f"{cell}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SorrelError(f"missing {path}, which gives the cell's area") from None
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if not found:
+        raise SorrelError(f"{path} has no SIZE line")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def when(clock, data, q):
+    return "&".join(("" if level else "!") + pin for pin, level in (("CLK", clock), ("D", data), ("Q", q)))
+
+
+def power_group(when_text, related, template, rise_index, load_index, rise, fall):
+    group = liberty.Group("internal_power")
+    if when_text:
+        group.simple("when", when_text)
+    if related:
+        group.simple("related_pin", related)
+    rows = (lambda values: [values]) if load_index is None else (lambda values: values)
+    group.add(liberty.table("rise_power", template, rise_index, load_index, rows(rise)))
+    group.add(liberty.table("fall_power", template, rise_index, load_index, rows(fall)))
+    return group
+
+
+def input_pin(name, capacitance, clock):
+    pin = liberty.Group("pin", name)
+    pin.simple("direction", "input")
+    pin.simple("clock", "true" if clock else "false")
+    pin.simple("capacitance", (capacitance["rise"] + capacitance["fall"]) / 2)
+    pin.simple("rise_capacitance", capacitance["rise"])
+    pin.simple("fall_capacitance", capacitance["fall"])
+    pin.simple("max_transition", liberty.SLEWS[-1])
+    pin.simple("related_ground_pin", "VGND")
+    pin.simple("related_power_pin", "VPWR")
+    return pin
+
+
+def cell_group(cell, results):
+    """The Liberty cell group of a rising-edge D flip-flop from the
+    results of its arc groups."""
+    delay, constraint, pulse = results["delay"], results["constraint"], results["pulse"]
+    static, energy = results["static"], results["energy"]
+    group = liberty.Group("cell", cell)
+    group.simple("area", area(cell))
+    leakage = static["leakage"]
+    group.simple("cell_leakage_power", sum(state["power"] for state in leakage) / len(leakage))
+    for state in leakage:
+        item = group.add(liberty.Group("leakage_power"))
+        item.simple("value", state["power"])
+        item.simple("when", when(state["clock"], state["data"], state["q"]))
+
+    state = group.add(liberty.Group("ff", ("IQ", "IQ_N")))
+    state.simple("clocked_on", "CLK")
+    state.simple("next_state", "D")
+
+    for name, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
+        supply = group.add(liberty.Group("pg_pin", name))
+        supply.simple("pg_type", kind)
+        supply.simple("voltage_name", name)
+
+    # CLK
+    clock = group.add(input_pin("CLK", static["capacitance"]["CLK"], clock=True))
+    for level, condition in ((0, "!D&!Q"), (1, "D&Q")):
+        clock.add(power_group(condition, None, "power_inputs_1", liberty.SLEWS, None,
+                              energy[f"clock_{level}_rise"], energy[f"clock_{level}_fall"]))
+    timing = clock.add(liberty.Group("timing"))
+    timing.simple("related_pin", "CLK")
+    timing.simple("timing_type", "min_pulse_width")
+    timing.add(liberty.table("rise_constraint", "constraint_3_0_1", liberty.CONSTRAINT_SLEWS, None, [pulse["pulse_high"]]))
+    timing.add(liberty.table("fall_constraint", "constraint_3_0_1", liberty.CONSTRAINT_SLEWS, None, [pulse["pulse_low"]]))
+
+    # D
+    data = group.add(input_pin("D", static["capacitance"]["D"], clock=False))
+    for level, condition in ((0, "!CLK"), (1, "CLK")):
+        data.add(power_group(condition, None, "power_inputs_1", liberty.SLEWS, None,
+                             energy[f"data_{level}_rise"], energy[f"data_{level}_fall"]))
+    for kind in ("setup", "hold"):
+        timing = data.add(liberty.Group("timing"))
+        timing.simple("related_pin", "CLK")
+        timing.simple("timing_type", f"{kind}_rising")
+        for edge in ("rise", "fall"):
+            timing.add(liberty.table(f"{edge}_constraint", "vio_3_3_1", liberty.CONSTRAINT_SLEWS,
+                                     liberty.CONSTRAINT_SLEWS, constraint[f"{kind}_{edge}"]))
+
+    # Q
+    output = group.add(liberty.Group("pin", "Q"))
+    output.simple("direction", "output")
+    output.simple("function", "IQ")
+    output.simple("max_capacitance", liberty.LOADS[-1])
+    output.simple("max_transition", max(max(row) for key in ("rise_transition", "fall_transition") for row in delay[key]))
+    output.simple("related_ground_pin", "VGND")
+    output.simple("related_power_pin", "VPWR")
+    output.add(power_group(None, "CLK", "power_outputs_1", liberty.SLEWS, liberty.LOADS,
+                           delay["rise_power"], delay["fall_power"]))
+    timing = output.add(liberty.Group("timing"))
+    timing.simple("related_pin", "CLK")
+    timing.simple("timing_type", "rising_edge")
+    timing.simple("timing_sense", "non_unate")
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        timing.add(liberty.table(key, "del_1_7_7", liberty.SLEWS, liberty.LOADS, delay[key]))
+    return group
+
+
+def liberty_guesses(library, cell):
+    """Constraint and pulse-width tables of a Liberty cell, keyed as the
+    arc groups key their results."""
+    group = library.first("cell", cell)
+    if group is None:
+        return {}
+    guesses = {}
+    data, clock = group.first("pin", "D"), group.first("pin", "CLK")
+    for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
+        for timing in (pin.all("timing") if pin is not None else []):
+            kind = timing.value("timing_type")
+            if kind not in kinds:
+                continue
+            for edge in ("rise", "fall"):
+                table = timing.first(f"{edge}_constraint")
+                if table is None:
+                    continue
+                values = liberty.read_table(table).values
+                if kind == "min_pulse_width":
+                    guesses["pulse_high" if edge == "rise" else "pulse_low"] = values[0]
+                else:
+                    guesses[f"{kind.split('_')[0]}_{edge}"] = values
+    return guesses
+
+
+def write_library(cell, corner, build):
+    folder = results_folder(build, cell, corner)
+    results = {}
+    for group in GROUPS:
+        path = folder / f"{group}.json"
+        try:
+            results[group] = json.loads(path.read_text())
+        except (OSError, ValueError):
+            raise SorrelError(f"no readable results of the {group} group in {path}") from None
+    library = liberty.library(cell, corner)
+    library.add(cell_group(cell, results))
+    path = Path(build) / "lib" / corner.name / f"{cell}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = liberty.dump(library)
+    liberty.parse(text, str(path))
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def register(subparsers):
+    parser = subparsers.add_parser("char", help="characterise cells into Liberty by ngspice")
+    parser.add_argument("--corners", type=corner_table.corner_list, default=corner_table.corner_list("tt,ss"),
+                        metavar="LIST", help="corners, comma-separated (default tt,ss)")
+    parser.add_argument("--cells", nargs="+", metavar="CELL", help="cells (default all)")
+    parser.add_argument("-j", "--jobs", type=job_count, default=1, metavar="N",
+                        help="ngspice sessions at once, one thread each (default 1)")
+    parser.add_argument("--build", type=Path, default=paths.ROOT / "build", metavar="DIR",
+                        help="build folder with extracted/ (default build/)")
+    parser.add_argument("--timeout", type=float, default=spice.TIMEOUT, metavar="SECONDS",
+                        help=f"time allowed to one ngspice command (default {spice.TIMEOUT} s)")
+    parser.set_defaults(func=run)
+
+
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise SorrelError(f"job count {text} is not a whole number") from None
+    if value < 1:
+        raise SorrelError(f"job count {text} is below 1")
+    return value
+
+
+def run(args):
+    cells = [paths.check_cell(cell) for cell in (args.cells or paths.CELLS)]
+    netlists = {}
+    for cell in cells:
+        netlist = args.build / "extracted" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise SorrelError(f"missing {netlist} (make extract writes it)")
+        subckt_ports(netlist, cell)
+        netlists[cell] = netlist
+    guesses = {(cell, corner.name): committed_guesses(cell, corner) for cell in cells for corner in args.corners}
+
+    jobs = plan(cells, args.corners, args.jobs)
+    print(f"sorrel char: {len(jobs)} jobs on {args.jobs} workers")
+    failures = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(run_job, job, args.build, netlists, guesses, args.timeout): job for job in jobs}
+        for future, job in futures.items():
+            try:
+                transients, stalls, seconds = future.result()
+            except SorrelError as error:
+                failures.append(f"{job.name}: {error}")
+                print(f"{job.name}: failed", flush=True)
+                continue
+            again = f" ({stalls} run again with a smaller step)" if stalls else ""
+            print(f"{job.name}: {transients} transients{again} in {seconds:.1f} s", flush=True)
+    if failures:
+        raise SorrelError(failures[0] + (f" (and {len(failures) - 1} more failed jobs)" if len(failures) > 1 else ""))
+
+    for cell in cells:
+        for corner in args.corners:
+            print(f"wrote {write_library(cell, corner, args.build)}")

@@ -1,0 +1,253 @@
+# ======================================================================
+# test_char.py  characterisation benches, bisection and jobs
+# ======================================================================
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from helpers import fails_in_one_line
+
+from sorrel import char, corners, liberty, paths, spice
+from sorrel.errors import SorrelError
+
+CELL = "sosy_dfxmh_1"
+CASES = Path(__file__).parent / "cases" / "char"
+NETLIST = paths.ROOT / "build" / "extracted" / f"{CELL}.spice"
+TYPICAL = paths.ROOT / "lib" / "tt" / f"{CELL}.lib"
+TOLERANCE = char.TOLERANCE
+WIDE = (-1.5e-9, 2.5e-9)
+
+
+class Counter:
+    """A pass test with a threshold, counting its calls."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.points = []
+
+    def __call__(self, value):
+        self.points.append(value)
+        return value >= self.threshold
+
+
+# ----------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold", [0.123e-9, -0.0457e-9, 2.4e-9])
+def test_wide_bracket_finds_the_threshold(threshold):
+    test = Counter(threshold)
+    found = char.least_passing(test, None, WIDE)
+    assert threshold <= found <= threshold + TOLERANCE
+    assert len(test.points) == 2 + math.ceil(math.log2((WIDE[1] - WIDE[0]) / TOLERANCE))
+
+
+@pytest.mark.parametrize("guess", [0.123e-9 + 0.02e-12, 0.123e-9 - 1e-9, 0.123e-9 + 1.3e-9])
+def test_guess_near_or_far(guess):
+    test = Counter(0.123e-9)
+    found = char.least_passing(test, guess, WIDE)
+    assert 0.123e-9 <= found <= 0.123e-9 + TOLERANCE
+
+
+def test_near_guess_takes_few_steps():
+    near, wide = Counter(0.123e-9), Counter(0.123e-9)
+    char.least_passing(near, 0.123e-9 + 0.01e-12, WIDE)
+    char.least_passing(wide, None, WIDE)
+    assert len(near.points) <= 4
+    assert len(near.points) < len(wide.points) / 4
+
+
+def reach(guess, upward):
+    """The farthest point that the widenings test, in one direction."""
+    test = Counter(math.inf if upward else -math.inf)
+    with pytest.raises(SorrelError):
+        char.least_passing(test, guess, WIDE)
+    return max(test.points) if upward else min(test.points)
+
+
+def test_widening_limit_just_past():
+    guess = 0.1e-9
+    farthest = reach(guess, upward=True)
+    assert 0.123e-9 < farthest < 1e-3
+    found = char.least_passing(Counter(farthest), guess, WIDE)
+    assert farthest <= found <= farthest + TOLERANCE
+    with pytest.raises(SorrelError, match="no miss and pass"):
+        char.least_passing(Counter(farthest * (1 + 1e-9)), guess, WIDE)
+
+
+def test_widening_limit_just_past_downward():
+    guess = 0.1e-9
+    farthest = reach(guess, upward=False)
+    found = char.least_passing(Counter(farthest + TOLERANCE / 10), guess, WIDE)
+    assert found >= farthest
+    with pytest.raises(SorrelError, match="no miss and pass"):
+        char.least_passing(Counter(farthest - TOLERANCE), guess, WIDE)
+
+
+def test_calls_are_bounded_without_a_pass():
+    test = Counter(math.inf)
+    with pytest.raises(SorrelError):
+        char.least_passing(test, 0.0, WIDE)
+    assert len(test.points) == 2 + char.WIDENINGS
+
+
+# ----------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("widths", [{0: 0.30e-9, 1: 0.20e-9}, {0: 0.20e-9, 1: 0.30e-9}])
+def test_pulse_width_is_the_wider_stored_value(monkeypatch, widths):
+    monkeypatch.setattr(char, "least_width", lambda bench, high, slew, value, guess: widths[value] + (0 if high else 1e-12))
+    tables = char.pulse_group(None, {})
+    assert tables["pulse_high"] == pytest.approx([0.30] * 3)
+    assert tables["pulse_low"] == pytest.approx([0.301] * 3)
+
+
+# ----------------------------------------------------------------------
+# Full-precision edges (DR-2)
+# ----------------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+class RecordingSession:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, *lines):
+        self.lines += lines
+
+    def tran(self, *arguments):
+        raise Stop
+
+
+def data_vector(offset):
+    bench = char.Bench.__new__(char.Bench)
+    bench.vdd, bench.stages, bench.transients = 1.8, char.CELL_NETS[CELL], 0
+    bench.session = RecordingSession()
+    with pytest.raises(Stop):
+        char.capture(bench, "setup", True, 0.01, 0.01, offset)
+    [line] = [line for line in bench.session.lines if line.startswith("alter @vd[pwl]")]
+    return line
+
+
+def test_offsets_reach_ngspice_in_full():
+    t0 = 0.0753173828125e-9
+    texts = {data_vector(t0 + delta) for delta in (0.0, 1e-15, 1e-16)}
+    assert len(texts) == 3
+    vector = data_vector(t0 + 1e-16).split("= [")[1].rstrip(" ]").split()
+    times = [float(value) for value in vector[::2]]
+    assert any(abs(time - round(time, 15)) > 0 for time in times)
+
+
+# ----------------------------------------------------------------------
+# Jobs and the command
+# ----------------------------------------------------------------------
+
+def test_jobs_fill_the_workers():
+    both = list(corners.CORNERS.values())
+    jobs = char.plan([CELL], both, 8)
+    assert len(jobs) == 8
+    for corner in both:
+        groups = sorted(group for job in jobs if job.corner == corner for group in job.groups)
+        assert groups == sorted(char.GROUPS)
+    assert jobs[0].groups == ["constraint"]
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_few_workers_keep_one_session_a_corner(workers):
+    jobs = char.plan([CELL], list(corners.CORNERS.values()), workers)
+    assert len(jobs) == 2
+    assert all(job.groups == char.GROUPS for job in jobs)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["char", "--cells", "nokit_dfxtp_1"], "unknown cell"),
+    (["char", "--corners", "tt,ff"], "unknown corner ff"),
+    (["char", "--corners", "tt,tt"], "names a corner twice"),
+    (["char", "--corners", "tt,"], "empty entry"),
+    (["char", "-j", "0"], "below 1"),
+    (["char", "-j", "two"], "not a whole number"),
+])
+def test_command_bad_input(capsys, argv, message):
+    assert message in fails_in_one_line(capsys, argv)
+
+
+def test_command_needs_the_extracted_netlist(capsys, tmp_path):
+    error = fails_in_one_line(capsys, ["char", "--build", str(tmp_path)])
+    assert "make extract" in error
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR\n.ends\n")
+    with pytest.raises(SorrelError, match="lacks ports Q"):
+        char.deck(CELL, corners.CORNERS["tt"], netlist)
+    netlist.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(SorrelError, match="no subcircuit"):
+        char.deck(CELL, corners.CORNERS["tt"], netlist)
+
+
+def test_committed_constraints_centre_the_brackets():
+    library = liberty.parse(TYPICAL.read_text(), str(TYPICAL))
+    guesses = char.liberty_guesses(library, CELL)
+    assert sorted(guesses) == ["hold_fall", "hold_rise", "pulse_high", "pulse_low", "setup_fall", "setup_rise"]
+    data = library.first("cell", CELL).first("pin", "D")
+    [setup] = [timing for timing in data.all("timing") if timing.value("timing_type") == "setup_rising"]
+    assert guesses["setup_fall"] == liberty.read_table(setup.first("fall_constraint")).values
+
+
+# ----------------------------------------------------------------------
+# Second simulation: plain decks against the committed Liberty
+# ----------------------------------------------------------------------
+
+def plain_deck(name, tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: make extract writes it"
+    text = (CASES / name).read_text()
+    text = text.replace("{models}", str(paths.kit_file(char.MODELS))).replace("{netlist}", str(NETLIST))
+    deck = tmp_path / name
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    return {key: float(value) for key, value in found.items()}
+
+
+def q_timing():
+    library = liberty.parse(TYPICAL.read_text(), str(TYPICAL))
+    output = library.first("cell", CELL).first("pin", "Q")
+    return output.first("timing")
+
+
+def test_clock_to_q_against_a_plain_deck(tmp_path):
+    measured = plain_deck("clk_to_q.sp", tmp_path)
+    timing = q_timing()
+    rise = liberty.read_table(timing.first("cell_rise"))
+    fall = liberty.read_table(timing.first("cell_fall"))
+    assert rise.index_1[2] == pytest.approx(0.0531329) and rise.index_2[4] == pytest.approx(0.0235923)
+
+    # the deck's own figures, in ns, with a 1 ps tolerance
+    tolerance = 0.001
+    assert measured["rise"] * 1e9 == pytest.approx(rise.values[2][4], abs=tolerance)
+    assert measured["fall"] * 1e9 == pytest.approx(fall.values[2][4], abs=tolerance)
+
+    # a swapped edge or swapped indices would be far outside the tolerance
+    assert abs(rise.values[2][4] - fall.values[2][4]) > 5 * tolerance
+    assert abs(rise.values[2][4] - rise.values[4][2]) > 5 * tolerance
+
+
+def test_clock_energy_against_ten_cycles(tmp_path):
+    measured = plain_deck("clk_energy.sp", tmp_path)
+    assert measured["qlow"] > 1.78
+    energy = -1.8 * measured["charge"] / 10 / 1e-12
+
+    library = liberty.parse(TYPICAL.read_text(), str(TYPICAL))
+    clock = library.first("cell", CELL).first("pin", "CLK")
+    [power] = [group for group in clock.all("internal_power") if group.value("when") == "D&Q"]
+    rise = liberty.read_table(power.first("rise_power")).values[0]
+    fall = liberty.read_table(power.first("fall_power")).values[0]
+    assert liberty.SLEWS[3] == pytest.approx(0.1224745, rel=1e-5)
+    assert energy == pytest.approx(rise[3] + fall[3], rel=0.05)
