@@ -7,6 +7,9 @@ PDK_ROOT ?= /opt/pdk
 PY       := .venv/bin/python
 SORREL   := .venv/bin/sorrel
 CONFIG   := signoff/sorrel.toml
+JOBS     ?= $(shell nproc)
+comma    := ,
+CORNERS  ?= tt,ss
 
 export PDK_ROOT
 
@@ -29,11 +32,14 @@ endif
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL: all test
-.PHONY: all test .venv cdl layout views extract signoff unit clean \
-        $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-%) $(CELLS:%=extract-%)
+.PHONY: all test .venv cdl layout views views-drawn views-models extract lib verilog signoff unit clean \
+        $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-drawn-%) $(CELLS:%=views-models-%) \
+        $(CELLS:%=extract-%) $(CELLS:%=verilog-%)
 
-STEPS_ALL  := cdl layout extract
-STEPS_TEST := unit cdl layout extract signoff
+# unit runs after the build, because its second-simulation tests read
+# the extracted netlists
+STEPS_ALL  := cdl layout extract lib verilog
+STEPS_TEST := cdl layout extract lib verilog unit signoff
 
 # each step is timed, so that CI logs show where the budget goes
 define timed
@@ -77,12 +83,22 @@ layout: $(CELLS:%=layout-%)
 $(CELLS:%=layout-%): layout-%: .venv/.done
 	$(SORREL) layout $*
 
-views: $(CELLS:%=views-%)
+views: views-drawn views-models
 
-$(CELLS:%=views-%): views-%:
+views-drawn: $(CELLS:%=views-drawn-%)
+
+$(CELLS:%=views-drawn-%): views-drawn-%:
 	cp build/cdl/$*.cdl cdl/$*.cdl
 	cp build/mag/$*.mag mag/$*.mag
 	cp build/lef/$*.lef lef/$*.lef
+
+views-models: $(CELLS:%=views-models-%)
+
+$(CELLS:%=views-models-%): views-models-%:
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  mkdir -p lib/$$corner && cp build/lib/$$corner/$*.lib lib/$$corner/$*.lib || exit 1; \
+	done
+	cp build/verilog/$*.v verilog/$*.v
 
 # ----------------------------------------------------------------------
 # Extraction and sign-off
@@ -91,6 +107,19 @@ extract: $(CELLS:%=extract-%)
 
 $(CELLS:%=extract-%): extract-%: .venv/.done
 	$(SORREL) lvs $*
+
+# ----------------------------------------------------------------------
+# Timing and power views
+# ----------------------------------------------------------------------
+lib: .venv/.done
+	$(SORREL) char --corners $(CORNERS) --cells $(CELLS) -j $(JOBS)
+
+# the model follows the committed typical Liberty, which the rebuilt
+# check holds to the one just characterised
+verilog: $(CELLS:%=verilog-%)
+
+$(CELLS:%=verilog-%): verilog-%: .venv/.done
+	$(SORREL) verilog $* --out build/verilog
 
 signoff: .venv/.done
 	@echo "signoff run $(CONFIG)"; \

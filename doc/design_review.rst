@@ -46,8 +46,11 @@ built yet, the row names the line of signoff/pending that holds it open.
      - ngspice's $& substitution keeps six digits, so a data edge at 3 ns moves in 10 fs
        steps and tau came out 30% off.
      - Times and offsets go to ngspice as full doubles; the fit uses k = 12 to 15.
-     - Not built yet: plan:command:sorrel_tau and plan:command:sorrel_char. The unit test
-       with decks at t0 + 1e-15 s and t0 + 1e-16 s comes with those commands.
+     - sorrel char writes every pwl time with Python's repr. tests/test_char.py builds the
+       setup bench at t0, t0 + 1e-15 s and t0 + 1e-16 s and finds three different data
+       vectors in the commands sent to ngspice, and tests/test_spice.py reads each repr
+       back exactly. The tau fit and its delays 100 ps apart are not built yet
+       (plan:command:sorrel_tau).
    * - DR-3
      - serious
      - Latch decay started from the tied DC voltage, where both signs resolved the same way.
@@ -85,22 +88,28 @@ built yet, the row names the line of signoff/pending that holds it open.
      - The CI table had no row for tau and priced a three-stage job at a one-flop transient.
      - Jobs by arc group, kit tau once per corner, pin fault on a placed fixture; CI prints
        each step's time.
-     - make test prints the time of unit, cdl, layout, extract and signoff, and .ci/run the
-       time of its own steps. The transient work of the table is not built yet, so the table
-       has not been compared with a 2-core run.
+     - sorrel char runs one job a group (delay, constraint, pulse, static, energy) and
+       corner, merging the groups of a corner into one session when workers are fewer, and
+       prints each job's transients and seconds. Delay runs use a 10 ps largest step.
+       make test prints the time of every step. The characterisation of sosy_dfxmh_1 was
+       timed on 8 and on 2 cores (README, section 3). The tau rows of the table are not
+       built yet (plan:command:sorrel_tau).
    * - DR-9
      - minor
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
        the balance point.
      - Constraints are judged on the labelled first-stage net in a one-edge window.
-     - Not built yet: plan:command:sorrel_char. sosy_dfxmh_1 labels its latch nodes ma, mb,
-       sa and sb in the layout and the schematic, so they can be probed.
+     - sorrel char judges setup and hold on the first stage's output, which in
+       sosy_dfxmh_1 is Q, within one clock edge. signoff's arcs check finds the cell working
+       at each setup and hold of both corners and disturbed 30% short of it. The comparison
+       of sosy_sync2_1 with sosy_dfxmh_1 waits for plan:cell:sosy_sync2_1.
    * - DR-10
      - minor
      - Two one-cell Liberty files with one library name make OpenSTA print Warning 1140.
      - Every file has its own library name (CELL__CORNER).
-     - Not built yet: sorrel:liberty. The writer, its test with two files of one name, and
-       the corner entries come with the characterisation of sosy_dfxmh_1.
+     - lib/tt and lib/ss hold sosy_dfxmh_1__tt_025C_1v80 and sosy_dfxmh_1__ss_100C_1v60.
+       tests/test_liberty.py refuses two files of one library name. signoff's liberty check
+       reads both corners in OpenSTA with no warning.
    * - DR-11
      - minor
      - A pin that covers two li1 columns still covers one after a 0.23 um move, so the pin
@@ -112,20 +121,20 @@ built yet, the row names the line of signoff/pending that holds it open.
 2. Cases of the second review
 =============================
 
-A second review of the plan and the specification gave five cases, found by reading and
-not by simulation. Each case below held for the plan as written. None of the parts that
-they concern is built yet, so each stands as a rule for that part and as a row of
+A second review of the plan and the specification gave five more findings, DR-12 to
+DR-16, found by reading and not by simulation. Each one below held for the plan as written
+and stands as a rule for its part. A finding whose part is not built yet is a row of
 signoff/pending.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 34 40 20
 
-   * - case
+   * - no.
      - what fails
      - rule for the part
-     - pending row
-   * - 1
+     - test, run or pending row
+   * - DR-12
      - Both tau methods hold CLK in the master's latching phase. The slave of the first
        stage, which must finish resolving after the falling edge, and the second stage of
        sosy_sync3r_1 are never measured, so a slow slave passes every row and the datasheet
@@ -134,29 +143,37 @@ signoff/pending.
        in its own holding phase. tau_ratio is the worst of them, and MTBF is computed from
        each latch's tau over its own clock phase.
      - plan:review2:slave_tau
-   * - 2
+   * - DR-13
      - Internal energy comes only from transients in which Q changes, so a synchroniser with
        D steady and CLK running shows leakage alone.
      - Energy is also simulated for CLK rising and falling with Q unchanged, for D toggling at
        each CLK level, and for earlier stages changing, and written as internal_power on CLK
        and D by state.
-     - plan:review2:quiet_energy
-   * - 3
+     - sorrel char's energy group writes CLK energy when D&Q and !D&!Q, and D energy when
+       CLK and !CLK. signoff's arcs check compares each pin's energy with ngspice at both
+       corners. tests/test_char.py compares the CLK energy when D&Q at a 122.5 ps slew with
+       a plain ngspice deck over ten cycles at 500 MHz. Earlier stages changing waits for
+       plan:cell:sosy_sync2_1.
+   * - DR-14
      - A minimum pulse width judged at the first stage can clear stage 1 while the last stage
        of sosy_sync2r_4 keeps its 1.
      - A pulse width is the least at which every stage reaches and keeps its correct state,
        for RESET_B and SET_B at both CLK levels, and the worst is taken.
-     - plan:review2:pulse_all_stages
-   * - 4
+     - CLK pulse widths of sosy_dfxmh_1 are judged on Q and both latch nodes, for either
+       stored value, and the wider is written (tests/test_char.py checks the choice in both
+       orders). RESET_B and SET_B wait in plan:review2:pulse_all_stages.
+   * - DR-15
      - tcq_ratio names no edge, input slew or load, so a light load and one edge let a slow
        output stage pass.
      - tcq_ratio is the worst ratio over rising and falling Q, at a stated clock slew, at a
        light load and at a high load scaled to the reference cell's drive.
      - plan:review2:tcq_definition
-   * - 5
+   * - DR-16
      - Four Release 2 cells add characterisation, tau benches and three kit references, about
        75 minutes on 2 cores against 60, and the named levers act on characterisation alone.
      - Constraint and balance-offset bisections start from a narrow bracket around the
        committed value and widen when its ends do not bracket the result; all eight cells are
        budgeted with the final tolerances.
-     - plan:review2:release2_budget
+     - sorrel char starts each constraint and pulse-width bisection two tolerances wide
+       around the committed Liberty's value and widens it fourfold. The balance-offset
+       bisection and the Release 2 cells wait in plan:review2:release2_budget.

@@ -14,7 +14,7 @@ Each latch is an inverter closed by a clocked inverter whose data devices sit at
 
 ## 2. Building
 
-A fresh clone needs two commands. `make` builds the library, which means the CDL netlists, the layouts (.mag, GDS and LEF) and the extracted netlists. `make test` runs the unit tests, then the whole build and `signoff run`. The first target that needs Python creates a Python 3.11 virtual environment in .venv, so no other set-up is needed. Every step can be narrowed to one cell, as in `make CELL=sosy_dfxmh_1 layout`.
+A fresh clone needs two commands. `make` builds the library, which means the CDL netlists, the layouts (.mag, GDS and LEF), the extracted netlists, the Liberty files and the Verilog models. `make test` runs the whole build, then the unit tests and `signoff run`. The unit tests come after the build, because two of them simulate the extracted netlist with plain ngspice decks. The first target that needs Python creates a Python 3.11 virtual environment in .venv, so no other set-up is needed. Every step can be narrowed to one cell, as in `make CELL=sosy_dfxmh_1 layout`.
 
 The targets are given in the next table.
 
@@ -23,9 +23,11 @@ The targets are given in the next table.
 | `cdl` | writes build/cdl/CELL.cdl with `sorrel netlist` |
 | `layout` | runs `sorrel layout`, which writes build/mag, build/gds and build/lef from cells/CELL/layout.py |
 | `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract` |
+| `lib` | runs `sorrel char`, which writes build/lib/CORNER/CELL.lib at tt and ss (JOBS sets the sessions, default all cores) |
+| `verilog` | runs `sorrel verilog`, which writes build/verilog/CELL.v from the committed lib/tt/CELL.lib |
 | `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
 | `unit` | runs the unit tests in tests/ |
-| `views` | copies the built CDL, .mag and LEF over the committed views |
+| `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
 CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step.
@@ -41,12 +43,44 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel netlist CELL [--out DIR]` | writes the LVS netlist of a schematic by xschem in batch |
 | `sorrel layout CELL [--build DIR]` | runs the cell's generator and Magic, and writes its .mag, GDS and LEF |
 | `sorrel lvs CELL [--timeout SECONDS]` | matches one layout against its CDL through `signoff extract` (default time-out 600 s) |
+| `sorrel char [--corners tt,ss] [--cells CELL ...] [-j N]` | characterises cells from their extracted netlists into Liberty, one file per cell and corner |
+| `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
 
 Contact and ring defaults are read before use from the two rule sets that sign-off runs, the KLayout deck and Magic's sky130A.tech, and a default below its rule stops the command before any Tcl is written. A tap contact's enclosure is licon.7 (0.12 um along one axis). Neither rule set asks for tap around a tap cut along the other axis, and the 0.06 um drawn there is held to licon.5b, the space from a tap cut to a butting diffusion.
 
 `sorrel layout` refuses a layer that is not a type of Magic's sky130A tech, and a mask hint that is not one of its GDS layers, before any Tcl is written. Magic prints its errors on standard error and still exits 0, so the layout step fails on any line that Magic prints there, and on a view that Magic did not write.
+
+### 3.1 Characterisation
+
+`sorrel char` simulates the flat netlist that `signoff extract` writes (build/extracted/CELL.spice), because signoff's arcs check simulates exactly that netlist. The models are the kit's libs.tech/combined/sky130.lib.spice at the corner's section. The corners are given in the next table.
+
+| corner | process | VDD | temperature | library name |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | CELL__tt_025C_1v80 |
+| ss | ss | 1.60 V | 100 C | CELL__ss_100C_1v60 |
+
+Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and has its own library name, because OpenSTA warns when two files declare the same one. The thresholds, slew indices and load indices are those of sky130_fd_sc_hd: 50% delay points, 20% to 80% slews and a straight-ramp driver. The views that are written are listed below.
+
+| group | Liberty | method |
+|---|---|---|
+| delay | CLK to Q delay and slew, 7 x 7; internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step |
+| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which Q captures the new value with its delay no more than 10% above settled, 0.05 ps final bracket |
+| pulse | minimum CLK high and low width at three CLK slews | least width after which Q and both latches hold the new value, the wider of the two stored values; never narrower than the ramp |
+| static | leakage in all eight states of CLK, D and Q; CLK and D capacitance | operating points with the latches preset by .nodeset; charge drawn over swing |
+| energy | CLK energy with D and Q steady (when D&Q, !D&!Q); D energy at each CLK level | supply energy of each edge, less leakage |
+
+Internal energy is the energy drawn from VPWR in the event, less leakage and, for a rising Q, the load's CV². CLK energy is given only for the states in which Q holds, so that an edge that moves Q counts once, in Q's arc.
+
+One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a rebuilt library lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
+
+The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below. Both runs started from the committed libraries, as CI does, and wrote libraries equal to them.
+
+| run | jobs | transients (tt, ss) | wall time |
+|---|---|---|---|
+| `sorrel char -j 8`, 8 cores | 8 | 296, 305 | 45 s |
+| `taskset -c 0,1 sorrel char -j 2` | 2 | 296, 305 | 108 s |
 
 ## 4. Sign-off
 
@@ -65,6 +99,7 @@ The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (d
 | KLayout | | DRC |
 | Python | 3.11 | the `sorrel` command and the tests |
 | signoff | | sign-off |
+| Icarus Verilog | 13 | the Verilog model test |
 | sky130A | | process, under PDK_ROOT |
 
 ## 6. Repository layout
@@ -84,7 +119,7 @@ The repository is laid out as a cell library, with one folder for each cell and 
 
 ## 7. Committed views
 
-The CDL, .mag and LEF views are committed, and on every run signoff's rebuilt check compares them with the views just built. Each view names its source: the CDL in its first comment, the .mag in its generator property, and the LEF in its first line. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout views`. GDS and extraction results are never committed.
+The CDL, .mag, LEF, Liberty and Verilog views are committed, and on every run signoff's rebuilt check compares them with the views just built. Liberty figures may differ by 1% or 0.5 ps, every other view must be equal. Each view names its source: the CDL in its first comment, the .mag in its generator property, and the LEF in its first line. The Liberty header names the library, and the Verilog names the Liberty that it was generated from. After a schematic or a layout generator is changed, the committed views are refreshed with `make cdl layout extract lib views` and then `make verilog views`, because the Verilog follows the committed typical Liberty. GDS and extraction results are never committed.
 
 ## 8. Packages
 
