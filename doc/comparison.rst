@@ -21,8 +21,14 @@ Note that the two columns come from different runs. The kit's tables were made b
 kit's own characterisation, whose netlists and model versions are not recorded on this
 machine, while sosy_dfxmh_1 is simulated here after extraction. The kit's ss delays are
 1.09 to 1.78 times those of sosy_dfxmh_1, where its tt delays are 0.89 to 0.97 times, so
-the ss column of the kit is not a like-for-like reference. Ratios between extracted
-netlists of both cells come with the tau bench.
+the ss column of the kit is not a like-for-like reference. The kit's own schematic
+netlist of dfxtp_1 shows the same, in an ngspice batch run of tests/cases/char/clk_to_q.sp
+with the kit's netlist, cell and each corner put in (run once while this table was
+written, and not repeated by CI). At a CLK slew of 53.1 ps and 23.6 fF it gives Q rising
+and falling at 358.9 and 251.0 ps at tt and 538.9 and 392.0 ps at ss, a ratio of 1.50
+between the corners, while the kit's tables give 437.6 and 370.6 ps at tt and 1004.8 and
+816.4 ps at ss, a ratio of 2.30. Ratios between extracted netlists of both cells come
+with the tau bench.
 
 2. Clock to Q
 =============

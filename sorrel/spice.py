@@ -5,6 +5,7 @@ import itertools
 import math
 import os
 import re
+import select
 import selectors
 import signal
 import subprocess
@@ -202,6 +203,7 @@ class Session:
             if marker in (line.strip() for line in lines[:-1]):
                 index = [line.strip() for line in lines].index(marker)
                 self.buffers["stdout"] = "\n".join(lines[index + 1:]).encode()
+                self.take_errors()
                 return "\n".join(lines[:index])
             remaining = deadline - time.monotonic()
             if remaining <= 0:
@@ -216,6 +218,19 @@ class Session:
                         self.fail(f"the process has ended ({self.excerpt()})")
                     continue
                 self.buffers[key.data] += chunk
+
+    def take_errors(self):
+        """Read what standard error holds already. ngspice wrote it before
+        the marker on standard output, but the two pipes are read apart."""
+        stream = self.process.stderr
+        if stream not in (key.fileobj for key in self.selector.get_map().values()):
+            return
+        while select.select([stream], [], [], 0)[0]:
+            chunk = os.read(stream.fileno(), 65536)
+            if not chunk:
+                self.selector.unregister(stream)
+                return
+            self.buffers["stderr"] += chunk
 
     def drain(self, timeout=5):
         """Read what an ended process left in its pipes, for the error."""

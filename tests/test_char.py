@@ -251,3 +251,46 @@ def test_clock_energy_against_ten_cycles(tmp_path):
     fall = liberty.read_table(power.first("fall_power")).values[0]
     assert liberty.SLEWS[3] == pytest.approx(0.1224745, rel=1e-5)
     assert energy == pytest.approx(rise[3] + fall[3], rel=0.05)
+
+
+# ----------------------------------------------------------------------
+# Liberty from the group results
+# ----------------------------------------------------------------------
+
+def results(rise_transition, fall_transition):
+    size, count = len(liberty.SLEWS), len(liberty.CONSTRAINT_SLEWS)
+    table = lambda value: [[value] * size for _ in range(size)]
+    square = lambda value: [[value] * count for _ in range(count)]
+    return {
+        "delay": {"cell_rise": table(0.30), "cell_fall": table(0.31), "rise_transition": table(rise_transition),
+                  "fall_transition": table(fall_transition), "rise_power": table(0.04), "fall_power": table(0.05)},
+        "constraint": {"setup_rise": square(0.07), "setup_fall": square(0.08),
+                       "hold_rise": square(-0.04), "hold_fall": square(-0.01)},
+        "pulse": {"pulse_high": [0.15] * count, "pulse_low": [0.17] * count},
+        "static": {"leakage": [{"clock": clock, "data": data, "q": q, "power": 0.1 + clock + 2 * data + 4 * q}
+                               for clock in (0, 1) for data in (0, 1) for q in (0, 1)],
+                   "capacitance": {"CLK": {"rise": 0.0018, "fall": 0.0020}, "D": {"rise": 0.0019, "fall": 0.0019}}},
+        "energy": {f"{pin}_{level}_{edge}": [0.01] * size
+                   for pin in ("clock", "data") for level in (0, 1) for edge in ("rise", "fall")},
+    }
+
+
+@pytest.mark.parametrize("rise, fall", [(1.71, 0.69), (0.69, 1.71)])
+def test_output_slew_limit_is_the_slowest_edge(rise, fall):
+    cell = char.cell_group(CELL, results(rise, fall))
+    assert cell.first("pin", "Q").value("max_transition") == pytest.approx(1.71)
+
+
+def test_tables_land_on_their_arcs():
+    cell = char.cell_group(CELL, results(0.1, 0.2))
+    clock, data = cell.first("pin", "CLK"), cell.first("pin", "D")
+    pulse = clock.first("timing")
+    assert liberty.read_table(pulse.first("rise_constraint")).values == [[0.15] * 3]
+    assert liberty.read_table(pulse.first("fall_constraint")).values == [[0.17] * 3]
+    kinds = {timing.value("timing_type"): timing for timing in data.all("timing")}
+    assert liberty.read_table(kinds["setup_rising"].first("fall_constraint")).values[0][0] == pytest.approx(0.08)
+    assert liberty.read_table(kinds["hold_rising"].first("rise_constraint")).values[0][0] == pytest.approx(-0.04)
+    assert clock.value("capacitance") == pytest.approx(0.0019)
+    leakage = {item.value("when"): item.value("value") for item in cell.all("leakage_power")}
+    assert leakage["CLK&!D&Q"] == pytest.approx(5.1)
+    assert cell.value("cell_leakage_power") == pytest.approx(3.6)
