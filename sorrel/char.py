@@ -36,7 +36,7 @@ class Stages:
     slave: tuple
 
 
-# a latch node holds the value of the state that it follows
+# the true node of a latch is high while it stores a 1
 CELL_NETS = {
     "sosy_dfxmh_1": Stages(first="q", master=("xdut.mb", "xdut.ma"), slave=("xdut.sa", "xdut.sb")),
 }
@@ -76,8 +76,7 @@ def deck(cell, corner, netlist):
         raise SorrelError(f"{cell} in {netlist} lacks ports {' '.join(missing)}")
     stages = CELL_NETS[cell]
     nodeset = []
-    for true, complement in (stages.master, stages.slave):
-        name = "master" if (true, complement) == stages.master else "slave"
+    for name, (true, complement) in (("master", stages.master), ("slave", stages.slave)):
         nodeset += [f"v({true})={{{name}*vdd}}", f"v({complement})={{(1-{name})*vdd}}"]
     lines = [
         f"* sorrel char {cell} {corner.name}",
@@ -428,7 +427,6 @@ def energy_group(bench, guesses):
                 tables.setdefault(f"clock_{state}_{key}", [None] * len(liberty.SLEWS))[i] = value
 
         # D edges at each CLK level with Q steady low
-        h = r + 2.0 * NS
         for level in (0, 1):
             preset = [(start, rd)] if level else [(start, rd), (start + rd + h, rd)]
             clock = levels(vdd, 0, preset)

@@ -173,7 +173,7 @@ class Session:
     def command(self, *lines):
         """Send lines and return what ngspice printed for them. A line
         that ngspice marks as an error, or any text on standard error,
-        ends the session with a SorrelError."""
+        raises a SorrelError."""
         marker = f"@@sorrel {next(self.count)}"
         text = "\n".join(lines) + f"\necho {marker}\n"
         self.log.write(text)

@@ -30,7 +30,7 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. On a clean clone of commit b9d53f2 it took 97 s on 8 cores, and 150 s pinned to two cores (`taskset -c 0,1 bash .ci/run`), of which `make lib` took 44 s and 93 s.
 
 ## 3. Commands
 
@@ -65,15 +65,15 @@ Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and
 
 | group | Liberty | method |
 |---|---|---|
-| delay | CLK to Q delay and slew, 7 x 7; internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step |
+| delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step |
 | constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which Q captures the new value with its delay no more than 10% above settled, 0.05 ps final bracket |
-| pulse | minimum CLK high and low width at three CLK slews | least width after which Q and both latches hold the new value, the wider of the two stored values; never narrower than the ramp |
-| static | leakage in all eight states of CLK, D and Q; CLK and D capacitance | operating points with the latches preset by .nodeset; charge drawn over swing |
-| energy | CLK energy with D and Q steady (when D&Q, !D&!Q); D energy at each CLK level | supply energy of each edge, less leakage |
+| pulse | minimum CLK high and low width at three CLK slews | least width after which Q and both latches hold the new value, the wider of the two stored values, and never narrower than the ramp |
+| static | leakage in all eight states of CLK, D and Q, and the CLK and D capacitance | operating points with the latches preset by .nodeset, and charge drawn over swing |
+| energy | CLK energy with D and Q steady (when D&Q and !D&!Q), and D energy at each CLK level | supply energy of each edge, less leakage |
 
 Internal energy is the energy drawn from VPWR in the event, less leakage and, for a rising Q, the load's CV². CLK energy is given only for the states in which Q holds, so that an edge that moves Q counts once, in Q's arc.
 
-One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a rebuilt library lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
+One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
 The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below. Both runs started from the committed libraries, as CI does, and wrote libraries equal to them.
 
