@@ -40,7 +40,7 @@ class Stalled(SorrelError):
 def number(value):
     """A time or value as ngspice reads it, with every digit of the double."""
     value = float(value)
-    if value != value or value in (float("inf"), float("-inf")):
+    if not math.isfinite(value):
         raise SorrelError(f"not a finite number for ngspice: {value}")
     return repr(value)
 
