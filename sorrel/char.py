@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sorrel import corners as corner_table
-from sorrel import liberty, measure, paths, spice
+from sorrel import liberty, measure, paths, spice, tools
 from sorrel.errors import SorrelError
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -655,11 +655,9 @@ def write_library(cell, corner, build):
     library = liberty.library(cell, corner)
     library.add(cell_group(cell, results))
     path = Path(build) / "lib" / corner.name / f"{cell}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
     text = liberty.dump(library)
     liberty.parse(text, str(path))
-    path.write_text(text)
-    return path
+    return paths.write_file(path, text)
 
 
 # ----------------------------------------------------------------------
@@ -675,7 +673,7 @@ def register(subparsers):
                         help="ngspice sessions at once, one thread each (default 1)")
     parser.add_argument("--build", type=Path, default=paths.ROOT / "build", metavar="DIR",
                         help="build folder with extracted/ (default build/)")
-    parser.add_argument("--timeout", type=float, default=spice.TIMEOUT, metavar="SECONDS",
+    parser.add_argument("--timeout", type=tools.seconds, default=spice.TIMEOUT, metavar="SECONDS",
                         help=f"time allowed to one ngspice command (default {spice.TIMEOUT} s)")
     parser.set_defaults(func=run)
 
@@ -720,4 +718,4 @@ def run(args):
 
     for cell in cells:
         for corner in args.corners:
-            print(f"wrote {write_library(cell, corner, args.build)}")
+            print(f"wrote {paths.shown(write_library(cell, corner, args.build))}")

@@ -1,7 +1,6 @@
 # ======================================================================
 # lvs.py  layout against schematic through signoff extract
 # ======================================================================
-import math
 import re
 import shutil
 
@@ -12,20 +11,10 @@ CONFIG = "signoff/sorrel.toml"
 TIMEOUT = 600  # s; signoff extract takes seconds on a row cell
 
 
-def seconds(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SorrelError(f"time-out {text} is not a number of seconds") from None
-    if not math.isfinite(value) or value <= 0:
-        raise SorrelError(f"time-out {text} is not a positive number of seconds")
-    return value
-
-
 def register(subparsers):
     parser = subparsers.add_parser("lvs", help="match a cell's layout against its CDL")
     parser.add_argument("cell")
-    parser.add_argument("--timeout", type=seconds, default=TIMEOUT, metavar="SECONDS",
+    parser.add_argument("--timeout", type=tools.seconds, default=TIMEOUT, metavar="SECONDS",
                         help=f"time allowed to signoff extract (default {TIMEOUT} s)")
     parser.set_defaults(func=run)
 

@@ -141,23 +141,12 @@ def netlist(cell, out):
         folder = Path(scratch)
         text = normalise(cell, xschem(schematic, folder), folder)
 
-    target = Path(out) / f"{cell}.cdl"
-    try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        partial = target.with_name(target.name + ".partial")
-        partial.write_text(text, encoding="utf-8")
-        partial.replace(target)
-    except OSError as error:
-        raise SorrelError(f"cannot write {target}: {error.strerror}") from None
-    return target
+    return paths.write_file(Path(out) / f"{cell}.cdl", text)
 
 
 def run(args):
     out = args.out if args.out is not None else paths.ROOT / "cdl"
     target = netlist(args.cell, out)
     devices = sum(1 for line in target.read_text().splitlines() if line[:1].upper() in ("X", "M"))
-    shown = target.resolve()
-    if shown.is_relative_to(paths.ROOT):
-        shown = shown.relative_to(paths.ROOT)
-    print(f"wrote {shown} ({devices} devices)")
+    print(f"wrote {paths.shown(target)} ({devices} devices)")
     return 0

@@ -26,6 +26,26 @@ def kit_file(relative):
     return path
 
 
+def shown(path):
+    """A path as messages give it, relative to the project where it lies inside."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def write_file(target, text):
+    """Write a view whole or not at all, through a partial file beside it."""
+    target = Path(target)
+    partial = target.with_name(target.name + ".partial")
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text, encoding="utf-8")
+        partial.replace(target)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise SorrelError(f"cannot write {target}: {error.strerror}") from None
+    return target
+
+
 def check_cell(cell):
     if cell not in CELLS:
         raise SorrelError(f"unknown cell {cell} (cells: {', '.join(CELLS)})")

@@ -1,11 +1,23 @@
 # ======================================================================
 # tools.py  external tool runs with a time-out
 # ======================================================================
+import math
 import os
 import signal
 import subprocess
 
 from sorrel.errors import SorrelError
+
+
+def seconds(text):
+    """A --timeout argument: a positive, finite number of seconds."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SorrelError(f"time-out {text} is not a number of seconds") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SorrelError(f"time-out {text} is not a positive number of seconds")
+    return value
 
 
 def run(command, what, timeout, cwd=None, env=None):

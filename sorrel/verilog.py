@@ -28,12 +28,6 @@ def register(subparsers):
     parser.set_defaults(func=run)
 
 
-def relative(path):
-    """A path relative to the project, or None outside it."""
-    path, root = Path(path).resolve(), paths.ROOT.resolve()
-    return str(path.relative_to(root)) if path.is_relative_to(root) else None
-
-
 # ----------------------------------------------------------------------
 # State
 # ----------------------------------------------------------------------
@@ -174,7 +168,7 @@ def model(cell, lib):
         for table in ("rise_constraint", "fall_constraint"):
             checks[kind, table] = largest(check, table, f"the {kind} check of {data}")
 
-    source = relative(lib) or Path(lib).name
+    source = paths.shown(lib)
     ns = "{:.4f}".format
     lines = [
         "// " + "=" * 70,
@@ -233,25 +227,12 @@ def model(cell, lib):
 
 def write(cell, lib, out):
     """Write out/CELL.v once the whole Liberty has been read, and return its path."""
-    text = model(cell, lib)
-    target = Path(out) / f"{cell}.v"
-    partial = target.with_name(target.name + ".partial")
-    try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(text, encoding="utf-8")
-        partial.replace(target)
-    except OSError as error:
-        try:
-            partial.unlink(missing_ok=True)
-        except OSError:
-            pass
-        raise SorrelError(f"cannot write {target}: {error.strerror}") from None
-    return target
+    return paths.write_file(Path(out) / f"{cell}.v", model(cell, lib))
 
 
 def run(args):
     lib = args.lib if args.lib is not None else paths.ROOT / "lib" / "tt" / f"{args.cell}.lib"
     out = args.out if args.out is not None else paths.ROOT / "build" / "verilog"
     target = write(args.cell, lib, out)
-    print(f"wrote {relative(target) or target}")
+    print(f"wrote {paths.shown(target)}")
     return 0

@@ -171,6 +171,8 @@ def test_few_workers_keep_one_session_a_corner(workers):
     (["char", "--corners", "tt,"], "empty entry"),
     (["char", "-j", "0"], "below 1"),
     (["char", "-j", "two"], "not a whole number"),
+    (["char", "--timeout", "0"], "not a positive number of seconds"),
+    (["char", "--timeout", "nan"], "not a positive number of seconds"),
 ])
 def test_command_bad_input(capsys, argv, message):
     assert message in fails_in_one_line(capsys, argv)
