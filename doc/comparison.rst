@@ -20,7 +20,7 @@ tests/test_comparison.py reads both again and holds every figure below to them.
 Note that the two columns come from different runs. The kit's tables were made by the
 kit's own characterisation, whose netlists and model versions are not recorded on this
 machine, while sosy_dfxmh_1 is simulated here after extraction. The kit's ss delays are
-1.09 to 1.78 times those of sosy_dfxmh_1, where its tt delays are 0.89 to 0.97 times, so
+1.07 to 1.77 times those of sosy_dfxmh_1, where its tt delays are 0.88 to 0.97 times, so
 the ss column of the kit is not a like-for-like reference. The kit's own schematic
 netlist of dfxtp_1 shows the same, in an ngspice batch run of tests/cases/char/clk_to_q.sp
 with the kit's netlist, cell and each corner put in (run once while this table was
@@ -47,52 +47,52 @@ point is given as CLK slew (20% to 80%) and load.
    * - tt
      - 10 ps, 0.5 fF
      - Q rise
-     - 278.6
+     - 278.7
      - 269.2
    * - tt
      - 10 ps, 0.5 fF
      - Q fall
-     - 298.4
+     - 301.2
      - 265.2
    * - tt
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 344.3
+     - 344.5
      - 333.1
    * - tt
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 356.5
+     - 359.2
      - 322.9
    * - tt
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 886.4
+     - 886.0
      - 827.5
    * - tt
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 658.3
+     - 661.1
      - 638.2
    * - ss
      - 10 ps, 0.5 fF
      - Q rise
-     - 467.6
+     - 468.0
      - 565.7
    * - ss
      - 10 ps, 0.5 fF
      - Q fall
-     - 481.7
+     - 487.2
      - 523.4
    * - ss
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 551.1
+     - 551.5
      - 714.3
    * - ss
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 554.4
+     - 560.0
      - 658.6
    * - ss
      - 650.7 ps, 61.8 fF
@@ -102,10 +102,10 @@ point is given as CLK slew (20% to 80%) and load.
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1039.1
+     - 1044.8
      - 1848.0
 
-At tt sosy_dfxmh_1 is 3% to 13% slower than dfxtp_1 at these points.
+At tt sosy_dfxmh_1 is 3% to 14% slower than dfxtp_1 at these points.
 
 3. Setup, hold and area
 =======================
@@ -124,49 +124,49 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - dfxtp_1 largest
    * - tt
      - setup, D rising
-     - 75.3
+     - 76.7
      - 50.8
-     - 273.8
+     - 275.4
      - 243.5
    * - tt
      - setup, D falling
-     - 78.1
+     - 80.5
      - 103.3
-     - 570.0
+     - 572.4
      - 620.7
    * - tt
      - hold, D rising
-     - -44.2
+     - -46.6
      - -28.5
-     - 12.3
+     - 8.2
      - 57.9
    * - tt
      - hold, D falling
-     - -15.9
+     - -15.1
      - -46.8
-     - 151.5
+     - 150.0
      - 140.9
    * - ss
      - setup, D rising
-     - 129.9
+     - 133.1
      - 122.8
-     - 528.4
+     - 532.1
      - 1113.4
    * - ss
      - setup, D falling
-     - 134.3
+     - 141.7
      - 260.2
-     - 731.0
+     - 739.8
      - 1968.5
    * - ss
      - hold, D rising
-     - -80.6
+     - -87.0
      - -67.6
-     - 133.4
+     - 120.8
      - 525.7
    * - ss
      - hold, D falling
-     - -22.6
+     - -20.4
      - -96.9
      - 323.3
      - 831.5

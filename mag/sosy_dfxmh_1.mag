@@ -20,8 +20,10 @@ rect 1305 47 1335 175
 rect 1401 47 1431 175
 rect 1620 47 1650 177
 << pmos >>
+rect 675 386 705 470
 rect 804 302 834 470
 rect 900 302 930 470
+rect 1176 386 1206 470
 rect 1305 302 1335 470
 rect 1401 302 1431 470
 << pmoshvt >>
@@ -29,9 +31,7 @@ rect 84 369 114 497
 rect 303 369 333 497
 rect 399 369 429 497
 rect 537 413 567 497
-rect 675 413 705 497
 rect 1038 413 1068 497
-rect 1176 413 1206 497
 rect 1620 297 1650 497
 << ndiff >>
 rect 754 131 804 175
@@ -112,15 +112,16 @@ rect 429 468 537 497
 rect 429 434 466 468
 rect 500 434 537 468
 rect 429 413 537 434
-rect 567 468 675 497
-rect 567 434 604 468
-rect 638 434 675 468
-rect 567 413 675 434
-rect 705 470 755 497
+rect 567 470 621 497
 rect 984 470 1038 497
-rect 705 413 804 470
+rect 567 458 675 470
+rect 567 424 604 458
+rect 638 424 675 458
+rect 567 413 675 424
 rect 429 369 483 413
-rect 754 302 804 413
+rect 621 386 675 413
+rect 705 386 804 470
+rect 754 302 804 386
 rect 834 458 900 470
 rect 834 424 850 458
 rect 884 424 900 458
@@ -129,15 +130,16 @@ rect 930 458 1038 470
 rect 930 424 967 458
 rect 1001 424 1038 458
 rect 930 413 1038 424
-rect 1068 468 1176 497
-rect 1068 434 1105 468
-rect 1139 434 1176 468
-rect 1068 413 1176 434
-rect 1206 470 1256 497
+rect 1068 470 1122 497
 rect 1564 485 1620 497
-rect 1206 413 1305 470
+rect 1068 458 1176 470
+rect 1068 424 1105 458
+rect 1139 424 1176 458
+rect 1068 413 1176 424
 rect 930 302 984 413
-rect 1255 302 1305 413
+rect 1122 386 1176 413
+rect 1206 386 1305 470
+rect 1255 302 1305 386
 rect 1335 458 1401 470
 rect 1335 424 1351 458
 rect 1385 424 1401 458
@@ -179,10 +181,10 @@ rect 128 412 162 446
 rect 232 412 266 446
 rect 349 451 383 485
 rect 466 434 500 468
-rect 604 434 638 468
+rect 604 424 638 458
 rect 850 424 884 458
 rect 967 424 1001 458
-rect 1105 434 1139 468
+rect 1105 424 1139 458
 rect 1351 424 1385 458
 rect 1468 403 1502 437
 rect 1468 335 1502 369
@@ -194,39 +196,39 @@ rect 84 497 114 523
 rect 303 497 333 523
 rect 399 497 429 523
 rect 537 497 567 523
-rect 675 497 705 523
 rect 1038 497 1068 523
-rect 1176 497 1206 523
 rect 1620 497 1650 523
+rect 675 470 705 496
 rect 804 470 834 496
 rect 900 470 930 496
 rect 537 376 567 413
-rect 675 376 705 413
 rect 84 219 114 369
 rect 303 219 333 369
 rect 399 219 429 369
 rect 519 366 585 376
 rect 519 332 535 366
 rect 569 332 585 366
+rect 675 349 705 386
 rect 519 322 585 332
-rect 657 366 723 376
-rect 657 332 673 366
-rect 707 332 723 366
-rect 657 322 723 332
+rect 657 339 723 349
+rect 657 305 673 339
+rect 707 305 723 339
+rect 657 295 723 305
+rect 1176 470 1206 496
 rect 1305 470 1335 496
 rect 1401 470 1431 496
 rect 1038 376 1068 413
-rect 1176 376 1206 413
 rect 1020 366 1086 376
 rect 1020 332 1036 366
 rect 1070 332 1086 366
+rect 1176 349 1206 386
 rect 1020 322 1086 332
-rect 1158 366 1224 376
-rect 1158 332 1174 366
-rect 1208 332 1224 366
-rect 1158 322 1224 332
+rect 1158 339 1224 349
+rect 1158 305 1174 339
+rect 1208 305 1224 339
 rect 804 264 834 302
 rect 900 264 930 302
+rect 1158 295 1224 305
 rect 1305 264 1335 302
 rect 1401 264 1431 302
 rect 1620 265 1650 297
@@ -304,9 +306,9 @@ rect 1401 21 1431 47
 rect 1620 21 1650 47
 << polycont >>
 rect 535 332 569 366
-rect 673 332 707 366
+rect 673 305 707 339
 rect 1036 332 1070 366
-rect 1174 332 1208 366
+rect 1174 305 1208 339
 rect 59 169 93 203
 rect 301 169 335 203
 rect 802 214 836 248
@@ -359,7 +361,6 @@ rect 333 451 349 485
 rect 383 451 399 485
 rect 466 468 500 484
 rect 232 119 266 412
-rect 604 468 638 484
 rect 301 203 335 248
 rect 301 153 335 169
 rect 397 203 431 347
@@ -367,17 +368,18 @@ rect 397 153 431 169
 rect 466 110 500 434
 rect 535 366 569 425
 rect 535 316 569 332
-rect 535 203 569 248
-rect 535 153 569 169
-rect 604 203 638 434
+rect 604 458 638 474
 rect 834 458 900 527
 rect 834 424 850 458
 rect 884 424 900 458
 rect 967 458 1001 474
-rect 673 366 707 382
+rect 535 203 569 248
+rect 535 153 569 169
+rect 604 203 638 424
 rect 967 362 1001 424
-rect 1105 468 1139 484
-rect 673 288 707 332
+rect 1105 458 1139 474
+rect 673 339 707 355
+rect 673 288 707 305
 rect 802 248 836 328
 rect 232 60 266 76
 rect 20 17 86 59
@@ -399,8 +401,8 @@ rect 834 59 850 93
 rect 884 59 900 93
 rect 1036 203 1070 219
 rect 1036 119 1070 169
-rect 1105 203 1139 434
-rect 1174 366 1208 425
+rect 1105 119 1139 424
+rect 1174 339 1208 425
 rect 1335 458 1401 527
 rect 1335 424 1351 458
 rect 1385 424 1401 458
@@ -409,10 +411,9 @@ rect 1468 437 1502 453
 rect 1556 451 1572 485
 rect 1606 451 1622 485
 rect 1468 369 1502 403
-rect 1174 316 1208 332
-rect 1105 110 1139 169
-rect 1174 203 1208 248
+rect 1174 289 1208 305
 rect 1303 248 1337 328
+rect 1174 203 1208 219
 rect 1303 198 1337 214
 rect 1399 248 1433 264
 rect 1399 203 1433 214
@@ -424,9 +425,11 @@ rect 1698 342 1719 376
 rect 1595 249 1629 265
 rect 1468 215 1595 249
 rect 1174 153 1208 169
-rect 967 60 1001 76
 rect 1468 132 1502 215
 rect 1595 199 1629 215
+rect 1105 110 1238 119
+rect 967 60 1001 76
+rect 1139 85 1238 110
 rect 1105 60 1139 76
 rect 834 17 900 59
 rect 1335 59 1351 93
@@ -497,11 +500,11 @@ rect 1036 254 1070 288
 rect 1036 85 1070 119
 rect 1174 425 1208 459
 rect 1303 328 1337 362
-rect 1105 169 1139 203
-rect 1174 248 1208 282
 rect 1468 335 1502 362
 rect 1468 328 1502 335
+rect 1174 169 1208 203
 rect 1399 169 1433 203
+rect 1238 85 1272 119
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -585,21 +588,23 @@ rect 468 282 673 288
 rect 468 248 535 282
 rect 569 254 673 282
 rect 707 254 1036 288
-rect 1070 282 1220 288
-rect 1070 254 1174 282
-rect 569 248 1174 254
-rect 1208 248 1220 282
+rect 1070 254 1220 288
+rect 569 248 1220 254
 rect 468 242 1220 248
 rect 592 203 944 209
 rect 592 169 604 203
 rect 638 169 898 203
 rect 932 169 944 203
 rect 592 163 944 169
-rect 1093 203 1445 209
-rect 1093 169 1105 203
-rect 1139 169 1399 203
+rect 1162 203 1220 242
+rect 1162 169 1174 203
+rect 1208 169 1220 203
+rect 1162 163 1220 169
+rect 1248 203 1445 209
+rect 1248 169 1399 203
 rect 1433 169 1445 203
-rect 1093 163 1445 169
+rect 1248 163 1445 169
+rect 1248 125 1284 163
 rect 220 119 278 125
 rect 220 85 232 119
 rect 266 116 278 119
@@ -618,6 +623,10 @@ rect 661 79 719 85
 rect 1024 85 1036 88
 rect 1070 85 1082 119
 rect 1024 79 1082 85
+rect 1226 119 1284 125
+rect 1226 85 1238 119
+rect 1272 85 1284 119
+rect 1226 79 1284 85
 rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -668,8 +677,8 @@ string generator cells/sosy_dfxmh_1/layout.py
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 506 1748 582 0 250 741 506 1002 250 1242 506 1584 250 1748 506
-string MASKHINTS_NPC 515 269 589 386 653 269 727 386 1016 269 1090 386 1154 269 1228 386 0 195 1748 269
+string MASKHINTS_HVTP 0 506 1748 582 0 250 603 506 1002 250 1104 506 1584 250 1748 506
+string MASKHINTS_NPC 515 269 589 386 653 269 727 359 1016 269 1090 386 1154 269 1228 359 0 195 1748 269
 string MASKHINTS_NSDM 0 -38 1748 203
 string MASKHINTS_PSDM 0 271 1748 582
 string MASKHINTS_STDCELL 0 0 1748 544

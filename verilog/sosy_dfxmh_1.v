@@ -38,9 +38,9 @@ module sosy_dfxmh_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3443, 0.3565);
-        $setuphold(posedge CLK, posedge D, 0.2738, 0.0123, notifier);
-        $setuphold(posedge CLK, negedge D, 0.5700, 0.1515, notifier);
+        (posedge CLK => (Q +: D)) = (0.3445, 0.3592);
+        $setuphold(posedge CLK, posedge D, 0.2754, 0.0082, notifier);
+        $setuphold(posedge CLK, negedge D, 0.5724, 0.1500, notifier);
     endspecify
 
 endmodule

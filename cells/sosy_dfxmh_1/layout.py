@@ -29,13 +29,14 @@ DIFFUSION_P_TOP_LOW_THRESHOLD = 2350
 HVTP_STRIP_BOTTOM = 2530                       # hvtp strip along the top edge, to 2.91 um
 POLY_ENDCAP = 130
 POLY_CONTACT_ROW_N = (845, 1015)               # above narrow n devices
-POLY_CONTACT_ROW_P = (1660, 1830)              # below narrow p devices
+POLY_CONTACT_TO_PDIFF = 235                    # licon.9 with psdm.5a, under narrow p devices
 POLY_CONTACT_ROW_LOOP = (1070, 1240)
 POLY_CONTACT_ROW_OUTPUT = (1075, 1245)
 CLKP_ROW_LOW = 510                             # met1 rows: clkp low, clkn middle, clkp high
 CLKN_MCON_LOW, CLKN_MCON_HIGH = 1325, 1355
 CLKP_ROW_HIGH = 2210
 FORWARD_ROW = 930                              # met1 rows for latch feedback wiring
+SA_STUB = (425, 595)                           # sa in li1 under the slave feedback clock
 FEEDBACK_ROW = 1725
 CLKN_BUS = (1210, 1470)
 NWELL_BOTTOM = 1305
@@ -49,11 +50,11 @@ GATES = [
     ("clock_buffer",          1590, N_WIDTH_INPUT,           P_WIDTH_INPUT,           True,  "clkn", "clkn"),
     ("data_inverter",         2070, N_WIDTH_INPUT,           P_WIDTH_INPUT,           True,  "D",    "D"),
     ("master_input",          2760, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, True,  "clkn", "clkp"),
-    ("master_feedback_clock", 3450, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, True,  "clkp", "clkn"),
+    ("master_feedback_clock", 3450, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, False, "clkp", "clkn"),
     ("master_feedback_data",  4095, N_WIDTH_FEEDBACK,        P_WIDTH_FEEDBACK,        False, "mb",   "mb"),
     ("master_forward",        4575, N_WIDTH_FORWARD,         P_WIDTH_FORWARD,         False, "ma",   "ma"),
     ("slave_input",           5265, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, True,  "clkp", "clkn"),
-    ("slave_feedback_clock",  5955, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, True,  "clkn", "clkp"),
+    ("slave_feedback_clock",  5955, WIDTH_TRANSMISSION_GATE, WIDTH_TRANSMISSION_GATE, False, "clkn", "clkp"),
     ("slave_feedback_data",   6600, N_WIDTH_FEEDBACK,        P_WIDTH_FEEDBACK,        False, "sb",   "sb"),
     ("slave_forward",         7080, N_WIDTH_FORWARD,         P_WIDTH_FORWARD,         False, "sa",   "sa"),
     ("output_inverter",       8175, N_WIDTH_OUTPUT,          P_WIDTH_OUTPUT,          True,  "sb",   "sb"),
@@ -80,6 +81,7 @@ NODES = [
 ]
 
 SPLIT_GATES = ("master_input", "master_feedback_clock", "slave_input", "slave_feedback_clock")
+STACK_COLUMN = 6275                            # slave feedback stack node, free of li1
 SUPPLY = {"VGND", "VPWR"}
 Q_COLUMN = 8510
 
@@ -100,6 +102,11 @@ def span(gate, row):
         return DIFFUSION_N_BOTTOM, DIFFUSION_N_BOTTOM + gate[2]
     top = DIFFUSION_P_TOP if gate[4] else DIFFUSION_P_TOP_LOW_THRESHOLD
     return top - gate[3], top
+
+
+def p_contact_row(gate):
+    p_bottom = span(gate, "p")[0]
+    return p_bottom - POLY_CONTACT_TO_PDIFF - 170, p_bottom - POLY_CONTACT_TO_PDIFF
 
 
 def common(sides, row):
@@ -144,7 +151,7 @@ def poly(cell):
             cell.box("poly", x - 75, n_top, x + 75, p_bottom)
         else:
             cell.box("poly", x - 75, n_top, x + 75, POLY_CONTACT_ROW_N[0])
-            cell.box("poly", x - 75, POLY_CONTACT_ROW_P[1], x + 75, p_bottom)
+            cell.box("poly", x - 75, p_contact_row(gate)[1], x + 75, p_bottom)
 
 
 def node_contacts(cell):
@@ -209,22 +216,33 @@ def poly_contact(cell, x, row, wide_x):
 def split_gates(cell):
     # pattern A: n piece up to the clkn row, p piece up to the clkp row above
     # pattern B: n piece down to the clkp row below, p piece down to clkn
+    # The poly contact of a low-threshold p device sits lower and leaves no li1
+    # room for pattern A's n piece to rise to clkn. That n piece takes clkn from
+    # a met1 tab over its own contact instead.
     gates = gate_map()
     for name in SPLIT_GATES:
-        _, x, _, _, _, n_net, p_net = gates[name]
+        gate = gates[name]
+        _, x, _, _, high_threshold, n_net, p_net = gate
+        p_row = p_contact_row(gate)
         poly_contact(cell, x, POLY_CONTACT_ROW_N, True)
-        poly_contact(cell, x, POLY_CONTACT_ROW_P, True)
-        if n_net == "clkn":
+        poly_contact(cell, x, p_row, True)
+        if n_net == "clkn" and high_threshold:
             cell.box("locali", x - 85, POLY_CONTACT_ROW_N[0] - 80, x + 85, CLKN_MCON_LOW + 85)
             mcon(cell, x, CLKN_MCON_LOW)
-            cell.box("locali", x - 85, POLY_CONTACT_ROW_P[0] - 80, x + 85, CLKP_ROW_HIGH + 85)
-            mcon(cell, x, CLKP_ROW_HIGH)
-            met1_pad(cell, x, CLKP_ROW_HIGH)
+        elif n_net == "clkn":
+            y = sum(POLY_CONTACT_ROW_N) // 2
+            mcon(cell, x, y)
+            cell.box("metal1", x - 145, y - 115, x + 145, CLKN_BUS[0])
         else:
             cell.box("locali", x - 85, CLKP_ROW_LOW - 85, x + 85, POLY_CONTACT_ROW_N[1] + 80)
             mcon(cell, x, CLKP_ROW_LOW)
             met1_pad(cell, x, CLKP_ROW_LOW)
-            cell.box("locali", x - 85, CLKN_MCON_HIGH - 85, x + 85, POLY_CONTACT_ROW_P[1] + 80)
+        if p_net == "clkp":
+            cell.box("locali", x - 85, p_row[0] - 80, x + 85, CLKP_ROW_HIGH + 85)
+            mcon(cell, x, CLKP_ROW_HIGH)
+            met1_pad(cell, x, CLKP_ROW_HIGH)
+        else:
+            cell.box("locali", x - 85, CLKN_MCON_HIGH - 85, x + 85, p_row[1] + 80)
             mcon(cell, x, CLKN_MCON_HIGH)
 
 
@@ -290,10 +308,20 @@ def metal_rows(cell, verticals):
              CLKP_ROW_HIGH + 70)
 
     # forward row: latch node to forward gate
-    for node, gate in (("ma", "master_forward"), ("sa", "slave_forward")):
-        x0, x1 = verticals[node][0], gates[gate][1]
-        mcon(cell, x0, FORWARD_ROW)
-        cell.box("metal1", x0 - 145, FORWARD_ROW - 115, x1 + 145, FORWARD_ROW + 115)
+    x0, x1 = verticals["ma"][0], gates["master_forward"][1]
+    mcon(cell, x0, FORWARD_ROW)
+    cell.box("metal1", x0 - 145, FORWARD_ROW - 115, x1 + 145, FORWARD_ROW + 115)
+
+    # sa: in li1 under the clkn tab, up to the forward row at the stack node
+    x0, x1 = verticals["sa"][0], STACK_COLUMN
+    cell.box("locali", x0 - 85, SA_STUB[0], x1 + 85, SA_STUB[1])
+    y = sum(SA_STUB) // 2
+    mcon(cell, x1, y)
+    met1_pad(cell, x1, y)
+    tab_right = gates["slave_feedback_clock"][1] + 145
+    cell.box("metal1", tab_right + 140, y, x1 + 145, FORWARD_ROW)
+    cell.box("metal1", tab_right + 140, FORWARD_ROW - 115, gates["slave_forward"][1] + 145,
+             FORWARD_ROW + 115)
 
     # feedback row: forward output to feedback gate
     for gate, node in (("master_feedback_data", "mb"), ("slave_feedback_data", "sb")):
@@ -314,8 +342,8 @@ def wells(cell):
 
     # hvtp everywhere but around the loop pfets, closed by a strip on top
     edge = 75 + 180
-    holes = [(gates["master_feedback_clock"][1] + edge, gates["slave_input"][1] - edge),
-             (gates["slave_feedback_clock"][1] + edge, gates["output_inverter"][1] - edge)]
+    holes = [(gates["master_input"][1] + edge, gates["slave_input"][1] - edge),
+             (gates["slave_input"][1] + edge, gates["output_inverter"][1] - edge)]
     spans, start = [], 0
     for x0, x1 in holes:
         spans.append((start, 1250, x0, 2910))
@@ -329,7 +357,7 @@ def wells(cell):
     npc = [(0, 975, cell.width, 1345)]
     for name in SPLIT_GATES:
         x = gates[name][1]
-        npc.append((x - 185, 975, x + 185, POLY_CONTACT_ROW_P[1] + 100))
+        npc.append((x - 185, 975, x + 185, p_contact_row(gates[name])[1] + 100))
     cell.hint("NPC", npc)
     cell.hint("STDCELL", [(0, 0, cell.width, cell.height)])
 

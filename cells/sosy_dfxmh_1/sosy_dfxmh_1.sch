@@ -241,12 +241,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1420 460 0 1 {name=MP7
+C {sky130_fd_pr/pfet_01v8.sym} 1420 460 0 1 {name=MP7
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1420 580 0 1 {name=MN7
@@ -326,12 +326,12 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2890 560 0 1 {name=MP11
+C {sky130_fd_pr/pfet_01v8.sym} 2890 560 0 1 {name=MP11
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2890 680 0 1 {name=MN11

@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 2.7636872152;
+        cell_leakage_power : 3.0048261768;
         leakage_power () {
-            value : 3.2307832742;
+            value : 3.6064371489;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 4.5169915253;
+            value : 4.5169901597;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 1.0105788095;
+            value : 1.4928582592;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 2.2962652335;
+            value : 2.4028894208;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 2.2928353882;
+            value : 2.3994592424;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 3.2325416899;
+            value : 3.6081957089;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 2.2951586520;
+            value : 2.4017824840;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 3.2343431489;
+            value : 3.6099969902;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018296914;
-            rise_capacitance : 0.0018295159;
-            fall_capacitance : 0.0018298669;
+            capacitance : 0.0018297922;
+            rise_capacitance : 0.0018296165;
+            fall_capacitance : 0.0018299679;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0155936281, 0.0155505098, 0.0154715766, 0.0152896859, 0.0149856438, 0.0147453530, 0.0147088753");
+                    values("0.0156081047, 0.0155671622, 0.0154889223, 0.0153070046, 0.0150029626, 0.0147651190, 0.0147322577");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0207712330, 0.0207365532, 0.0206386139, 0.0204788707, 0.0202780483, 0.0200486307, 0.0199884854");
+                    values("0.0207347020, 0.0207026964, 0.0206038513, 0.0204411785, 0.0202485656, 0.0200210958, 0.0199600637");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0156887928, 0.0156467093, 0.0155656081, 0.0153849269, 0.0150818942, 0.0148351127, 0.0147863901");
+                    values("0.0155538753, 0.0155108654, 0.0154294029, 0.0152487343, 0.0149462196, 0.0146998020, 0.0146513083");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0206539635, 0.0206211457, 0.0205259474, 0.0203671537, 0.0201757554, 0.0199545550, 0.0199041239");
+                    values("0.0207811553, 0.0207486850, 0.0206531860, 0.0204931453, 0.0203032248, 0.0200835302, 0.0200352505");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2749080485, 0.8333333333, 2.5000000000");
+                    values("0.2752080485, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3543122721, 0.8333333333, 2.5000000000");
+                    values("0.3629122721, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0018711884;
-            rise_capacitance : 0.0018710972;
-            fall_capacitance : 0.0018712795;
+            capacitance : 0.0018714611;
+            rise_capacitance : 0.0018713692;
+            fall_capacitance : 0.0018715531;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0122598505, 0.0122174455, 0.0121252928, 0.0120397942, 0.0119471438, 0.0119180332, 0.0121431429");
+                    values("0.0122835570, 0.0122419913, 0.0121491516, 0.0120635036, 0.0119704046, 0.0119424148, 0.0121704795");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175709641, 0.0175324849, 0.0174499213, 0.0173480865, 0.0172565211, 0.0172446771, 0.0175005234");
+                    values("0.0175646026, 0.0175255806, 0.0174460956, 0.0173448774, 0.0172540987, 0.0172444113, 0.0175039615");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005693500, 0.0004865440, 0.0003508442, 0.0002062128, 0.0001212114, 0.0001413154, 0.0003703961");
+                    values("0.0005735885, 0.0004912521, 0.0003554697, 0.0002109679, 0.0001270310, 0.0001488742, 0.0003808399");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049792174, 0.0048800603, 0.0047595779, 0.0046670276, 0.0046330364, 0.0046759366, 0.0048892178");
+                    values("0.0049782292, 0.0048793060, 0.0047587920, 0.0046664108, 0.0046327171, 0.0046760950, 0.0048899748");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1299243652, 0.3074090820, 0.5284118652", \
-                        "0.0010681152, 0.1760864258, 0.3765869141", \
-                        "-0.1078491211, 0.0617980957, 0.2555541992");
+                    values("0.1331243652, 0.3106590820, 0.5320868652", \
+                        "0.0045181152, 0.1799364258, 0.3815119141", \
+                        "-0.1010491211, 0.0695230957, 0.2650541992");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1343156250, 0.3661080078, 0.7310151367", \
-                        "-0.0344602051, 0.1890589844, 0.5403663086", \
-                        "-0.2303246094, -0.0103233887, 0.3268292969");
+                    values("0.1417156250, 0.3741080078, 0.7397651367", \
+                        "-0.0284352051, 0.1955589844, 0.5485163086", \
+                        "-0.2251246094, -0.0049483887, 0.3331792969");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0805903809, -0.2515924316, -0.4433288574", \
-                        "0.0324791504, -0.1374011719, -0.3205261230", \
-                        "0.1333618164, -0.0323291504, -0.2155151367");
+                    values("-0.0870153809, -0.2591924316, -0.4553538574", \
+                        "0.0245041504, -0.1468011719, -0.3331011230", \
+                        "0.1208118164, -0.0468541504, -0.2336901367");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0225518066, -0.2366572754, -0.5312739746", \
-                        "0.1352214844, -0.0787817383, -0.3840045898", \
-                        "0.3232789062, 0.1085461914, -0.1959442383");
+                    values("-0.0203518066, -0.2341322754, -0.5261489746", \
+                        "0.1366714844, -0.0761567383, -0.3793295898", \
+                        "0.3232789062, 0.1101961914, -0.1917442383");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.3356503537;
+            max_transition : 2.3356688683;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0332856590, 0.0333388379, 0.0334613927, 0.0336376865, 0.0338487387, 0.0339824517, 0.0340242290", \
-                        "0.0332437592, 0.0333044501, 0.0334070407, 0.0335851511, 0.0337907268, 0.0339369865, 0.0339909031", \
-                        "0.0331503485, 0.0332092126, 0.0333364951, 0.0335234504, 0.0337182069, 0.0338532534, 0.0339135780", \
-                        "0.0329557528, 0.0330168355, 0.0331314716, 0.0333147486, 0.0335160707, 0.0336580006, 0.0337160863", \
-                        "0.0325777761, 0.0326413222, 0.0327476639, 0.0329265400, 0.0331326169, 0.0332823676, 0.0333360580", \
-                        "0.0322120211, 0.0322764894, 0.0323967940, 0.0325823614, 0.0327859415, 0.0329320339, 0.0329954481", \
-                        "0.0320577108, 0.0321162958, 0.0322308449, 0.0324137055, 0.0326247695, 0.0327801251, 0.0328494069");
+                    values("0.0333848555, 0.0334360788, 0.0335600245, 0.0337310730, 0.0339367289, 0.0340601303, 0.0340995741", \
+                        "0.0333381095, 0.0333950223, 0.0335051882, 0.0336798331, 0.0338793143, 0.0340153172, 0.0340625008", \
+                        "0.0332470403, 0.0333050726, 0.0334286425, 0.0336112062, 0.0338027576, 0.0339301735, 0.0339856568", \
+                        "0.0330551385, 0.0331147599, 0.0332270664, 0.0334050314, 0.0336029557, 0.0337393004, 0.0337883353", \
+                        "0.0326880890, 0.0327523493, 0.0328418159, 0.0330160464, 0.0332212799, 0.0333690800, 0.0334167261", \
+                        "0.0323292765, 0.0323916509, 0.0325026813, 0.0326832337, 0.0328857485, 0.0330273164, 0.0330831597", \
+                        "0.0321713245, 0.0322291900, 0.0323425702, 0.0325230930, 0.0327305702, 0.0328799185, 0.0329452405");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0340662899, 0.0341510475, 0.0343107516, 0.0345183434, 0.0346784577, 0.0347719637, 0.0348296407", \
-                        "0.0340251171, 0.0341139380, 0.0342705920, 0.0344677352, 0.0346304691, 0.0347299119, 0.0347944817", \
-                        "0.0339443658, 0.0340425470, 0.0341973820, 0.0344018442, 0.0345458789, 0.0346430826, 0.0347074632", \
-                        "0.0337468156, 0.0338351546, 0.0339884728, 0.0341880082, 0.0343400049, 0.0344392736, 0.0345023466", \
-                        "0.0334537456, 0.0335070876, 0.0336989860, 0.0338910225, 0.0340334005, 0.0341345021, 0.0341970241", \
-                        "0.0332345129, 0.0333369411, 0.0334905554, 0.0336949399, 0.0338393231, 0.0339342163, 0.0339984536", \
-                        "0.0332710645, 0.0333653314, 0.0335295670, 0.0337249926, 0.0338760888, 0.0339700865, 0.0340318235");
+                    values("0.0346855774, 0.0347876224, 0.0349725218, 0.0351625179, 0.0353188635, 0.0354275524, 0.0355137289", \
+                        "0.0346588032, 0.0347576640, 0.0349075844, 0.0351229333, 0.0352871820, 0.0353921373, 0.0354816783", \
+                        "0.0345945198, 0.0346474945, 0.0348317445, 0.0350342273, 0.0351922011, 0.0353068934, 0.0353950495", \
+                        "0.0343697034, 0.0344480820, 0.0346178915, 0.0348250810, 0.0349891386, 0.0351000988, 0.0351871871", \
+                        "0.0340404150, 0.0341293960, 0.0343064170, 0.0344936348, 0.0346630992, 0.0347785263, 0.0348675482", \
+                        "0.0338570377, 0.0339145095, 0.0340945384, 0.0342961560, 0.0344524418, 0.0345677444, 0.0346562853", \
+                        "0.0338564216, 0.0339500265, 0.0341145200, 0.0343148550, 0.0344753663, 0.0345875558, 0.0346770448");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4676460868, 0.4782269981, 0.5026182306, 0.5613863372, 0.7111338851, 1.1000154867, 2.1174679564", \
-                        "0.4733861742, 0.4839631745, 0.5084077221, 0.5671507415, 0.7168999099, 1.1057684440, 2.1228894937", \
-                        "0.4864805221, 0.4970684477, 0.5215051053, 0.5802433539, 0.7299926448, 1.1188766303, 2.1360037316", \
-                        "0.5160786045, 0.5266578758, 0.5511033817, 0.6098468161, 0.7595928970, 1.1484705729, 2.1655941256", \
-                        "0.5834033226, 0.5939807847, 0.6183812610, 0.6771481082, 0.8269030208, 1.2157801763, 2.2329006114", \
-                        "0.7077567565, 0.7183295146, 0.7427590259, 0.8015138573, 0.9512792519, 1.3401703742, 2.3572995073", \
-                        "0.9029846868, 0.9135912144, 0.9380592864, 0.9968167475, 1.1466075391, 1.5355545574, 2.5527569782");
+                    values("0.4679730271, 0.4785822782, 0.5030003638, 0.5617721507, 0.7115031906, 1.1003461710, 2.1177589510", \
+                        "0.4737193971, 0.4843174367, 0.5087820705, 0.5675320786, 0.7172602819, 1.1060936573, 2.1231703904", \
+                        "0.4868105125, 0.4974221236, 0.5218875975, 0.5806296473, 0.7303607924, 1.1192046164, 2.1362882477", \
+                        "0.5164395440, 0.5270386536, 0.5515076077, 0.6102562761, 0.7599882381, 1.1488323725, 2.1659144570", \
+                        "0.5837647270, 0.5943703597, 0.6187983097, 0.6775767156, 0.8273292082, 1.2161911243, 2.2332951390", \
+                        "0.7076915368, 0.7182902909, 0.7427519719, 0.8015273878, 0.9513110050, 1.3402172068, 2.3573832645", \
+                        "0.9018472763, 0.9124819462, 0.9369730792, 0.9957558083, 1.1455837562, 1.5345956516, 2.5518843993");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0386452889, 0.0481130547, 0.0757869992, 0.1524201910, 0.3593689662, 0.9048392696, 2.3356263375", \
-                        "0.0380740736, 0.0486798465, 0.0759516132, 0.1524208754, 0.3594138950, 0.9048357440, 2.3356334773", \
-                        "0.0384213019, 0.0486227021, 0.0759919623, 0.1524531397, 0.3593724836, 0.9048431486, 2.3356321942", \
-                        "0.0380879293, 0.0486844223, 0.0759605193, 0.1524253608, 0.3593978635, 0.9048367553, 2.3356334754", \
-                        "0.0385454058, 0.0482374149, 0.0758407563, 0.1523943325, 0.3593968312, 0.9048337793, 2.3356251366", \
-                        "0.0379534856, 0.0486128404, 0.0759361818, 0.1523817788, 0.3594276082, 0.9048559547, 2.3356317776", \
-                        "0.0383582561, 0.0487828276, 0.0760690053, 0.1524779351, 0.3594187999, 0.9048687618, 2.3356503537");
+                    values("0.0387941891, 0.0483392576, 0.0759497229, 0.1524939211, 0.3594033825, 0.9048673227, 2.3356480963", \
+                        "0.0381768355, 0.0488095726, 0.0760390861, 0.1524721236, 0.3594496365, 0.9048602024, 2.3356528289", \
+                        "0.0385043937, 0.0487957454, 0.0761077822, 0.1525126355, 0.3594162986, 0.9048686798, 2.3356526517", \
+                        "0.0381913590, 0.0488176863, 0.0760493254, 0.1524762127, 0.3594401532, 0.9048608518, 2.3356529083", \
+                        "0.0387494722, 0.0483418665, 0.0759181640, 0.1524671084, 0.3594372953, 0.9048646014, 2.3356452076", \
+                        "0.0380941952, 0.0487621598, 0.0760407813, 0.1524431686, 0.3594673125, 0.9048593336, 2.3356507757", \
+                        "0.0387432779, 0.0488377996, 0.0761700945, 0.1525476047, 0.3594392566, 0.9049006277, 2.3356688683");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4816697786, 0.4895686398, 0.5062677956, 0.5403186090, 0.6155679397, 0.8030921327, 1.2929869933", \
-                        "0.4874143616, 0.4953866597, 0.5119964177, 0.5460636460, 0.6213076451, 0.8088364517, 1.2983869146", \
-                        "0.5005082777, 0.5084003262, 0.5250179483, 0.5590924062, 0.6343397392, 0.8218639307, 1.3114143336", \
-                        "0.5298558456, 0.5378396322, 0.5544339669, 0.5885062811, 0.6637491411, 0.8512746876, 1.3408230569", \
-                        "0.5966150101, 0.6045299841, 0.6212509898, 0.6552808033, 0.7305165090, 0.9180461523, 1.4075935285", \
-                        "0.7177504406, 0.7256144847, 0.7422662139, 0.7763337392, 0.8515746820, 1.0390856639, 1.5286250157", \
-                        "0.9051477780, 0.9129980801, 0.9296635100, 0.9637291564, 1.0389663286, 1.2264686787, 1.7159992622");
+                    values("0.4871953227, 0.4951667838, 0.5118003794, 0.5458720246, 0.6211264689, 0.8086607672, 1.2985554754", \
+                        "0.4929602635, 0.5008365591, 0.5175417279, 0.5516063143, 0.6268674179, 0.8143936588, 1.3039520873", \
+                        "0.5059239195, 0.5138604910, 0.5305897556, 0.5646355965, 0.6398887534, 0.8274244058, 1.3169799045", \
+                        "0.5353770293, 0.5432793793, 0.5599845993, 0.5940458999, 0.6693045588, 0.8568295978, 1.3463860434", \
+                        "0.6022316158, 0.6101874328, 0.6267689653, 0.6608533938, 0.7361058394, 0.9236303325, 1.4131800532", \
+                        "0.7233518529, 0.7312912122, 0.7480028408, 0.7820392988, 0.8572799505, 1.0448075857, 1.5343507461", \
+                        "0.9109906779, 0.9189533756, 0.9356667397, 0.9697020881, 1.0449397000, 1.2324588353, 1.7219927247");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0280395210, 0.0336092337, 0.0470813213, 0.0803339988, 0.1695970297, 0.4148791227, 1.0669838260", \
-                        "0.0280455837, 0.0337386461, 0.0468971747, 0.0803188656, 0.1696262534, 0.4148622842, 1.0669546948", \
-                        "0.0283514630, 0.0337729957, 0.0469023015, 0.0800881066, 0.1696490334, 0.4148793763, 1.0669558427", \
-                        "0.0281470962, 0.0337653603, 0.0468046410, 0.0802839048, 0.1696350434, 0.4148669526, 1.0669466351", \
-                        "0.0275800986, 0.0333695290, 0.0472096218, 0.0804209103, 0.1695057800, 0.4148615049, 1.0669816631", \
-                        "0.0283653557, 0.0337305087, 0.0469395673, 0.0801331864, 0.1696451230, 0.4148820972, 1.0669596247", \
-                        "0.0283576264, 0.0337083665, 0.0469533079, 0.0801765401, 0.1696431021, 0.4148831415, 1.0669735045");
+                    values("0.0278836428, 0.0337022795, 0.0470504908, 0.0803993340, 0.1696377225, 0.4148726453, 1.0669935131", \
+                        "0.0281568209, 0.0336388869, 0.0470571419, 0.0803351641, 0.1696420282, 0.4149006929, 1.0670035648", \
+                        "0.0275817002, 0.0334680563, 0.0472285755, 0.0804460873, 0.1695542025, 0.4148856602, 1.0670022925", \
+                        "0.0280656765, 0.0336394830, 0.0471114280, 0.0803676603, 0.1696284778, 0.4148989287, 1.0670037390", \
+                        "0.0283150058, 0.0338125242, 0.0468859323, 0.0802263890, 0.1696770750, 0.4148941832, 1.0669709198", \
+                        "0.0276356091, 0.0333884994, 0.0472401219, 0.0804584870, 0.1695442447, 0.4148778996, 1.0670007962", \
+                        "0.0276554670, 0.0334074065, 0.0472480222, 0.0804631184, 0.1695476194, 0.4148775140, 1.0669905417");
                 }
             }
         }

@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 0.4855802557;
+        cell_leakage_power : 0.5192607610;
         leakage_power () {
-            value : 0.5373745074;
+            value : 0.6029950539;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.8112040914;
+            value : 0.8112042038;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.1600156382;
+            value : 0.2273764926;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.4337280160;
+            value : 0.4354684863;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.4337037354;
+            value : 0.4354441932;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.5308819134;
+            value : 0.5965024849;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.4403366546;
+            value : 0.4420771249;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.5373974890;
+            value : 0.6030180480;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018735944;
-            rise_capacitance : 0.0018734754;
-            fall_capacitance : 0.0018737134;
+            capacitance : 0.0018736946;
+            rise_capacitance : 0.0018735719;
+            fall_capacitance : 0.0018738173;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0194240720, 0.0193407779, 0.0191746604, 0.0188535212, 0.0185192132, 0.0184604590, 0.0190709851");
+                    values("0.0194184103, 0.0193405874, 0.0191761099, 0.0188533913, 0.0185205005, 0.0184640224, 0.0190779249");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262841188, 0.0262034182, 0.0260035500, 0.0257823918, 0.0255316758, 0.0255133855, 0.0261179170");
+                    values("0.0262974872, 0.0262097945, 0.0260056058, 0.0257877307, 0.0255458284, 0.0255254662, 0.0261320817");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0195443926, 0.0194649571, 0.0193003300, 0.0189780263, 0.0186523828, 0.0185903413, 0.0191892065");
+                    values("0.0194248648, 0.0193424517, 0.0191762441, 0.0188561429, 0.0185320104, 0.0184712496, 0.0190709458");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0261522925, 0.0260714035, 0.0258692383, 0.0256515293, 0.0254126864, 0.0253991438, 0.0260099507");
+                    values("0.0262851075, 0.0262062695, 0.0260049006, 0.0257874574, 0.0255457685, 0.0255351872, 0.0261476838");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1559641520, 0.8333333333, 2.5000000000");
+                    values("0.1562141520, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2170458171, 0.8333333333, 2.5000000000");
+                    values("0.2200458171, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0019149436;
-            rise_capacitance : 0.0019148101;
-            fall_capacitance : 0.0019150772;
+            capacitance : 0.0019152190;
+            rise_capacitance : 0.0019150840;
+            fall_capacitance : 0.0019153539;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0150558265, 0.0149953327, 0.0148895945, 0.0148001457, 0.0147426319, 0.0149812503, 0.0160219845");
+                    values("0.0150798949, 0.0150179629, 0.0149125284, 0.0148217705, 0.0147638972, 0.0150016965, 0.0160419651");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0218640883, 0.0217955478, 0.0216589030, 0.0215165803, 0.0214845092, 0.0218315477, 0.0230570579");
+                    values("0.0218564823, 0.0217902410, 0.0216514044, 0.0215110163, 0.0214802843, 0.0218306066, 0.0230599632");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004861379, 0.0003466130, 0.0001583893, 0.0000288833, 0.0000464913, 0.0003751649, 0.0014701086");
+                    values("0.0004886215, 0.0003493699, 0.0001629222, 0.0000321795, 0.0000521633, 0.0003809902, 0.0014793529");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0059727298, 0.0058556161, 0.0057332250, 0.0056773744, 0.0057548596, 0.0060957198, 0.0071142040");
+                    values("0.0059713218, 0.0058544403, 0.0057315629, 0.0056758749, 0.0057537220, 0.0060952835, 0.0071147929");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0752923828, 0.1914062500, 0.2738092285", \
-                        "0.0067749023, 0.1129760742, 0.1791076660", \
-                        "0.0024414062, 0.1048333984, 0.1658020020");
+                    values("0.0767423828, 0.1928562500, 0.2754092285", \
+                        "0.0085249023, 0.1152010742, 0.1819576660", \
+                        "0.0059914062, 0.1091833984, 0.1712020020");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0781386230, 0.2869704102, 0.5699933594", \
-                        "-0.0253685547, 0.1745520996, 0.4511884277", \
-                        "-0.0924572266, 0.1020007812, 0.3723865234");
+                    values("0.0805136230, 0.2897954102, 0.5724433594", \
+                        "-0.0232685547, 0.1768520996, 0.4538634277", \
+                        "-0.0912572266, 0.1031507812, 0.3735865234");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0441949707, -0.1492919922, -0.2065124512", \
-                        "0.0119518555, -0.0880792480, -0.1409912109", \
-                        "0.0123485840, -0.0858819824, -0.1384582520");
+                    values("-0.0465949707, -0.1528419922, -0.2123124512", \
+                        "0.0081518555, -0.0931042480, -0.1477912109", \
+                        "0.0059735840, -0.0937819824, -0.1484582520");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0158937988, -0.2008913574, -0.4258029785", \
-                        "0.0880351074, -0.0982247070, -0.3380539063", \
-                        "0.1515282227, -0.0292854980, -0.2681686523");
+                    values("-0.0151437988, -0.1994413574, -0.4232779785", \
+                        "0.0880601074, -0.0972247070, -0.3359789063", \
+                        "0.1500282227, -0.0292604980, -0.2668936523");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 1.7144374399;
+            max_transition : 1.7144532479;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0413610129, 0.0414366858, 0.0415723538, 0.0418156608, 0.0421003231, 0.0423387814, 0.0424034069", \
-                        "0.0412847499, 0.0413750419, 0.0414742879, 0.0416974285, 0.0420565027, 0.0422551943, 0.0423500969", \
-                        "0.0410954929, 0.0411869785, 0.0413368680, 0.0415827741, 0.0418700466, 0.0420713586, 0.0421969838", \
-                        "0.0407222945, 0.0407746849, 0.0409424671, 0.0411834277, 0.0414792231, 0.0416889641, 0.0418135940", \
-                        "0.0402684155, 0.0403518468, 0.0405046361, 0.0407530259, 0.0410230086, 0.0412396138, 0.0413588200", \
-                        "0.0401086952, 0.0401795431, 0.0403243511, 0.0405665695, 0.0408588005, 0.0410825831, 0.0411894552", \
-                        "0.0405995048, 0.0406685007, 0.0408104045, 0.0410469052, 0.0413362481, 0.0415666613, 0.0416840067");
+                    values("0.0414634789, 0.0415288837, 0.0416779915, 0.0419162076, 0.0421849616, 0.0424253301, 0.0424619815", \
+                        "0.0413828828, 0.0414856347, 0.0415661441, 0.0417873778, 0.0421616995, 0.0423367564, 0.0424196409", \
+                        "0.0412108761, 0.0413014530, 0.0414450718, 0.0416899180, 0.0419609122, 0.0421452141, 0.0422637336", \
+                        "0.0408341856, 0.0408899761, 0.0410500512, 0.0412884402, 0.0415769612, 0.0417735798, 0.0418814483", \
+                        "0.0403962416, 0.0404715691, 0.0406288229, 0.0408746777, 0.0411205939, 0.0413251063, 0.0414365160", \
+                        "0.0402251497, 0.0402951828, 0.0404382934, 0.0406778364, 0.0409652907, 0.0411790026, 0.0412697745", \
+                        "0.0407122642, 0.0407809732, 0.0409212921, 0.0411555978, 0.0414408212, 0.0416632252, 0.0417666479");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0426594565, 0.0427577073, 0.0429746198, 0.0432053618, 0.0434186054, 0.0435090377, 0.0435849168", \
-                        "0.0425515874, 0.0427074961, 0.0429014566, 0.0431198402, 0.0433148020, 0.0434355503, 0.0435088586", \
-                        "0.0424028836, 0.0425170880, 0.0427126807, 0.0429309296, 0.0431346853, 0.0432598628, 0.0433184861", \
-                        "0.0420267191, 0.0421194255, 0.0423457340, 0.0425936573, 0.0427770235, 0.0428995390, 0.0429604563", \
-                        "0.0417488755, 0.0418513691, 0.0420878968, 0.0423038952, 0.0425098596, 0.0426158347, 0.0426803799", \
-                        "0.0417859013, 0.0419000446, 0.0421099310, 0.0423551570, 0.0425430754, 0.0426543600, 0.0427235159", \
-                        "0.0425708855, 0.0426845035, 0.0428912619, 0.0431359316, 0.0433212673, 0.0434300413, 0.0434960080");
+                    values("0.0431983867, 0.0432653493, 0.0435134393, 0.0437559674, 0.0439598965, 0.0440749878, 0.0441617317", \
+                        "0.0431206106, 0.0432547069, 0.0434622826, 0.0436634320, 0.0438794854, 0.0439939698, 0.0440874936", \
+                        "0.0429724840, 0.0430862285, 0.0432442931, 0.0434821654, 0.0436827450, 0.0438106471, 0.0438962600", \
+                        "0.0425845764, 0.0427111276, 0.0428853282, 0.0431264380, 0.0433156787, 0.0434447016, 0.0435339340", \
+                        "0.0423092886, 0.0423986388, 0.0425914686, 0.0428248297, 0.0430335829, 0.0431488812, 0.0432379359", \
+                        "0.0422989547, 0.0424106243, 0.0426189878, 0.0428664291, 0.0430572702, 0.0431781605, 0.0432696513", \
+                        "0.0430775601, 0.0431911122, 0.0433981128, 0.0436432246, 0.0438326503, 0.0439525547, 0.0440423405");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2786378415, 0.2860780708, 0.3032288147, 0.3455680962, 0.4541700846, 0.7363751968, 1.4741977871", \
-                        "0.2833750257, 0.2908073775, 0.3080803504, 0.3504143244, 0.4589728661, 0.7411572671, 1.4789827523", \
-                        "0.2946175816, 0.3020564130, 0.3192064954, 0.3615468816, 0.4701517722, 0.7523417182, 1.4901756393", \
-                        "0.3197514519, 0.3270579310, 0.3443286790, 0.3865903684, 0.4952223263, 0.7774166248, 1.5152472615", \
-                        "0.3655780732, 0.3730185587, 0.3901725393, 0.4325120365, 0.5411236799, 0.8233229988, 1.5611537826", \
-                        "0.4285983627, 0.4360633461, 0.4532386180, 0.4955655203, 0.6041885992, 0.8863908383, 1.6242391146", \
-                        "0.5014700565, 0.5089594700, 0.5261707359, 0.5684786174, 0.6770972666, 0.9593202794, 1.6972146980");
+                    values("0.2787340666, 0.2861896575, 0.3033506015, 0.3456921072, 0.4542864098, 0.7364703879, 1.4742557272", \
+                        "0.2834842818, 0.2909232573, 0.3082097194, 0.3505421607, 0.4590945188, 0.7412576525, 1.4790462323", \
+                        "0.2947176242, 0.3021694516, 0.3193322415, 0.3616729487, 0.4702710018, 0.7524430324, 1.4902384589", \
+                        "0.3198666982, 0.3271951460, 0.3444664003, 0.3867276614, 0.4953566945, 0.7775356331, 1.5153364196", \
+                        "0.3655516872, 0.3730035246, 0.3901703237, 0.4325123089, 0.5411243554, 0.8233180893, 1.5611340781", \
+                        "0.4281977410, 0.4356644608, 0.4528378514, 0.4951810702, 0.6038157742, 0.8860244830, 1.6238791554", \
+                        "0.5004388517, 0.5079178056, 0.5251021291, 0.5674422215, 0.6760723419, 0.9583123452, 1.6962275437");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0263775762, 0.0334559912, 0.0536120336, 0.1102379741, 0.2625026087, 0.6633230476, 1.7144194966", \
-                        "0.0269253865, 0.0338359870, 0.0537054316, 0.1101754048, 0.2625548115, 0.6633080464, 1.7144146654", \
-                        "0.0263713830, 0.0334657907, 0.0536086952, 0.1102387008, 0.2625050466, 0.6633265926, 1.7144194264", \
-                        "0.0265493283, 0.0338366576, 0.0538035989, 0.1101511504, 0.2625456682, 0.6633287723, 1.7144234183", \
-                        "0.0263819236, 0.0334631487, 0.0536168911, 0.1102401859, 0.2625208797, 0.6633230798, 1.7144194421", \
-                        "0.0263353284, 0.0336360210, 0.0535610785, 0.1100986985, 0.2625726115, 0.6633504964, 1.7144374399", \
-                        "0.0263172783, 0.0338185607, 0.0536672491, 0.1102743985, 0.2625158567, 0.6633194202, 1.7144365331");
+                    values("0.0264250330, 0.0335639817, 0.0536522637, 0.1102720377, 0.2625231550, 0.6633399000, 1.7144339936", \
+                        "0.0270173361, 0.0339189079, 0.0537601444, 0.1102012621, 0.2625795630, 0.6633266079, 1.7144297072", \
+                        "0.0264177999, 0.0335736952, 0.0536485567, 0.1102727263, 0.2625258340, 0.6633436204, 1.7144339427", \
+                        "0.0266130290, 0.0338882925, 0.0538532207, 0.1101904812, 0.2625679999, 0.6633457826, 1.7144379900", \
+                        "0.0264440320, 0.0335373714, 0.0536707630, 0.1102721990, 0.2625376431, 0.6633407888, 1.7144340496", \
+                        "0.0264535137, 0.0336298937, 0.0536645150, 0.1101228446, 0.2625947533, 0.6633653715, 1.7144503807", \
+                        "0.0265419365, 0.0337132876, 0.0537198038, 0.1103018712, 0.2625582241, 0.6633417856, 1.7144532479");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2984435188, 0.3042068679, 0.3157487474, 0.3389730595, 0.3891958766, 0.5126613903, 0.8345802968", \
-                        "0.3032858144, 0.3088016111, 0.3204512490, 0.3438043271, 0.3939393149, 0.5174220610, 0.8393368781", \
-                        "0.3142945426, 0.3200434115, 0.3315835242, 0.3548038037, 0.4050252399, 0.5285119851, 0.8504072376", \
-                        "0.3393032185, 0.3448177238, 0.3565055005, 0.3797280538, 0.4299359994, 0.5534063916, 0.8753174983", \
-                        "0.3838626133, 0.3895217783, 0.4011440393, 0.4243471466, 0.4745609381, 0.5980238119, 0.9199316759", \
-                        "0.4442483666, 0.4497053241, 0.4613951175, 0.4846446331, 0.5348392418, 0.6582998874, 0.9802088492", \
-                        "0.5117202165, 0.5174246689, 0.5290132069, 0.5522857361, 0.6024958473, 0.7259523420, 1.0478572620");
+                    values("0.3011770327, 0.3068050391, 0.3184283080, 0.3417157192, 0.3919334777, 0.5154127605, 0.8373303890", \
+                        "0.3060606537, 0.3115401262, 0.3232252876, 0.3465331024, 0.3966897014, 0.5201659809, 0.8420797180", \
+                        "0.3170213931, 0.3226422431, 0.3342502053, 0.3575448480, 0.4077626363, 0.5312562916, 0.8531563208", \
+                        "0.3419238050, 0.3476861628, 0.3592278261, 0.3824499359, 0.4326780460, 0.5561438221, 0.8780599148", \
+                        "0.3865314432, 0.3922545572, 0.4038267526, 0.4270942040, 0.4773177423, 0.6007813204, 0.9226962442", \
+                        "0.4469010993, 0.4526335237, 0.4641952749, 0.4874134472, 0.5376349385, 0.6611006492, 0.9830053393", \
+                        "0.5147609308, 0.5202081929, 0.5318650084, 0.5551747546, 0.6053654442, 0.7288378839, 1.0507386536");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0205473145, 0.0235622806, 0.0324445521, 0.0537996900, 0.1110104655, 0.2691584210, 0.6919181038", \
-                        "0.0195182499, 0.0239097249, 0.0321640917, 0.0538678253, 0.1109891368, 0.2691652951, 0.6919378839", \
-                        "0.0205491723, 0.0235504847, 0.0324599236, 0.0537981813, 0.1110069015, 0.2691391146, 0.6919168242", \
-                        "0.0197992246, 0.0234903390, 0.0325842549, 0.0537097498, 0.1108479660, 0.2691084529, 0.6919327534", \
-                        "0.0203722264, 0.0231851739, 0.0325877597, 0.0537001020, 0.1109398681, 0.2691298060, 0.6919234068", \
-                        "0.0193460211, 0.0236459978, 0.0325331083, 0.0537740661, 0.1109993921, 0.2691697718, 0.6919328754", \
-                        "0.0203487693, 0.0237103967, 0.0321816892, 0.0537981106, 0.1110379507, 0.2691729352, 0.6919273196");
+                    values("0.0200207645, 0.0238759603, 0.0320905367, 0.0538711107, 0.1110443380, 0.2691842778, 0.6919380943", \
+                        "0.0195741781, 0.0235869960, 0.0325719068, 0.0537604244, 0.1108518525, 0.2691291628, 0.6919443507", \
+                        "0.0200558127, 0.0238657115, 0.0320734479, 0.0538673997, 0.1110466655, 0.2691839526, 0.6919381868", \
+                        "0.0205632731, 0.0235471983, 0.0324921324, 0.0538178080, 0.1110234372, 0.2691667506, 0.6919251326", \
+                        "0.0204455449, 0.0236000538, 0.0322736453, 0.0537940738, 0.1110542205, 0.2691819176, 0.6919305008", \
+                        "0.0205121849, 0.0234035622, 0.0325673647, 0.0537835454, 0.1109586399, 0.2691699699, 0.6919495710", \
+                        "0.0192312537, 0.0239063599, 0.0322695386, 0.0538862257, 0.1109840327, 0.2691704730, 0.6919495776");
                 }
             }
         }
