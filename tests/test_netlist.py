@@ -32,7 +32,7 @@ DEVICES = {
     "MN6":  ("mfn",  "mb",   "VGND", N,  0.64),
     "MP6":  ("mfp",  "mb",   "VPWR", P,  0.84),
     "MN7":  ("ma",   "clkp", "mfn",  N,  0.42),
-    "MP7":  ("ma",   "clkn", "mfp",  PH, 0.42),
+    "MP7":  ("ma",   "clkn", "mfp",  P,  0.42),
     "MN8":  ("sa",   "clkp", "mb",   N,  0.42),
     "MP8":  ("sa",   "clkn", "mb",   PH, 0.42),
     "MN9":  ("sb",   "sa",   "VGND", N,  0.64),
@@ -40,7 +40,7 @@ DEVICES = {
     "MN10": ("sfn",  "sb",   "VGND", N,  0.64),
     "MP10": ("sfp",  "sb",   "VPWR", P,  0.84),
     "MN11": ("sa",   "clkn", "sfn",  N,  0.42),
-    "MP11": ("sa",   "clkp", "sfp",  PH, 0.42),
+    "MP11": ("sa",   "clkp", "sfp",  P,  0.42),
     "MN12": ("Q",    "sb",   "VGND", N,  0.65),
     "MP12": ("Q",    "sb",   "VPWR", PH, 1.00),
 }
