@@ -21,6 +21,11 @@ ifeq ($(strip $(LIBRARY)),)
 $(error no cells read from sorrel/paths.py with $(PYTHON))
 endif
 
+KIT_CELLS := $(shell $(PYTHON) -c 'from sorrel.tau import REFERENCES; print(*sorted({name for name, _ in REFERENCES.values()}))')
+ifeq ($(strip $(KIT_CELLS)),)
+$(error no kit references read from sorrel/tau.py with $(PYTHON))
+endif
+
 ifdef CELL
 ifeq ($(filter $(CELL),$(LIBRARY)),)
 $(error unknown cell $(CELL), the cells are $(LIBRARY))
@@ -32,14 +37,14 @@ endif
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL: all test
-.PHONY: all test .venv cdl layout views views-drawn views-models extract lib verilog signoff unit clean \
+.PHONY: all test .venv cdl layout views views-drawn views-models extract extract-kit lib verilog tau-kit signoff unit clean \
         $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-drawn-%) $(CELLS:%=views-models-%) \
         $(CELLS:%=extract-%) $(CELLS:%=verilog-%)
 
 # unit runs after the build, because its second-simulation tests read
-# the extracted netlists
+# the extracted netlists and the kit references
 STEPS_ALL  := cdl layout extract lib verilog
-STEPS_TEST := cdl layout extract lib verilog unit signoff
+STEPS_TEST := cdl layout extract lib verilog tau-kit unit signoff
 
 # each step is timed, so that CI logs show where the budget goes
 define timed
@@ -103,10 +108,14 @@ $(CELLS:%=views-models-%): views-models-%:
 # ----------------------------------------------------------------------
 # Extraction and sign-off
 # ----------------------------------------------------------------------
-extract: $(CELLS:%=extract-%)
+extract: $(CELLS:%=extract-%) extract-kit
 
 $(CELLS:%=extract-%): extract-%: .venv/.done
 	$(SORREL) lvs $*
+
+# the kit's references, extracted as ours are, for the ratios
+extract-kit:
+	signoff extract $(CONFIG) $(KIT_CELLS)
 
 # ----------------------------------------------------------------------
 # Timing and power views
@@ -121,6 +130,12 @@ verilog: $(CELLS:%=verilog-%)
 $(CELLS:%=verilog-%): verilog-%: .venv/.done
 	$(SORREL) verilog $* --out build/verilog
 
+# ----------------------------------------------------------------------
+# Metastability of the kit references
+# ----------------------------------------------------------------------
+tau-kit: .venv/.done
+	$(SORREL) tau --kit $(KIT_CELLS) --corners $(CORNERS) -j $(JOBS)
+
 signoff: .venv/.done
 	@echo "signoff run $(CONFIG)"; \
 	status=0; \
@@ -134,7 +149,7 @@ signoff: .venv/.done
 # Tests
 # ----------------------------------------------------------------------
 unit: .venv/.done
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rxX tests
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ import sys
 from sorrel.errors import SorrelError
 
 # one module a subcommand, each with register(subparsers)
-COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "verilog"]
+COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "verilog", "tau"]
 
 
 class Parser(argparse.ArgumentParser):

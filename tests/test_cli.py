@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from helpers import fails_in_one_line, fake_tool
 
-from sorrel import lvs, paths
+from sorrel import lvs, paths, tau
 from sorrel.cli import main
 from sorrel.errors import SorrelError
 
@@ -129,7 +129,9 @@ def test_make_extract_goes_through_sorrel_lvs():
                             env=dict(os.environ, PYTHON=sys.executable), stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stderr
     commands = [line for line in result.stdout.splitlines() if "sorrel lvs" in line or "signoff" in line]
-    assert commands == [f".venv/bin/sorrel lvs {cell}" for cell in paths.CELLS]
+    references = " ".join(sorted({name for name, _ in tau.REFERENCES.values()}))
+    assert commands == [f".venv/bin/sorrel lvs {cell}" for cell in paths.CELLS] + \
+        [f"signoff extract signoff/sorrel.toml {references}"]
 
 
 def test_lvs_match(capsys, project, monkeypatch):
