@@ -45,24 +45,42 @@ built yet, the row names the line of signoff/pending that holds it open.
      - serious
      - ngspice's $& substitution keeps six digits, so a data edge at 3 ns moves in 10 fs
        steps and tau came out 30% off.
-     - Times and offsets go to ngspice as full doubles; the fit uses k = 12 to 15.
-     - sorrel char writes every pwl time with Python's repr. tests/test_char.py builds the
-       setup bench at t0, t0 + 1e-15 s and t0 + 1e-16 s and finds three different data
-       vectors in the commands sent to ngspice, and tests/test_spice.py reads each repr
-       back exactly. The tau fit and its delays 100 ps apart are not built yet
-       (plan:command:sorrel_tau).
+     - Times and offsets go to ngspice as full doubles. The plan fits k = 12 to 15 from a
+       balance offset found to 1e-16 s. On the extracted netlists the points at 1e-12 and
+       1e-13 s lie off the line, so sorrel tau fits 1e-14 to 1e-16 s from a balance offset
+       found to 1e-18 s, and the local slopes must still agree within 5%.
+     - sorrel char and sorrel tau write every pwl time with Python's repr.
+       tests/test_char.py builds the setup bench at t0, t0 + 1e-15 s and t0 + 1e-16 s and
+       finds three different data vectors, and tests/test_tau.py does the same for the
+       bisection bench (test_offsets_a_tenth_of_a_femtosecond_apart_give_different_decks).
+       In make tau-kit's run at tt, dfxtp_1 resolves 166 ps later at t0 + 1e-16 s than at
+       t0 + 1e-15 s (test_resolution_moves_about_100_ps_from_one_to_a_tenth_of_a_femtosecond).
+       test_fit_fails_past_five_percent holds the 5% bound from both sides. The offset
+       range was chosen from bisection runs at tt while sorrel tau was written (rising D,
+       1 ps largest step, reltol 1e-6, extracted netlists of 6bee68b): the local slopes
+       from 1e-12 to 1e-15 s were 30.8, 36.3 and 38.6 ps on sosy_dfxmh_1 and 62.3, 69.6
+       and 70.3 ps on dfxtp_1, and from 1e-14 to 1e-17 s they lay from 37.8 to 39.1 ps and
+       from 70.3 to 71.6 ps.
    * - DR-3
      - serious
      - Latch decay started from the tied DC voltage, where both signs resolved the same way.
      - Equilibrium by .op from a .nodeset; two runs at plus and minus 0.5 mV must resolve
        apart.
-     - Not built yet: plan:command:sorrel_tau. The dfxtp_1 run and the tied-start listed
-       miss come with that command.
+     - In make tau-kit's run at tt, dfxtp_1's master ties at 0.786 V and balances at 0.779
+       and 0.790 V, 11 mV apart. Both latches resolve the two runs apart, and the master's
+       decay tau of 71.8 ps is within 0.1% of the bisection's
+       (test_reference_decay_within_10_percent_of_its_bisection). The start from the tied
+       voltage stays as the listed miss test_decay_from_the_tied_voltage, in which both runs
+       end at 1.800 V.
    * - DR-4
      - serious
      - Tw from the capture side only is 3.6 times too small, and MTBF 3.6 times optimistic.
      - Tw is the sum of both sides' windows, averaged over both data edges.
-     - Not built yet: plan:command:sorrel_tau, with the one-sided case that must fail.
+     - sorrel tau sums exp(b / tau) over the capture and the miss side of each data edge and
+       averages the edges. The window refuses one side alone
+       (test_one_sided_window_is_refused). In make tau-kit's run at tt, dfxtp_1's two-sided
+       Tw for a rising D is 367.8 ps against 100.7 ps from the capture side, 3.65 times
+       (test_two_sided_window_against_one_side_on_the_reference).
    * - DR-5
      - serious
      - Stock sky130hd taps are staggered by 13.8 um, so a double-height cell of 31 sites
@@ -82,7 +100,12 @@ built yet, the row names the line of signoff/pending that holds it open.
      - With the master feedback cut the decay fit fails and the bench exits non-zero, which
        the faults check does not count as a catch.
      - The bench always prints regen_db, and a locked row asks at least 40 dB.
-     - Not built yet: plan:fault:master_loop_cut and sorrel:spec:dfxmh_1_regen.
+     - sorrel tau runs the decay of every latch and prints regen_db whatever the fits give.
+       A figure that the waveforms do not give is left out with its reason, and the command
+       still exits 0. In this commit's signoff run the fault master_loop_cut
+       (tests/faults/master_loop_cut.patch, the master's feedback data gates on ma in the
+       schematic and the layout) was caught by spec:dfxmh_1_regen at -19.4 dB at tt and
+       -16.7 dB at ss, and the cell as drawn gives 71.0 and 70.0 dB.
    * - DR-8
      - serious
      - The CI table had no row for tau and priced a three-stage job at a one-flop transient.
@@ -92,8 +115,9 @@ built yet, the row names the line of signoff/pending that holds it open.
        corner, merging the groups of a corner into one session when workers are fewer, and
        prints each job's transients and seconds. Delay runs use a 10 ps largest step.
        make test prints the time of every step. The characterisation of sosy_dfxmh_1 was
-       timed on 8 and on 2 cores (README, section 3). The tau rows of the table are not
-       built yet (plan:command:sorrel_tau).
+       timed on 8 and on 2 cores (README, section 3). make tau-kit measures dfxtp_1 once per
+       corner into build/tau/kit, and each tau bench reads it. Their transients and
+       seconds are printed with each run.
    * - DR-9
      - minor
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
@@ -142,7 +166,14 @@ signoff/pending.
      - Latch decay tau is measured for both latches of every stage that must resolve, each
        in its own holding phase. tau_ratio is the worst of them, and MTBF is computed from
        each latch's tau over its own clock phase.
-     - plan:review2:slave_tau
+     - sorrel tau measures the decay of the master with CLK high and of the slave with CLK
+       low. tau_ratio is the worst latch against the same latch of dfxtp_1, and mtbf_s sums
+       each latch's half period over its own tau (doc/metastability.rst, section 3). In
+       test_weaker_slave_raises_tau_ratio, 4 fF more on the slave's true node raises the
+       slave's decay tau from 39.1 to 51.9 ps and tau_ratio from 0.564 to 0.748 at tt.
+       test_master_tau_over_the_whole_period_overstates_mtbf finds the 1.7e7 of a 60 ps
+       slave behind a 30 ps master at 500 MHz, and test_mtbf_worked_by_hand checks the
+       formula at one point.
    * - DR-13
      - Internal energy comes only from transients in which Q changes, so a synchroniser with
        D steady and CLK running shows leakage alone.
@@ -167,7 +198,13 @@ signoff/pending.
        output stage pass.
      - tcq_ratio is the worst ratio over rising and falling Q, at a stated clock slew, at a
        light load and at a high load scaled to the reference cell's drive.
-     - plan:review2:tcq_definition
+     - tcq_ratio is the worst of Q rise and Q fall at the reference's third and sixth load
+       points, read from the kit's Liberty (3.43 and 61.8 fF for dfxtp_1), with a CLK slew
+       of 122.5 ps and both cells in one deck. In test_halved_output_stage_fails_the_heavy_load
+       a copy with the output pfet at half width gives 1.62 for Q rise at 61.8 fF and 1.12
+       at 3.43 fF at tt, so the row fails at the heavy load.
+       test_reference_clock_to_q_against_the_kit_liberty holds dfxtp_1's delays in the
+       bench to the kit's tables within 15%.
    * - DR-16
      - Four Release 2 cells add characterisation, tau benches and three kit references, about
        75 minutes on 2 cores against 60, and the named levers act on characterisation alone.
@@ -175,5 +212,7 @@ signoff/pending.
        committed value and widen when its ends do not bracket the result; all eight cells are
        budgeted with the final tolerances.
      - sorrel char starts each constraint and pulse-width bisection two tolerances wide
-       around the committed Liberty's value and widens it fourfold. The balance-offset
-       bisection and the Release 2 cells wait in plan:review2:release2_budget.
+       around the committed Liberty's value and widens it fourfold. sorrel tau's
+       balance-offset bisection starts from a bracket of plus and minus 0.5 ns, which
+       costs about ten loose transients of some 0.1 s each. It and the Release 2 cells
+       wait in plan:review2:release2_budget.

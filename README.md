@@ -14,7 +14,7 @@ Each latch is an inverter closed by a clocked inverter whose data devices sit at
 
 ## 2. Building
 
-A fresh clone needs two commands. `make` builds the library, which means the CDL netlists, the layouts (.mag, GDS and LEF), the extracted netlists, the Liberty files and the Verilog models. `make test` runs the whole build, then the unit tests and `signoff run`. The unit tests come after the build, because two of them simulate the extracted netlist with plain ngspice decks. The first target that needs Python creates a Python 3.11 virtual environment in .venv, so no other set-up is needed. Every step can be narrowed to one cell, as in `make CELL=sosy_dfxmh_1 layout`.
+A fresh clone needs two commands. `make` builds the library, which means the CDL netlists, the layouts (.mag, GDS and LEF), the extracted netlists, the Liberty files and the Verilog models. `make test` runs the whole build and `make tau-kit`, then the unit tests and `signoff run`. The unit tests come after the build, because several of them simulate the extracted netlists or read the kit references' runs. The first target that needs Python creates a Python 3.11 virtual environment in .venv, so no other set-up is needed. Every step can be narrowed to one cell, as in `make CELL=sosy_dfxmh_1 layout`.
 
 The targets are given in the next table.
 
@@ -22,9 +22,10 @@ The targets are given in the next table.
 |---|---|
 | `cdl` | writes build/cdl/CELL.cdl with `sorrel netlist` |
 | `layout` | runs `sorrel layout`, which writes build/mag, build/gds and build/lef from cells/CELL/layout.py |
-| `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract` |
+| `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract`, and extracts the kit references the same way |
 | `lib` | runs `sorrel char`, which writes build/lib/CORNER/CELL.lib at tt and ss (JOBS sets the sessions, default all cores) |
 | `verilog` | runs `sorrel verilog`, which writes build/verilog/CELL.v from the committed lib/tt/CELL.lib |
+| `tau-kit` | runs `sorrel tau --kit`, which measures the kit references at tt and ss into build/tau/kit |
 | `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
 | `unit` | runs the unit tests in tests/ |
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
@@ -45,6 +46,8 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel lvs CELL [--timeout SECONDS]` | matches one layout against its CDL through `signoff extract` (default time-out 600 s) |
 | `sorrel char [--corners tt,ss] [--cells CELL ...] [-j N]` | characterises cells from their extracted netlists into Liberty, one file per cell and corner |
 | `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
+| `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
+| `sorrel tau --kit REFERENCE ... [--corners tt,ss]` | measures kit references into build/tau/kit/CORNER.json |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
 
@@ -79,8 +82,31 @@ The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below
 
 | run | jobs | transients (tt, ss) | wall time |
 |---|---|---|---|
-| `sorrel char -j 8`, 8 cores | 8 | 296, 305 | 45 s |
-| `taskset -c 0,1 sorrel char -j 2` | 2 | 296, 305 | 108 s |
+| `sorrel char -j 8`, 8 cores | 8 | 296, 303 | 64 s |
+| `taskset -c 0,1 sorrel char -j 2` | 2 | 296, 303 | 94 s |
+
+### 3.2 Metastability
+
+`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner or from a netlist that has changed since. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, and judges the figures in the table below at tt and ss.
+
+| figure | method |
+|---|---|
+| tau_ps | offset bisection of the first master latch, the mean of a rising and a falling data edge |
+| window_ps | Tw of the same runs, both sides of the balance offset, the mean of both data edges |
+| decay_tau_ps | latch decay of the master, CLK high |
+| agree_pct | the two methods' difference, in percent of tau_ps |
+| regen_db | growth of a 1 mV difference of the master over 1 ns |
+| tau_ratio | decay tau of each latch over the reference's same latch (master to master, slave to slave), the worst |
+| tcq_ratio | CLK to Q over the reference's, Q rising and falling at the reference's third and sixth load points (3.43 fF and 61.8 fF), CLK slew 0.1225 ns, the worst of the four |
+| energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count, the worse of D = 0 and D = 1 |
+
+The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. Its steps use 10 ps as the largest step and reltol 1e-3 down to a 1 ps bracket, and then a 1 ps largest step and reltol 1e-6 down to 1e-18 s. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
+
+Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it.
+
+Clock to Q and energy put the cell and its reference in one deck on one CLK and D, each with its own supply and load. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s is that of the cell followed by a second one on the same 500 MHz clock, with data edges at 50 MHz, and each latch of the first resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd).
+
+A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
 ## 4. Sign-off
 
