@@ -890,6 +890,7 @@ def register(subparsers):
     parser.add_argument("--netlist", type=Path, help="extracted netlist of the cell (default build/extracted/CELL.spice)")
     parser.add_argument("--header", type=Path, help="model lines to include, such as signoff's header")
     parser.add_argument("--reference", type=Path, help="kit figures (default build/tau/kit/CORNER.json)")
+    parser.add_argument("--work", type=Path, help="run folder (default build/tau/run/CELL/CORNER)")
     parser.add_argument("--kit", action="store_true", help="measure kit references into build/tau/kit")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="parallel ngspice sessions (default 4)")
     parser.add_argument("--timeout", type=tools.seconds, default=spice.TIMEOUT,
@@ -928,7 +929,7 @@ def run(args):
     kit_figures = read_reference(args.reference or Path("build/tau/kit") / f"{corner.name}.json",
                                  reference, corner, reference_netlist)
 
-    folder = Path("build/tau/run") / cell / corner.name
+    folder = args.work or Path("build/tau/run") / cell / corner.name
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,
                            (reference, reference_netlist))
     figures, reasons = summary(results)

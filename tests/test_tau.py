@@ -3,17 +3,20 @@
 # ======================================================================
 import json
 import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from helpers import fails_in_one_line
+from helpers import fails_in_one_line, fake_tool
 from sorrel import char, corners, liberty, paths, spice, tau
 from sorrel.errors import SorrelError
 
 CASES = Path(__file__).parent / "cases" / "tau"
+SPICE_STANDIN = Path(__file__).parent / "cases" / "spice" / "standin.py"
 CELL = "sosy_dfxmh_1"
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 EXTRACTED = paths.ROOT / "build" / "extracted"
@@ -286,6 +289,25 @@ def test_command_errors_are_one_line(capsys, argv, message):
 def test_command_without_the_kit_reference_fails(capsys, tmp_path):
     error = fails_in_one_line(capsys, ["tau", CELL, "--reference", str(tmp_path / "tt.json")])
     assert "make tau-kit" in error or "signoff extract" in error
+
+
+def test_garbled_ngspice_output_fails_in_one_line(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    for name in (CELL, KIT):
+        (folder / f"{name}.spice").write_text(f".subckt {name} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    netlist = Path("build/extracted") / f"{KIT}.spice"
+    kit = tmp_path / "build" / "tau" / "kit"
+    kit.mkdir(parents=True)
+    entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "figures": {}}
+    (kit / "tt.json").write_text(json.dumps({"corner": "tt", "cells": {KIT: entry}}))
+
+    # a stand-in that answers every analysis with three rows
+    script = f'exec "{sys.executable}" "{SPICE_STANDIN}" plain "$@"\n'
+    monkeypatch.setenv("PATH", str(fake_tool(tmp_path / "bin", "ngspice", script)) + os.pathsep + os.environ["PATH"])
+    error = fails_in_one_line(capsys, ["tau", CELL])
+    assert "ngspice in" in error and "expected 2" in error, error
 
 
 # ----------------------------------------------------------------------

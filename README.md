@@ -46,7 +46,7 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel lvs CELL [--timeout SECONDS]` | matches one layout against its CDL through `signoff extract` (default time-out 600 s) |
 | `sorrel char [--corners tt,ss] [--cells CELL ...] [-j N]` | characterises cells from their extracted netlists into Liberty, one file per cell and corner |
 | `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
-| `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
+| `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [--work DIR] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
 | `sorrel tau --kit REFERENCE ... [--corners tt,ss]` | measures kit references into build/tau/kit/CORNER.json |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
@@ -87,7 +87,7 @@ The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below
 
 ### 3.2 Metastability
 
-`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner or from a netlist that has changed since. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, and judges the figures in the table below at tt and ss.
+`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner or from a netlist that has changed since. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, in signoff's run folder, and judges the figures in the table below at tt and ss.
 
 | figure | method |
 |---|---|
