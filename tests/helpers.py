@@ -1,9 +1,11 @@
 # ======================================================================
 # helpers.py  shared pieces of the command tests
 # ======================================================================
+import re
+import subprocess
 from math import ceil
 
-from sorrel import paths
+from sorrel import char, paths
 from sorrel.cli import main
 
 
@@ -49,3 +51,17 @@ def kit_cut(library, prefix, stop):
                 break
     assert lines, f"{prefix} not found in {library}"
     return "".join(lines)
+
+
+def plain_deck(case, tmp_path, netlist):
+    """Figures that a plain ngspice deck of tests/cases prints as name =
+    value, with the kit's models and the netlist put in."""
+    assert netlist.is_file(), f"{netlist} is missing: make extract writes it"
+    text = case.read_text()
+    text = text.replace("{models}", str(paths.kit_file(char.MODELS))).replace("{netlist}", str(netlist))
+    deck = tmp_path / case.name
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    return {key: float(value) for key, value in found.items()}

@@ -2,12 +2,10 @@
 # test_char.py  characterisation benches, bisection and jobs
 # ======================================================================
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
-from helpers import fails_in_one_line
+from helpers import fails_in_one_line, plain_deck
 
 from sorrel import char, corners, liberty, paths, spice
 from sorrel.errors import SorrelError
@@ -206,18 +204,6 @@ def test_committed_constraints_centre_the_brackets():
 # Second simulation: plain decks against the committed Liberty
 # ----------------------------------------------------------------------
 
-def plain_deck(name, tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: make extract writes it"
-    text = (CASES / name).read_text()
-    text = text.replace("{models}", str(paths.kit_file(char.MODELS))).replace("{netlist}", str(NETLIST))
-    deck = tmp_path / name
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
-    return {key: float(value) for key, value in found.items()}
-
-
 def q_timing():
     library = liberty.parse(TYPICAL.read_text(), str(TYPICAL))
     output = library.first("cell", CELL).first("pin", "Q")
@@ -225,7 +211,7 @@ def q_timing():
 
 
 def test_clock_to_q_against_a_plain_deck(tmp_path):
-    measured = plain_deck("clk_to_q.sp", tmp_path)
+    measured = plain_deck(CASES / "clk_to_q.sp", tmp_path, NETLIST)
     timing = q_timing()
     rise = liberty.read_table(timing.first("cell_rise"))
     fall = liberty.read_table(timing.first("cell_fall"))
@@ -242,7 +228,7 @@ def test_clock_to_q_against_a_plain_deck(tmp_path):
 
 
 def test_clock_energy_against_ten_cycles(tmp_path):
-    measured = plain_deck("clk_energy.sp", tmp_path)
+    measured = plain_deck(CASES / "clk_energy.sp", tmp_path, NETLIST)
     assert measured["qlow"] > 1.78
     energy = -1.8 * measured["charge"] / 10 / 1e-12
 

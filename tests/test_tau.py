@@ -5,13 +5,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from helpers import fails_in_one_line, fake_tool
+from helpers import fails_in_one_line, fake_tool, plain_deck
 from sorrel import char, corners, liberty, paths, spice, tau
 from sorrel.errors import SorrelError
 
@@ -336,19 +335,8 @@ def pair(tmp_path_factory):
     return tau.pair_group(CELL, KIT, TT, netlists, None, folder, spice.TIMEOUT)
 
 
-def plain_deck(name, tmp_path, netlist):
-    text = (CASES / name).read_text()
-    text = text.replace("{models}", str(paths.kit_file(char.MODELS))).replace("{netlist}", str(netlist))
-    deck = tmp_path / name
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
-    return {key: float(value) for key, value in found.items()}
-
-
 def test_master_decay_against_a_plain_deck(decay, tmp_path):
-    measured = plain_deck("decay_master.sp", tmp_path, extracted(NETLIST))
+    measured = plain_deck(CASES / "decay_master.sp", tmp_path, extracted(NETLIST))
     assert decay["master"]["tau"] == pytest.approx(measured["tau"], rel=0.10)
 
 
@@ -423,20 +411,23 @@ def test_reference_clock_to_q_against_the_kit_liberty(pair):
 
 def test_cycle_energy_against_a_hand_sum_over_the_clock_nets(pair):
     devices, wiring = tau.read_netlist(extracted(NETLIST), CELL)
-    oxide = 8.4e-3          # F/m2, 4.1 nm of oxide
-    area, perimeter = 1.0e-3, 1.0e-10   # F/m2 and F/m of drain junction
+    sizes = {}
+    for row in NETLIST.read_text().splitlines():
+        if row.startswith("X"):
+            sizes[row.split()[0].lower()] = {key: float(value) for key, value in re.findall(r"(\w+)=([0-9.e+-]+)", row)}
+
+    # gate oxide of 4.1 nm, and drain junctions of 1 fF/um2 and 0.1 fF/um
+    oxide, area, perimeter = 8.4e-3, 1.0e-3, 1.0e-10
     total = 0.0
     for net in ("clkn", "clkp"):
         total += wiring[net]
         for device in devices:
-            fields = dict(re.findall(r"(\w+)=([0-9.e+-]+)", next(
-                line for line in extracted(NETLIST).read_text().splitlines() if line.lower().startswith(device.name + " "))))
-            width, length = float(fields["w"]) * 1e-6, float(fields["l"]) * 1e-6
+            size = sizes[device.name]
             if device.gate == net:
-                total += oxide * width * length
+                total += oxide * size["w"] * size["l"] * 1e-12
             for end, key in ((device.drain, "d"), (device.source, "s")):
                 if end == net:
-                    total += area * float(fields[f"a{key}"]) * 1e-12 + perimeter * float(fields[f"p{key}"]) * 1e-6
+                    total += area * size[f"a{key}"] * 1e-12 + perimeter * size[f"p{key}"] * 1e-6
     by_hand = total * TT.vdd ** 2
     for state in ("d0", "d1"):
         measured = pair["energy"]["dut"][state]
