@@ -357,6 +357,21 @@ def test_hand_check_within_30_percent_of_the_slave_decay(decay):
     assert slave["hand"]["tau"] == pytest.approx(slave["tau"], rel=0.30)
 
 
+def kit_figures():
+    return json.loads(KIT_FIGURES.read_text())["cells"][KIT]["figures"]
+
+
+def test_hand_check_within_30_percent_of_the_reference_master_decay():
+    figures = kit_figures()
+    assert figures["hand_tau_master_ps"] == pytest.approx(figures["decay_tau_master_ps"], rel=0.30)
+
+
+@pytest.mark.xfail(strict=True, reason="hand check of dfxtp_1's slave at tt is 31% below its decay tau")
+def test_hand_check_within_30_percent_of_the_reference_slave_decay():
+    figures = kit_figures()
+    assert figures["hand_tau_slave_ps"] == pytest.approx(figures["decay_tau_slave_ps"], rel=0.30)
+
+
 @pytest.mark.xfail(strict=True, reason="DR-3: a decay from the tied voltage does not resolve apart on dfxtp_1")
 def test_decay_from_the_tied_voltage(tmp_path):
     bench = tau.LatchBench(KIT, TT, extracted(KIT_NETLIST), None, tmp_path, spice.TIMEOUT)
@@ -386,8 +401,7 @@ def test_weaker_slave_raises_tau_ratio(decay, tmp_path):
     finally:
         bench.close()
 
-    reference = {latch: json.loads(KIT_FIGURES.read_text())["cells"][KIT]["figures"][f"decay_tau_{latch}_ps"]
-                 for latch in tau.HOLDING}
+    reference = {latch: kit_figures()[f"decay_tau_{latch}_ps"] for latch in tau.HOLDING}
     before = tau.worst_ratio({latch: decay[latch]["tau"] / PS for latch in tau.HOLDING}, reference, "tau_ratio")
     after = tau.worst_ratio({"master": decay["master"]["tau"] / PS, "slave": weak["tau"] / PS}, reference, "tau_ratio")
     assert after > before + 0.1
