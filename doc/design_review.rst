@@ -116,8 +116,9 @@ built yet, the row names the line of signoff/pending that holds it open.
        prints each job's transients and seconds. Delay runs use a 10 ps largest step.
        make test prints the time of every step. The characterisation of sosy_dfxmh_1 was
        timed on 8 and on 2 cores (README, section 3). make tau-kit measures dfxtp_1 once per
-       corner into build/tau/kit, and each tau bench reads it. Their transients and
-       seconds are printed with each run.
+       corner into build/tau/kit, and each tau bench reads it. Both print their transients
+       and seconds. make tau-kit took 64 s on 8 cores and 80 s on 2, and the spec check with
+       tau_dfxmh_1 at both corners 53 s and 75 s (README, section 3.2).
    * - DR-9
      - minor
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to

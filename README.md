@@ -31,7 +31,7 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. On a clean clone of commit b9d53f2 it took 97 s on 8 cores, and 150 s pinned to two cores (`taskset -c 0,1 bash .ci/run`), of which `make lib` took 44 s and 93 s.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. On a clean clone of commit a2c3d44 it took 294 s on 8 cores, and on one of commit 50cb2f6 358 s pinned to two cores (`taskset -c 0,1 bash .ci/run`), of which `make lib` took 60 s and 104 s (section 3.2 gives the tau steps).
 
 ## 3. Commands
 
@@ -105,6 +105,15 @@ The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse sto
 Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it.
 
 Clock to Q and energy put the cell and its reference in one deck on one CLK and D, each with its own supply and load. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s is that of the cell followed by a second one on the same 500 MHz clock, with data edges at 50 MHz, and each latch of the first resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd).
+
+The runs of .ci/run on clean clones are given below. The 8-core run is of commit a2c3d44, and the 2-core run (`taskset -c 0,1 bash .ci/run`) is of commit 50cb2f6. A reference takes 88 transients at each corner, and a cell's bench 95 at tt and 92 at ss.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| `make tau-kit`, dfxtp_1 at tt and ss | 64 s | 80 s |
+| `signoff run`, spec check (tau_dfxmh_1 at tt and ss) | 53 s | 75 s |
+| `signoff run`, whole | 65 s | 96 s |
+| .ci/run, whole | 294 s | 358 s |
 
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
