@@ -51,6 +51,7 @@ ENERGY_LOAD = 5 * FF
 LOAD_POINTS = (2, 5)       # third and sixth load index points of the reference
 
 KIT_LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
+BUILD = paths.ROOT / "build"
 
 
 class NoFit(SorrelError):
@@ -837,10 +838,10 @@ def read_reference(path, reference, corner, netlist):
     entry = data.get("cells", {}).get(reference)
     if not isinstance(entry, dict):
         raise SorrelError(f"{path} holds no figures of {reference}")
-    digest = netlist_digest(netlist)
-    if entry.get("netlist") != str(netlist) or entry.get("sha256") != digest:
-        raise SorrelError(f"{path} was made from {entry.get('netlist')} (sha256 {str(entry.get('sha256'))[:12]}), "
-                          f"not from {netlist} as it is now (sha256 {digest[:12]})")
+    digest, name = netlist_digest(netlist), str(paths.shown(netlist))
+    if entry.get("netlist") != name or entry.get("sha256") != digest:
+        raise SorrelError(f"{paths.shown(path)} was made from {entry.get('netlist')} (sha256 "
+                          f"{str(entry.get('sha256'))[:12]}), not from {name} as it is now (sha256 {digest[:12]})")
     figures = entry.get("figures")
     if not isinstance(figures, dict):
         raise SorrelError(f"{path} has no figures of {reference}")
@@ -862,20 +863,20 @@ def kit_corner(cells, corner, netlists, out, workers, timeout):
     entries = {}
     for cell in cells:
         netlist = netlists[cell]
-        folder = Path("build/tau/run") / cell / corner.name
+        folder = BUILD / "tau" / "run" / cell / corner.name
         results = measure_cell(cell, corner, netlist, None, folder, min(workers, SESSIONS), timeout)
         figures, reasons = summary(results)
         (folder / "results.json").write_text(json.dumps({"results": results, "figures": figures,
                                                          "reasons": reasons}, indent=1, default=str) + "\n")
         if reasons:
             raise SorrelError(f"{cell} at {corner.name}: " + "; ".join(reasons))
-        entries[cell] = {"netlist": str(netlist), "sha256": netlist_digest(netlist),
+        entries[cell] = {"netlist": str(paths.shown(netlist)), "sha256": netlist_digest(netlist),
                          "models": f"{char.MODELS} {corner.process}", "figures": figures,
                          "transients": results["transients"], "seconds": round(results["seconds"], 1)}
         print(f"{cell} {corner.name}: {results['transients']} transients in {results['seconds']:.1f} s")
     target = Path(out) / f"{corner.name}.json"
     paths.write_file(target, json.dumps({"corner": corner.name, "cells": entries}, indent=1) + "\n")
-    print(f"wrote {target}")
+    print(f"wrote {paths.shown(target)}")
 
 
 # ----------------------------------------------------------------------
@@ -899,9 +900,9 @@ def register(subparsers):
 
 
 def extracted(cell):
-    path = Path("build/extracted") / f"{cell}.spice"
+    path = BUILD / "extracted" / f"{cell}.spice"
     if not path.is_file():
-        raise SorrelError(f"missing {path} (signoff extract writes it)")
+        raise SorrelError(f"missing {paths.shown(path)} (signoff extract writes it)")
     return path
 
 
@@ -914,7 +915,7 @@ def run(args):
             if cell not in known:
                 raise SorrelError(f"{cell} is not a kit reference (references: {', '.join(sorted(known))})")
         netlists = {cell: extracted(cell) for cell in args.cell}
-        kit(args.cell, corner_table.corner_list(args.corners), netlists, Path("build/tau/kit"), args.jobs, args.timeout)
+        kit(args.cell, corner_table.corner_list(args.corners), netlists, BUILD / "tau" / "kit", args.jobs, args.timeout)
         return 0
 
     if len(args.cell) != 1:
@@ -926,10 +927,10 @@ def run(args):
         raise SorrelError(f"missing netlist {netlist}")
     reference, count = REFERENCES[cell]
     reference_netlist = extracted(reference)
-    kit_figures = read_reference(args.reference or Path("build/tau/kit") / f"{corner.name}.json",
+    kit_figures = read_reference(args.reference or BUILD / "tau" / "kit" / f"{corner.name}.json",
                                  reference, corner, reference_netlist)
 
-    folder = args.work or Path("build/tau/run") / cell / corner.name
+    folder = args.work or BUILD / "tau" / "run" / cell / corner.name
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,
                            (reference, reference_netlist))
     figures, reasons = summary(results)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import fails_in_one_line, fake_tool, plain_deck
+from helpers import fails_in_one_line, fake_tool, kit_cut, plain_deck
 from sorrel import char, corners, liberty, paths, spice, tau
 from sorrel.errors import SorrelError
 
@@ -291,12 +291,12 @@ def test_command_without_the_kit_reference_fails(capsys, tmp_path):
 
 
 def test_garbled_ngspice_output_fails_in_one_line(capsys, tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(tau, "BUILD", tmp_path / "build")
     folder = tmp_path / "build" / "extracted"
     folder.mkdir(parents=True)
     for name in (CELL, KIT):
         (folder / f"{name}.spice").write_text(f".subckt {name} CLK D VGND VNB VPB VPWR Q\n.ends\n")
-    netlist = Path("build/extracted") / f"{KIT}.spice"
+    netlist = folder / f"{KIT}.spice"
     kit = tmp_path / "build" / "tau" / "kit"
     kit.mkdir(parents=True)
     entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "figures": {}}
@@ -409,11 +409,9 @@ def test_weaker_slave_raises_tau_ratio(decay, tmp_path):
 
 
 def test_reference_clock_to_q_against_the_kit_liberty(pair):
-    library = paths.kit_file(tau.KIT_LIBERTY.format(TT.liberty))
-    text = open(library).read()
-    start = text.index(f'cell ("{KIT}")')
-    block = text[start:text.index('cell ("', start + 10)]
-    cell = liberty.parse("library (kit) {\n" + block + "}\n", str(library)).first("cell")
+    library = tau.KIT_LIBERTY.format(TT.liberty)
+    block = kit_cut(library, f'cell ("{KIT}")', None)
+    cell = liberty.parse("library (kit) {\n" + block + "}\n", library).first("cell")
     timing = cell.first("pin", "Q").first("timing")
     for edge in ("rise", "fall"):
         table = liberty.read_table(timing.first(f"cell_{edge}"))
