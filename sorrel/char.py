@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sorrel import corners as corner_table
-from sorrel import liberty, measure, paths, spice, tools
+from sorrel import liberty, measure, paths, spice, subckt, tools
 from sorrel.errors import SorrelError
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -57,12 +57,13 @@ def ramp(slew_ns):
 # ----------------------------------------------------------------------
 
 def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text()
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise SorrelError(f"{netlist} has no subcircuit {cell}")
+    return subckt.read(netlist, cell).ports
+
+
+def probes(latches):
+    """Nodes inside the cell of each latch's (true, complement) pair, as
+    the benches preset and measure them."""
+    return [name.split(".", 1)[1] for pair in latches for name in pair]
 
 
 def deck(cell, corner, netlist):
@@ -695,7 +696,7 @@ def run(args):
         netlist = args.build / "extracted" / f"{cell}.spice"
         if not netlist.is_file():
             raise SorrelError(f"missing {netlist} (make extract writes it)")
-        subckt_ports(netlist, cell)
+        subckt.read(netlist, cell).require(probes((CELL_NETS[cell].master, CELL_NETS[cell].slave)))
         netlists[cell] = netlist
     guesses = {(cell, corner.name): committed_guesses(cell, corner) for cell in cells for corner in args.corners}
 

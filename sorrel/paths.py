@@ -32,6 +32,18 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def read_text(path, what="file"):
+    """A text file whole, or one line that says why it cannot be read."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise SorrelError(f"missing {what} {path}") from None
+    except UnicodeDecodeError as error:
+        raise SorrelError(f"{what} {path} is not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise SorrelError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
 def write_file(target, text):
     """Write a view whole or not at all, through a partial file beside it."""
     target = Path(target)

@@ -45,6 +45,17 @@ def number(value):
     return repr(value)
 
 
+def printed(text, what):
+    """A number that ngspice printed, which must be finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SorrelError(f"{what}: unreadable number {clip(text, 40)}") from None
+    if not math.isfinite(value):
+        raise SorrelError(f"{what}: ngspice gave {text}")
+    return value
+
+
 def pwl(points):
     """The vector of an ngspice pwl source from (time, value) pairs."""
     times = [time for time, _ in points]
@@ -274,9 +285,9 @@ class Session:
             self.fail(f"operating point output {file} has {len(lines)} lines, expected 2")
         header, values = lines[0].split(), lines[1].split()
         try:
-            values = [float(value) for value in values]
-        except ValueError:
-            self.fail(f"unreadable operating point: {clip(lines[1])}")
+            values = [printed(value, "operating point") for value in values]
+        except SorrelError as error:
+            self.fail(f"{error} in {clip(lines[1])}")
         # wrdata puts the first node's voltage as a scale before the values
         if [name.lower() for name in header[1:]] != [name.lower() for name in vectors] \
                 or len(values) != len(header):

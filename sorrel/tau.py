@@ -7,10 +7,9 @@ import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
-from sorrel import char, liberty, measure, paths, spice, tools
+from sorrel import char, liberty, measure, paths, spice, subckt, tools
 from sorrel import corners as corner_table
 from sorrel.errors import SorrelError
 
@@ -149,9 +148,10 @@ def worst_ratio(ours, reference, what):
     that both give; a key of one side alone is an error."""
     if not ours or set(ours) != set(reference):
         raise SorrelError(f"{what}: the cell gives {sorted(ours)} and the reference {sorted(reference)}")
-    for key, value in reference.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise SorrelError(f"{what}: the reference's {key} is {value}, not a positive number")
+    for side, values in (("cell", ours), ("reference", reference)):
+        for key, value in values.items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise SorrelError(f"{what}: the {side}'s {key} is {value}, not a positive number")
     return max(ours[key] / reference[key] for key in ours)
 
 
@@ -185,52 +185,24 @@ def hand_tau(capacitance, transconductance, conductance):
 # Netlists and benches
 # ----------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    model: str
-
-
 def read_netlist(path, cell):
-    """Devices and wiring capacitance of one flat subcircuit."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SorrelError(f"cannot read {path}: {error.strerror}") from None
-    lines, inside = [], False
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
+    """Devices and wiring capacitance of one flat subcircuit, by net. The
+    pieces of a net that wire resistance splits are taken as one node."""
+    found = subckt.read(path, cell)
+    devices = []
+    for device in found.devices:
+        ends = (subckt.net(node) for node in (device.drain, device.gate, device.source, device.body))
+        devices.append(subckt.Device(device.name, *ends, device.model))
+    for a, b, _ in found.resistors:
+        if subckt.net(a) != subckt.net(b):
+            raise SorrelError(f"{path}: a resistor joins nets {subckt.net(a)} and {subckt.net(b)}")
+    wiring = {}
+    for a, b, farads in found.capacitors:
+        nets = {subckt.net(a), subckt.net(b)}
+        if len(nets) == 1:
             continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == cell
-            continue
-        if fields[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if fields[0] == "+":
-            raise SorrelError(f"{path}:{number}: continuation lines are not read")
-        if inside:
-            lines.append((number, fields))
-    if not lines:
-        raise SorrelError(f"{path} has no subcircuit {cell}, or it is empty")
-    devices, wiring = [], {}
-    for number, fields in lines:
-        kind = fields[0][0].upper()
-        if kind == "X" and len(fields) >= 6 and fields[5].startswith("sky130_fd_pr__"):
-            devices.append(Device(fields[0].lower(), *fields[1:4], fields[5]))
-        elif kind == "C" and len(fields) >= 4:
-            try:
-                value = float(fields[3])
-            except ValueError:
-                raise SorrelError(f"{path}:{number}: unreadable capacitance {fields[3]}") from None
-            for net in fields[1:3]:
-                wiring[net] = wiring.get(net, 0.0) + value
-        else:
-            raise SorrelError(f"{path}:{number}: line not read: {' '.join(fields)[:80]}")
+        for name in nets:
+            wiring[name] = wiring.get(name, 0.0) + farads
     return devices, wiring
 
 
@@ -248,6 +220,50 @@ def models(corner, header):
             raise SorrelError(f"missing model header {header}")
         return [f".include \"{Path(header).resolve()}\""]
     return [f".lib \"{paths.kit_file(char.MODELS)}\" {corner.process}", f".temp {corner.temp!r}"]
+
+
+def model_sections():
+    """The .include files and .param lines of each section of the kit's
+    model library."""
+    library = paths.kit_file(char.MODELS)
+    sections, current = {}, None
+    for line in paths.read_text(library, "model library").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            current = sections[words[1]] = ([], set())
+        elif words and words[0].lower() == ".endl":
+            current = None
+        elif current is not None and words and words[0].lower() == ".include":
+            current[0].append((library.parent / words[1].strip('"')).resolve())
+        elif current is not None and words and words[0].lower() == ".param":
+            current[1].add(" ".join(words))
+    return sections
+
+
+def model_set(corner, header):
+    """The section of the kit's model library that a run loads, as a kit
+    reference records it. signoff's header includes a section's files
+    one by one; a header that matches no section is named as itself."""
+    if not header:
+        return f"{char.MODELS} {corner.process}"
+    sections = model_sections()
+    includes, params = [], set()
+    for line in paths.read_text(header, "model header").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            includes.append((Path(header).parent / words[1].strip('"')).resolve())
+        elif len(words) == 3 and words[0].lower() == ".lib" and \
+                Path(words[1].strip('"')).resolve() == paths.kit_file(char.MODELS).resolve():
+            if words[2] not in sections:
+                raise SorrelError(f"model header {header} names section {words[2]}, which {char.MODELS} lacks")
+            includes += sections[words[2]][0]
+            params |= sections[words[2]][1]
+        elif words and words[0].lower() == ".param":
+            params.add(" ".join(words))
+    for name, (files, settings) in sections.items():
+        if includes == files and settings <= params:
+            return f"{char.MODELS} {name}"
+    return f"{header} ({len(includes)} files, no section of {char.MODELS})"
 
 
 def latch_nets(cell):
@@ -496,12 +512,18 @@ def decay_latch(bench, latch, netlist, cell, start="balance"):
     difference = [apart(plus, t) - apart(minus, t) for t in times]
     tau, regen_db, reason = decay_fit(times, difference)
     ends = (apart(plus, times[-1]), apart(minus, times[-1]))
-    if tau is not None and not (ends[0] > 0.5 * vdd and ends[1] < -0.5 * vdd):
+    if tau is not None and not resolved_apart(ends, vdd):
         tau, reason = None, f"the two runs did not resolve apart (they end {ends[0]:.3f} V and {ends[1]:.3f} V)"
     if note is not None:
         tau, reason = None, note
     return {"tied": tied, "balance": list(balance), "tau": tau, "regen_db": regen_db,
-            "no_fit": reason, "hand": hand, "ends": list(ends)}
+            "no_fit": reason, "hand": hand, "ends": list(ends), "start": difference[0]}
+
+
+def resolved_apart(ends, vdd):
+    """Whether the run pushed up ends high and the run pushed down ends
+    low, each past half the supply."""
+    return ends[0] > 0.5 * vdd and ends[1] < -0.5 * vdd
 
 
 # ----------------------------------------------------------------------
@@ -544,7 +566,8 @@ def hand_check(bench, latch, netlist, cell):
     for line in output.splitlines():
         found = re.match(r"^\s*@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", line)
         if found:
-            values[(found.group(1).lower(), found.group(2))] = float(found.group(3))
+            key = (found.group(1).lower(), found.group(2))
+            values[key] = spice.printed(found.group(3), f"hand check, {found.group(1)}[{found.group(2)}]")
     for device in devices:
         for name in DEVICE_PARAMETERS:
             if (device_path(device), name) not in values:
@@ -774,6 +797,7 @@ def measure_cell(cell, corner, netlist, header, folder, workers, timeout, refere
     """Every run of one cell at one corner, in parallel sessions: each
     data sense of the bisection, the decay of every latch and, beside a
     reference, clock to Q and energy."""
+    subckt.read(netlist, cell).require(char.probes(latch_nets(cell).values()))
     started = time.monotonic()
     jobs = {kind: (latch_job, (kind, cell, corner, netlist, header, folder, timeout))
             for kind in ("rise", "fall", "decay")}
@@ -823,9 +847,10 @@ def summary(results):
 # Kit references
 # ----------------------------------------------------------------------
 
-def read_reference(path, reference, corner, netlist):
+def read_reference(path, reference, corner, netlist, models_used):
     """The reference's figures from make tau-kit, which must have been
-    made at this corner from the netlist now at that path."""
+    made at this corner from the netlist now at that path, with the
+    models that the cell's run uses."""
     try:
         data = json.loads(Path(path).read_text())
     except OSError:
@@ -835,16 +860,25 @@ def read_reference(path, reference, corner, netlist):
     if not isinstance(data, dict) or data.get("corner") != corner.name:
         raise SorrelError(f"{path} was made at corner {data.get('corner') if isinstance(data, dict) else None}, "
                           f"not {corner.name}")
-    entry = data.get("cells", {}).get(reference)
+    cells = data.get("cells")
+    if not isinstance(cells, dict):
+        raise SorrelError(f"{path} has no table of cells")
+    entry = cells.get(reference)
     if not isinstance(entry, dict):
         raise SorrelError(f"{path} holds no figures of {reference}")
     digest, name = netlist_digest(netlist), str(paths.shown(netlist))
     if entry.get("netlist") != name or entry.get("sha256") != digest:
         raise SorrelError(f"{paths.shown(path)} was made from {entry.get('netlist')} (sha256 "
                           f"{str(entry.get('sha256'))[:12]}), not from {name} as it is now (sha256 {digest[:12]})")
+    if entry.get("models") != models_used:
+        raise SorrelError(f"{paths.shown(path)} was made with the models {entry.get('models')}, "
+                          f"and this run uses {models_used}")
     figures = entry.get("figures")
     if not isinstance(figures, dict):
         raise SorrelError(f"{path} has no figures of {reference}")
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SorrelError(f"{path}: {reference}'s {key} is {value!r}, not a finite number")
     return figures
 
 
@@ -871,7 +905,7 @@ def kit_corner(cells, corner, netlists, out, workers, timeout):
         if reasons:
             raise SorrelError(f"{cell} at {corner.name}: " + "; ".join(reasons))
         entries[cell] = {"netlist": str(paths.shown(netlist)), "sha256": netlist_digest(netlist),
-                         "models": f"{char.MODELS} {corner.process}", "figures": figures,
+                         "models": model_set(corner, None), "figures": figures,
                          "transients": results["transients"], "seconds": round(results["seconds"], 1)}
         print(f"{cell} {corner.name}: {results['transients']} transients in {results['seconds']:.1f} s")
     target = Path(out) / f"{corner.name}.json"
@@ -928,7 +962,7 @@ def run(args):
     reference, count = REFERENCES[cell]
     reference_netlist = extracted(reference)
     kit_figures = read_reference(args.reference or BUILD / "tau" / "kit" / f"{corner.name}.json",
-                                 reference, corner, reference_netlist)
+                                 reference, corner, reference_netlist, model_set(corner, args.header))
 
     folder = args.work or BUILD / "tau" / "run" / cell / corner.name
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,

@@ -181,6 +181,21 @@ def test_command_needs_the_extracted_netlist(capsys, tmp_path):
     assert "make extract" in error
 
 
+@pytest.mark.parametrize("text, message", [
+    (f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\nC0 ma VGND 1e-16\nC1 sa VGND 1e-16\n.ends\n",
+     f"{CELL} has no net mb, which the bench probes"),
+    (f"* r\xe9sistance\n.subckt {CELL} CLK D VGND VNB VPB VPWR Q\n.ends\n".encode("latin-1"), "is not UTF-8 text"),
+])
+def test_command_refuses_a_netlist_before_any_simulation(capsys, tmp_path, text, message):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    netlist = folder / f"{CELL}.spice"
+    netlist.write_bytes(text if isinstance(text, bytes) else text.encode())
+    error = fails_in_one_line(capsys, ["char", "--build", str(tmp_path), "--cells", CELL, "--corners", "tt"])
+    assert message in error
+    assert not (tmp_path / "char").exists()
+
+
 def test_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(f".subckt {CELL} CLK D VGND VNB VPB VPWR\n.ends\n")

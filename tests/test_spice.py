@@ -155,7 +155,7 @@ def test_stalled_transient_is_retried(standin):
         assert session.stalls == 1
     assert waves.time == [0.0, 1e-9, 2e-9]
     assert waves["i(vx)"] == [0.0, 0.5, 1.0]
-    assert transient_steps(folder) == [1e-11, pytest.approx(0.97e-11)]
+    assert transient_steps(folder) == [1e-11, pytest.approx(0.97e-11, abs=0)]
 
 
 def test_transient_that_always_stalls_fails(standin):
@@ -164,7 +164,7 @@ def test_transient_that_always_stalls_fails(standin):
         message = one_line_error(session.tran, 1e-11, 2e-9, ["v(a)"])
         assert session.stalls == 3
     assert "stalled at every step" in message
-    assert transient_steps(folder) == pytest.approx([1e-11, 0.97e-11, 0.93e-11])
+    assert transient_steps(folder) == pytest.approx([1e-11, 0.97e-11, 0.93e-11], abs=0)
 
 
 def test_benign_bsim_warnings_pass(standin):
@@ -212,6 +212,19 @@ def test_close_releases_the_pipes_of_an_ended_process(standin):
     session.process.wait()
     session.close()
     assert session.process.stdin.closed
+
+
+def test_operating_point_of_the_stand_in(standin):
+    with spice.Session(DECK, standin("op-0.25"), timeout=5) as session:
+        assert session.op(["v(a)", "v(b)"]) == {"v(a)": 0.25, "v(b)": 0.25}
+
+
+@pytest.mark.parametrize("value, message", [("nan", "ngspice gave nan"), ("-inf", "ngspice gave -inf"),
+                                            ("1.2.3", "unreadable number 1.2.3")])
+def test_operating_point_that_is_not_a_number_fails(standin, value, message):
+    with spice.Session(DECK, standin(f"op-{value}"), timeout=5) as session:
+        error = one_line_error(session.op, ["v(a)", "v(b)"])
+    assert message in error and "operating point" in error
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

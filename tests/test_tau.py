@@ -6,12 +6,13 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from helpers import fails_in_one_line, fake_tool, kit_cut, plain_deck
-from sorrel import char, corners, liberty, paths, spice, tau
+from sorrel import char, corners, liberty, paths, spice, subckt, tau
 from sorrel.errors import SorrelError
 
 CASES = Path(__file__).parent / "cases" / "tau"
@@ -47,10 +48,10 @@ def bent(slopes_ps, start_ps=400.0):
 
 def test_fit_gives_tau_and_both_intercepts():
     fitted, intercepts, slopes = tau.fit_resolution({"capture": line(40.0, -900.0), "miss": line(40.0, -860.0)})
-    assert fitted == pytest.approx(40e-12, rel=1e-9)
-    assert intercepts["capture"] == pytest.approx(-900e-12, rel=1e-9)
-    assert intercepts["miss"] == pytest.approx(-860e-12, rel=1e-9)
-    assert slopes == pytest.approx([40e-12] * 4, rel=1e-9)
+    assert fitted == pytest.approx(40e-12, rel=1e-9, abs=0)
+    assert intercepts["capture"] == pytest.approx(-900e-12, rel=1e-9, abs=0)
+    assert intercepts["miss"] == pytest.approx(-860e-12, rel=1e-9, abs=0)
+    assert slopes == pytest.approx([40e-12] * 4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("spread, fits", [(0.0499, True), (0.0501, False)])
@@ -76,7 +77,7 @@ def test_fit_refuses_missing_or_garbled_points(points):
 def test_window_is_two_sided_and_worked_by_hand():
     fitted, intercepts, _ = tau.fit_resolution({"capture": line(40.0, -900.0), "miss": line(40.0, -860.0)})
     by_hand = math.exp(-900 / 40) + math.exp(-860 / 40)
-    assert tau.window(fitted, intercepts) == pytest.approx(by_hand, rel=1e-9)
+    assert tau.window(fitted, intercepts) == pytest.approx(by_hand, rel=1e-9, abs=0)
 
     # the miss side alone would be 1 + exp(-40 / 40) times too small
     assert by_hand / math.exp(-860 / 40) == pytest.approx(1 + math.exp(-1))
@@ -100,7 +101,7 @@ def test_decay_fit_of_a_healthy_loop():
     times, difference = saturating(38.0, 3.6)
     fitted, regen_db, reason = tau.decay_fit(times, difference)
     assert reason is None
-    assert fitted == pytest.approx(38e-12, rel=0.03)
+    assert fitted == pytest.approx(38e-12, rel=0.03, abs=0)
     assert regen_db == pytest.approx(20 * math.log10(3.6 / 1e-3), abs=0.1)
 
 
@@ -140,6 +141,34 @@ def test_worst_ratio_refuses_a_missing_or_empty_latch(ours, reference):
         tau.worst_ratio(ours, reference, "tau_ratio")
 
 
+class Printer:
+    """Stands in for a bench in the hand check: every node at mid-rail,
+    and each device parameter printed as the text given."""
+
+    def __init__(self, text):
+        self.vdd = 1.8
+        self.nets = {"master": ("xdut.ma", "xdut.mb")}
+        self.session = self
+        self.text = text
+
+    def op(self, vectors):
+        return {vector: 0.9 for vector in vectors}
+
+    def command(self, *lines):
+        return "\n".join(f"{line.split()[1]} = {self.text}" for line in lines)
+
+
+@pytest.mark.parametrize("text, message", [("nan", "ngspice gave nan"), ("inf", "ngspice gave inf"),
+                                           ("n/a", "unreadable number n/a")])
+def test_hand_check_refuses_a_printed_value_that_is_not_a_number(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell ma mb VGND VNB\n"
+                    "X0 ma mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                    "X1 mb ma VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    with pytest.raises(SorrelError, match=f"hand check, m.xdut.x0.msky130_fd_pr__nfet_01v8\\[gm\\]: {message}"):
+        tau.hand_check(Printer(text), "master", path, "cell")
+
+
 def test_mtbf_worked_by_hand():
     # 500 MHz, 50 MHz of data, Tw 100 ps, latches of 30 and 60 ps: e^(1000/30 + 1000/60) / 2.5e6
     assert tau.mtbf(500e6, 50e6, 100e-12, [30e-12, 60e-12]) == pytest.approx(math.exp(50) / 2.5e6, rel=1e-12)
@@ -154,14 +183,134 @@ def test_master_tau_over_the_whole_period_overstates_mtbf():
 
 
 def test_hand_tau_of_a_symmetric_latch_is_c_over_gm():
-    assert tau.hand_tau((2e-15, 2e-15), (1e-4, 1e-4), (0.0, 0.0)) == pytest.approx(20e-12)
+    assert tau.hand_tau((2e-15, 2e-15), (1e-4, 1e-4), (0.0, 0.0)) == pytest.approx(20e-12, abs=0)
     # output conductance slows the growth: (C s + g) = gm
-    assert tau.hand_tau((2e-15, 2e-15), (1e-4, 1e-4), (1e-5, 1e-5)) == pytest.approx(2e-15 / 0.9e-4)
+    assert tau.hand_tau((2e-15, 2e-15), (1e-4, 1e-4), (1e-5, 1e-5)) == pytest.approx(2e-15 / 0.9e-4, abs=0)
 
 
 def test_hand_tau_refuses_a_loop_below_unity_gain():
     with pytest.raises(SorrelError, match="below one"):
         tau.hand_tau((2e-15, 2e-15), (1e-5, 1e-5), (2e-5, 2e-5))
+
+
+# ----------------------------------------------------------------------
+# Bench figures from made-up runs
+# ----------------------------------------------------------------------
+
+def runs(rise=(40.0, 100.0), fall=(42.0, 300.0), master=(38.0, 70.0), slave=(45.0, 65.0)):
+    """Runs of one cell as measure_cell gives them: each data edge as
+    (tau, two-sided window) in ps, each latch as (decay tau in ps, regen_db)."""
+    edges = {kind: {"tau": tau_ps * PS, "window": window_ps * PS, "window_capture": window_ps / 4 * PS}
+             for kind, (tau_ps, window_ps) in (("rise", rise), ("fall", fall))}
+    latches = {latch: {"tau": tau_ps * PS, "regen_db": regen, "no_fit": None, "hand": {"tau": 0.9 * tau_ps * PS}}
+               for latch, (tau_ps, regen) in (("master", master), ("slave", slave))}
+    return {**edges, "decay": {"latches": latches}}
+
+
+KIT_LATCHES = {"decay_tau_master_ps": 70.0, "decay_tau_slave_ps": 60.0, "tau_ps": 71.0, "window_ps": 500.0}
+
+
+def made_pair(dut_tcq=(100.0, 110.0, 300.0, 200.0), ref_tcq=(100.0, 100.0, 200.0, 250.0),
+         dut_energy=(40.0, 50.0), ref_energy=(45.0, 45.0)):
+    keys = ("rise_light", "fall_light", "rise_heavy", "fall_heavy")
+    return {"tcq": {"dut": dict(zip(keys, (value * PS for value in dut_tcq))),
+                    "ref": dict(zip(keys, (value * PS for value in ref_tcq)))},
+            "energy": {"dut": dict(zip(("d0", "d1"), (value * 1e-15 for value in dut_energy))),
+                       "ref": dict(zip(("d0", "d1"), (value * 1e-15 for value in ref_energy)))}}
+
+
+def bench_figures(results=None, kit=None, pair_runs=None, count=1):
+    figures, reasons = tau.summary(results or runs())
+    figures.update(tau.ratios(figures, kit or KIT_LATCHES, pair_runs or made_pair(), count, reasons))
+    return figures, reasons
+
+
+@pytest.mark.parametrize("rise, fall", [((40.0, 100.0), (42.0, 300.0)), ((42.0, 300.0), (40.0, 100.0))])
+def test_summary_takes_both_edges_and_both_sides(rise, fall):
+    figures, reasons = tau.summary(runs(rise=rise, fall=fall))
+    assert reasons == []
+    assert figures["tau_ps"] == pytest.approx(41.0)
+    assert figures["window_ps"] == pytest.approx(200.0)
+    assert figures["window_rise_capture_ps"] == pytest.approx(rise[1] / 4)
+
+
+def test_summary_mtbf_by_hand():
+    figures, _ = tau.summary(runs())
+    # 500 MHz, 50 MHz of data, Tw 200 ps, latches of 38 and 45 ps each for 1 ns
+    assert figures["mtbf_s"] == pytest.approx(math.exp(1000 / 38 + 1000 / 45) / (200e-12 * 5e8 * 5e7), rel=1e-9)
+
+
+def test_summary_leaves_out_an_edge_without_tau():
+    results = runs()
+    results["fall"] = {"no_fit": "no bracket"}
+    figures, reasons = tau.summary(results)
+    assert "tau_ps" not in figures and "window_ps" not in figures and "mtbf_s" not in figures
+    assert figures["tau_rise_ps"] == pytest.approx(40.0)
+    assert reasons == ["no tau for D fall: no bracket"]
+
+
+@pytest.mark.parametrize("dut, ref, worst", [
+    ((200.0, 220.0, 500.0, 400.0), (100.0, 100.0, 200.0, 200.0), 2.5),     # slower than the reference
+    ((50.0, 80.0, 100.0, 100.0), (100.0, 100.0, 200.0, 200.0), 0.8),       # faster
+])
+def test_tcq_ratio_is_the_cell_over_the_reference(dut, ref, worst):
+    figures, _ = bench_figures(pair_runs=made_pair(dut_tcq=dut, ref_tcq=ref))
+    assert figures["tcq_ratio"] == pytest.approx(worst)
+    assert figures["tcq_rise_heavy_dut_ps"] == pytest.approx(dut[2])
+    assert figures["tcq_rise_heavy_ref_ps"] == pytest.approx(ref[2])
+
+
+@pytest.mark.parametrize("master, slave, worst", [(63.0, 30.0, 0.9), (35.0, 54.0, 0.9), (14.0, 6.0, 0.2)])
+def test_tau_ratio_is_the_worst_latch_over_the_same_latch(master, slave, worst):
+    # the reference's master is 70 ps and its slave 60 ps
+    figures, _ = bench_figures(runs(master=(master, 70.0), slave=(slave, 70.0)))
+    assert figures["tau_ratio"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("count, dut, ref, worst", [
+    (1, (40.0, 50.0), (45.0, 45.0), 50 / 45),
+    (2, (40.0, 50.0), (45.0, 45.0), 50 / 90),
+    (1, (90.0, 60.0), (30.0, 40.0), 3.0),
+    (2, (90.0, 60.0), (30.0, 40.0), 1.5),
+])
+def test_energy_ratio_is_over_the_reference_times_its_count(count, dut, ref, worst):
+    figures, _ = bench_figures(pair_runs=made_pair(dut_energy=dut, ref_energy=ref), count=count)
+    assert figures["energy_ratio"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("master, slave", [(71.0, 50.0), (50.0, 71.0)])
+def test_regen_is_the_masters(master, slave):
+    figures, _ = bench_figures(runs(master=(38.0, master), slave=(45.0, slave)))
+    assert figures["regen_db"] == master
+
+
+@pytest.mark.parametrize("bisection, decay", [(40.0, 38.0), (38.0, 40.0)])
+def test_agreement_is_over_the_bisection_tau(bisection, decay):
+    figures, _ = bench_figures(runs(rise=(bisection, 100.0), fall=(bisection, 100.0), master=(decay, 70.0)))
+    assert figures["decay_tau_ps"] == pytest.approx(decay)
+    assert figures["agree_pct"] == pytest.approx(100 * 2.0 / bisection)
+
+
+@pytest.mark.parametrize("ours", [
+    {"master": float("nan"), "slave": 30.0},
+    {"master": 30.0, "slave": float("nan")},
+    {"master": 30.0, "slave": float("inf")},
+    {"master": 30.0, "slave": -1.0},
+])
+def test_worst_ratio_refuses_a_bad_value_of_the_cell(ours):
+    with pytest.raises(SorrelError, match="the cell's"):
+        tau.worst_ratio(ours, {"master": 60.0, "slave": 60.0}, "tau_ratio")
+
+
+def test_ratios_refuse_a_clock_to_q_that_is_nan():
+    with pytest.raises(SorrelError, match="tcq_ratio: the cell's fall_heavy is nan"):
+        bench_figures(pair_runs=made_pair(dut_tcq=(100.0, 110.0, 300.0, float("nan"))))
+
+
+def test_missing_tcq_and_energy_are_reasons():
+    figures, reasons = bench_figures(pair_runs={"tcq_no_fit": "Q never settles", "energy_no_fit": "Q moved"})
+    assert "tcq_ratio" not in figures and "energy_ratio" not in figures
+    assert reasons == ["no tcq_ratio: Q never settles", "no energy_ratio: Q moved"]
 
 
 # ----------------------------------------------------------------------
@@ -220,46 +369,127 @@ def test_two_sided_window_against_one_side_on_the_reference():
 # Kit reference file
 # ----------------------------------------------------------------------
 
-def reference_file(tmp_path, netlist, **changes):
-    entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "figures": {"tau_ps": 70.0}}
+KIT_MODELS = f"{char.MODELS} tt"
+
+
+def reference_file(tmp_path, netlist, corner="tt", **changes):
+    entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "models": KIT_MODELS,
+             "figures": {"tau_ps": 70.0}}
     entry.update(changes)
     path = tmp_path / "tt.json"
-    path.write_text(json.dumps({"corner": changes.pop("corner", "tt"), "cells": {KIT: entry}}))
+    path.write_text(json.dumps({"corner": corner, "cells": {KIT: entry}}))
     return path
 
 
-def test_reference_from_this_netlist_and_corner_is_read(tmp_path):
+@pytest.fixture
+def kit_netlist(tmp_path):
     netlist = tmp_path / "kit.spice"
     netlist.write_text("* kit\n")
-    assert tau.read_reference(reference_file(tmp_path, netlist), KIT, TT, netlist) == {"tau_ps": 70.0}
+    return netlist
 
 
-def test_reference_of_another_netlist_fails(tmp_path):
-    netlist = tmp_path / "kit.spice"
-    netlist.write_text("* kit\n")
-    path = reference_file(tmp_path, netlist)
-    netlist.write_text("* kit, extracted again\n")
+def test_reference_from_this_netlist_and_corner_is_read(tmp_path, kit_netlist):
+    path = reference_file(tmp_path, kit_netlist)
+    assert tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS) == {"tau_ps": 70.0}
+
+
+def test_reference_of_another_netlist_fails(tmp_path, kit_netlist):
+    path = reference_file(tmp_path, kit_netlist)
+    kit_netlist.write_text("* kit, extracted again\n")
     with pytest.raises(SorrelError, match="not from"):
-        tau.read_reference(path, KIT, TT, netlist)
+        tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS)
 
 
-def test_reference_of_another_corner_fails(tmp_path):
-    netlist = tmp_path / "kit.spice"
-    netlist.write_text("* kit\n")
-    path = reference_file(tmp_path, netlist)
+def test_reference_of_another_corner_fails(tmp_path, kit_netlist):
+    path = reference_file(tmp_path, kit_netlist)
     with pytest.raises(SorrelError, match="corner tt, not ss"):
-        tau.read_reference(path, KIT, corners.corner("ss"), netlist)
+        tau.read_reference(path, KIT, corners.corner("ss"), kit_netlist, f"{char.MODELS} ss")
 
 
-@pytest.mark.parametrize("text", [None, "{", '{"corner": "tt", "cells": {}}'])
-def test_reference_missing_or_garbled_fails(tmp_path, text):
+def test_reference_of_other_models_fails(tmp_path, kit_netlist):
+    path = reference_file(tmp_path, kit_netlist, models=f"{char.MODELS} ss")
+    with pytest.raises(SorrelError, match="made with the models .* ss, and this run uses .* tt"):
+        tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS)
+
+
+@pytest.mark.parametrize("text", [
+    None, "{", "[]", '{"corner": "tt", "cells": {}}', '{"corner": "tt", "cells": []}',
+    '{"corner": "tt", "cells": "x"}', '{"corner": "tt"}', b'{"corner": "tt", "cells": {"\xff": 1}}',
+])
+def test_reference_missing_or_garbled_fails(tmp_path, kit_netlist, text):
     path = tmp_path / "tt.json"
-    if text is not None:
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
         path.write_text(text)
-    netlist = tmp_path / "kit.spice"
-    netlist.write_text("* kit\n")
     with pytest.raises(SorrelError):
-        tau.read_reference(path, KIT, TT, netlist)
+        tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS)
+
+
+@pytest.mark.parametrize("figures", [{"tau_ps": "70"}, {"tau_ps": None}, {"tau_ps": True}, [70.0]])
+def test_reference_figures_that_are_not_numbers_fail(tmp_path, kit_netlist, figures):
+    path = reference_file(tmp_path, kit_netlist, figures=figures)
+    with pytest.raises(SorrelError, match="not a finite number|no figures"):
+        tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS)
+
+
+def test_reference_figure_that_is_nan_fails(tmp_path, kit_netlist):
+    path = reference_file(tmp_path, kit_netlist)
+    path.write_text(path.read_text().replace("70.0", "NaN"))
+    with pytest.raises(SorrelError, match="tau_ps is nan, not a finite number"):
+        tau.read_reference(path, KIT, TT, kit_netlist, KIT_MODELS)
+
+
+def section_header(path, section, change=None):
+    """A header as signoff writes it: a section of the kit's model
+    library, its files included one by one."""
+    library = paths.kit_file(char.MODELS)
+    lines, inside = [f"* {section}"], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif words[:1] == [".endl"]:
+            inside = False
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line)
+    lines += [".temp 25", ".param vdd=1.8"]
+    text = "\n".join(lines) + "\n"
+    path.write_text(text.replace(*change) if change else text)
+    return path
+
+
+def test_model_set_of_a_header(tmp_path):
+    header = tmp_path / "header.spice"
+    assert tau.model_set(TT, None) == KIT_MODELS
+    assert tau.model_set(TT, section_header(header, "tt")) == KIT_MODELS
+    assert tau.model_set(TT, section_header(header, "ss")) == f"{char.MODELS} ss"
+    header.write_text(f'* models\n.lib "{paths.kit_file(char.MODELS)}" tt\n.temp 25\n')
+    assert tau.model_set(TT, header) == KIT_MODELS
+
+
+@pytest.mark.parametrize("change", [
+    ("parameters_fet_tt", "parameters_fet_ss"),       # one file of another section
+    ("mismatch_factor=1", "mismatch_factor=0"),       # a setting of the section changed
+    ("res_typical__cap_typical__lin", "res_typical__cap_typical"),
+])
+def test_model_set_of_a_changed_header_is_no_section(tmp_path, change):
+    header = section_header(tmp_path / "header.spice", "tt", change)
+    assert tau.model_set(TT, header) == f"{header} (13 files, no section of {char.MODELS})"
+
+
+@pytest.mark.parametrize("text, message", [(None, "missing model header"), (b"\xff\xfe", "not UTF-8"),
+                                           (".lib {library} zz\n", "names section zz")])
+def test_model_header_that_cannot_be_read_fails(tmp_path, text, message):
+    header = tmp_path / "header.spice"
+    if isinstance(text, bytes):
+        header.write_bytes(text)
+    elif text is not None:
+        header.write_text(text.format(library=paths.kit_file(char.MODELS)))
+    with pytest.raises(SorrelError, match=message):
+        tau.model_set(TT, header)
 
 
 # ----------------------------------------------------------------------
@@ -268,8 +498,38 @@ def test_reference_missing_or_garbled_fails(tmp_path, text):
 
 def test_netlist_line_that_is_not_read_fails(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nR1 A Y 10\n.ends\n")
+    path.write_text(".subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nL1 A Y 1n\n.ends\n")
     with pytest.raises(SorrelError, match=r"cell.spice:3: line not read"):
+        tau.read_netlist(path, "cell")
+
+
+def test_pieces_of_a_net_are_one_node(tmp_path):
+    # wire resistance splits ma into ma, ma__t0 and ma__t1
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell ma mb VGND VNB\n"
+                    "X0 mb__t0 ma__t1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                    "R0 ma ma__t0 12.5\nR1 ma__t0 ma__t1 40\n"
+                    "C0 ma__t0 VGND 1e-16\nC1 ma mb__t0 2e-16\nC2 ma__t0 ma__t1 5e-16\n.ends\n")
+    devices, wiring = tau.read_netlist(path, "cell")
+    assert [(device.drain, device.gate, device.source) for device in devices] == [("mb", "ma", "VGND")]
+    assert wiring == pytest.approx({"ma": 3e-16, "VGND": 1e-16, "mb": 2e-16}, abs=0)
+
+
+def test_resistor_between_two_nets_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell ma mb\nR0 ma__t0 mb 10\n.ends\n")
+    with pytest.raises(SorrelError, match="a resistor joins nets ma and mb"):
+        tau.read_netlist(path, "cell")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C0 ma VGND 1f", "unreadable value 1f"), ("C0 ma VGND nan", "not a finite non-negative"),
+    ("R0 ma ma__t0 -5", "not a finite non-negative"), ("+ w=1", "continuation lines"),
+])
+def test_garbled_element_fails(tmp_path, line, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt cell ma VGND\n{line}\n.ends\n")
+    with pytest.raises(SorrelError, match=message):
         tau.read_netlist(path, "cell")
 
 
@@ -290,23 +550,61 @@ def test_command_without_the_kit_reference_fails(capsys, tmp_path):
     assert "make tau-kit" in error or "signoff extract" in error
 
 
-def test_garbled_ngspice_output_fails_in_one_line(capsys, tmp_path, monkeypatch):
+LATCH_WIRING = "".join(f"C{index} {net} VGND 1e-16\n" for index, net in enumerate(("ma", "mb", "sa", "sb")))
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A build folder with a small cell netlist and a kit reference, and
+    an ngspice stand-in in the given mode first on PATH."""
     monkeypatch.setattr(tau, "BUILD", tmp_path / "build")
     folder = tmp_path / "build" / "extracted"
     folder.mkdir(parents=True)
-    for name in (CELL, KIT):
-        (folder / f"{name}.spice").write_text(f".subckt {name} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    ports = "CLK D VGND VNB VPB VPWR Q"
+    (folder / f"{CELL}.spice").write_text(f".subckt {CELL} {ports}\n{LATCH_WIRING}.ends\n")
     netlist = folder / f"{KIT}.spice"
+    netlist.write_text(f".subckt {KIT} {ports}\n.ends\n")
     kit = tmp_path / "build" / "tau" / "kit"
     kit.mkdir(parents=True)
-    entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "figures": {}}
+    entry = {"netlist": str(netlist), "sha256": tau.netlist_digest(netlist), "models": KIT_MODELS, "figures": {}}
     (kit / "tt.json").write_text(json.dumps({"corner": "tt", "cells": {KIT: entry}}))
 
+    def place(mode):
+        script = f'exec "{sys.executable}" "{SPICE_STANDIN}" {mode} "$@"\n'
+        monkeypatch.setenv("PATH", f"{fake_tool(tmp_path / 'bin', 'ngspice', script)}{os.pathsep}{os.environ['PATH']}")
+        return folder
+    return place
+
+
+def test_garbled_ngspice_output_fails_in_one_line(capsys, stand_in):
     # a stand-in that answers every analysis with three rows
-    script = f'exec "{sys.executable}" "{SPICE_STANDIN}" plain "$@"\n'
-    monkeypatch.setenv("PATH", str(fake_tool(tmp_path / "bin", "ngspice", script)) + os.pathsep + os.environ["PATH"])
+    stand_in("plain")
     error = fails_in_one_line(capsys, ["tau", CELL])
     assert "ngspice in" in error and "expected 2" in error, error
+
+
+def renamed_latch(text):
+    """The extracted netlist with the master's nodes ma and mb renamed."""
+    renamed = re.sub(r"(?<=\s)m([ab])(?=\s|__)", r"m\1_renamed", text)
+    assert renamed != text and not re.search(r"\sm[ab](\s|__)", renamed)
+    return renamed
+
+
+def test_nets_missing_from_the_netlist_fail_before_any_simulation(capsys, stand_in, tmp_path):
+    stand_in("exit")
+    copy = tmp_path / "renamed.spice"
+    copy.write_text(renamed_latch(extracted(NETLIST).read_text()))
+    error = fails_in_one_line(capsys, ["tau", CELL, "--netlist", str(copy)])
+    assert f"renamed.spice: {CELL} has no net mb, which the bench probes" in error
+    assert not (tmp_path / "build" / "tau" / "run").exists()
+
+
+def test_netlist_that_is_not_utf8_fails_in_one_line(capsys, stand_in, tmp_path):
+    stand_in("exit")
+    copy = tmp_path / "latin.spice"
+    copy.write_bytes(f"* r\xe9sistance\n.subckt {CELL} CLK D VGND VNB VPB VPWR Q\n.ends\n".encode("latin-1"))
+    error = fails_in_one_line(capsys, ["tau", CELL, "--netlist", str(copy)])
+    assert "latin.spice is not UTF-8 text" in error
 
 
 # ----------------------------------------------------------------------
@@ -347,6 +645,20 @@ def test_both_latches_resolve_apart_and_regenerate(decay):
         assert result["regen_db"] > 40
 
 
+def test_decay_runs_start_one_millivolt_apart(decay):
+    for result in decay.values():
+        assert result["start"] == pytest.approx(1e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("ends, apart", [
+    ((1.8, -1.8), True), ((0.91, -0.91), True),
+    ((1.8, 1.8), False), ((-1.8, -1.8), False), ((-1.8, 1.8), False),
+    ((0.89, -1.8), False), ((1.8, -0.89), False),
+])
+def test_runs_resolve_apart_only_past_half_the_supply_each_way(ends, apart):
+    assert tau.resolved_apart(ends, 1.8) is apart
+
+
 def test_hand_check_within_30_percent_of_the_master_decay(decay):
     master = decay["master"]
     assert master["hand"]["tau"] == pytest.approx(master["tau"], rel=0.30)
@@ -384,6 +696,56 @@ def test_decay_from_the_tied_voltage(tmp_path):
     assert tied["tau"] == pytest.approx(bisection, rel=0.10)
 
 
+def resolved_after(waves, nets, vdd):
+    """Time from CLK's last rising 50% point to the last time the two
+    nodes come 1.2 V apart in the sense that they end in, measured here
+    apart from sorrel tau's own code."""
+    times, clock = waves.time, waves["v(clk)"]
+    ups = [k for k in range(1, len(times)) if clock[k - 1] < vdd / 2 <= clock[k]]
+    k = ups[-1]
+    edge = times[k - 1] + (vdd / 2 - clock[k - 1]) / (clock[k] - clock[k - 1]) * (times[k] - times[k - 1])
+    apart = [a - b for a, b in zip(waves[f"v({nets[0]})"], waves[f"v({nets[1]})"])]
+    sense = math.copysign(1.0, apart[-1])
+    level = [sense * value - 1.2 for value in apart]
+    assert level[-1] > 0, "the master never resolved"
+    k = max(k for k in range(1, len(times)) if level[k - 1] < 0 <= level[k])
+    return times[k - 1] - level[k - 1] / (level[k] - level[k - 1]) * (times[k] - times[k - 1]) - edge
+
+
+def offset_resolving_at(side, t0, target, folder, steps=9):
+    """The distance d from the balance offset t0 at which dfxtp_1's
+    master, with D rising at t0 + side d, resolves target after CLK. The
+    bisection runs on ln d from 1e-17 to 1e-13 s."""
+    bench = tau.LatchBench(KIT, TT, extracted(KIT_NETLIST), None, folder, spice.TIMEOUT)
+    try:
+        bisection = tau.Bisection(bench, rising=True)
+        low, high = math.log(1e-17), math.log(1e-13)
+        for _ in range(steps):
+            middle = (low + high) / 2
+            waves = bisection.run(t0 + side * math.exp(middle), tau.TIGHT)
+            if resolved_after(waves, bench.nets["master"], bench.vdd) > target:
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+    finally:
+        bench.close()
+
+
+def test_window_against_offsets_that_resolve_at_one_time(tmp_path):
+    # DR-4 and the clock reference: the offsets on both sides of t0 that
+    # resolve at t must sum to Tw exp(-t / tau)
+    rise = kit_run()["results"]["rise"]
+    points = {side: dict(map(tuple, rise["points"][side])) for side in ("capture", "miss")}
+    target = (points["capture"][1e-15] + points["miss"][1e-15]) / 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = pool.map(lambda side: offset_resolving_at(side, rise["t0"], target, tmp_path / str(side)), (1, -1))
+        capture, miss = found
+    for d in (capture, miss):
+        assert 1.1e-17 < d < 0.9e-13
+    assert capture + miss == pytest.approx(rise["window"] * math.exp(-target / rise["tau"]), rel=0.20, abs=0)
+
+
 def test_reference_decay_within_10_percent_of_its_bisection():
     figures = kit_run()["figures"]
     assert figures["decay_tau_master_ps"] == pytest.approx(figures["tau_ps"], rel=0.10)
@@ -408,17 +770,51 @@ def test_weaker_slave_raises_tau_ratio(decay, tmp_path):
     assert after == pytest.approx(weak["tau"] / PS / reference["slave"])
 
 
-def test_reference_clock_to_q_against_the_kit_liberty(pair):
-    library = tau.KIT_LIBERTY.format(TT.liberty)
+def kit_clock_to_q(corner):
+    """Cell rise and cell fall tables of the reference's Q pin in the kit's Liberty."""
+    library = tau.KIT_LIBERTY.format(corner.liberty)
     block = kit_cut(library, f'cell ("{KIT}")', None)
     cell = liberty.parse("library (kit) {\n" + block + "}\n", library).first("cell")
     timing = cell.first("pin", "Q").first("timing")
+    return {edge: liberty.read_table(timing.first(f"cell_{edge}")) for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("corner, light, heavy", [("tt", 3.43455e-15, 61.8331e-15), ("ss", 4.42418e-15, 116.447e-15)])
+def test_loads_are_the_third_and_sixth_of_the_reference_index(corner, light, heavy):
+    # the kit's ss library indexes dfxtp_1's loads otherwise than its tt one
+    index = kit_clock_to_q(corners.corner(corner))["rise"].index_2
+    loads = tau.reference_loads(KIT, corners.corner(corner))
+    assert loads == pytest.approx([index[2] * 1e-12, index[5] * 1e-12], rel=1e-9, abs=0)
+    assert loads == pytest.approx([light, heavy], rel=1e-5, abs=0)
+
+
+def kit_table_ps(tables, edge, point):
+    assert tables[edge].index_1[3] == pytest.approx(tau.SLEW, rel=1e-5)
+    return tables[edge].values[3][point] * 1000
+
+
+def test_reference_clock_to_q_against_the_kit_liberty(pair):
+    tables = kit_clock_to_q(TT)
+    assert pair["loads"] == pytest.approx([tables["rise"].index_2[point] * 1e-12 for point in (2, 5)], abs=0)
     for edge in ("rise", "fall"):
-        table = liberty.read_table(timing.first(f"cell_{edge}"))
-        assert table.index_1[3] == pytest.approx(tau.SLEW, rel=1e-5)
-        assert table.index_2[2] * 1e-12 == pytest.approx(pair["loads"][0])
-        kit_ps = table.values[3][2] * 1000
-        assert pair["tcq"]["ref"][f"{edge}_light"] / PS == pytest.approx(kit_ps, rel=0.15)
+        assert pair["tcq"]["ref"][f"{edge}_light"] / PS == pytest.approx(kit_table_ps(tables, edge, 2), rel=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="dfxtp_1 extracted with wire resistance gives Q rise at 61.8 fF "
+                                       "16.8% above the kit's table")
+def test_reference_clock_to_q_at_the_heavy_load_against_the_kit_liberty(pair):
+    tables = kit_clock_to_q(TT)
+    for edge in ("rise", "fall"):
+        assert pair["tcq"]["ref"][f"{edge}_heavy"] / PS == pytest.approx(kit_table_ps(tables, edge, 5), rel=0.15)
+
+
+def test_reference_edges_at_the_heavy_load_are_told_apart(pair):
+    # At 61.8 fF the kit's tables put Q rise 35% above Q fall, so each
+    # edge of the bench must lie nearer its own table than the other's.
+    tables = kit_clock_to_q(TT)
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        bench = pair["tcq"]["ref"][f"{edge}_heavy"] / PS
+        assert abs(bench - kit_table_ps(tables, edge, 5)) < abs(bench - kit_table_ps(tables, other, 5))
 
 
 def test_cycle_energy_against_a_hand_sum_over_the_clock_nets(pair):
@@ -443,7 +839,7 @@ def test_cycle_energy_against_a_hand_sum_over_the_clock_nets(pair):
     by_hand = total * TT.vdd ** 2
     for state in ("d0", "d1"):
         measured = pair["energy"]["dut"][state]
-        assert by_hand / 1.5 < measured < by_hand * 1.5
+        assert measured == pytest.approx(by_hand, rel=0.10, abs=0)
 
 
 def test_halved_output_stage_fails_the_heavy_load(tmp_path):
@@ -452,7 +848,7 @@ def test_halved_output_stage_fails_the_heavy_load(tmp_path):
     lines = []
     for row in text.splitlines():
         fields = row.split()
-        if fields and fields[0].startswith("X") and fields[1] == "Q" and "pfet" in fields[5]:
+        if fields and fields[0].startswith("X") and subckt.net(fields[1]) == "Q" and "pfet" in fields[5]:
             row = re.sub(r"\bw=1\b", "w=0.5", row)
         lines.append(row)
     copy = tmp_path / f"{CELL}.spice"

@@ -16,10 +16,13 @@ def say(line, stream=sys.stdout):
 
 def write_wrdata(file, vectors):
     rows = [(0.0, 0.0), (1e-9, 0.5), (2e-9, 1.0)]
+    if mode.startswith("op-"):
+        # an operating point: one row, the first node's value as its scale
+        rows = [(0.9, mode[3:])]
     with open(file, "w") as output:
         output.write(" ".join(["time"] + vectors) + "\n")
         for when, value in rows:
-            output.write(" ".join(repr(number) for number in [when] + [value] * len(vectors)) + "\n")
+            output.write(" ".join(str(number) for number in [when] + [value] * len(vectors)) + "\n")
 
 
 mode = sys.argv[1]
