@@ -113,9 +113,9 @@ extract: $(CELLS:%=extract-%) extract-kit
 $(CELLS:%=extract-%): extract-%: .venv/.done
 	$(SORREL) lvs $*
 
-# the kit's references, extracted as ours are, for the ratios
+# the kit's references, extracted with wire resistance as ours are
 extract-kit:
-	signoff extract $(CONFIG) $(KIT_CELLS)
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 # ----------------------------------------------------------------------
 # Timing and power views

@@ -13,15 +13,16 @@ sosy_dfxmh_1 is a rising-edge D flip-flop whose latch loops use the low-threshol
 devices, and sky130_fd_sc_hd__dfxtp_1 is the kit flip-flop that it is placed beside.
 The figures of sosy_dfxmh_1 are read from the committed lib/tt/sosy_dfxmh_1.lib and
 lib/ss/sosy_dfxmh_1.lib, which the ``sorrel char`` run of this commit wrote from the
-netlist that ``signoff extract`` gives. The figures of dfxtp_1 are read from the kit's
+netlist that ``signoff extract`` gives with wire resistance (``parasitics = "rc"``).
+The figures of dfxtp_1 are read from the kit's
 sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under PDK_ROOT.
 tests/test_comparison.py reads both again and holds every figure below to them.
 
 Note that the two columns come from different runs. The kit's tables were made by the
 kit's own characterisation, whose netlists and model versions are not recorded on this
-machine, while sosy_dfxmh_1 is simulated here after extraction. The kit's ss delays are
-1.07 to 1.77 times those of sosy_dfxmh_1, where its tt delays are 0.88 to 0.97 times, so
-the ss column of the kit is not a like-for-like reference. The kit's own schematic
+machine, while sosy_dfxmh_1 is simulated here after extraction with wire resistance.
+The kit's ss delays are 1.00 to 1.66 times those of sosy_dfxmh_1, where its tt delays are
+0.80 to 0.90 times, so neither column of the kit is a like-for-like reference. The kit's own schematic
 netlist of dfxtp_1 shows the same, in an ngspice batch run of tests/cases/char/clk_to_q.sp
 with the kit's netlist, cell and each corner put in (run once while this table was
 written, and not repeated by CI). At a CLK slew of 53.1 ps and 23.6 fF it gives Q rising
@@ -47,65 +48,69 @@ point is given as CLK slew (20% to 80%) and load.
    * - tt
      - 10 ps, 0.5 fF
      - Q rise
-     - 278.7
+     - 299.6
      - 269.2
    * - tt
      - 10 ps, 0.5 fF
      - Q fall
-     - 301.2
+     - 333.2
      - 265.2
    * - tt
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 344.5
+     - 371.1
      - 333.1
    * - tt
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 359.2
+     - 393.7
      - 322.9
    * - tt
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 886.0
+     - 1001.3
      - 827.5
    * - tt
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 661.1
+     - 722.3
      - 638.2
    * - ss
      - 10 ps, 0.5 fF
      - Q rise
-     - 468.0
+     - 494.4
      - 565.7
    * - ss
      - 10 ps, 0.5 fF
      - Q fall
-     - 487.2
+     - 524.8
      - 523.4
    * - ss
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 551.5
+     - 584.2
      - 714.3
    * - ss
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 560.0
+     - 600.5
      - 658.6
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1340.2
+     - 1476.0
      - 2361.8
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1044.8
+     - 1114.7
      - 1848.0
 
-At tt sosy_dfxmh_1 is 3% to 14% slower than dfxtp_1 at these points.
+At tt sosy_dfxmh_1 is 11% to 26% slower than the kit's tables of dfxtp_1 at these
+points. The same bench on dfxtp_1 extracted with wire resistance gives Q 7% to 17%
+slower than its own tables at 122.5 ps (doc/metastability.rst, section 2), so most of
+this gap is the extraction. Both cells extracted alike differ by 4% to 8%
+(tcq_ratio, doc/metastability.rst).
 
 3. Setup, hold and area
 =======================
@@ -124,52 +129,152 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - dfxtp_1 largest
    * - tt
      - setup, D rising
-     - 76.7
+     - 87.7
      - 50.8
-     - 275.4
+     - 291.1
      - 243.5
    * - tt
      - setup, D falling
-     - 80.5
+     - 88.6
      - 103.3
-     - 572.4
+     - 586.8
      - 620.7
    * - tt
      - hold, D rising
-     - -46.6
+     - -50.4
      - -28.5
-     - 8.2
+     - 5.7
      - 57.9
    * - tt
      - hold, D falling
-     - -15.1
+     - -17.3
      - -46.8
-     - 150.0
+     - 156.2
      - 140.9
    * - ss
      - setup, D rising
-     - 133.1
+     - 144.9
      - 122.8
-     - 532.1
+     - 546.9
      - 1113.4
    * - ss
      - setup, D falling
-     - 141.7
+     - 152.0
      - 260.2
-     - 739.8
+     - 751.9
      - 1968.5
    * - ss
      - hold, D rising
-     - -87.0
+     - -91.7
      - -67.6
-     - 120.8
+     - 116.6
      - 525.7
    * - ss
      - hold, D falling
-     - -20.4
+     - -22.4
      - -96.9
-     - 323.3
+     - 326.6
      - 831.5
 
 The area of sosy_dfxmh_1 is 23.773 um2 (19 sites) against 20.019 um2 for dfxtp_1, a
 ratio of 1.19 within the goal of 1.25.
+
+4. Wire resistance
+==================
+
+Until commit 91488dc the library was characterised on the netlist that ``signoff
+extract`` gives with capacitance alone. signoff's own documentation gives that netlist as
+9% to 14% faster on a sky130 gate, and its arcs check, run once on this cell with
+``parasitics = "rc"``, failed 9 items of the capacitance-only Liberty. The library is now
+extracted with wire resistance, and so are the kit references of ``sorrel tau``.
+
+The next table gives the figures of the Liberty before and after, in ps, at the fastest
+slews of D and CLK for setup and pulse width. The capacitance-only column was read from
+lib/ of commit 91488dc when this section was written, and no test reads it again. The
+other column is the committed Liberty, which tests/test_comparison.py holds to it. Both
+were written by ``sorrel char`` from the layout as drawn at 91488dc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - capacitance only
+     - with wire resistance
+     - change
+   * - tt
+     - CLK to Q, Q rise, 122.5 ps, 3.43 fF
+     - 344.5
+     - 371.1
+     - +7.7%
+   * - tt
+     - CLK to Q, Q fall, 122.5 ps, 3.43 fF
+     - 359.2
+     - 393.7
+     - +9.6%
+   * - tt
+     - CLK to Q, Q rise, 650.7 ps, 61.8 fF
+     - 886.0
+     - 1001.3
+     - +13.0%
+   * - tt
+     - CLK to Q, Q fall, 650.7 ps, 61.8 fF
+     - 661.1
+     - 722.3
+     - +9.3%
+   * - tt
+     - setup, D rising, 10 ps
+     - 76.7
+     - 87.7
+     - +14.3%
+   * - tt
+     - setup, D falling, 10 ps
+     - 80.5
+     - 88.6
+     - +10.1%
+   * - tt
+     - CLK low pulse width, 10 ps
+     - 220.0
+     - 243.3
+     - +10.6%
+   * - ss
+     - CLK to Q, Q rise, 122.5 ps, 3.43 fF
+     - 551.5
+     - 584.2
+     - +5.9%
+   * - ss
+     - CLK to Q, Q fall, 122.5 ps, 3.43 fF
+     - 560.0
+     - 600.5
+     - +7.2%
+   * - ss
+     - CLK to Q, Q rise, 650.7 ps, 61.8 fF
+     - 1340.2
+     - 1476.0
+     - +10.1%
+   * - ss
+     - CLK to Q, Q fall, 650.7 ps, 61.8 fF
+     - 1044.8
+     - 1114.7
+     - +6.7%
+   * - ss
+     - setup, D rising, 10 ps
+     - 133.1
+     - 144.9
+     - +8.9%
+   * - ss
+     - setup, D falling, 10 ps
+     - 141.7
+     - 152.0
+     - +7.3%
+   * - ss
+     - CLK low pulse width, 10 ps
+     - 362.9
+     - 391.3
+     - +7.8%
+
+CLK to Q is 5.9% to 13.0% slower with wire resistance, setup is 8 to 12 ps longer and
+the CLK low pulse width 23 to 28 ps wider, so the capacitance-only Liberty was
+optimistic by about the margin that signoff's documentation gives.
+
+{times}

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -131,7 +132,15 @@ def test_make_extract_goes_through_sorrel_lvs():
     commands = [line for line in result.stdout.splitlines() if "sorrel lvs" in line or "signoff" in line]
     references = " ".join(sorted({name for name, _ in tau.REFERENCES.values()}))
     assert commands == [f".venv/bin/sorrel lvs {cell}" for cell in paths.CELLS] + \
-        [f"signoff extract signoff/sorrel.toml {references}"]
+        [f"signoff extract signoff/kit.toml {references}"]
+
+
+def test_kit_references_and_cells_are_extracted_with_wire_resistance():
+    for name, cells in (("kit", sorted({name for name, _ in tau.REFERENCES.values()})), ("sorrel", paths.CELLS)):
+        with open(paths.ROOT / "signoff" / f"{name}.toml", "rb") as file:
+            library = tomllib.load(file)["library"]
+        assert library["cells"] == cells
+        assert library["parasitics"] == "rc"
 
 
 def test_lvs_match(capsys, project, monkeypatch):

@@ -88,3 +88,30 @@ def test_area():
                                                           text, re.DOTALL).groups())
     assert mine == pytest.approx(ours("tt").value("area"), abs=5e-4)
     assert theirs == pytest.approx(kit("tt").value("area"), abs=5e-4)
+
+
+RC_POINTS = {"122.5 ps, 3.43 fF": (3, 2), "650.7 ps, 61.8 fF": (5, 5)}
+
+
+def test_wire_resistance_rows_follow_the_committed_liberty():
+    checked = 0
+    for row in rows():
+        if len(row) != 5 or not row[4].endswith("%"):
+            continue
+        corner, figure, before, after, change = row
+        cell = ours(corner)
+        if figure.startswith("CLK to Q"):
+            _, edge, point = figure.split(", ", 2)
+            table = liberty.read_table(cell.first("pin", "Q").first("timing").first(EDGES[edge]))
+            assert float(after) == picoseconds(table, *RC_POINTS[point]), row
+        elif figure.startswith("setup"):
+            table = constraint(cell, "setup_rising", "rise" if "rising" in figure else "fall")
+            assert float(after) == picoseconds(table, 0, 0), row
+        else:
+            [timing] = [item for item in cell.first("pin", "CLK").all("timing")
+                        if item.value("timing_type") == "min_pulse_width"]
+            table = liberty.read_table(timing.first("fall_constraint"))
+            assert float(after) == picoseconds(table, 0, 0), row
+        assert change == f"{100 * (float(after) - float(before)) / float(before):+.1f}%", row
+        checked += 1
+    assert checked == 14

@@ -38,9 +38,9 @@ module sosy_dfxmh_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3445, 0.3592);
-        $setuphold(posedge CLK, posedge D, 0.2754, 0.0082, notifier);
-        $setuphold(posedge CLK, negedge D, 0.5724, 0.1500, notifier);
+        (posedge CLK => (Q +: D)) = (0.3711, 0.3937);
+        $setuphold(posedge CLK, posedge D, 0.2911, 0.0057, notifier);
+        $setuphold(posedge CLK, negedge D, 0.5868, 0.1562, notifier);
     endspecify
 
 endmodule

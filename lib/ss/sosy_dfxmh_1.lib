@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 3.0048261768;
+        cell_leakage_power : 3.0047949018;
         leakage_power () {
-            value : 3.6064371489;
+            value : 3.6063823927;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 4.5169901597;
+            value : 4.5169258556;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 1.4928582592;
+            value : 1.4928552616;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 2.4028894208;
+            value : 2.4028722123;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 2.3994592424;
+            value : 2.3994395804;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 3.6081957089;
+            value : 3.6081601706;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 2.4017824840;
+            value : 2.4017623446;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 3.6099969902;
+            value : 3.6099613965;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018297922;
-            rise_capacitance : 0.0018296165;
-            fall_capacitance : 0.0018299679;
+            capacitance : 0.0018298040;
+            rise_capacitance : 0.0018298051;
+            fall_capacitance : 0.0018298028;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0156081047, 0.0155671622, 0.0154889223, 0.0153070046, 0.0150029626, 0.0147651190, 0.0147322577");
+                    values("0.0155560454, 0.0155273585, 0.0154560612, 0.0152904405, 0.0150008662, 0.0147630289, 0.0147273392");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0207347020, 0.0207026964, 0.0206038513, 0.0204411785, 0.0202485656, 0.0200210958, 0.0199600637");
+                    values("0.0207153622, 0.0206746266, 0.0205788641, 0.0204357359, 0.0202406656, 0.0200193047, 0.0199597772");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0155538753, 0.0155108654, 0.0154294029, 0.0152487343, 0.0149462196, 0.0146998020, 0.0146513083");
+                    values("0.0155104673, 0.0154806418, 0.0154076106, 0.0152406113, 0.0149494192, 0.0147020995, 0.0146491506");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0207811553, 0.0207486850, 0.0206531860, 0.0204931453, 0.0203032248, 0.0200835302, 0.0200352505");
+                    values("0.0207573574, 0.0207174181, 0.0206239036, 0.0204839749, 0.0202944814, 0.0200824023, 0.0200338391");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2752080485, 0.8333333333, 2.5000000000");
+                    values("0.2836580485, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3629122721, 0.8333333333, 2.5000000000");
+                    values("0.3913372721, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0018714611;
-            rise_capacitance : 0.0018713692;
-            fall_capacitance : 0.0018715531;
+            capacitance : 0.0018715109;
+            rise_capacitance : 0.0018716215;
+            fall_capacitance : 0.0018714002;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0122835570, 0.0122419913, 0.0121491516, 0.0120635036, 0.0119704046, 0.0119424148, 0.0121704795");
+                    values("0.0122147400, 0.0121598188, 0.0120720166, 0.0119825447, 0.0119031173, 0.0118888219, 0.0121296306");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175646026, 0.0175255806, 0.0174460956, 0.0173448774, 0.0172540987, 0.0172444113, 0.0175039615");
+                    values("0.0175596377, 0.0175167190, 0.0174375307, 0.0173459359, 0.0172584345, 0.0172526491, 0.0175178195");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005735885, 0.0004912521, 0.0003554697, 0.0002109679, 0.0001270310, 0.0001488742, 0.0003808399");
+                    values("0.0005713195, 0.0004943749, 0.0003555538, 0.0002137909, 0.0001274532, 0.0001471778, 0.0003752970");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049782292, 0.0048793060, 0.0047587920, 0.0046664108, 0.0046327171, 0.0046760950, 0.0048899748");
+                    values("0.0049607269, 0.0048717365, 0.0047503137, 0.0046653455, 0.0046306087, 0.0046737421, 0.0048874554");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1331243652, 0.3106590820, 0.5320868652", \
-                        "0.0045181152, 0.1799364258, 0.3815119141", \
-                        "-0.1010491211, 0.0695230957, 0.2650541992");
+                    values("0.1449243652, 0.3227090820, 0.5468868652", \
+                        "0.0115181152, 0.1872364258, 0.3918619141", \
+                        "-0.0952491211, 0.0754730957, 0.2733291992");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1417156250, 0.3741080078, 0.7397651367", \
-                        "-0.0284352051, 0.1955589844, 0.5485163086", \
-                        "-0.2251246094, -0.0049483887, 0.3331792969");
+                    values("0.1519656250, 0.3828080078, 0.7519401367", \
+                        "-0.0200352051, 0.2033089844, 0.5597413086", \
+                        "-0.2200246094, 0.0002016113, 0.3418792969");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0870153809, -0.2591924316, -0.4553538574", \
-                        "0.0245041504, -0.1468011719, -0.3331011230", \
-                        "0.1208118164, -0.0468541504, -0.2336901367");
+                    values("-0.0916653809, -0.2648674316, -0.4633288574", \
+                        "0.0198041504, -0.1518011719, -0.3401511230", \
+                        "0.1166118164, -0.0511541504, -0.2395901367");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0203518066, -0.2341322754, -0.5261489746", \
-                        "0.1366714844, -0.0761567383, -0.3793295898", \
-                        "0.3232789062, 0.1101961914, -0.1917442383");
+                    values("-0.0223518066, -0.2355572754, -0.5313489746", \
+                        "0.1370214844, -0.0757317383, -0.3815295898", \
+                        "0.3265789062, 0.1136211914, -0.1909442383");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.3356688683;
+            max_transition : 2.7260969045;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0333848555, 0.0334360788, 0.0335600245, 0.0337310730, 0.0339367289, 0.0340601303, 0.0340995741", \
-                        "0.0333381095, 0.0333950223, 0.0335051882, 0.0336798331, 0.0338793143, 0.0340153172, 0.0340625008", \
-                        "0.0332470403, 0.0333050726, 0.0334286425, 0.0336112062, 0.0338027576, 0.0339301735, 0.0339856568", \
-                        "0.0330551385, 0.0331147599, 0.0332270664, 0.0334050314, 0.0336029557, 0.0337393004, 0.0337883353", \
-                        "0.0326880890, 0.0327523493, 0.0328418159, 0.0330160464, 0.0332212799, 0.0333690800, 0.0334167261", \
-                        "0.0323292765, 0.0323916509, 0.0325026813, 0.0326832337, 0.0328857485, 0.0330273164, 0.0330831597", \
-                        "0.0321713245, 0.0322291900, 0.0323425702, 0.0325230930, 0.0327305702, 0.0328799185, 0.0329452405");
+                    values("0.0331856311, 0.0332482424, 0.0333747061, 0.0335789912, 0.0338094687, 0.0339495609, 0.0339878298", \
+                        "0.0331563657, 0.0332195335, 0.0333455132, 0.0335502342, 0.0337806335, 0.0339207338, 0.0339639516", \
+                        "0.0330848640, 0.0331480149, 0.0332744685, 0.0334794115, 0.0337098357, 0.0338504326, 0.0338937928", \
+                        "0.0329096900, 0.0329729556, 0.0330991849, 0.0333044179, 0.0335354801, 0.0336768213, 0.0337210250", \
+                        "0.0325537525, 0.0326171789, 0.0327429110, 0.0329486680, 0.0331801106, 0.0333244165, 0.0333700570", \
+                        "0.0322166846, 0.0322803319, 0.0324070449, 0.0326132754, 0.0328473031, 0.0329955701, 0.0330455624", \
+                        "0.0320680222, 0.0321310213, 0.0322569031, 0.0324622529, 0.0326979289, 0.0328549901, 0.0329141893");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0346855774, 0.0347876224, 0.0349725218, 0.0351625179, 0.0353188635, 0.0354275524, 0.0355137289", \
-                        "0.0346588032, 0.0347576640, 0.0349075844, 0.0351229333, 0.0352871820, 0.0353921373, 0.0354816783", \
-                        "0.0345945198, 0.0346474945, 0.0348317445, 0.0350342273, 0.0351922011, 0.0353068934, 0.0353950495", \
-                        "0.0343697034, 0.0344480820, 0.0346178915, 0.0348250810, 0.0349891386, 0.0351000988, 0.0351871871", \
-                        "0.0340404150, 0.0341293960, 0.0343064170, 0.0344936348, 0.0346630992, 0.0347785263, 0.0348675482", \
-                        "0.0338570377, 0.0339145095, 0.0340945384, 0.0342961560, 0.0344524418, 0.0345677444, 0.0346562853", \
-                        "0.0338564216, 0.0339500265, 0.0341145200, 0.0343148550, 0.0344753663, 0.0345875558, 0.0346770448");
+                    values("0.0347228250, 0.0348256093, 0.0350118130, 0.0352297342, 0.0353976246, 0.0355067221, 0.0355840300", \
+                        "0.0346932366, 0.0347961369, 0.0349828259, 0.0352006849, 0.0353680811, 0.0354766293, 0.0355582982", \
+                        "0.0346151966, 0.0347190646, 0.0349041505, 0.0351219509, 0.0352889309, 0.0353975834, 0.0354788654", \
+                        "0.0344234914, 0.0345274156, 0.0347130821, 0.0349307338, 0.0350975010, 0.0352059282, 0.0352870183", \
+                        "0.0341101257, 0.0342137437, 0.0343999438, 0.0346173395, 0.0347826448, 0.0348923048, 0.0349730936", \
+                        "0.0338807605, 0.0339858167, 0.0341716637, 0.0343896011, 0.0345553314, 0.0346637401, 0.0347453257", \
+                        "0.0338828441, 0.0339865800, 0.0341728142, 0.0343902700, 0.0345546530, 0.0346625953, 0.0347445860");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4679730271, 0.4785822782, 0.5030003638, 0.5617721507, 0.7115031906, 1.1003461710, 2.1177589510", \
-                        "0.4737193971, 0.4843174367, 0.5087820705, 0.5675320786, 0.7172602819, 1.1060936573, 2.1231703904", \
-                        "0.4868105125, 0.4974221236, 0.5218875975, 0.5806296473, 0.7303607924, 1.1192046164, 2.1362882477", \
-                        "0.5164395440, 0.5270386536, 0.5515076077, 0.6102562761, 0.7599882381, 1.1488323725, 2.1659144570", \
-                        "0.5837647270, 0.5943703597, 0.6187983097, 0.6775767156, 0.8273292082, 1.2161911243, 2.2332951390", \
-                        "0.7076915368, 0.7182902909, 0.7427519719, 0.8015273878, 0.9513110050, 1.3402172068, 2.3573832645", \
-                        "0.9018472763, 0.9124819462, 0.9369730792, 0.9957558083, 1.1455837562, 1.5345956516, 2.5518843993");
+                    values("0.4943749057, 0.5069365372, 0.5358264116, 0.6051797071, 0.7807150599, 1.2348934673, 2.4228627219", \
+                        "0.5000822511, 0.5126448308, 0.5415509397, 0.6109145270, 0.7864433744, 1.2406279998, 2.4282160714", \
+                        "0.5131457527, 0.5256999886, 0.5546082626, 0.6239652855, 0.7994854998, 1.2536751307, 2.4412646102", \
+                        "0.5427648494, 0.5553269685, 0.5842355024, 0.6535992840, 0.8291283134, 1.2833165416, 2.4709077618", \
+                        "0.6102567393, 0.6228331658, 0.6517161450, 0.7210743638, 0.8966265289, 1.3508233149, 2.5384311743", \
+                        "0.7353718638, 0.7479538207, 0.7768356862, 0.8462111804, 1.0217741083, 1.4760184007, 2.6636731295", \
+                        "0.9312708353, 0.9438483752, 0.9727674511, 1.0421420145, 1.2177224914, 1.6720622059, 2.8598296228");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0387941891, 0.0483392576, 0.0759497229, 0.1524939211, 0.3594033825, 0.9048673227, 2.3356480963", \
-                        "0.0381768355, 0.0488095726, 0.0760390861, 0.1524721236, 0.3594496365, 0.9048602024, 2.3356528289", \
-                        "0.0385043937, 0.0487957454, 0.0761077822, 0.1525126355, 0.3594162986, 0.9048686798, 2.3356526517", \
-                        "0.0381913590, 0.0488176863, 0.0760493254, 0.1524762127, 0.3594401532, 0.9048608518, 2.3356529083", \
-                        "0.0387494722, 0.0483418665, 0.0759181640, 0.1524671084, 0.3594372953, 0.9048646014, 2.3356452076", \
-                        "0.0380941952, 0.0487621598, 0.0760407813, 0.1524431686, 0.3594673125, 0.9048593336, 2.3356507757", \
-                        "0.0387432779, 0.0488377996, 0.0761700945, 0.1525476047, 0.3594392566, 0.9049006277, 2.3356688683");
+                    values("0.0449602424, 0.0569746407, 0.0893403090, 0.1794000552, 0.4209416009, 1.0569960709, 2.7260954820", \
+                        "0.0447932226, 0.0567510016, 0.0895108928, 0.1794303690, 0.4209309757, 1.0569913565, 2.7260911398", \
+                        "0.0449835142, 0.0568320278, 0.0895153782, 0.1794463634, 0.4209446666, 1.0569988541, 2.7260914114", \
+                        "0.0448187638, 0.0567606933, 0.0895166095, 0.1794338258, 0.4209327733, 1.0569924792, 2.7260907569", \
+                        "0.0449845617, 0.0569221831, 0.0892293163, 0.1793658523, 0.4209346944, 1.0569970151, 2.7260969045", \
+                        "0.0447988120, 0.0566651394, 0.0893849658, 0.1793677513, 0.4209095838, 1.0569886871, 2.7260949772", \
+                        "0.0448132715, 0.0567934645, 0.0895492339, 0.1794522620, 0.4209460402, 1.0569926427, 2.7260938406");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4871953227, 0.4951667838, 0.5118003794, 0.5458720246, 0.6211264689, 0.8086607672, 1.2985554754", \
-                        "0.4929602635, 0.5008365591, 0.5175417279, 0.5516063143, 0.6268674179, 0.8143936588, 1.3039520873", \
-                        "0.5059239195, 0.5138604910, 0.5305897556, 0.5646355965, 0.6398887534, 0.8274244058, 1.3169799045", \
-                        "0.5353770293, 0.5432793793, 0.5599845993, 0.5940458999, 0.6693045588, 0.8568295978, 1.3463860434", \
-                        "0.6022316158, 0.6101874328, 0.6267689653, 0.6608533938, 0.7361058394, 0.9236303325, 1.4131800532", \
-                        "0.7233518529, 0.7312912122, 0.7480028408, 0.7820392988, 0.8572799505, 1.0448075857, 1.5343507461", \
-                        "0.9109906779, 0.9189533756, 0.9356667397, 0.9697020881, 1.0449397000, 1.2324588353, 1.7219927247");
+                    values("0.5247632073, 0.5338852822, 0.5525555181, 0.5903726096, 0.6734412446, 0.8786427273, 1.4134651974", \
+                        "0.5304183570, 0.5395335113, 0.5582711824, 0.5961185415, 0.6791940607, 0.8843777230, 1.4188212095", \
+                        "0.5434019218, 0.5525358820, 0.5712664228, 0.6090903392, 0.6921644914, 0.8973530324, 1.4317910577", \
+                        "0.5726676962, 0.5817912321, 0.6005308740, 0.6383714514, 0.7214436638, 0.9266245044, 1.4610638547", \
+                        "0.6392730167, 0.6483370774, 0.6670405435, 0.7048857070, 0.7879519844, 0.9931365918, 1.5275674952", \
+                        "0.7607860003, 0.7699286398, 0.7886557949, 0.8264671210, 0.9095266383, 1.1147014815, 1.6491239226", \
+                        "0.9491441349, 0.9582910368, 0.9770310743, 1.0148522674, 1.0979047490, 1.3030679139, 1.8374804769");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0278836428, 0.0337022795, 0.0470504908, 0.0803993340, 0.1696377225, 0.4148726453, 1.0669935131", \
-                        "0.0281568209, 0.0336388869, 0.0470571419, 0.0803351641, 0.1696420282, 0.4149006929, 1.0670035648", \
-                        "0.0275817002, 0.0334680563, 0.0472285755, 0.0804460873, 0.1695542025, 0.4148856602, 1.0670022925", \
-                        "0.0280656765, 0.0336394830, 0.0471114280, 0.0803676603, 0.1696284778, 0.4148989287, 1.0670037390", \
-                        "0.0283150058, 0.0338125242, 0.0468859323, 0.0802263890, 0.1696770750, 0.4148941832, 1.0669709198", \
-                        "0.0276356091, 0.0333884994, 0.0472401219, 0.0804584870, 0.1695442447, 0.4148778996, 1.0670007962", \
-                        "0.0276554670, 0.0334074065, 0.0472480222, 0.0804631184, 0.1695476194, 0.4148775140, 1.0669905417");
+                    values("0.0332649074, 0.0388676373, 0.0538762153, 0.0910665902, 0.1904024134, 0.4615208677, 1.1828716594", \
+                        "0.0330477018, 0.0394024185, 0.0535884687, 0.0910054798, 0.1904520558, 0.4615089877, 1.1828592299", \
+                        "0.0328676464, 0.0391897078, 0.0537951568, 0.0911072267, 0.1904622965, 0.4614902606, 1.1828623761", \
+                        "0.0329898864, 0.0393770932, 0.0536529522, 0.0910474618, 0.1904607596, 0.4615022181, 1.1828550433", \
+                        "0.0333100125, 0.0392938893, 0.0538013842, 0.0908728218, 0.1903698990, 0.4615272483, 1.1828718680", \
+                        "0.0330016031, 0.0390782402, 0.0538480456, 0.0911212206, 0.1904605605, 0.4615017377, 1.1828652135", \
+                        "0.0329000716, 0.0392335828, 0.0538172309, 0.0911190223, 0.1904742363, 0.4614991613, 1.1828657995");
                 }
             }
         }

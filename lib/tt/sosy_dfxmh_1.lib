@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 0.5192607610;
+        cell_leakage_power : 0.5192615338;
         leakage_power () {
-            value : 0.6029950539;
+            value : 0.6029960531;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.8112042038;
+            value : 0.8112071015;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2273764926;
+            value : 0.2273773170;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.4354684863;
+            value : 0.4354700600;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.4354441932;
+            value : 0.4354444805;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.5965024849;
+            value : 0.5965020478;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.4420771249;
+            value : 0.4420767752;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.6030180480;
+            value : 0.6030184352;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018736946;
-            rise_capacitance : 0.0018735719;
-            fall_capacitance : 0.0018738173;
+            capacitance : 0.0018737005;
+            rise_capacitance : 0.0018737575;
+            fall_capacitance : 0.0018736435;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0194184103, 0.0193405874, 0.0191761099, 0.0188533913, 0.0185205005, 0.0184640224, 0.0190779249");
+                    values("0.0193527633, 0.0192952738, 0.0191511250, 0.0188458321, 0.0185227451, 0.0184555171, 0.0190439257");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262974872, 0.0262097945, 0.0260056058, 0.0257877307, 0.0255458284, 0.0255254662, 0.0261320817");
+                    values("0.0262656091, 0.0261812782, 0.0259916683, 0.0257799601, 0.0255490799, 0.0255255394, 0.0261130852");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0194248648, 0.0193424517, 0.0191762441, 0.0188561429, 0.0185320104, 0.0184712496, 0.0190709458");
+                    values("0.0193767734, 0.0193189567, 0.0191746626, 0.0188722132, 0.0185491609, 0.0184721841, 0.0190449766");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262851075, 0.0262062695, 0.0260049006, 0.0257874574, 0.0255457685, 0.0255351872, 0.0261476838");
+                    values("0.0262558061, 0.0261726297, 0.0259848126, 0.0257749535, 0.0255484850, 0.0255312125, 0.0261257817");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1562141520, 0.8333333333, 2.5000000000");
+                    values("0.1626641520, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2200458171, 0.8333333333, 2.5000000000");
+                    values("0.2433458171, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0019152190;
-            rise_capacitance : 0.0019150840;
-            fall_capacitance : 0.0019153539;
+            capacitance : 0.0019152905;
+            rise_capacitance : 0.0019153600;
+            fall_capacitance : 0.0019152210;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0150798949, 0.0150179629, 0.0149125284, 0.0148217705, 0.0147638972, 0.0150016965, 0.0160419651");
+                    values("0.0149973264, 0.0149209153, 0.0148070027, 0.0147202054, 0.0146801705, 0.0149306093, 0.0159620457");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0218564823, 0.0217902410, 0.0216514044, 0.0215110163, 0.0214802843, 0.0218306066, 0.0230599632");
+                    values("0.0218590727, 0.0217992701, 0.0216583022, 0.0215336471, 0.0214973536, 0.0218473330, 0.0230527197");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004886215, 0.0003493699, 0.0001629222, 0.0000321795, 0.0000521633, 0.0003809902, 0.0014793529");
+                    values("0.0004811539, 0.0003644448, 0.0001769385, 0.0000408750, 0.0000513297, 0.0003689305, 0.0014360935");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0059713218, 0.0058544403, 0.0057315629, 0.0056758749, 0.0057537220, 0.0060952835, 0.0071147929");
+                    values("0.0059765864, 0.0058538079, 0.0057166573, 0.0056723031, 0.0057471618, 0.0060834679, 0.0070879310");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0767423828, 0.1928562500, 0.2754092285", \
-                        "0.0085249023, 0.1152010742, 0.1819576660", \
-                        "0.0059914062, 0.1091833984, 0.1712020020");
+                    values("0.0876923828, 0.2054562500, 0.2911342285", \
+                        "0.0130749023, 0.1212260742, 0.1916076660", \
+                        "0.0088414062, 0.1131833984, 0.1780020020");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0805136230, 0.2897954102, 0.5724433594", \
-                        "-0.0232685547, 0.1768520996, 0.4538634277", \
-                        "-0.0912572266, 0.1031507812, 0.3735865234");
+                    values("0.0886136230, 0.2979954102, 0.5868183594", \
+                        "-0.0180185547, 0.1830020996, 0.4657884277", \
+                        "-0.0901822266, 0.1059007812, 0.3824365234");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0465949707, -0.1528419922, -0.2123124512", \
-                        "0.0081518555, -0.0931042480, -0.1477912109", \
-                        "0.0059735840, -0.0937819824, -0.1484582520");
+                    values("-0.0504199707, -0.1583919922, -0.2213624512", \
+                        "0.0056518555, -0.0968292480, -0.1541412109", \
+                        "0.0046235840, -0.0959819824, -0.1528582520");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0151437988, -0.1994413574, -0.4232779785", \
-                        "0.0880601074, -0.0972247070, -0.3359789063", \
-                        "0.1500282227, -0.0292604980, -0.2668936523");
+                    values("-0.0172937988, -0.2034413574, -0.4333279785", \
+                        "0.0897851074, -0.0974497070, -0.3408289063", \
+                        "0.1561782227, -0.0254604980, -0.2680936523");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 1.7144532479;
+            max_transition : 2.0585469234;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0414634789, 0.0415288837, 0.0416779915, 0.0419162076, 0.0421849616, 0.0424253301, 0.0424619815", \
-                        "0.0413828828, 0.0414856347, 0.0415661441, 0.0417873778, 0.0421616995, 0.0423367564, 0.0424196409", \
-                        "0.0412108761, 0.0413014530, 0.0414450718, 0.0416899180, 0.0419609122, 0.0421452141, 0.0422637336", \
-                        "0.0408341856, 0.0408899761, 0.0410500512, 0.0412884402, 0.0415769612, 0.0417735798, 0.0418814483", \
-                        "0.0403962416, 0.0404715691, 0.0406288229, 0.0408746777, 0.0411205939, 0.0413251063, 0.0414365160", \
-                        "0.0402251497, 0.0402951828, 0.0404382934, 0.0406778364, 0.0409652907, 0.0411790026, 0.0412697745", \
-                        "0.0407122642, 0.0407809732, 0.0409212921, 0.0411555978, 0.0414408212, 0.0416632252, 0.0417666479");
+                    values("0.0412377851, 0.0413144163, 0.0414741292, 0.0417526750, 0.0420740682, 0.0422571260, 0.0420958811", \
+                        "0.0411776327, 0.0412540924, 0.0414151392, 0.0416749788, 0.0420138363, 0.0421969103, 0.0420382001", \
+                        "0.0410329730, 0.0411141597, 0.0412757743, 0.0415538985, 0.0418758960, 0.0420602654, 0.0419026692", \
+                        "0.0406881102, 0.0407639868, 0.0409273836, 0.0412060743, 0.0415273768, 0.0417139038, 0.0415613438", \
+                        "0.0402619749, 0.0403389463, 0.0404995124, 0.0407772658, 0.0411013357, 0.0412924152, 0.0411531760", \
+                        "0.0400900588, 0.0401656429, 0.0403268095, 0.0406025039, 0.0409240310, 0.0411268737, 0.0410268017", \
+                        "0.0405630497, 0.0406376417, 0.0407961017, 0.0410657684, 0.0413851337, 0.0416043563, 0.0415868890");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0431983867, 0.0432653493, 0.0435134393, 0.0437559674, 0.0439598965, 0.0440749878, 0.0441617317", \
-                        "0.0431206106, 0.0432547069, 0.0434622826, 0.0436634320, 0.0438794854, 0.0439939698, 0.0440874936", \
-                        "0.0429724840, 0.0430862285, 0.0432442931, 0.0434821654, 0.0436827450, 0.0438106471, 0.0438962600", \
-                        "0.0425845764, 0.0427111276, 0.0428853282, 0.0431264380, 0.0433156787, 0.0434447016, 0.0435339340", \
-                        "0.0423092886, 0.0423986388, 0.0425914686, 0.0428248297, 0.0430335829, 0.0431488812, 0.0432379359", \
-                        "0.0422989547, 0.0424106243, 0.0426189878, 0.0428664291, 0.0430572702, 0.0431781605, 0.0432696513", \
-                        "0.0430775601, 0.0431911122, 0.0433981128, 0.0436432246, 0.0438326503, 0.0439525547, 0.0440423405");
+                    values("0.0433369915, 0.0434548058, 0.0436780513, 0.0439435916, 0.0441472667, 0.0442640246, 0.0443374781", \
+                        "0.0432720365, 0.0433964194, 0.0436140302, 0.0438625810, 0.0440862628, 0.0442030206, 0.0442749468", \
+                        "0.0430918252, 0.0432206469, 0.0434444153, 0.0437126282, 0.0439161969, 0.0440327578, 0.0441044265", \
+                        "0.0427453444, 0.0428693652, 0.0430995981, 0.0433704304, 0.0435740486, 0.0436898779, 0.0437622403", \
+                        "0.0424238662, 0.0425540241, 0.0427844903, 0.0430584961, 0.0432618215, 0.0433775813, 0.0434493584", \
+                        "0.0424217826, 0.0425476566, 0.0427809545, 0.0430530208, 0.0432538918, 0.0433690164, 0.0434410771", \
+                        "0.0431453534, 0.0432715056, 0.0435024248, 0.0437726594, 0.0439671809, 0.0440790858, 0.0441505875");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2787340666, 0.2861896575, 0.3033506015, 0.3456921072, 0.4542864098, 0.7364703879, 1.4742557272", \
-                        "0.2834842818, 0.2909232573, 0.3082097194, 0.3505421607, 0.4590945188, 0.7412576525, 1.4790462323", \
-                        "0.2947176242, 0.3021694516, 0.3193322415, 0.3616729487, 0.4702710018, 0.7524430324, 1.4902384589", \
-                        "0.3198666982, 0.3271951460, 0.3444664003, 0.3867276614, 0.4953566945, 0.7775356331, 1.5153364196", \
-                        "0.3655516872, 0.3730035246, 0.3901703237, 0.4325123089, 0.5411243554, 0.8233180893, 1.5611340781", \
-                        "0.4281977410, 0.4356644608, 0.4528378514, 0.4951810702, 0.6038157742, 0.8860244830, 1.6238791554", \
-                        "0.5004388517, 0.5079178056, 0.5251021291, 0.5674422215, 0.6760723419, 0.9583123452, 1.6962275437");
+                    values("0.2996133688, 0.3087330131, 0.3297945107, 0.3810680360, 0.5114844281, 0.8488651634, 1.7308224014", \
+                        "0.3043781765, 0.3134518553, 0.3345142850, 0.3858872883, 0.5162473898, 0.8536229147, 1.7355814350", \
+                        "0.3156283052, 0.3247429687, 0.3458072026, 0.3970790947, 0.5274946058, 0.8648760219, 1.7468328558", \
+                        "0.3409110938, 0.3500146508, 0.3710731525, 0.4223499069, 0.5527586178, 0.8901368899, 1.7720970377", \
+                        "0.3876229485, 0.3967421023, 0.4178088633, 0.4690776549, 0.5995022075, 0.9369054374, 1.8188748895", \
+                        "0.4519643206, 0.4610665149, 0.4821298233, 0.5334233641, 0.6638629967, 1.0012867140, 1.8832848608", \
+                        "0.5264715456, 0.5355387491, 0.5566143760, 0.6078812205, 0.7383028717, 1.0757868139, 1.9578493336");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0264250330, 0.0335639817, 0.0536522637, 0.1102720377, 0.2625231550, 0.6633399000, 1.7144339936", \
-                        "0.0270173361, 0.0339189079, 0.0537601444, 0.1102012621, 0.2625795630, 0.6633266079, 1.7144297072", \
-                        "0.0264177999, 0.0335736952, 0.0536485567, 0.1102727263, 0.2625258340, 0.6633436204, 1.7144339427", \
-                        "0.0266130290, 0.0338882925, 0.0538532207, 0.1101904812, 0.2625679999, 0.6633457826, 1.7144379900", \
-                        "0.0264440320, 0.0335373714, 0.0536707630, 0.1102721990, 0.2625376431, 0.6633407888, 1.7144340496", \
-                        "0.0264535137, 0.0336298937, 0.0536645150, 0.1101228446, 0.2625947533, 0.6633653715, 1.7144503807", \
-                        "0.0265419365, 0.0337132876, 0.0537198038, 0.1103018712, 0.2625582241, 0.6633417856, 1.7144532479");
+                    values("0.0318565245, 0.0408583624, 0.0653643297, 0.1336969593, 0.3165383744, 0.7972686038, 2.0585345471", \
+                        "0.0320550006, 0.0403720678, 0.0653505933, 0.1336922398, 0.3165133272, 0.7972544730, 2.0585377193", \
+                        "0.0318731819, 0.0408507199, 0.0653677137, 0.1336979109, 0.3165375295, 0.7972692723, 2.0585345646", \
+                        "0.0312919163, 0.0409645307, 0.0651506612, 0.1336262149, 0.3165505853, 0.7972696304, 2.0585336768", \
+                        "0.0320443232, 0.0406968354, 0.0653876216, 0.1337116151, 0.3165211476, 0.7972651547, 2.0585397335", \
+                        "0.0321515863, 0.0402485550, 0.0653621751, 0.1336681737, 0.3165519466, 0.7972731817, 2.0585342986", \
+                        "0.0319721305, 0.0407602411, 0.0653719985, 0.1336769521, 0.3165483554, 0.7972828446, 2.0585469234");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3011770327, 0.3068050391, 0.3184283080, 0.3417157192, 0.3919334777, 0.5154127605, 0.8373303890", \
-                        "0.3060606537, 0.3115401262, 0.3232252876, 0.3465331024, 0.3966897014, 0.5201659809, 0.8420797180", \
-                        "0.3170213931, 0.3226422431, 0.3342502053, 0.3575448480, 0.4077626363, 0.5312562916, 0.8531563208", \
-                        "0.3419238050, 0.3476861628, 0.3592278261, 0.3824499359, 0.4326780460, 0.5561438221, 0.8780599148", \
-                        "0.3865314432, 0.3922545572, 0.4038267526, 0.4270942040, 0.4773177423, 0.6007813204, 0.9226962442", \
-                        "0.4469010993, 0.4526335237, 0.4641952749, 0.4874134472, 0.5376349385, 0.6611006492, 0.9830053393", \
-                        "0.5147609308, 0.5202081929, 0.5318650084, 0.5551747546, 0.6053654442, 0.7288378839, 1.0507386536");
+                    values("0.3332279389, 0.3396841570, 0.3531398482, 0.3795992893, 0.4366139189, 0.5753972687, 0.9360514253", \
+                        "0.3378968512, 0.3446201127, 0.3578745175, 0.3844502883, 0.4413899038, 0.5801775329, 0.9408288092", \
+                        "0.3490501645, 0.3555024445, 0.3689515686, 0.3954131805, 0.4524254504, 0.5912085930, 0.9518595756", \
+                        "0.3737481335, 0.3803726890, 0.3937283105, 0.4202526430, 0.4772444528, 0.6160319283, 0.9766833440", \
+                        "0.4188250333, 0.4253690861, 0.4387772287, 0.4652728996, 0.5222746102, 0.6610495312, 1.0216986778", \
+                        "0.4800163637, 0.4866172044, 0.4999988395, 0.5265149533, 0.5835107014, 0.7222898465, 1.0829292153", \
+                        "0.5490981268, 0.5558241392, 0.5690968523, 0.5956138235, 0.6525950839, 0.7913688491, 1.1520028337");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0200207645, 0.0238759603, 0.0320905367, 0.0538711107, 0.1110443380, 0.2691842778, 0.6919380943", \
-                        "0.0195741781, 0.0235869960, 0.0325719068, 0.0537604244, 0.1108518525, 0.2691291628, 0.6919443507", \
-                        "0.0200558127, 0.0238657115, 0.0320734479, 0.0538673997, 0.1110466655, 0.2691839526, 0.6919381868", \
-                        "0.0205632731, 0.0235471983, 0.0324921324, 0.0538178080, 0.1110234372, 0.2691667506, 0.6919251326", \
-                        "0.0204455449, 0.0236000538, 0.0322736453, 0.0537940738, 0.1110542205, 0.2691819176, 0.6919305008", \
-                        "0.0205121849, 0.0234035622, 0.0325673647, 0.0537835454, 0.1109586399, 0.2691699699, 0.6919495710", \
-                        "0.0192312537, 0.0239063599, 0.0322695386, 0.0538862257, 0.1109840327, 0.2691704730, 0.6919495776");
+                    values("0.0237014939, 0.0276433113, 0.0377384808, 0.0628190617, 0.1288186012, 0.3095773916, 0.7929389529", \
+                        "0.0241860496, 0.0283975107, 0.0380131719, 0.0626906556, 0.1289222619, 0.3096343250, 0.7929370549", \
+                        "0.0236667609, 0.0276573788, 0.0377412029, 0.0628287731, 0.1288109104, 0.3096042642, 0.7929397935", \
+                        "0.0239138055, 0.0281246466, 0.0381144332, 0.0628723699, 0.1288211462, 0.3096321894, 0.7929200333", \
+                        "0.0235364081, 0.0277554235, 0.0379153840, 0.0628837320, 0.1287387234, 0.3096069323, 0.7929339707", \
+                        "0.0238026431, 0.0279684187, 0.0380766534, 0.0625561524, 0.1288775633, 0.3096324461, 0.7929415403", \
+                        "0.0242219259, 0.0284448045, 0.0380848621, 0.0627098440, 0.1289314624, 0.3096448076, 0.7929388905");
                 }
             }
         }
