@@ -283,7 +283,7 @@ def latch_deck(cell, corner, netlist, header):
     lines = [f"* sorrel tau {cell} {corner.name}", *models(corner, header),
              f".include \"{Path(netlist).resolve()}\"",
              f".param supply={corner.vdd!r}",
-             ".options noinit",
+             char.OPTIONS,
              "VPWR vpwr 0 {supply}",
              "VCLK clk 0 pwl(0 0 1 0)",
              "VD d 0 pwl(0 0 1 0)",
@@ -641,7 +641,7 @@ def pair_deck(cell, reference, corner, netlists, header):
     lines = [f"* sorrel tau {cell} beside {reference} {corner.name}", *models(corner, header)]
     for path in dict.fromkeys(netlists.values()):
         lines.append(f".include \"{Path(path).resolve()}\"")
-    lines += [f".param supply={corner.vdd!r}", ".options noinit",
+    lines += [f".param supply={corner.vdd!r}", char.OPTIONS,
               "VCLK clk 0 pwl(0 0 1 0)", "VD d 0 pwl(0 0 1 0)"]
     for tag, name in (("dut", cell), ("ref", reference)):
         ports = char.subckt_ports(netlists[name], name)

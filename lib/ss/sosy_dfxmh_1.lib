@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 3.0047949018;
+        cell_leakage_power : 3.0047955550;
         leakage_power () {
-            value : 3.6063823927;
+            value : 3.6063833888;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 4.5169258556;
+            value : 4.5169237532;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 1.4928552616;
+            value : 1.4928560595;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 2.4028722123;
+            value : 2.4028706913;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 2.3994395804;
+            value : 2.3994417890;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 3.6081601706;
+            value : 3.6081622713;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 2.4017623446;
+            value : 2.4017631045;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 3.6099613965;
+            value : 3.6099633822;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -172,7 +172,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175596377, 0.0175167190, 0.0174375307, 0.0173459359, 0.0172584345, 0.0172526491, 0.0175178195");
+                    values("0.0175596377, 0.0175167190, 0.0174375307, 0.0173459359, 0.0172584345, 0.0172526490, 0.0175178195");
                 }
             }
             internal_power () {
@@ -183,7 +183,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049607269, 0.0048717365, 0.0047503137, 0.0046653455, 0.0046306087, 0.0046737421, 0.0048874554");
+                    values("0.0049607268, 0.0048717365, 0.0047503137, 0.0046653455, 0.0046306087, 0.0046737421, 0.0048874554");
                 }
             }
             timing () {
@@ -193,7 +193,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1449243652, 0.3227090820, 0.5468868652", \
-                        "0.0115181152, 0.1872364258, 0.3918619141", \
+                        "0.0114931152, 0.1872364258, 0.3918619141", \
                         "-0.0952491211, 0.0754730957, 0.2733291992");
                 }
                 fall_constraint ("vio_3_3_1") {
@@ -239,20 +239,20 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                         "0.0331563657, 0.0332195335, 0.0333455132, 0.0335502342, 0.0337806335, 0.0339207338, 0.0339639516", \
                         "0.0330848640, 0.0331480149, 0.0332744685, 0.0334794115, 0.0337098357, 0.0338504326, 0.0338937928", \
                         "0.0329096900, 0.0329729556, 0.0330991849, 0.0333044179, 0.0335354801, 0.0336768213, 0.0337210250", \
-                        "0.0325537525, 0.0326171789, 0.0327429110, 0.0329486680, 0.0331801106, 0.0333244165, 0.0333700570", \
-                        "0.0322166846, 0.0322803319, 0.0324070449, 0.0326132754, 0.0328473031, 0.0329955701, 0.0330455624", \
+                        "0.0325537525, 0.0326171789, 0.0327429110, 0.0329486680, 0.0331801106, 0.0333244165, 0.0333700571", \
+                        "0.0322166846, 0.0322803319, 0.0324070449, 0.0326132754, 0.0328473031, 0.0329955701, 0.0330455623", \
                         "0.0320680222, 0.0321310213, 0.0322569031, 0.0324622529, 0.0326979289, 0.0328549901, 0.0329141893");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0347228250, 0.0348256093, 0.0350118130, 0.0352297342, 0.0353976246, 0.0355067221, 0.0355840300", \
-                        "0.0346932366, 0.0347961369, 0.0349828259, 0.0352006849, 0.0353680811, 0.0354766293, 0.0355582982", \
+                    values("0.0347228251, 0.0348256094, 0.0350118130, 0.0352297342, 0.0353976246, 0.0355067221, 0.0355840299", \
+                        "0.0346932366, 0.0347961369, 0.0349828259, 0.0352006849, 0.0353680810, 0.0354766293, 0.0355582982", \
                         "0.0346151966, 0.0347190646, 0.0349041505, 0.0351219509, 0.0352889309, 0.0353975834, 0.0354788654", \
-                        "0.0344234914, 0.0345274156, 0.0347130821, 0.0349307338, 0.0350975010, 0.0352059282, 0.0352870183", \
+                        "0.0344234914, 0.0345274156, 0.0347130821, 0.0349307338, 0.0350975010, 0.0352059282, 0.0352870182", \
                         "0.0341101257, 0.0342137437, 0.0343999438, 0.0346173395, 0.0347826448, 0.0348923048, 0.0349730936", \
                         "0.0338807605, 0.0339858167, 0.0341716637, 0.0343896011, 0.0345553314, 0.0346637401, 0.0347453257", \
-                        "0.0338828441, 0.0339865800, 0.0341728142, 0.0343902700, 0.0345546530, 0.0346625953, 0.0347445860");
+                        "0.0338828441, 0.0339865800, 0.0341728142, 0.0343902700, 0.0345546530, 0.0346625953, 0.0347445859");
                 }
             }
             timing () {
@@ -284,18 +284,18 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5247632073, 0.5338852822, 0.5525555181, 0.5903726096, 0.6734412446, 0.8786427273, 1.4134651974", \
+                    values("0.5247632073, 0.5338852824, 0.5525555181, 0.5903726096, 0.6734412446, 0.8786427273, 1.4134651974", \
                         "0.5304183570, 0.5395335113, 0.5582711824, 0.5961185415, 0.6791940607, 0.8843777230, 1.4188212095", \
                         "0.5434019218, 0.5525358820, 0.5712664228, 0.6090903392, 0.6921644914, 0.8973530324, 1.4317910577", \
                         "0.5726676962, 0.5817912321, 0.6005308740, 0.6383714514, 0.7214436638, 0.9266245044, 1.4610638547", \
                         "0.6392730167, 0.6483370774, 0.6670405435, 0.7048857070, 0.7879519844, 0.9931365918, 1.5275674952", \
                         "0.7607860003, 0.7699286398, 0.7886557949, 0.8264671210, 0.9095266383, 1.1147014815, 1.6491239226", \
-                        "0.9491441349, 0.9582910368, 0.9770310743, 1.0148522674, 1.0979047490, 1.3030679139, 1.8374804769");
+                        "0.9491441349, 0.9582910368, 0.9770310743, 1.0148522674, 1.0979047490, 1.3030679138, 1.8374804769");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0332649074, 0.0388676373, 0.0538762153, 0.0910665902, 0.1904024134, 0.4615208677, 1.1828716594", \
+                    values("0.0332649074, 0.0388676375, 0.0538762153, 0.0910665902, 0.1904024134, 0.4615208677, 1.1828716594", \
                         "0.0330477018, 0.0394024185, 0.0535884687, 0.0910054798, 0.1904520558, 0.4615089877, 1.1828592299", \
                         "0.0328676464, 0.0391897078, 0.0537951568, 0.0911072267, 0.1904622965, 0.4614902606, 1.1828623761", \
                         "0.0329898864, 0.0393770932, 0.0536529522, 0.0910474618, 0.1904607596, 0.4615022181, 1.1828550433", \

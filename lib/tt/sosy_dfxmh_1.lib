@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 0.5192615338;
+        cell_leakage_power : 0.5192616444;
         leakage_power () {
-            value : 0.6029960531;
+            value : 0.6029959938;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.8112071015;
+            value : 0.8112054748;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2273773170;
+            value : 0.2273789912;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.4354700600;
+            value : 0.4354691943;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.4354444805;
+            value : 0.4354421186;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.5965020478;
+            value : 0.5965033617;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.4420767752;
+            value : 0.4420781003;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.6030184352;
+            value : 0.6030199205;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -139,7 +139,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262558061, 0.0261726297, 0.0259848126, 0.0257749535, 0.0255484850, 0.0255312125, 0.0261257817");
+                    values("0.0262558061, 0.0261726297, 0.0259848126, 0.0257749535, 0.0255484849, 0.0255312126, 0.0261257818");
                 }
             }
             timing () {
@@ -194,7 +194,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0876923828, 0.2054562500, 0.2911342285", \
                         "0.0130749023, 0.1212260742, 0.1916076660", \
-                        "0.0088414062, 0.1131833984, 0.1780020020");
+                        "0.0088164062, 0.1131833984, 0.1780020020");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -251,7 +251,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                         "0.0430918252, 0.0432206469, 0.0434444153, 0.0437126282, 0.0439161969, 0.0440327578, 0.0441044265", \
                         "0.0427453444, 0.0428693652, 0.0430995981, 0.0433704304, 0.0435740486, 0.0436898779, 0.0437622403", \
                         "0.0424238662, 0.0425540241, 0.0427844903, 0.0430584961, 0.0432618215, 0.0433775813, 0.0434493584", \
-                        "0.0424217826, 0.0425476566, 0.0427809545, 0.0430530208, 0.0432538918, 0.0433690164, 0.0434410771", \
+                        "0.0424217826, 0.0425476566, 0.0427809545, 0.0430530208, 0.0432538919, 0.0433690164, 0.0434410771", \
                         "0.0431453534, 0.0432715056, 0.0435024248, 0.0437726594, 0.0439671809, 0.0440790858, 0.0441505875");
                 }
             }
