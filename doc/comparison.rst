@@ -277,4 +277,32 @@ CLK to Q is 5.9% to 13.0% slower with wire resistance, setup is 8 to 12 ps longe
 the CLK low pulse width 23 to 28 ps wider, so the capacitance-only Liberty was
 optimistic by about the margin that signoff's documentation gives.
 
-{times}
+The characterisation time in ``.ci/run`` pinned to two cores, where each corner is one
+ngspice session, is given in the next table for the same three runs as
+doc/metastability.rst, section 4: commit 91488dc (capacitance only), commit d0143d7
+(wire resistance, ngspice's default solver) and commit 311bb5f (wire resistance, KLU).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - C only
+     - with R
+     - with R, KLU
+   * - transients at tt and ss
+     - 296, 303
+     - 296, 305
+     - 296, 305
+   * - seconds a transient at tt and ss
+     - 0.44, 0.51
+     - 1.87, 2.24
+     - 0.80, 0.94
+   * - ``make lib``
+     - 156 s
+     - 683 s
+     - 287 s
+   * - ``.ci/run``, whole
+     - 593 s
+     - 2209 s
+     - 1239 s

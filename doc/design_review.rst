@@ -53,8 +53,9 @@ built yet, the row names the line of signoff/pending that holds it open.
        tests/test_char.py builds the setup bench at t0, t0 + 1e-15 s and t0 + 1e-16 s and
        finds three different data vectors, and tests/test_tau.py does the same for the
        bisection bench (test_offsets_a_tenth_of_a_femtosecond_apart_give_different_decks).
-       In make tau-kit's run at tt, dfxtp_1 resolves 166 ps later at t0 + 1e-16 s than at
-       t0 + 1e-15 s (test_resolution_moves_about_100_ps_from_one_to_a_tenth_of_a_femtosecond).
+       In make tau-kit's run at tt on the netlists of commit d0143d7, extracted with wire
+       resistance, dfxtp_1 resolves 172 ps later at t0 + 1e-16 s than at t0 + 1e-15 s
+       (test_resolution_moves_about_100_ps_from_one_to_a_tenth_of_a_femtosecond).
        test_fit_fails_past_five_percent holds the 5% bound from both sides. The offset
        range was chosen from bisection runs at tt while sorrel tau was written (rising D,
        1 ps largest step, reltol 1e-6, extracted netlists of 6bee68b): the local slopes
@@ -66,9 +67,10 @@ built yet, the row names the line of signoff/pending that holds it open.
      - Latch decay started from the tied DC voltage, where both signs resolved the same way.
      - Equilibrium by .op from a .nodeset; two runs at plus and minus 0.5 mV must resolve
        apart.
-     - In make tau-kit's run at tt, dfxtp_1's master ties at 0.786 V and balances at 0.779
-       and 0.790 V, 11 mV apart. Both latches resolve the two runs apart, and the master's
-       decay tau of 71.8 ps is within 0.1% of the bisection's
+     - In make tau-kit's run at tt on the netlists of commit d0143d7, dfxtp_1's master ties
+       at 0.786 V and balances at 0.779 and 0.790 V, 11 mV apart. Both latches resolve the
+       two runs apart, and the master's decay tau of 73.9 ps is within 0.2% of the
+       bisection's
        (test_reference_decay_within_10_percent_of_its_bisection). The start from the tied
        voltage stays as the listed miss test_decay_from_the_tied_voltage, in which both runs
        end at 1.800 V.
@@ -78,9 +80,12 @@ built yet, the row names the line of signoff/pending that holds it open.
      - Tw is the sum of both sides' windows, averaged over both data edges.
      - sorrel tau sums exp(b / tau) over the capture and the miss side of each data edge and
        averages the edges. The window refuses one side alone
-       (test_one_sided_window_is_refused). In make tau-kit's run at tt, dfxtp_1's two-sided
-       Tw for a rising D is 367.8 ps against 100.7 ps from the capture side, 3.65 times
-       (test_two_sided_window_against_one_side_on_the_reference).
+       (test_one_sided_window_is_refused). In make tau-kit's run at tt on the netlists of
+       commit d0143d7, dfxtp_1's two-sided Tw for a rising D is 397.6 ps against 110.4 ps
+       from the capture side, 3.60 times
+       (test_two_sided_window_against_one_side_on_the_reference), and
+       test_window_against_offsets_that_resolve_at_one_time holds Tw to a second
+       simulation (section 4).
    * - DR-5
      - serious
      - Stock sky130hd taps are staggered by 13.8 um, so a double-height cell of 31 sites
@@ -102,10 +107,10 @@ built yet, the row names the line of signoff/pending that holds it open.
      - The bench always prints regen_db, and a locked row asks at least 40 dB.
      - sorrel tau runs the decay of every latch and prints regen_db whatever the fits give.
        A figure that the waveforms do not give is left out with its reason, and the command
-       still exits 0. In this commit's signoff run the fault master_loop_cut
-       (tests/faults/master_loop_cut.patch, the master's feedback data gates on ma in the
-       schematic and the layout) was caught by spec:dfxmh_1_regen at -19.4 dB at tt and
-       -16.7 dB at ss, and the cell as drawn gives 71.0 and 70.0 dB.
+       still exits 0. In the signoff run of commit d0143d7 (wire resistance) the fault
+       master_loop_cut (tests/faults/master_loop_cut.patch, the master's feedback data
+       gates on ma in the schematic and the layout) was caught by spec:dfxmh_1_regen at
+       -18.1 dB at tt and -16.5 dB at ss, and the cell as drawn gives 70.8 and 69.9 dB.
    * - DR-8
      - serious
      - The CI table had no row for tau and priced a three-stage job at a one-flop transient.
@@ -117,8 +122,9 @@ built yet, the row names the line of signoff/pending that holds it open.
        make test prints the time of every step. The characterisation of sosy_dfxmh_1 was
        timed on 8 and on 2 cores (README, section 3). make tau-kit measures dfxtp_1 once per
        corner into build/tau/kit, and each tau bench reads it. Both print their transients
-       and seconds. make tau-kit took 64 s on 8 cores and 80 s on 2, and the spec check with
-       tau_dfxmh_1 at both corners 53 s and 75 s (README, section 3.2).
+       and seconds. In .ci/run on clean clones of commit 311bb5f, make tau-kit took 167 s on
+       8 cores and 335 s on 2, and the spec check with tau_dfxmh_1 at both corners 126 s and
+       357 s (README, section 3.2).
    * - DR-9
      - minor
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
@@ -171,7 +177,8 @@ signoff/pending.
        low. tau_ratio is the worst latch against the same latch of dfxtp_1, and mtbf_s sums
        each latch's half period over its own tau (doc/metastability.rst, section 3). In
        test_weaker_slave_raises_tau_ratio, 4 fF more on the slave's true node raises the
-       slave's decay tau from 39.1 to 51.9 ps and tau_ratio from 0.564 to 0.748 at tt.
+       slave's decay tau from 41.6 to 55.0 ps and tau_ratio from 0.585 to 0.774 at tt (a
+       run of that test's code on the netlists of commit d0143d7).
        test_master_tau_over_the_whole_period_overstates_mtbf finds the 1.7e7 of a 60 ps
        slave behind a 30 ps master at 500 MHz, and test_mtbf_worked_by_hand checks the
        formula at one point.
@@ -202,10 +209,10 @@ signoff/pending.
      - tcq_ratio is the worst of Q rise and Q fall at the reference's third and sixth load
        points, read from the kit's Liberty (3.43 and 61.8 fF for dfxtp_1), with a CLK slew
        of 122.5 ps and both cells in one deck. In test_halved_output_stage_fails_the_heavy_load
-       a copy with the output pfet at half width gives 1.62 for Q rise at 61.8 fF and 1.12
-       at 3.43 fF at tt, so the row fails at the heavy load.
-       test_reference_clock_to_q_against_the_kit_liberty holds dfxtp_1's delays in the
-       bench to the kit's tables within 15%.
+       a copy with the output pfet at half width gives 1.64 for Q rise at 61.8 fF and 1.14
+       at 3.43 fF at tt (a run of that test's code on the netlists of commit d0143d7), so
+       the row fails at the heavy load. The load points and the reference's delays are
+       held to the kit's Liberty (section 4, heavy load).
    * - DR-16
      - Four Release 2 cells add characterisation, tau benches and three kit references, about
        75 minutes on 2 cores against 60, and the named levers act on characterisation alone.
@@ -215,5 +222,105 @@ signoff/pending.
      - sorrel char starts each constraint and pulse-width bisection two tolerances wide
        around the committed Liberty's value and widens it fourfold. sorrel tau's
        balance-offset bisection starts from a bracket of plus and minus 0.5 ns, which
-       costs about ten loose transients of some 0.1 s each. It and the Release 2 cells
-       wait in plan:review2:release2_budget.
+       costs about ten loose transients a data edge. It and the Release 2 cells wait in
+       plan:review2:release2_budget.
+
+3. Findings of the third review
+===============================
+
+A third review worked the plan for sosy_sync2_1, sosy_sync2r_1 and sosy_sync3r_1 against
+sosy_dfxmh_1 as built, with timing runs on chained extracted netlists. Each finding below
+binds a cell that is not drawn yet, so each is held open by that cell's row of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - no.
+     - what fails
+     - rule for the part
+     - test, run or pending row
+   * - DR-17
+     - The CI table priced a three-stage cell at one-flop rates, and the reset arcs add
+       about 180 transients a corner, so Release 1 prices at 68 minutes on 2 cores.
+     - Each cell is priced from measured rates scaled by its stages, and the levers are
+       taken in order until the 2-core run fits in 60 minutes.
+     - .ci/run prints every step's time. The 2-core runs of this library so far are in
+       README sections 2 and 3.2. The synchronisers wait in plan:cell:sosy_sync2_1,
+       plan:cell:sosy_sync2r_1 and plan:cell:sosy_sync3r_1.
+   * - DR-18
+     - Clock drivers sized for one stage slow CLK to Q by about 49 ps a further stage, and
+       sosy_sync2_1 at the flip-flop's pitch is 33 sites against a 32-site goal.
+     - Shared clock drivers are sized for the stage count, and each floorplan is sketched
+       and compared with its area goal before it is drawn.
+     - plan:cell:sosy_sync2_1 and the area goal rows of signoff/pending.
+   * - DR-19
+     - Summing the last stage's latches into the MTBF overstates it by about exp(52) at
+       500 MHz.
+     - The MTBF sums the latches of every stage but the last.
+     - sosy_dfxmh_1's mtbf_s is that of the cell followed by a second flip-flop that only
+       samples (README, section 3.2). The synchronisers wait in plan:cell:sosy_sync2_1.
+   * - DR-20
+     - Removal had no pass rule, so a bisection on the final value ends at the balance
+       point.
+     - Recovery is judged by capture within 10% push-out, and removal by the first stage
+       staying within 10% of its reset rail through the edge.
+     - plan:cell:sosy_sync2r_1.
+
+4. Review of the metastability code
+===================================
+
+A review of ``sorrel tau`` and ``sorrel char`` ran the unit tests against one-line changes
+of sorrel/tau.py and probed both commands with bad input. The four cases below passed every
+test before the repair. Each now has a test that fails on the change named, and each
+change was tried once on a scratch copy of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 30 26
+
+   * - case
+     - what passed every test
+     - repair
+     - test
+   * - ratios
+     - The cell and the reference swapped in the tcq_ratio call, which printed 0.957 in
+       place of 1.045 and would pass a cell twice as slow as dfxtp_1. A NaN among the
+       cell's values could vanish from the worst ratio.
+     - ``worst_ratio`` refuses a value of either side that is not a positive finite
+       number.
+     - tests/test_tau.py runs ``summary`` and ``ratios`` on made-up runs with the cell
+       slower and faster than its reference: test_tcq_ratio_is_the_cell_over_the_reference,
+       test_tau_ratio_is_the_worst_latch_over_the_same_latch,
+       test_energy_ratio_is_over_the_reference_times_its_count (counts 1 and 2),
+       test_regen_is_the_masters, test_agreement_is_over_the_bisection_tau and
+       test_worst_ratio_refuses_a_bad_value_of_the_cell.
+   * - window
+     - Tw from the capture side alone (MTBF 3.6 times optimistic), and resolution counted
+       from the start of the CLK ramp (Tw 4 times too large on dfxtp_1).
+     - A second simulation holds Tw and tau to offsets found on their own.
+     - test_window_against_offsets_that_resolve_at_one_time finds by bisection, on
+       dfxtp_1 at tt with D rising, the offset on each side of the balance offset that
+       resolves at one time t, measured from CLK's 50% point by the test's own code, and
+       holds their sum to Tw exp(-t / tau) within 20%. On the netlists of commit d0143d7, at t = 901.8 ps, the offsets were 0.62 and 1.61 fs, and
+       their sum was 1.001 times Tw exp(-t / tau), where the capture side alone gives Tw 3.6
+       times too small.
+   * - heavy load
+     - The heavy load point moved from 61.8 fF to 23.6 fF.
+     - None in the product. The load points and the reference's clock to Q are held to
+       the kit's Liberty.
+     - test_loads_are_the_third_and_sixth_of_the_reference_index reads both points from
+       dfxtp_1's index at tt and ss. test_reference_clock_to_q_against_the_kit_liberty
+       holds each edge at each load to its own table entry within 15%, and at 61.8 fF,
+       where the tables put Q rise and Q fall 35% apart, each edge must lie nearer its own
+       table than the other edge's.
+   * - probed nets
+     - A netlist with ma and mb renamed ran on floating nodes and exited 0 with regen_db
+       = 0.
+     - ``sorrel tau`` and ``sorrel char`` find every latch node that their benches probe
+       in the netlist before any simulation, and fail in one line on the first missing.
+     - test_nets_missing_from_the_netlist_fail_before_any_simulation runs ``sorrel tau``
+       on the extracted netlist with ma and mb renamed, and
+       test_command_refuses_a_netlist_before_any_simulation does the same for ``sorrel
+       char``.

@@ -22,7 +22,7 @@ The targets are given in the next table.
 |---|---|
 | `cdl` | writes build/cdl/CELL.cdl with `sorrel netlist` |
 | `layout` | runs `sorrel layout`, which writes build/mag, build/gds and build/lef from cells/CELL/layout.py |
-| `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract`, and extracts the kit references the same way |
+| `extract` | runs `sorrel lvs`, which matches each layout against its CDL through `signoff extract`, and extracts the kit references with wire resistance through signoff/kit.toml |
 | `lib` | runs `sorrel char`, which writes build/lib/CORNER/CELL.lib at tt and ss (JOBS sets the sessions, default all cores) |
 | `verilog` | runs `sorrel verilog`, which writes build/verilog/CELL.v from the committed lib/tt/CELL.lib |
 | `tau-kit` | runs `sorrel tau --kit`, which measures the kit references at tt and ss into build/tau/kit |
@@ -31,7 +31,20 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. On a clean clone of commit a2c3d44 it took 294 s on 8 cores, and on one of commit 50cb2f6 358 s pinned to two cores (`taskset -c 0,1 bash .ci/run`), of which `make lib` took 60 s and 104 s (section 3.2 gives the tau steps).
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 311bb5f are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`).
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| venv | 17 s | 18 s |
+| cdl, layout and extract | 8 s | 11 s |
+| lib | 133 s | 287 s |
+| verilog | 1 s | 1 s |
+| tau-kit | 167 s | 335 s |
+| unit | 124 s | 176 s |
+| signoff | 148 s | 411 s |
+| .ci/run, whole | 599 s | 1239 s |
+
+Extraction with wire resistance (section 3.1) raised the 2-core run from 593 s at commit 91488dc to 2209 s at commit d0143d7, and the KLU solver brought it down to 1239 s (doc/metastability.rst, section 4).
 
 ## 3. Commands
 
@@ -57,7 +70,7 @@ Contact and ring defaults are read before use from the two rule sets that sign-o
 
 ### 3.1 Characterisation
 
-`sorrel char` simulates the flat netlist that `signoff extract` writes (build/extracted/CELL.spice), because signoff's arcs check simulates exactly that netlist. The models are the kit's libs.tech/combined/sky130.lib.spice at the corner's section. The corners are given in the next table.
+`sorrel char` simulates the flat netlist that `signoff extract` writes (build/extracted/CELL.spice), because signoff's arcs check simulates exactly that netlist. The library is extracted with wire resistance (`parasitics = "rc"` in signoff/sorrel.toml), since the netlist of capacitance alone gave CLK to Q 5.9% to 13.0% faster (doc/comparison.rst, section 4). Such a netlist splits a net into pieces named NET__PIECE, joined by resistors, and only the piece named NET is probed. The models are the kit's libs.tech/combined/sky130.lib.spice at the corner's section. The corners are given in the next table.
 
 | corner | process | VDD | temperature | library name |
 |---|---|---|---|---|
@@ -76,18 +89,20 @@ Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and
 
 Internal energy is the energy drawn from VPWR in the event, less leakage and, for a rising Q, the load's CV². CLK energy is given only for the states in which Q holds, so that an edge that moves Q counts once, in Q's arc.
 
-One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
+One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
-The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below. Both runs started from the committed libraries, as CI does, and wrote libraries equal to them.
+The characterisation of sosy_dfxmh_1 at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does, and wrote libraries equal to them byte for byte.
 
 | run | jobs | transients (tt, ss) | wall time |
 |---|---|---|---|
-| `sorrel char -j 8`, 8 cores | 8 | 296, 303 | 64 s |
-| `taskset -c 0,1 sorrel char -j 2` | 2 | 296, 303 | 94 s |
+| `make lib`, 8 cores | 8 | 296, 305 | 133 s |
+| `make lib`, pinned to two cores | 2 | 296, 305 | 287 s |
+
+On 8 cores the constraint job of each corner is the longest, at 127 s and 132 s.
 
 ### 3.2 Metastability
 
-`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner or from a netlist that has changed since. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, in signoff's run folder, and judges the figures in the table below at tt and ss.
+`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, in signoff's run folder, and judges the figures in the table below at tt and ss.
 
 | figure | method |
 |---|---|
@@ -97,23 +112,23 @@ The characterisation of sosy_dfxmh_1 at tt and ss on this machine is given below
 | agree_pct | the two methods' difference, in percent of tau_ps |
 | regen_db | growth of a 1 mV difference of the master over 1 ns |
 | tau_ratio | decay tau of each latch over the reference's same latch (master to master, slave to slave), the worst |
-| tcq_ratio | CLK to Q over the reference's, Q rising and falling at the reference's third and sixth load points (3.43 fF and 61.8 fF), CLK slew 0.1225 ns, the worst of the four |
+| tcq_ratio | CLK to Q over the reference's, Q rising and falling at the reference's third and sixth load points (3.43 fF and 61.8 fF at tt, 4.42 fF and 116.4 fF at ss), CLK slew 0.1225 ns, the worst of the four |
 | energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count, the worse of D = 0 and D = 1 |
 
 The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. Its steps use 10 ps as the largest step and reltol 1e-3 down to a 1 ps bracket, and then a 1 ps largest step and reltol 1e-6 down to 1e-18 s. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
 
-Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it.
+Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it. The pieces of a net that wire resistance splits are taken as one node.
 
 Clock to Q and energy put the cell and its reference in one deck on one CLK and D, each with its own supply and load. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s is that of the cell followed by a second one on the same 500 MHz clock, with data edges at 50 MHz, and each latch of the first resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd).
 
-The runs of .ci/run on clean clones are given below. The 8-core run is of commit a2c3d44, and the 2-core run (`taskset -c 0,1 bash .ci/run`) is of commit 50cb2f6. A reference takes 88 transients at each corner, and a cell's bench 95 at tt and 92 at ss.
+The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, and a cell's bench 95 at tt and 92 at ss.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 64 s | 80 s |
-| `signoff run`, spec check (tau_dfxmh_1 at tt and ss) | 53 s | 75 s |
-| `signoff run`, whole | 65 s | 96 s |
-| .ci/run, whole | 294 s | 358 s |
+| `make tau-kit`, dfxtp_1 at tt and ss | 167 s | 335 s |
+| `signoff run`, spec check (tau_dfxmh_1 at tt and ss) | 126 s | 357 s |
+| `signoff run`, whole | 148 s | 411 s |
+| .ci/run, whole | 599 s | 1239 s |
 
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
