@@ -8,6 +8,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from sorrel.errors import SorrelError, clip
+from sorrel.paths import read_text
 
 # table indices of the kit's flip-flops
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)                 # ns
@@ -529,21 +530,12 @@ def library(cell, corner):
 # Library files
 # ----------------------------------------------------------------------
 
-def read_libraries(paths):
+def read_libraries(sources):
     """Library name to library group of one-cell Liberty files, each name
     once, because OpenSTA keeps only one library of a name."""
     libraries, files = {}, {}
-    for path in map(Path, paths):
-        try:
-            text = path.read_text(encoding="utf-8")
-        except FileNotFoundError:
-            raise SorrelError(f"missing {path}") from None
-        except UnicodeDecodeError:
-            raise SorrelError(f"{path} is not UTF-8 text") from None
-        except OSError as error:
-            raise SorrelError(f"cannot read {path}: {error.strerror}") from None
-
-        group = parse(text, str(path))
+    for path in map(Path, sources):
+        group = parse(read_text(path, "Liberty file"), str(path))
         cells = group.all("cell")
         if len(cells) != 1:
             count = "no cell" if not cells else f"{len(cells)} cells"
