@@ -39,6 +39,10 @@ class Stages:
     master: tuple
     slave: tuple
 
+    @property
+    def latches(self):
+        return {"master": self.master, "slave": self.slave}
+
 
 # the true node of a latch is high while it stores a 1
 CELL_NETS = {
@@ -81,7 +85,7 @@ def deck(cell, corner, netlist):
         raise SorrelError(f"{cell} in {netlist} lacks ports {' '.join(missing)}")
     stages = CELL_NETS[cell]
     nodeset = []
-    for name, (true, complement) in (("master", stages.master), ("slave", stages.slave)):
+    for name, (true, complement) in stages.latches.items():
         nodeset += [f"v({true})={{{name}*vdd}}", f"v({complement})={{(1-{name})*vdd}}"]
     lines = [
         f"* sorrel char {cell} {corner.name}",
@@ -700,7 +704,7 @@ def run(args):
         netlist = args.build / "extracted" / f"{cell}.spice"
         if not netlist.is_file():
             raise SorrelError(f"missing {netlist} (make extract writes it)")
-        subckt.read(netlist, cell).require(probes((CELL_NETS[cell].master, CELL_NETS[cell].slave)))
+        subckt.read(netlist, cell).require(probes(CELL_NETS[cell].latches.values()))
         netlists[cell] = netlist
     guesses = {(cell, corner.name): committed_guesses(cell, corner) for cell in cells for corner in args.corners}
 

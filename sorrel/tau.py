@@ -270,7 +270,7 @@ def latch_nets(cell):
     stages = char.CELL_NETS.get(cell) or KIT_NETS.get(cell)
     if stages is None:
         raise SorrelError(f"no latch nets are known for {cell}")
-    return {"master": stages.master, "slave": stages.slave}
+    return stages.latches
 
 
 def latch_deck(cell, corner, netlist, header):

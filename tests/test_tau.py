@@ -211,7 +211,7 @@ KIT_LATCHES = {"decay_tau_master_ps": 70.0, "decay_tau_slave_ps": 60.0, "tau_ps"
 
 
 def made_pair(dut_tcq=(100.0, 110.0, 300.0, 200.0), ref_tcq=(100.0, 100.0, 200.0, 250.0),
-         dut_energy=(40.0, 50.0), ref_energy=(45.0, 45.0)):
+              dut_energy=(40.0, 50.0), ref_energy=(45.0, 45.0)):
     keys = ("rise_light", "fall_light", "rise_heavy", "fall_heavy")
     return {"tcq": {"dut": dict(zip(keys, (value * PS for value in dut_tcq))),
                     "ref": dict(zip(keys, (value * PS for value in ref_tcq)))},
@@ -739,8 +739,8 @@ def test_window_against_offsets_that_resolve_at_one_time(tmp_path):
     points = {side: dict(map(tuple, rise["points"][side])) for side in ("capture", "miss")}
     target = (points["capture"][1e-15] + points["miss"][1e-15]) / 2
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = pool.map(lambda side: offset_resolving_at(side, rise["t0"], target, tmp_path / str(side)), (1, -1))
-        capture, miss = found
+        capture, miss = pool.map(lambda side: offset_resolving_at(side, rise["t0"], target, tmp_path / str(side)),
+                                 (1, -1))
     for d in (capture, miss):
         assert 1.1e-17 < d < 0.9e-13
     assert capture + miss == pytest.approx(rise["window"] * math.exp(-target / rise["tau"]), rel=0.20, abs=0)
