@@ -10,8 +10,9 @@ CONFIG   := signoff/sorrel.toml
 JOBS     ?= $(shell nproc)
 comma    := ,
 CORNERS  ?= tt,ss
+FLOW_HOME ?= /opt/orfs/flow
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
 # ----------------------------------------------------------------------
 # Cells
@@ -38,13 +39,14 @@ endif
 .DEFAULT_GOAL := all
 .NOTPARALLEL: all test
 .PHONY: all test .venv cdl layout views views-drawn views-models extract extract-kit lib verilog tau-kit signoff unit clean \
+        block access access-fixture \
         $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-drawn-%) $(CELLS:%=views-models-%) \
         $(CELLS:%=extract-%) $(CELLS:%=verilog-%)
 
 # unit runs after the build, because its second-simulation tests read
 # the extracted netlists and the kit references
 STEPS_ALL  := cdl layout extract lib verilog
-STEPS_TEST := cdl layout extract lib verilog tau-kit unit signoff
+STEPS_TEST := cdl layout extract lib verilog tau-kit block block-sim block-sim-routed access-fixture unit signoff
 
 # each step is timed, so that CI logs show where the budget goes
 define timed
@@ -144,6 +146,48 @@ signoff: .venv/.done
 	echo "== signoff/pending"; \
 	if test -f signoff/pending; then cat signoff/pending; else echo "no file signoff/pending"; fi; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# CDC block
+# ----------------------------------------------------------------------
+# ORFS on sky130hd in one run folder, from scratch each time, with the
+# cells' GDS from make layout and the committed LEF and typical Liberty.
+# The flow's own make lvs is not used; signoff's routed check runs DRC
+# and LVS on the final GDS.
+BLOCK_WORK    := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/cdc_gray_ptr/base
+BLOCK_ODB     := $(BLOCK_RESULTS)/6_final.odb
+
+block: .venv/.done
+	@for cell in $(LIBRARY); do \
+	  test -f build/gds/$$cell.gds || { echo "make: no build/gds/$$cell.gds, run make layout first"; exit 1; }; \
+	done
+	rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports
+	mkdir -p $(BLOCK_WORK)
+	@start=$$SECONDS; \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
+	  WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) > $(BLOCK_WORK)/flow.log 2>&1; \
+	status=$$?; \
+	if test $$status -ne 0; then tail -40 $(BLOCK_WORK)/flow.log; echo "make: the block flow failed, see $(BLOCK_WORK)/flow.log"; exit $$status; fi; \
+	sed -n '/^Log  *Elapsed/,/^Total/p' $(BLOCK_WORK)/flow.log | awk '/^Log/{block=""} {block=block $$0 "\n"} END{printf "%s", block}'; \
+	echo "block flow: $$((SECONDS - start)) s on $(JOBS) cores"
+	@drc=$(BLOCK_WORK)/reports/sky130hd/cdc_gray_ptr/base/5_route_drc.rpt; \
+	test -f $$drc || { echo "make: the flow wrote no $$drc"; exit 1; }; \
+	echo "routed DRC violations: $$(grep -c 'violation type' $$drc)"
+	BLOCK_RESULTS=$(BLOCK_RESULTS) \
+	BLOCK_LIBS="$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(LIBRARY:%=lib/tt/%.lib)" \
+	  openroad -no_init -exit block/report.tcl > $(BLOCK_WORK)/report.txt 2>&1 || { cat $(BLOCK_WORK)/report.txt; exit 1; }
+	@grep -E '^(cells|Design area|worst)' $(BLOCK_WORK)/report.txt
+
+# pin access of every sorrel cell in the four orientations, placed
+access-fixture: .venv/.done
+	$(SORREL) access --fixture --check --work build/access
+
+# pin access in the routed block, as the access bench measures it
+access: .venv/.done
+	$(SORREL) access --odb $(BLOCK_ODB) --work build/access
+
+include block/sim.mk
 
 # ----------------------------------------------------------------------
 # Tests

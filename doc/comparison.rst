@@ -21,8 +21,8 @@ tests/test_comparison.py reads both again and holds every figure below to them.
 Note that the two columns come from different runs. The kit's tables were made by the
 kit's own characterisation, whose netlists and model versions are not recorded on this
 machine, while sosy_dfxmh_1 is simulated here after extraction with wire resistance.
-The kit's ss delays are 1.00 to 1.66 times those of sosy_dfxmh_1, where its tt delays are
-0.80 to 0.90 times, so neither column of the kit is a like-for-like reference. The kit's own schematic
+The kit's ss delays are 0.99 to 1.65 times those of sosy_dfxmh_1, where its tt delays are
+0.79 to 0.90 times, so neither column of the kit is a like-for-like reference. The kit's own schematic
 netlist of dfxtp_1 shows the same, in an ngspice batch run of tests/cases/char/clk_to_q.sp
 with the kit's netlist, cell and each corner put in (run once while this table was
 written, and not repeated by CI). At a CLK slew of 53.1 ps and 23.6 fF it gives Q rising
@@ -48,62 +48,62 @@ point is given as CLK slew (20% to 80%) and load.
    * - tt
      - 10 ps, 0.5 fF
      - Q rise
-     - 299.6
+     - 300.3
      - 269.2
    * - tt
      - 10 ps, 0.5 fF
      - Q fall
-     - 333.2
+     - 334.6
      - 265.2
    * - tt
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 371.1
+     - 371.8
      - 333.1
    * - tt
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 393.7
+     - 395.2
      - 322.9
    * - tt
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1001.3
+     - 1002.4
      - 827.5
    * - tt
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 722.3
+     - 724.1
      - 638.2
    * - ss
      - 10 ps, 0.5 fF
      - Q rise
-     - 494.4
+     - 495.4
      - 565.7
    * - ss
      - 10 ps, 0.5 fF
      - Q fall
-     - 524.8
+     - 526.9
      - 523.4
    * - ss
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 584.2
+     - 585.3
      - 714.3
    * - ss
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 600.5
+     - 602.7
      - 658.6
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1476.0
+     - 1477.4
      - 2361.8
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1114.7
+     - 1117.2
      - 1848.0
 
 At tt sosy_dfxmh_1 is 11% to 26% slower than the kit's tables of dfxtp_1 at these
@@ -129,51 +129,51 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - dfxtp_1 largest
    * - tt
      - setup, D rising
-     - 87.7
+     - 87.4
      - 50.8
-     - 291.1
+     - 290.9
      - 243.5
    * - tt
      - setup, D falling
-     - 88.6
+     - 87.6
      - 103.3
-     - 586.8
+     - 585.9
      - 620.7
    * - tt
      - hold, D rising
-     - -50.4
+     - -50.2
      - -28.5
-     - 5.7
+     - 6.5
      - 57.9
    * - tt
      - hold, D falling
-     - -17.3
+     - -16.7
      - -46.8
-     - 156.2
+     - 157.3
      - 140.9
    * - ss
      - setup, D rising
-     - 144.9
+     - 144.5
      - 122.8
-     - 546.9
+     - 546.6
      - 1113.4
    * - ss
      - setup, D falling
-     - 152.0
+     - 150.2
      - 260.2
-     - 751.9
+     - 750.2
      - 1968.5
    * - ss
      - hold, D rising
-     - -91.7
+     - -91.5
      - -67.6
-     - 116.6
+     - 118.5
      - 525.7
    * - ss
      - hold, D falling
-     - -22.4
+     - -21.3
      - -96.9
-     - 326.6
+     - 328.2
      - 831.5
 
 The area of sosy_dfxmh_1 is 23.773 um2 (19 sites) against 20.019 um2 for dfxtp_1, a
@@ -191,8 +191,12 @@ extracted with wire resistance, and so are the kit references of ``sorrel tau``.
 The next table gives the figures of the Liberty before and after, in ps, at the fastest
 slews of D and CLK for setup and pulse width. The capacitance-only column was read from
 lib/ of commit 91488dc when this section was written, and no test reads it again. The
-other column is the committed Liberty, which tests/test_comparison.py holds to it. Both
-were written by ``sorrel char`` from the layout as drawn at 91488dc.
+other column is the committed Liberty, which tests/test_comparison.py holds to it. The
+first was written by ``sorrel char`` from the layout as drawn at 91488dc, the second from
+the layout of this commit, in which clkn runs over the D pin on the feedback row so that
+D has two access points (doc/block.rst, section 4). That re-route alone moved CLK to Q
+by +0.7 to +2.5 ps and setup by -1.8 to -0.3 ps, between the Liberty of commit ce0f7c1
+and this commit's, both with wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -205,77 +209,79 @@ were written by ``sorrel char`` from the layout as drawn at 91488dc.
    * - tt
      - CLK to Q, Q rise, 122.5 ps, 3.43 fF
      - 344.5
-     - 371.1
-     - +7.7%
+     - 371.8
+     - +7.9%
    * - tt
      - CLK to Q, Q fall, 122.5 ps, 3.43 fF
      - 359.2
-     - 393.7
-     - +9.6%
+     - 395.2
+     - +10.0%
    * - tt
      - CLK to Q, Q rise, 650.7 ps, 61.8 fF
      - 886.0
-     - 1001.3
-     - +13.0%
+     - 1002.4
+     - +13.1%
    * - tt
      - CLK to Q, Q fall, 650.7 ps, 61.8 fF
      - 661.1
-     - 722.3
-     - +9.3%
+     - 724.1
+     - +9.5%
    * - tt
      - setup, D rising, 10 ps
      - 76.7
-     - 87.7
-     - +14.3%
+     - 87.4
+     - +14.0%
    * - tt
      - setup, D falling, 10 ps
      - 80.5
-     - 88.6
-     - +10.1%
+     - 87.6
+     - +8.8%
    * - tt
      - CLK low pulse width, 10 ps
      - 220.0
-     - 243.3
-     - +10.6%
+     - 243.9
+     - +10.9%
    * - ss
      - CLK to Q, Q rise, 122.5 ps, 3.43 fF
      - 551.5
-     - 584.2
-     - +5.9%
+     - 585.3
+     - +6.1%
    * - ss
      - CLK to Q, Q fall, 122.5 ps, 3.43 fF
      - 560.0
-     - 600.5
-     - +7.2%
+     - 602.7
+     - +7.6%
    * - ss
      - CLK to Q, Q rise, 650.7 ps, 61.8 fF
      - 1340.2
-     - 1476.0
-     - +10.1%
+     - 1477.4
+     - +10.2%
    * - ss
      - CLK to Q, Q fall, 650.7 ps, 61.8 fF
      - 1044.8
-     - 1114.7
-     - +6.7%
+     - 1117.2
+     - +6.9%
    * - ss
      - setup, D rising, 10 ps
      - 133.1
-     - 144.9
-     - +8.9%
+     - 144.5
+     - +8.6%
    * - ss
      - setup, D falling, 10 ps
      - 141.7
-     - 152.0
-     - +7.3%
+     - 150.2
+     - +6.0%
    * - ss
      - CLK low pulse width, 10 ps
      - 362.9
-     - 391.3
-     - +7.8%
+     - 392.0
+     - +8.0%
 
-CLK to Q is 5.9% to 13.0% slower with wire resistance, setup is 8 to 12 ps longer and
-the CLK low pulse width 23 to 28 ps wider, so the capacitance-only Liberty was
-optimistic by about the margin that signoff's documentation gives.
+At the layout of 91488dc, CLK to Q was 5.9% to 13.0% slower with wire resistance, setup
+8 to 12 ps longer and the CLK low pulse width 23 to 28 ps wider, so the
+capacitance-only Liberty was optimistic by about the margin that signoff's documentation
+gives. With the re-route the table's changes are 6.1% to 13.1%, 7 to 11 ps and 24 to
+29 ps.
 
 The characterisation time in ``.ci/run`` pinned to two cores, where each corner is one
 ngspice session, is given in the next table for the same three runs as

@@ -347,12 +347,12 @@ rect 20 451 36 485
 rect 70 451 86 485
 rect 333 485 399 527
 rect 128 446 162 462
+rect 128 362 162 412
 rect 29 219 63 330
-rect 128 282 162 412
 rect 29 203 93 219
 rect 29 169 59 203
 rect 29 153 93 169
-rect 128 110 162 248
+rect 128 110 162 328
 rect 20 59 36 93
 rect 70 59 86 93
 rect 128 60 162 76
@@ -361,7 +361,7 @@ rect 333 451 349 485
 rect 383 451 399 485
 rect 466 468 500 484
 rect 232 119 266 412
-rect 301 203 335 248
+rect 301 203 335 328
 rect 301 153 335 169
 rect 397 203 431 347
 rect 397 153 431 169
@@ -482,10 +482,10 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
-rect 128 248 162 282
+rect 128 328 162 362
 rect 232 446 266 459
 rect 232 425 266 446
-rect 301 248 335 282
+rect 301 328 335 362
 rect 232 110 266 119
 rect 232 85 266 110
 rect 535 425 569 459
@@ -565,7 +565,11 @@ rect 523 419 581 425
 rect 1162 425 1174 428
 rect 1208 425 1220 459
 rect 1162 419 1220 425
-rect 332 322 496 368
+rect 116 362 496 368
+rect 116 328 128 362
+rect 162 328 301 362
+rect 335 328 496 362
+rect 116 322 496 328
 rect 790 362 1013 368
 rect 790 328 802 362
 rect 836 328 967 362
@@ -576,12 +580,6 @@ rect 1291 328 1303 362
 rect 1337 328 1468 362
 rect 1502 328 1514 362
 rect 1291 322 1514 328
-rect 332 294 360 322
-rect 116 282 360 294
-rect 116 248 128 282
-rect 162 248 301 282
-rect 335 248 360 282
-rect 116 242 360 248
 rect 468 294 496 322
 rect 468 288 1220 294
 rect 468 282 673 288

@@ -8,7 +8,7 @@ import sys
 from sorrel.errors import SorrelError
 
 # one module a subcommand, each with register(subparsers)
-COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "verilog", "tau"]
+COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "verilog", "tau", "access"]
 
 
 class Parser(argparse.ArgumentParser):

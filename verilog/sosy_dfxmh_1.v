@@ -38,9 +38,9 @@ module sosy_dfxmh_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3711, 0.3937);
-        $setuphold(posedge CLK, posedge D, 0.2911, 0.0057, notifier);
-        $setuphold(posedge CLK, negedge D, 0.5868, 0.1562, notifier);
+        (posedge CLK => (Q +: D)) = (0.3718, 0.3952);
+        $setuphold(posedge CLK, posedge D, 0.2909, 0.0065, notifier);
+        $setuphold(posedge CLK, negedge D, 0.5859, 0.1573, notifier);
     endspecify
 
 endmodule

@@ -254,11 +254,11 @@ def inverter_gates(cell, verticals):
     poly_contact(cell, x - 115, POLY_CONTACT_ROW_N, False)
     cell.box("locali", 145, POLY_CONTACT_ROW_N[0] - 80, 315, 1650)
 
-    # clock buffer input from the clkn row
+    # clock buffer input from the clkn feedback-row run
     x = gates["clock_buffer"][1]
     poly_contact(cell, x, POLY_CONTACT_ROW_N, False)
-    cell.box("locali", x - 85, POLY_CONTACT_ROW_N[0] - 80, x + 85, CLKN_MCON_LOW + 85)
-    mcon(cell, x, CLKN_MCON_LOW)
+    cell.box("locali", x - 85, POLY_CONTACT_ROW_N[0] - 80, x + 85, FEEDBACK_ROW + 85)
+    mcon(cell, x, FEEDBACK_ROW)
 
     # D pin strip
     x = gates["data_inverter"][1]
@@ -289,14 +289,13 @@ def metal_rows(cell, verticals):
     clkn_x = verticals["clkn"][0]
     clkp_x = verticals["clkp"][0]
 
-    # clkn: middle row, lifted over the D pin
-    mcon(cell, clkn_x, CLKN_MCON_LOW)
-    jog_left, jog_right = 1660, 2480
-    cell.box("metal1", clkn_x - 145, CLKN_BUS[0], jog_left + 140, CLKN_BUS[1])
-    cell.box("metal1", jog_left, CLKN_BUS[0], jog_left + 140, FEEDBACK_ROW + 115)
-    cell.box("metal1", jog_left, FEEDBACK_ROW - 115, jog_right, FEEDBACK_ROW + 115)
-    cell.box("metal1", jog_right - 140, CLKN_BUS[0], jog_right, FEEDBACK_ROW + 115)
-    cell.box("metal1", jog_right - 140, CLKN_BUS[0], gates["slave_feedback_clock"][1] + 145,
+    # clkn: feedback row from the clock inverter over the D pin, then down
+    # to the middle row, which leaves D two met1 tracks open to the west
+    mcon(cell, clkn_x, FEEDBACK_ROW)
+    drop = 2480
+    cell.box("metal1", clkn_x - 145, FEEDBACK_ROW - 115, drop, FEEDBACK_ROW + 115)
+    cell.box("metal1", drop - 140, CLKN_BUS[0], drop, FEEDBACK_ROW + 115)
+    cell.box("metal1", drop - 140, CLKN_BUS[0], gates["slave_feedback_clock"][1] + 145,
              CLKN_BUS[1])
 
     # clkp: low and high rows

@@ -58,33 +58,33 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 3.0047955550;
+        cell_leakage_power : 3.0047952798;
         leakage_power () {
-            value : 3.6063833888;
+            value : 3.6063826510;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 4.5169237532;
+            value : 4.5169222424;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 1.4928560595;
+            value : 1.4928553334;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 2.4028706913;
+            value : 2.4028714409;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 2.3994417890;
+            value : 2.3994418007;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 3.6081622713;
+            value : 3.6081615217;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 2.4017631045;
+            value : 2.4017638658;
             when : "CLK&D&!Q";
         }
         leakage_power () {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018298040;
-            rise_capacitance : 0.0018298051;
-            fall_capacitance : 0.0018298028;
+            capacitance : 0.0018239262;
+            rise_capacitance : 0.0018239305;
+            fall_capacitance : 0.0018239218;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0155560454, 0.0155273585, 0.0154560612, 0.0152904405, 0.0150008662, 0.0147630289, 0.0147273392");
+                    values("0.0156939145, 0.0156654790, 0.0155947015, 0.0154294835, 0.0151375624, 0.0148963477, 0.0148570859");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0207153622, 0.0206746266, 0.0205788641, 0.0204357359, 0.0202406656, 0.0200193047, 0.0199597772");
+                    values("0.0208304561, 0.0207905421, 0.0206960584, 0.0205541347, 0.0203588606, 0.0201338715, 0.0200701358");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0155104673, 0.0154806418, 0.0154076106, 0.0152406113, 0.0149494192, 0.0147020995, 0.0146491506");
+                    values("0.0156383682, 0.0156087703, 0.0155362998, 0.0153696693, 0.0150761851, 0.0148254650, 0.0147689918");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0207573574, 0.0207174181, 0.0206239036, 0.0204839749, 0.0202944814, 0.0200824023, 0.0200338391");
+                    values("0.0208820679, 0.0208429330, 0.0207507163, 0.0206119682, 0.0204222964, 0.0202066276, 0.0201539370");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2836580485, 0.8333333333, 2.5000000000");
+                    values("0.2848330485, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3913372721, 0.8333333333, 2.5000000000");
+                    values("0.3919622721, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0018715109;
-            rise_capacitance : 0.0018716215;
-            fall_capacitance : 0.0018714002;
+            capacitance : 0.0018695312;
+            rise_capacitance : 0.0018696419;
+            fall_capacitance : 0.0018694205;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0122147400, 0.0121598188, 0.0120720166, 0.0119825447, 0.0119031173, 0.0118888219, 0.0121296306");
+                    values("0.0121979328, 0.0121431766, 0.0120551708, 0.0119656663, 0.0118860366, 0.0118716438, 0.0121124032");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175596377, 0.0175167190, 0.0174375307, 0.0173459359, 0.0172584345, 0.0172526490, 0.0175178195");
+                    values("0.0175775622, 0.0175345286, 0.0174551329, 0.0173635370, 0.0172760248, 0.0172704756, 0.0175357164");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005713195, 0.0004943749, 0.0003555538, 0.0002137909, 0.0001274532, 0.0001471778, 0.0003752970");
+                    values("0.0005965686, 0.0005196064, 0.0003809302, 0.0002389940, 0.0001526659, 0.0001723789, 0.0004004940");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049607268, 0.0048717365, 0.0047503137, 0.0046653455, 0.0046306087, 0.0046737421, 0.0048874554");
+                    values("0.0049362522, 0.0048472737, 0.0047258386, 0.0046408906, 0.0046061585, 0.0046492312, 0.0048629260");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1449243652, 0.3227090820, 0.5468868652", \
-                        "0.0114931152, 0.1872364258, 0.3918619141", \
-                        "-0.0952491211, 0.0754730957, 0.2733291992");
+                    values("0.1445243652, 0.3223840820, 0.5466118652", \
+                        "0.0105681152, 0.1866364258, 0.3913369141", \
+                        "-0.0970491211, 0.0739480957, 0.2721791992");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1519656250, 0.3828080078, 0.7519401367", \
-                        "-0.0200352051, 0.2033089844, 0.5597413086", \
-                        "-0.2200246094, 0.0002016113, 0.3418792969");
+                    values("0.1501656250, 0.3808330078, 0.7501651367", \
+                        "-0.0215352051, 0.2015589844, 0.5579163086", \
+                        "-0.2220746094, -0.0019983887, 0.3394042969");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0916653809, -0.2648674316, -0.4633288574", \
-                        "0.0198041504, -0.1518011719, -0.3401511230", \
-                        "0.1166118164, -0.0511541504, -0.2395901367");
+                    values("-0.0914903809, -0.2647424316, -0.4633288574", \
+                        "0.0207541504, -0.1511511719, -0.3396261230", \
+                        "0.1185118164, -0.0494791504, -0.2383151367");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0223518066, -0.2355572754, -0.5313489746", \
-                        "0.1370214844, -0.0757317383, -0.3815295898", \
-                        "0.3265789062, 0.1136211914, -0.1909442383");
+                    values("-0.0213018066, -0.2345572754, -0.5303989746", \
+                        "0.1384214844, -0.0744317383, -0.3800795898", \
+                        "0.3281789062, 0.1154461914, -0.1887942383");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7260969045;
+            max_transition : 2.7260968993;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0331856311, 0.0332482424, 0.0333747061, 0.0335789912, 0.0338094687, 0.0339495609, 0.0339878298", \
-                        "0.0331563657, 0.0332195335, 0.0333455132, 0.0335502342, 0.0337806335, 0.0339207338, 0.0339639516", \
-                        "0.0330848640, 0.0331480149, 0.0332744685, 0.0334794115, 0.0337098357, 0.0338504326, 0.0338937928", \
-                        "0.0329096900, 0.0329729556, 0.0330991849, 0.0333044179, 0.0335354801, 0.0336768213, 0.0337210250", \
-                        "0.0325537525, 0.0326171789, 0.0327429110, 0.0329486680, 0.0331801106, 0.0333244165, 0.0333700571", \
-                        "0.0322166846, 0.0322803319, 0.0324070449, 0.0326132754, 0.0328473031, 0.0329955701, 0.0330455623", \
-                        "0.0320680222, 0.0321310213, 0.0322569031, 0.0324622529, 0.0326979289, 0.0328549901, 0.0329141893");
+                    values("0.0333104444, 0.0333728969, 0.0334995501, 0.0337036728, 0.0339341616, 0.0340741535, 0.0341125162", \
+                        "0.0332812871, 0.0333442394, 0.0334705014, 0.0336751401, 0.0339054700, 0.0340455268, 0.0340892244", \
+                        "0.0332103469, 0.0332734777, 0.0333998558, 0.0336048310, 0.0338351786, 0.0339758642, 0.0340193588", \
+                        "0.0330361439, 0.0330992394, 0.0332256086, 0.0334305926, 0.0336616834, 0.0338030199, 0.0338475331", \
+                        "0.0326786979, 0.0327421044, 0.0328675625, 0.0330733281, 0.0333048262, 0.0334492520, 0.0334948924", \
+                        "0.0323386771, 0.0324025062, 0.0325288117, 0.0327349741, 0.0329690885, 0.0331172299, 0.0331671659", \
+                        "0.0321867658, 0.0322496957, 0.0323755084, 0.0325808312, 0.0328164949, 0.0329736233, 0.0330329803");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0347228251, 0.0348256094, 0.0350118130, 0.0352297342, 0.0353976246, 0.0355067221, 0.0355840299", \
-                        "0.0346932366, 0.0347961369, 0.0349828259, 0.0352006849, 0.0353680810, 0.0354766293, 0.0355582982", \
-                        "0.0346151966, 0.0347190646, 0.0349041505, 0.0351219509, 0.0352889309, 0.0353975834, 0.0354788654", \
-                        "0.0344234914, 0.0345274156, 0.0347130821, 0.0349307338, 0.0350975010, 0.0352059282, 0.0352870182", \
-                        "0.0341101257, 0.0342137437, 0.0343999438, 0.0346173395, 0.0347826448, 0.0348923048, 0.0349730936", \
-                        "0.0338807605, 0.0339858167, 0.0341716637, 0.0343896011, 0.0345553314, 0.0346637401, 0.0347453257", \
-                        "0.0338828441, 0.0339865800, 0.0341728142, 0.0343902700, 0.0345546530, 0.0346625953, 0.0347445859");
+                    values("0.0348810102, 0.0349837913, 0.0351700021, 0.0353879784, 0.0355557903, 0.0356649811, 0.0357423381", \
+                        "0.0348519962, 0.0349551794, 0.0351411627, 0.0353592044, 0.0355266936, 0.0356354017, 0.0357168198", \
+                        "0.0347741103, 0.0348780010, 0.0350632056, 0.0352809771, 0.0354481361, 0.0355570052, 0.0356382572", \
+                        "0.0345830205, 0.0346867203, 0.0348720104, 0.0350899567, 0.0352568630, 0.0353654390, 0.0354463617", \
+                        "0.0342653526, 0.0343683089, 0.0345554403, 0.0347728534, 0.0349382596, 0.0350479956, 0.0351289021", \
+                        "0.0340313389, 0.0341361251, 0.0343222721, 0.0345401502, 0.0347060355, 0.0348147520, 0.0348962983", \
+                        "0.0340283950, 0.0341322788, 0.0343184091, 0.0345358231, 0.0347003071, 0.0348083346, 0.0348903776");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4943749057, 0.5069365372, 0.5358264116, 0.6051797071, 0.7807150599, 1.2348934673, 2.4228627219", \
-                        "0.5000822511, 0.5126448308, 0.5415509397, 0.6109145270, 0.7864433744, 1.2406279998, 2.4282160714", \
-                        "0.5131457527, 0.5256999886, 0.5546082626, 0.6239652855, 0.7994854998, 1.2536751307, 2.4412646102", \
-                        "0.5427648494, 0.5553269685, 0.5842355024, 0.6535992840, 0.8291283134, 1.2833165416, 2.4709077618", \
-                        "0.6102567393, 0.6228331658, 0.6517161450, 0.7210743638, 0.8966265289, 1.3508233149, 2.5384311743", \
-                        "0.7353718638, 0.7479538207, 0.7768356862, 0.8462111804, 1.0217741083, 1.4760184007, 2.6636731295", \
-                        "0.9312708353, 0.9438483752, 0.9727674511, 1.0421420145, 1.2177224914, 1.6720622059, 2.8598296228");
+                    values("0.4954402325, 0.5079941956, 0.5368937803, 0.6062462430, 0.7817732786, 1.2359558507, 2.4239218389", \
+                        "0.5011369276, 0.5137042880, 0.5426040147, 0.6119713606, 0.7875064606, 1.2416881414, 2.4292751241", \
+                        "0.5142019420, 0.5267596537, 0.5556694666, 0.6250300092, 0.8005538665, 1.2547408858, 2.4423296709", \
+                        "0.5438342079, 0.5564016710, 0.5853046331, 0.6546709348, 0.8302063095, 1.2843915990, 2.4719822343", \
+                        "0.6113879312, 0.6239521226, 0.6528452265, 0.7222020624, 0.8977445693, 1.3519442188, 2.5395498982", \
+                        "0.7368004606, 0.7493833698, 0.7782635730, 0.8476236134, 1.0231918049, 1.4774337926, 2.6650902036", \
+                        "0.9333989604, 0.9459953437, 0.9748795021, 1.0442607273, 1.2198558654, 1.6741920110, 2.8619614372");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0449602424, 0.0569746407, 0.0893403090, 0.1794000552, 0.4209416009, 1.0569960709, 2.7260954820", \
-                        "0.0447932226, 0.0567510016, 0.0895108928, 0.1794303690, 0.4209309757, 1.0569913565, 2.7260911398", \
-                        "0.0449835142, 0.0568320278, 0.0895153782, 0.1794463634, 0.4209446666, 1.0569988541, 2.7260914114", \
-                        "0.0448187638, 0.0567606933, 0.0895166095, 0.1794338258, 0.4209327733, 1.0569924792, 2.7260907569", \
-                        "0.0449845617, 0.0569221831, 0.0892293163, 0.1793658523, 0.4209346944, 1.0569970151, 2.7260969045", \
-                        "0.0447988120, 0.0566651394, 0.0893849658, 0.1793677513, 0.4209095838, 1.0569886871, 2.7260949772", \
-                        "0.0448132715, 0.0567934645, 0.0895492339, 0.1794522620, 0.4209460402, 1.0569926427, 2.7260938406");
+                    values("0.0449699170, 0.0569721272, 0.0894324205, 0.1794275769, 0.4209460674, 1.0569987723, 2.7260926893", \
+                        "0.0446187653, 0.0566749073, 0.0894655536, 0.1794061417, 0.4209187989, 1.0569849686, 2.7260931839", \
+                        "0.0449096841, 0.0567867206, 0.0895278028, 0.1794438772, 0.4209393247, 1.0569959885, 2.7260894690", \
+                        "0.0446495351, 0.0566894198, 0.0894757075, 0.1794110451, 0.4209209769, 1.0569860149, 2.7260926612", \
+                        "0.0449652432, 0.0569860693, 0.0893551359, 0.1794059212, 0.4209430756, 1.0569995810, 2.7260968993", \
+                        "0.0449733368, 0.0568822371, 0.0892546075, 0.1793478441, 0.4209303817, 1.0569952452, 2.7260967107", \
+                        "0.0449266679, 0.0567893956, 0.0893998487, 0.1793814877, 0.4209363475, 1.0569961452, 2.7260966818");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5247632073, 0.5338852824, 0.5525555181, 0.5903726096, 0.6734412446, 0.8786427273, 1.4134651974", \
-                        "0.5304183570, 0.5395335113, 0.5582711824, 0.5961185415, 0.6791940607, 0.8843777230, 1.4188212095", \
-                        "0.5434019218, 0.5525358820, 0.5712664228, 0.6090903392, 0.6921644914, 0.8973530324, 1.4317910577", \
-                        "0.5726676962, 0.5817912321, 0.6005308740, 0.6383714514, 0.7214436638, 0.9266245044, 1.4610638547", \
-                        "0.6392730167, 0.6483370774, 0.6670405435, 0.7048857070, 0.7879519844, 0.9931365918, 1.5275674952", \
-                        "0.7607860003, 0.7699286398, 0.7886557949, 0.8264671210, 0.9095266383, 1.1147014815, 1.6491239226", \
-                        "0.9491441349, 0.9582910368, 0.9770310743, 1.0148522674, 1.0979047490, 1.3030679138, 1.8374804769");
+                    values("0.5269212829, 0.5360557080, 0.5547816680, 0.5925993356, 0.6756749274, 0.8808669877, 1.4156919580", \
+                        "0.5327057605, 0.5417804020, 0.5604920673, 0.5983426838, 0.6814173776, 0.8866085777, 1.4210472077", \
+                        "0.5456223256, 0.5547359661, 0.5734727833, 0.6113207099, 0.6943945442, 0.8995783559, 1.4340202948", \
+                        "0.5749303576, 0.5840202334, 0.6027407240, 0.6405933822, 0.7236653831, 0.9288506196, 1.4632869568", \
+                        "0.6415002617, 0.6506234633, 0.6692866418, 0.7071042669, 0.7901652157, 0.9953586592, 1.5297871757", \
+                        "0.7632449548, 0.7723692948, 0.7911125133, 0.8289538270, 0.9120142808, 1.1171815520, 1.6516096826", \
+                        "0.9522981749, 0.9614085033, 0.9801483177, 1.0179959220, 1.1010494723, 1.3062108690, 1.8406250813");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0332649074, 0.0388676375, 0.0538762153, 0.0910665902, 0.1904024134, 0.4615208677, 1.1828716594", \
-                        "0.0330477018, 0.0394024185, 0.0535884687, 0.0910054798, 0.1904520558, 0.4615089877, 1.1828592299", \
-                        "0.0328676464, 0.0391897078, 0.0537951568, 0.0911072267, 0.1904622965, 0.4614902606, 1.1828623761", \
-                        "0.0329898864, 0.0393770932, 0.0536529522, 0.0910474618, 0.1904607596, 0.4615022181, 1.1828550433", \
-                        "0.0333100125, 0.0392938893, 0.0538013842, 0.0908728218, 0.1903698990, 0.4615272483, 1.1828718680", \
-                        "0.0330016031, 0.0390782402, 0.0538480456, 0.0911212206, 0.1904605605, 0.4615017377, 1.1828652135", \
-                        "0.0329000716, 0.0392335828, 0.0538172309, 0.0911190223, 0.1904742363, 0.4614991613, 1.1828657995");
+                    values("0.0329681399, 0.0390769756, 0.0538296866, 0.0911139059, 0.1904567884, 0.4614980311, 1.1828621853", \
+                        "0.0332623242, 0.0393346726, 0.0537965945, 0.0908447671, 0.1903892686, 0.4615252837, 1.1828708139", \
+                        "0.0330601032, 0.0394096352, 0.0536138054, 0.0909970368, 0.1904504022, 0.4615104626, 1.1828598385", \
+                        "0.0331972744, 0.0393868068, 0.0537811202, 0.0908535136, 0.1904127712, 0.4615228532, 1.1828677807", \
+                        "0.0332918975, 0.0389042914, 0.0538800333, 0.0910608584, 0.1903973210, 0.4615227693, 1.1828724567", \
+                        "0.0330502708, 0.0394140459, 0.0536198610, 0.0910305931, 0.1904612657, 0.4615076188, 1.1828576656", \
+                        "0.0331428984, 0.0394460154, 0.0537650148, 0.0909240921, 0.1904411649, 0.4615276836, 1.1828670547");
                 }
             }
         }

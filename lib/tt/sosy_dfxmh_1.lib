@@ -58,21 +58,21 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 0.5192616444;
+        cell_leakage_power : 0.5192612211;
         leakage_power () {
-            value : 0.6029959938;
+            value : 0.6029942941;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.8112054748;
+            value : 0.8112046184;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2273789912;
+            value : 0.2273781611;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.4354691943;
+            value : 0.4354700375;
             when : "!CLK&D&Q";
         }
         leakage_power () {
@@ -80,11 +80,11 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.5965033617;
+            value : 0.5965033748;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.4420781003;
+            value : 0.4420772439;
             when : "CLK&D&!Q";
         }
         leakage_power () {
@@ -114,9 +114,9 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0018737005;
-            rise_capacitance : 0.0018737575;
-            fall_capacitance : 0.0018736435;
+            capacitance : 0.0018678178;
+            rise_capacitance : 0.0018678721;
+            fall_capacitance : 0.0018677634;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0193527633, 0.0192952738, 0.0191511250, 0.0188458321, 0.0185227451, 0.0184555171, 0.0190439257");
+                    values("0.0195218358, 0.0194644570, 0.0193214123, 0.0190148007, 0.0186877394, 0.0186162985, 0.0192000713");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262656091, 0.0261812782, 0.0259916683, 0.0257799601, 0.0255490799, 0.0255255394, 0.0261130852");
+                    values("0.0264113153, 0.0263288410, 0.0261413938, 0.0259306746, 0.0256971008, 0.0256682382, 0.0262509066");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0193767734, 0.0193189567, 0.0191746626, 0.0188722132, 0.0185491609, 0.0184721841, 0.0190449766");
+                    values("0.0195334441, 0.0194757221, 0.0193325385, 0.0190287571, 0.0187016720, 0.0186205461, 0.0191887023");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0262558061, 0.0261726297, 0.0259848126, 0.0257749535, 0.0255484849, 0.0255312126, 0.0261257818");
+                    values("0.0264136368, 0.0263322962, 0.0261466538, 0.0259378017, 0.0257087526, 0.0256861653, 0.0262758228");
                 }
             }
             timing () {
@@ -147,20 +147,20 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1626641520, 0.8333333333, 2.5000000000");
+                    values("0.1634141520, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2433458171, 0.8333333333, 2.5000000000");
+                    values("0.2439208171, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0019152905;
-            rise_capacitance : 0.0019153600;
-            fall_capacitance : 0.0019152210;
+            capacitance : 0.0019133102;
+            rise_capacitance : 0.0019133795;
+            fall_capacitance : 0.0019132410;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0149973264, 0.0149209153, 0.0148070027, 0.0147202054, 0.0146801705, 0.0149306093, 0.0159620457");
+                    values("0.0149761287, 0.0149003143, 0.0147857090, 0.0146987007, 0.0146584760, 0.0149088289, 0.0159402068");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0218590727, 0.0217992701, 0.0216583022, 0.0215336471, 0.0214973536, 0.0218473330, 0.0230527197");
+                    values("0.0218815530, 0.0218218118, 0.0216805016, 0.0215557222, 0.0215196122, 0.0218698302, 0.0230753031");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004811539, 0.0003644448, 0.0001769385, 0.0000408750, 0.0000513297, 0.0003689305, 0.0014360935");
+                    values("0.0005132229, 0.0003961931, 0.0002088293, 0.0000727464, 0.0000831883, 0.0004007801, 0.0014679405");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0059765864, 0.0058538079, 0.0057166573, 0.0056723031, 0.0057471618, 0.0060834679, 0.0070879310");
+                    values("0.0059456013, 0.0058228710, 0.0056857377, 0.0056413781, 0.0057161989, 0.0060524659, 0.0070568872");
                 }
             }
             timing () {
@@ -192,16 +192,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0876923828, 0.2054562500, 0.2911342285", \
-                        "0.0130749023, 0.1212260742, 0.1916076660", \
-                        "0.0088164062, 0.1131833984, 0.1780020020");
+                    values("0.0873673828, 0.2052062500, 0.2908842285", \
+                        "0.0121749023, 0.1207260742, 0.1911076660", \
+                        "0.0074164062, 0.1120583984, 0.1770020020");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0886136230, 0.2979954102, 0.5868183594", \
-                        "-0.0180185547, 0.1830020996, 0.4657884277", \
-                        "-0.0901822266, 0.1059007812, 0.3824365234");
+                    values("0.0875886230, 0.2968204102, 0.5859183594", \
+                        "-0.0191685547, 0.1817020996, 0.4644884277", \
+                        "-0.0917072266, 0.1042007812, 0.3805865234");
                 }
             }
             timing () {
@@ -210,16 +210,16 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0504199707, -0.1583919922, -0.2213624512", \
-                        "0.0056518555, -0.0968292480, -0.1541412109", \
-                        "0.0046235840, -0.0959819824, -0.1528582520");
+                    values("-0.0502449707, -0.1582919922, -0.2213124512", \
+                        "0.0064518555, -0.0962542480, -0.1536412109", \
+                        "0.0061735840, -0.0947569824, -0.1518082520");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0172937988, -0.2034413574, -0.4333279785", \
-                        "0.0897851074, -0.0974497070, -0.3408289063", \
-                        "0.1561782227, -0.0254604980, -0.2680936523");
+                    values("-0.0167437988, -0.2028413574, -0.4331529785", \
+                        "0.0905851074, -0.0964747070, -0.3397789063", \
+                        "0.1572782227, -0.0240604980, -0.2665436523");
                 }
             }
         }
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0585469234;
+            max_transition : 2.0585430943;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0412377851, 0.0413144163, 0.0414741292, 0.0417526750, 0.0420740682, 0.0422571260, 0.0420958811", \
-                        "0.0411776327, 0.0412540924, 0.0414151392, 0.0416749788, 0.0420138363, 0.0421969103, 0.0420382001", \
-                        "0.0410329730, 0.0411141597, 0.0412757743, 0.0415538985, 0.0418758960, 0.0420602654, 0.0419026692", \
-                        "0.0406881102, 0.0407639868, 0.0409273836, 0.0412060743, 0.0415273768, 0.0417139038, 0.0415613438", \
-                        "0.0402619749, 0.0403389463, 0.0404995124, 0.0407772658, 0.0411013357, 0.0412924152, 0.0411531760", \
-                        "0.0400900588, 0.0401656429, 0.0403268095, 0.0406025039, 0.0409240310, 0.0411268737, 0.0410268017", \
-                        "0.0405630497, 0.0406376417, 0.0407961017, 0.0410657684, 0.0413851337, 0.0416043563, 0.0415868890");
+                    values("0.0413904796, 0.0414664188, 0.0416264773, 0.0419046560, 0.0422261354, 0.0424093789, 0.0422480455", \
+                        "0.0413292491, 0.0414063646, 0.0415669755, 0.0418269851, 0.0421668985, 0.0423498507, 0.0421903958", \
+                        "0.0411870121, 0.0412681374, 0.0414291052, 0.0417070925, 0.0420292722, 0.0422135388, 0.0420559383", \
+                        "0.0408420387, 0.0409176936, 0.0410811408, 0.0413597043, 0.0416811154, 0.0418676190, 0.0417150841", \
+                        "0.0404129290, 0.0404896049, 0.0406502735, 0.0409283370, 0.0412514759, 0.0414426033, 0.0413033266", \
+                        "0.0402342440, 0.0403119840, 0.0404728927, 0.0407486735, 0.0410704554, 0.0412734246, 0.0411732602", \
+                        "0.0407059539, 0.0407804124, 0.0409374552, 0.0412074185, 0.0415277607, 0.0417470600, 0.0417296987");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0433369915, 0.0434548058, 0.0436780513, 0.0439435916, 0.0441472667, 0.0442640246, 0.0443374781", \
-                        "0.0432720365, 0.0433964194, 0.0436140302, 0.0438625810, 0.0440862628, 0.0442030206, 0.0442749468", \
-                        "0.0430918252, 0.0432206469, 0.0434444153, 0.0437126282, 0.0439161969, 0.0440327578, 0.0441044265", \
-                        "0.0427453444, 0.0428693652, 0.0430995981, 0.0433704304, 0.0435740486, 0.0436898779, 0.0437622403", \
-                        "0.0424238662, 0.0425540241, 0.0427844903, 0.0430584961, 0.0432618215, 0.0433775813, 0.0434493584", \
-                        "0.0424217826, 0.0425476566, 0.0427809545, 0.0430530208, 0.0432538919, 0.0433690164, 0.0434410771", \
-                        "0.0431453534, 0.0432715056, 0.0435024248, 0.0437726594, 0.0439671809, 0.0440790858, 0.0441505875");
+                    values("0.0435327127, 0.0436494164, 0.0438741169, 0.0441393477, 0.0443429619, 0.0444598562, 0.0445335767", \
+                        "0.0434679302, 0.0435919490, 0.0438096846, 0.0440585792, 0.0442819473, 0.0443987782, 0.0444709349", \
+                        "0.0432900438, 0.0434190646, 0.0436420357, 0.0439097285, 0.0441132085, 0.0442302286, 0.0443013707", \
+                        "0.0429398067, 0.0430650487, 0.0432937653, 0.0435647541, 0.0437684492, 0.0438847074, 0.0439564972", \
+                        "0.0426132217, 0.0427422396, 0.0429745260, 0.0432476452, 0.0434507558, 0.0435668553, 0.0436383238", \
+                        "0.0426036375, 0.0427297849, 0.0429631299, 0.0432356610, 0.0434367330, 0.0435519590, 0.0436240726", \
+                        "0.0433219648, 0.0434476218, 0.0436786323, 0.0439486545, 0.0441432511, 0.0442553074, 0.0443268708");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2996133688, 0.3087330131, 0.3297945107, 0.3810680360, 0.5114844281, 0.8488651634, 1.7308224014", \
-                        "0.3043781765, 0.3134518553, 0.3345142850, 0.3858872883, 0.5162473898, 0.8536229147, 1.7355814350", \
-                        "0.3156283052, 0.3247429687, 0.3458072026, 0.3970790947, 0.5274946058, 0.8648760219, 1.7468328558", \
-                        "0.3409110938, 0.3500146508, 0.3710731525, 0.4223499069, 0.5527586178, 0.8901368899, 1.7720970377", \
-                        "0.3876229485, 0.3967421023, 0.4178088633, 0.4690776549, 0.5995022075, 0.9369054374, 1.8188748895", \
-                        "0.4519643206, 0.4610665149, 0.4821298233, 0.5334233641, 0.6638629967, 1.0012867140, 1.8832848608", \
-                        "0.5264715456, 0.5355387491, 0.5566143760, 0.6078812205, 0.7383028717, 1.0757868139, 1.9578493336");
+                    values("0.3002654578, 0.3093835262, 0.3304472742, 0.3817200578, 0.5121409869, 0.8495226972, 1.7314820423", \
+                        "0.3050541330, 0.3141036030, 0.3351839705, 0.3865455321, 0.5169041525, 0.8542764567, 1.7362382042", \
+                        "0.3162849879, 0.3253968553, 0.3464605003, 0.3977331652, 0.5281537328, 0.8655359476, 1.7474950431", \
+                        "0.3415797923, 0.3506912398, 0.3717505741, 0.4230255323, 0.5534357796, 0.8908156952, 1.7727752508", \
+                        "0.3884109469, 0.3975243695, 0.4185903752, 0.4698634757, 0.6002902483, 0.9376975097, 1.8196671149", \
+                        "0.4530801258, 0.4621517754, 0.4832227487, 0.5345241929, 0.6649507968, 1.0023784412, 1.8843764588", \
+                        "0.5281051874, 0.5372072430, 0.5582659908, 0.6095203805, 0.7399403401, 1.0774279908, 1.9594866584");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0318565245, 0.0408583624, 0.0653643297, 0.1336969593, 0.3165383744, 0.7972686038, 2.0585345471", \
-                        "0.0320550006, 0.0403720678, 0.0653505933, 0.1336922398, 0.3165133272, 0.7972544730, 2.0585377193", \
-                        "0.0318731819, 0.0408507199, 0.0653677137, 0.1336979109, 0.3165375295, 0.7972692723, 2.0585345646", \
-                        "0.0312919163, 0.0409645307, 0.0651506612, 0.1336262149, 0.3165505853, 0.7972696304, 2.0585336768", \
-                        "0.0320443232, 0.0406968354, 0.0653876216, 0.1337116151, 0.3165211476, 0.7972651547, 2.0585397335", \
-                        "0.0321515863, 0.0402485550, 0.0653621751, 0.1336681737, 0.3165519466, 0.7972731817, 2.0585342986", \
-                        "0.0319721305, 0.0407602411, 0.0653719985, 0.1336769521, 0.3165483554, 0.7972828446, 2.0585469234");
+                    values("0.0319771900, 0.0407645141, 0.0653807422, 0.1337059008, 0.3165286568, 0.7972649634, 2.0585355067", \
+                        "0.0319740193, 0.0405434456, 0.0653431382, 0.1336754701, 0.3165242964, 0.7972590697, 2.0585388261", \
+                        "0.0319896686, 0.0407559142, 0.0653821828, 0.1337070821, 0.3165275963, 0.7972677971, 2.0585348576", \
+                        "0.0314053144, 0.0409771435, 0.0652363583, 0.1336554143, 0.3165514325, 0.7972713215, 2.0585337004", \
+                        "0.0321111353, 0.0405274412, 0.0653693077, 0.1337168492, 0.3165058109, 0.7972596892, 2.0585401889", \
+                        "0.0320725577, 0.0404604058, 0.0653715094, 0.1337071400, 0.3165448442, 0.7972725018, 2.0585369706", \
+                        "0.0315665242, 0.0410014018, 0.0652683463, 0.1336064121, 0.3165635268, 0.7972906250, 2.0585430943");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3332279389, 0.3396841570, 0.3531398482, 0.3795992893, 0.4366139189, 0.5753972687, 0.9360514253", \
-                        "0.3378968512, 0.3446201127, 0.3578745175, 0.3844502883, 0.4413899038, 0.5801775329, 0.9408288092", \
-                        "0.3490501645, 0.3555024445, 0.3689515686, 0.3954131805, 0.4524254504, 0.5912085930, 0.9518595756", \
-                        "0.3737481335, 0.3803726890, 0.3937283105, 0.4202526430, 0.4772444528, 0.6160319283, 0.9766833440", \
-                        "0.4188250333, 0.4253690861, 0.4387772287, 0.4652728996, 0.5222746102, 0.6610495312, 1.0216986778", \
-                        "0.4800163637, 0.4866172044, 0.4999988395, 0.5265149533, 0.5835107014, 0.7222898465, 1.0829292153", \
-                        "0.5490981268, 0.5558241392, 0.5690968523, 0.5956138235, 0.6525950839, 0.7913688491, 1.1520028337");
+                    values("0.3346177749, 0.3411486322, 0.3545561084, 0.3810242671, 0.4380394128, 0.5768242614, 0.9374767454", \
+                        "0.3392972574, 0.3459848423, 0.3592794671, 0.3858698756, 0.4428057925, 0.5815963525, 0.9422486052", \
+                        "0.3504519693, 0.3569622152, 0.3703758449, 0.3968367654, 0.4538501548, 0.5926376736, 0.9532839302", \
+                        "0.3751993763, 0.3817548404, 0.3951568823, 0.4216623737, 0.4786662880, 0.6174452237, 0.9780993303", \
+                        "0.4204113206, 0.4268691794, 0.4403281882, 0.4667737465, 0.5237821816, 0.6625579364, 1.0232044333", \
+                        "0.4818708362, 0.4883764633, 0.5018149561, 0.5282927352, 0.5852901793, 0.7240721305, 1.0847118286", \
+                        "0.5513903465, 0.5580367905, 0.5713926862, 0.5979167118, 0.6548956724, 0.7936732951, 1.1543095322");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0237014939, 0.0276433113, 0.0377384808, 0.0628190617, 0.1288186012, 0.3095773916, 0.7929389529", \
-                        "0.0241860496, 0.0283975107, 0.0380131719, 0.0626906556, 0.1289222619, 0.3096343250, 0.7929370549", \
-                        "0.0236667609, 0.0276573788, 0.0377412029, 0.0628287731, 0.1288109104, 0.3096042642, 0.7929397935", \
-                        "0.0239138055, 0.0281246466, 0.0381144332, 0.0628723699, 0.1288211462, 0.3096321894, 0.7929200333", \
-                        "0.0235364081, 0.0277554235, 0.0379153840, 0.0628837320, 0.1287387234, 0.3096069323, 0.7929339707", \
-                        "0.0238026431, 0.0279684187, 0.0380766534, 0.0625561524, 0.1288775633, 0.3096324461, 0.7929415403", \
-                        "0.0242219259, 0.0284448045, 0.0380848621, 0.0627098440, 0.1289314624, 0.3096448076, 0.7929388905");
+                    values("0.0239843702, 0.0278720415, 0.0376847349, 0.0626877009, 0.1288876330, 0.3095988924, 0.7929430124", \
+                        "0.0241486034, 0.0283864215, 0.0381368890, 0.0627662915, 0.1288936755, 0.3096391689, 0.7929285211", \
+                        "0.0239793220, 0.0278295358, 0.0376943524, 0.0627033639, 0.1288832633, 0.3095716334, 0.7929430472", \
+                        "0.0236223902, 0.0277849306, 0.0379771126, 0.0628911511, 0.1287542935, 0.3096135423, 0.7929323829", \
+                        "0.0237899573, 0.0276269006, 0.0377404993, 0.0628038994, 0.1288353452, 0.3095728134, 0.7929420594", \
+                        "0.0234561880, 0.0277201375, 0.0378164932, 0.0627858826, 0.1289013216, 0.3096463361, 0.7929333980", \
+                        "0.0239883570, 0.0282156676, 0.0381438589, 0.0628698373, 0.1288512895, 0.3096422600, 0.7929216497");
                 }
             }
         }

@@ -26,6 +26,10 @@ The targets are given in the next table.
 | `lib` | runs `sorrel char`, which writes build/lib/CORNER/CELL.lib at tt and ss (JOBS sets the sessions, default all cores) |
 | `verilog` | runs `sorrel verilog`, which writes build/verilog/CELL.v from the committed lib/tt/CELL.lib |
 | `tau-kit` | runs `sorrel tau --kit`, which measures the kit references at tt and ss into build/tau/kit |
+| `block` | runs ORFS on the CDC block in build/block (section 3.3), then prints its step times and figures |
+| `block-sim`, `block-sim-routed` | simulate the block's RTL, or its routed netlist, in its testbench |
+| `access-fixture` | runs `sorrel access --fixture --check` on the placed access fixture |
+| `access` | runs `sorrel access` on the routed block, as signoff's access bench does |
 | `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
 | `unit` | runs the unit tests in tests/ |
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
@@ -61,6 +65,7 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
 | `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [--work DIR] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
 | `sorrel tau --kit REFERENCE ... [--corners tt,ss]` | measures kit references into build/tau/kit/CORNER.json |
+| `sorrel access --odb FILE \| --fixture [--work DIR] [--lef DIR] [--check]` | counts the on-grid met1 access points of every signal pin of every sorrel instance |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
 
@@ -132,6 +137,14 @@ The metastability steps of the two runs of section 2 are given below. A referenc
 
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
+### 3.3 CDC block and pin access
+
+The proof block, cdc_gray_ptr, passes a 4-bit Gray-coded FIFO pointer from a write clock of 5.0 ns to a read clock of 7.3 ns and back, each bit through a two-stage synchroniser, and raises full and empty in their own domains. Each synchroniser is two sosy_dfxmh_1 instantiated by name in the module sync2, until sosy_sync2_1 takes its place. The RTL, SDC, ORFS configuration and testbench are in block/. The SDC bounds each crossing with `set_max_delay -ignore_clock_latency` of 2.0 ns, which limits the skew across each Gray bus, and declares no hold relation between the clocks. `make block` runs the installed ORFS (FLOW_HOME, default /opt/orfs/flow) on the sky130hd platform in build/block, from synthesis by Yosys with the kit's typical Liberty and the committed sorrel Liberty at tt to the final GDS. The sorrel LEF, Liberty and GDS are added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, the sorrel cells are on DONT_USE, the stock tap cells are used, and OR_SEED is fixed at 1. signoff's routed check runs DRC and LVS on 6_final.gds. The flow's own `make lvs` is not used.
+
+The testbench runs both clocks at their SDC periods from a fixed seed for 4000 read-clock cycles, with write and read requests in phases that fill and drain the FIFO. At each receiving edge it checks that the synchronised pointer is a whole Gray word that the sender held two to three receiving periods earlier and that it never moves backwards, and it keeps a count of writes and reads at the ports, which must stay within 0 to 8. `make block-sim` runs it on the RTL and `make block-sim-routed` on the routed netlist, with the kit's functional models and the sorrel Verilog models. Neither run turns on the models' timing checks, because the crossings violate setup by design.
+
+`sorrel access` counts, for every signal pin of every sorrel instance, the access points that the detailed router finds and that lie on an li1 column (x = 0.23 + 0.46k um) and a met1 track (y = 0.17 + 0.34k um) of the block, with no wire of another net over them on li1 or met1. A pin with fewer than the specification's least (access_min_points, 2) is printed as a miss, and the least count is printed last as min_points. The counting is done in the package, and sorrel/access_dump.py only writes the block's pins, access points, tracks and wires as JSON. That script runs under `openroad -python`, which is the tools' Python 3.13 with the standard library and odb. The router stores each placement variant's points in that variant's placed frame and does not say which variant a point belongs to, so the points of each orientation are taken from an access fixture that places every sorrel cell twice beside kit cells (dfxtp_1, inv_1 and the tap cell) in one orientation. block/access_fixture.tcl places and runs the router's pin access on four such fixtures, N, FS, FN and S, each in its own openroad run. On the routed block the command first requires the router's own points to be exactly the fixture's points placed in each variant that the block's instances take, and stops otherwise. `make access-fixture` fails on any miss, and signoff's access bench runs the command on the routed block.
+
 ## 4. Sign-off
 
 The library is judged by `signoff`, which is installed on the machine and is not part of this repository. Its configuration is signoff/sorrel.toml, which includes the locked specification in signoff/sorrel.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row each with its reason. `sorrel lvs CELL` runs the same layout match for one cell.
@@ -149,7 +162,9 @@ The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (d
 | KLayout | | DRC |
 | Python | 3.11 | the `sorrel` command and the tests |
 | signoff | | sign-off |
-| Icarus Verilog | 13 | the Verilog model test |
+| Icarus Verilog | 13 | the Verilog model test and the block's testbench |
+| OpenROAD | 26Q2 | `sorrel access` and the block's report |
+| OpenROAD-flow-scripts | | the block flow, under FLOW_HOME, with its Yosys |
 | sky130A | | process, under PDK_ROOT |
 
 ## 6. Repository layout
