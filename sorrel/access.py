@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from sorrel import paths, tools
+from sorrel import paths, subckt, tools
 from sorrel.errors import SorrelError, clip
 
 DUMP_SCRIPT = Path(__file__).resolve().parent / "access_dump.py"
@@ -35,6 +35,7 @@ SITE_UM = 0.46
 ROW_UM = 2.72
 MARGIN_SITES = 10                 # core inset of access_fixture.tcl, 4.6 um
 TIMEOUT = 300
+SUPPLY_PORTS = {"VGND", "VNB", "VPB", "VPWR"}
 
 
 # ----------------------------------------------------------------------
@@ -466,6 +467,25 @@ def fixture_runs(cells, work, lef_folder):
     return dumps, table
 
 
+def same_ports(dump, netlist):
+    """The signal ports of a cell's extracted netlist must be the pins that
+    the dump counts for that cell."""
+    text = paths.read_text(netlist, "netlist")
+    names = [line.split()[1] for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if not names:
+        raise SorrelError(f"{paths.shown(netlist)} holds no subcircuit")
+    cell = names[0]
+    if cell not in dump["masters"]:
+        raise SorrelError(f"{paths.shown(netlist)} is of {cell}, which the block does not hold")
+    ports = {port for port in subckt.read(netlist, cell).ports if port not in SUPPLY_PORTS}
+    pins = set(dump["masters"][cell][2])
+    if ports != pins:
+        raise SorrelError(f"{cell}: the netlist's signal ports {sorted(ports)} are not the "
+                          f"pins {sorted(pins)} that the block gives")
+    return cell
+
+
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
@@ -479,6 +499,8 @@ def register(subparsers):
                         help="folder for the fixture runs and dumps (default build/access)")
     parser.add_argument("--lef", type=Path, default=paths.ROOT / "lef",
                         help="folder of the cells' LEF (default lef)")
+    parser.add_argument("--netlist", type=Path,
+                        help="a cell's extracted netlist, whose signal ports must be the pins counted")
     parser.add_argument("--check", action="store_true",
                         help="exit non-zero when a pin has fewer points than the specification's least")
     parser.set_defaults(func=run)
@@ -487,12 +509,16 @@ def register(subparsers):
 def run(args):
     minimum = required()
     cells = paths.CELLS
+    if args.netlist and args.fixture:
+        raise SorrelError("--netlist goes with --odb")
     started = time.monotonic()
     dumps, table = fixture_runs(cells, args.work, args.lef)
     if args.fixture:
         counts = [item for each in dumps for item in count_pins(each, table)]
     else:
         block = read_dump(dump(args.odb, args.work / "block.json", cells))
+        if args.netlist:
+            same_ports(block, args.netlist)
         agree(block, table)
         counts = count_pins(block, table)
     for line in report(counts, minimum):

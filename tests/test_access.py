@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import pytest
+from helpers import fails_in_one_line
 
 from sorrel import access, paths
 from sorrel.errors import SorrelError
@@ -84,6 +85,11 @@ def test_a_point_under_another_nets_wire_is_not_counted(tmp_path):
 def test_a_wire_that_stops_short_of_the_point_leaves_it(tmp_path):
     counts = counted(tmp_path, made_up(wires=[("other", (4700, 3840, 4829, 3980))]))
     assert counts["A"].count == 2
+
+
+def test_a_wire_that_ends_on_the_point_covers_it(tmp_path):
+    counts = counted(tmp_path, made_up(wires=[("other", (4700, 3840, 4830, 3980))]))
+    assert counts["A"].count == 1
 
 
 @pytest.mark.parametrize("orient, expected", [
@@ -313,3 +319,52 @@ def test_the_committed_fixture_run_follows_the_lef():
     shape = dump["masters"][CELL]["pins"]["D"]["shapes"]
     assert [tuple(value / 1000 for value in box[1:]) for box in shape] == \
         lef_rects(text, r"PIN D\n(.*?)END D\n", "li1")
+
+
+# ----------------------------------------------------------------------
+# The bench's netlist
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("line, message", [
+    (".subckt cell A B VGND VNB VPB VPWR\n.ends\n", None),
+    (".subckt cell A VGND VNB VPB VPWR\n.ends\n", "are not the pins"),
+    (".subckt cell A B C VGND VNB VPB VPWR\n.ends\n", "are not the pins"),
+    (".subckt other A B VGND VNB VPB VPWR\n.ends\n", "does not hold"),
+    ("* nothing\n", "holds no subcircuit"),
+])
+def test_the_netlists_signal_ports_are_the_pins_counted(tmp_path, line, message):
+    dump = access.read_dump(write(tmp_path, made_up()))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(line)
+    if message is None:
+        assert access.same_ports(dump, netlist) == "cell"
+    else:
+        with pytest.raises(SorrelError, match=message):
+            access.same_ports(dump, netlist)
+
+
+# ----------------------------------------------------------------------
+# Command errors
+# ----------------------------------------------------------------------
+
+def test_command_needs_a_source(capsys):
+    err = fails_in_one_line(capsys, ["access"])
+    assert "--odb" in err and "--fixture" in err
+
+
+def test_command_refuses_a_netlist_with_the_fixture(capsys, tmp_path):
+    err = fails_in_one_line(capsys, ["access", "--fixture", "--netlist", str(tmp_path / "x.spice"),
+                                     "--work", str(tmp_path)])
+    assert "--netlist goes with --odb" in err
+
+
+def test_command_fails_without_openroad(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    err = fails_in_one_line(capsys, ["access", "--fixture", "--work", str(tmp_path)])
+    assert "openroad is not on PATH" in err
+
+
+def test_command_refuses_a_missing_block(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(access, "fixture_runs", lambda cells, work, lef: ([], {}))
+    err = fails_in_one_line(capsys, ["access", "--odb", str(tmp_path / "none.odb"), "--work", str(tmp_path)])
+    assert "missing" in err and "none.odb" in err
