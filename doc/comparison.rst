@@ -147,7 +147,7 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - 57.9
    * - tt
      - hold, D falling
-     - -16.7
+     - -16.6
      - -46.8
      - 157.3
      - 140.9

@@ -99,7 +99,17 @@ built yet, the row names the line of signoff/pending that holds it open.
        import the project's environment.
      - A standard-library and odb script writes JSON; on-grid is judged from the block's
        li1 columns and met1 tracks.
-     - Not built yet: plan:command:sorrel_access and sorrel:spec:access_min_points.
+     - ``sorrel access`` (sorrel/access.py with sorrel/access_dump.py under ``openroad
+       -python``). tests/test_access.py: test_on_grid_points_are_counted,
+       test_a_point_on_the_half_grid_is_not_counted,
+       test_a_point_under_another_nets_wire_is_not_counted,
+       test_d_of_the_flip_flop_counts_as_worked_by_hand (D of sosy_dfxmh_1 counts 2 from
+       the LEF and the track grid) and test_two_variants_in_one_run_fail. The router keeps
+       each placement variant's points in its own placed frame and does not say which
+       variant a point belongs to, so the points come from four fixture runs of one
+       orientation each, and the block's own points must equal them. The moved-pin case
+       counts 0 in the pin_off_grid fault. The access bench gives access_min_points = 2
+       on the routed block (doc/block.rst, section 4).
    * - DR-7
      - serious
      - With the master feedback cut the decay fit fails and the bench exits non-zero, which
@@ -124,7 +134,9 @@ built yet, the row names the line of signoff/pending that holds it open.
        corner into build/tau/kit, and each tau bench reads it. Both print their transients
        and seconds. In .ci/run on clean clones of commit 311bb5f, make tau-kit took 167 s on
        8 cores and 335 s on 2, and the spec check with tau_dfxmh_1 at both corners 126 s and
-       357 s (README, section 3.2).
+       357 s (README, section 3.2). The pin fault runs on the placed access fixture, four
+       openroad runs that took 7 s on 8 cores and 11 s on two, and never on the block
+       flow (doc/block.rst, section 5).
    * - DR-9
      - minor
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
@@ -146,8 +158,11 @@ built yet, the row names the line of signoff/pending that holds it open.
      - A pin that covers two li1 columns still covers one after a 0.23 um move, so the pin
        fault could be missed.
      - The fault moves a pin whose shape covers a single li1 column.
-     - Not built yet: plan:fault:pin_off_grid. The D and Q pins of sosy_dfxmh_1 each cover a
-       single li1 column (x = 2.07 um and 8.51 um), so either can carry it.
+     - tests/faults/pin_off_grid.patch moves D of sosy_dfxmh_1, whose strip covers the
+       single li1 column x = 2.07 um, 0.23 um to the left. signoff's faults check runs
+       ``sorrel access --fixture --check`` on the patched copy, which prints "pin D has 0
+       access points" for all four orientations and exits 1, and passes on a clean copy
+       (doc/block.rst, section 4).
 
 2. Cases of the second review
 =============================
@@ -324,3 +339,43 @@ change was tried once on a scratch copy of the tree.
        on the extracted netlist with ma and mb renamed, and
        test_command_refuses_a_netlist_before_any_simulation does the same for ``sorrel
        char``.
+
+5. Cases found while building the block
+=======================================
+
+Building the CDC block and ``sorrel access`` showed the three cases below. Each was found
+by a run named in its row, and each is now held by the test or check named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 28 26
+
+   * - case
+     - what was found
+     - repair
+     - test or check
+   * - D access
+     - The first fixture run found one access point on D of sosy_dfxmh_1 in all four
+       orientations, so each of the 16 synchroniser inputs of the routed block was a miss
+       and access_min_points read 1. clkn's met1 closed the 1.19 um track on both sides of
+       the D strip and covered the 1.53 um one.
+     - clkn runs on the feedback row over D and drops to its middle row after it (doc/block.rst,
+       section 4). D has 2 points in every orientation and in the block.
+     - test_d_of_the_flip_flop_counts_as_worked_by_hand, and ``make access-fixture``,
+       which fails on any pin below two.
+   * - placement variants
+     - The router keeps each variant's access points in that variant's placed frame and
+       does not say which variant a point belongs to. With D's points at 0.85, 1.02 and
+       1.19 um, the N and FS copies together lie on the pin in five places, and no rule on
+       the geometry alone picks the three of one variant.
+     - Each fixture run places one orientation, and a run that holds two variants of a
+       master fails. On the routed block the router's own points must equal the fixture's
+       points placed in each variant of the block.
+     - test_two_variants_in_one_run_fail, test_the_block_must_hold_the_fixtures_points.
+   * - access bench
+     - signoff refused a command bench without a cell, and one that never reads
+       $SIGNOFF_NETLIST.
+     - The bench names sosy_dfxmh_1 and passes its netlist to ``sorrel access
+       --netlist``, which requires the netlist's signal ports to be the pins that it
+       counts for that cell.
+     - test_the_netlists_signal_ports_are_the_pins_counted.

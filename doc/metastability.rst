@@ -302,3 +302,66 @@ default solver and 2.5 times with KLU (runs of ngspice 45 on one core while this
 was written). The KLU figures of every row agree with the
 default solver's to five digits, and the Liberty with it lies within 1e-5 of the one
 made without it.
+
+5. The layout with clkn over the D pin
+======================================
+
+From commit 158bdfa, clkn runs on the feedback row over the D pin so that D has two
+access points (doc/block.rst, section 4). The latch loops are not touched, and the
+figures that the re-route moved are given in the next table. The first figures are those
+of sections 1 to 3, and the second were printed by the same bench in the ``signoff run``
+of ``.ci/run`` on a clean clone of commit 6a551c7 on 8 cores. tau by offset bisection and
+the decay taus of both latches moved by less than 0.1 ps at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss, before
+     - ss, after
+   * - Tw, ps
+     - 13322
+     - 13689
+     - 49669
+     - 51023
+   * - CLK to Q, Q rise, light load, ps
+     - 371.1
+     - 371.8
+     - 596.9
+     - 598.0
+   * - CLK to Q, Q fall, light load, ps
+     - 393.7
+     - 395.2
+     - 608.0
+     - 610.2
+   * - CLK to Q, Q rise, heavy load, ps
+     - 890.1
+     - 890.8
+     - 1930.5
+     - 1931.6
+   * - CLK to Q, Q fall, heavy load, ps
+     - 616.0
+     - 617.4
+     - 1217.9
+     - 1220.1
+   * - tcq_ratio
+     - 1.076
+     - 1.077
+     - 1.073
+     - 1.073
+   * - energy_ratio
+     - 1.091
+     - 1.099
+     - 1.092
+     - 1.100
+   * - mtbf_s
+     - 3.84e12
+     - 3.74e12
+     - 2.1e4
+     - 2.05e4
+
+The clock buffer's longer li1 input and clkn's run over D add wiring to clkn, which
+costs 0.3 to 0.4 fJ a cycle and up to 2.2 ps of CLK to Q. Every row is still met.

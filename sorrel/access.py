@@ -2,7 +2,6 @@
 # access.py  on-grid met1 access points of the sorrel pins in a block
 # ======================================================================
 import json
-import math
 import os
 import re
 import shutil
@@ -26,8 +25,8 @@ SPEC_ROW = "access_min_points"
 ORIENTS = {"R0": (False, False), "MX": (False, True), "MY": (True, False), "R180": (True, True)}
 DEF_NAMES = {"R0": "N", "MX": "FS", "MY": "FN", "R180": "S"}
 
-# fixture rows, in sites: tap, dfxtp_1, the cell, inv_1, the cell
-# mirrored, dfxtp_1, tap
+# fixture row, widths in sites: tap, dfxtp_1, the cell, inv_1, the
+# cell again, dfxtp_1, tap
 TAP = ("sky130_fd_sc_hd__tapvpwrvgnd_1", 1)
 FLOP = ("sky130_fd_sc_hd__dfxtp_1", 16)
 INVERTER = ("sky130_fd_sc_hd__inv_1", 3)

@@ -217,7 +217,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0167437988, -0.2028413574, -0.4331529785", \
+                    values("-0.0166437988, -0.2028413574, -0.4331529785", \
                         "0.0905851074, -0.0964747070, -0.3397789063", \
                         "0.1572782227, -0.0240604980, -0.2665436523");
                 }

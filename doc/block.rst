@@ -1,0 +1,289 @@
+.. ======================================================================
+.. block.rst  the CDC block routed with sorrel cells
+.. ======================================================================
+
+==========================================
+cdc_gray_ptr, the CDC block
+==========================================
+
+1. Design
+=========
+
+cdc_gray_ptr passes the pointers of an eight-word FIFO between two unrelated clocks. The
+write pointer is counted in binary and in Gray code in the wclk domain, and its registered
+Gray word crosses into the rclk domain one bit a synchroniser. The read pointer crosses the
+other way. Full is compared in the wclk domain and empty in the rclk domain, each against
+the synchronised pointer of the other side, and both are registered. The block holds no
+memory array, because the crossing is what it proves. Each synchroniser is the module
+sync2, two sosy_dfxmh_1 in series instantiated by name, until sosy_sync2_1 takes its
+place. The RTL is block/cdc_gray_ptr.v and the constraints block/cdc_gray_ptr.sdc.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - port
+     - width
+     - clock
+     - function
+   * - wclk
+     - 1
+     -
+     - write clock, 5.0 ns
+   * - wrst_n
+     - 1
+     - wclk
+     - asynchronous reset of the write side, active low
+   * - winc
+     - 1
+     - wclk
+     - write request, taken while wfull is low
+   * - wfull
+     - 1
+     - wclk
+     - the FIFO holds eight words
+   * - waddr
+     - 3
+     - wclk
+     - write address
+   * - wq2_rptr
+     - 4
+     - wclk
+     - read pointer in Gray code after its synchronisers
+   * - rclk
+     - 1
+     -
+     - read clock, 7.3 ns
+   * - rrst_n
+     - 1
+     - rclk
+     - asynchronous reset of the read side, active low
+   * - rinc
+     - 1
+     - rclk
+     - read request, taken while rempty is low
+   * - rempty
+     - 1
+     - rclk
+     - the FIFO holds no word
+   * - raddr
+     - 3
+     - rclk
+     - read address
+   * - rq2_wptr
+     - 4
+     - rclk
+     - write pointer in Gray code after its synchronisers
+
+The synchronised pointers are ports so that the testbench can check them on the routed
+netlist, whose inner nets are renamed. The synchroniser flip-flops have no reset, so both
+resets must be held for at least two cycles of both clocks.
+
+2. Constraints
+==============
+
+The two clocks have no phase relation. Every path that crosses is bounded by
+``set_max_delay -ignore_clock_latency`` of 2.0 ns each way, which limits the skew across
+each Gray bus to well under a source period, so the first stages never see two pointer
+steps in flight. The crossing has no hold relation (``set_false_path -hold`` both ways).
+``set_clock_groups -asynchronous`` is not used, because it would remove the bound. Inputs
+and outputs have 20% of their own clock's period as external delay and 5 fF of load.
+
+3. Flow and results
+===================
+
+``make block`` runs the installed OpenROAD-flow-scripts on the sky130hd platform in
+build/block with block/config.mk. The settings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - setting
+     - value
+   * - synthesis
+     - Yosys in the flow, with sky130_fd_sc_hd__tt_025C_1v80.lib and lib/tt/sosy_dfxmh_1.lib
+   * - sorrel views
+     - ADDITIONAL_LEFS lef/, ADDITIONAL_LIBS lib/tt/, ADDITIONAL_GDS build/gds/ from ``make layout``
+   * - DONT_USE_CELLS
+     - sosy_dfxmh_1, so that synthesis maps no other flip-flop onto it
+   * - CORE_UTILIZATION
+     - 45%
+   * - PLACE_DENSITY
+     - 0.60
+   * - OR_SEED
+     - 1
+   * - taps
+     - the platform's sky130_fd_sc_hd__tapvpwrvgnd_1
+
+The figures of the run are given below. They come from ``.ci/run`` on a clean clone of
+commit 6a551c7 on all 8 cores of this machine, but for the last row, which comes from the
+same run pinned to two cores. The two runs gave the same block. The cell counts, area and slacks are
+printed by block/report.tcl from 6_final.odb with the flow's SPEF at tt, the DRC count is
+that of the router's final report, and the DRC and LVS results are signoff's routed check
+in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - instances of sosy_dfxmh_1
+     - 16
+   * - kit logic cells (flip-flops, gates, clock and port buffers)
+     - 78
+   * - kit tap, fill and decap cells
+     - 218
+   * - design area and utilisation after the flow
+     - 1378 um2, 60%
+   * - worst setup slack, paths captured by wclk
+     - 3.743 ns
+   * - worst hold slack, paths captured by wclk
+     - 0.983 ns
+   * - worst setup slack, paths captured by rclk
+     - 5.547 ns
+   * - worst hold slack, paths captured by rclk
+     - 1.445 ns
+   * - worst slack against the 2.0 ns bound, wclk to rclk
+     - 1.464 ns
+   * - worst slack against the 2.0 ns bound, rclk to wclk
+     - 1.478 ns
+   * - router's DRC violations
+     - 0
+   * - signoff routed check
+     - no DRC violation in KLayout or Magic, LVS 1410 devices matched
+   * - least access count (access_min_points)
+     - 2, with no pin below two
+   * - flow time, 8 cores
+     - 127 s (the flow's own stages 75 s)
+   * - flow time, pinned to 2 cores
+     - 125 s (the flow's own stages 83 s)
+
+The CORE_UTILIZATION of 45% counts the synthesised area only, and the flow's port and
+clock buffers raise the utilisation to 60%.
+
+The testbench (block/bench/tb_cdc_gray_ptr.v) runs both clocks at their SDC periods from
+seed 1 for 4000 rclk cycles, with requests that fill, drain and balance the FIFO in turn.
+In the same run it gave the counts below, on the RTL and on the routed netlist with the
+kit's functional models and verilog/sosy_dfxmh_1.v.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - count
+     - RTL
+     - routed netlist
+   * - writes, reads
+     - 2140, 2135
+     - 2140, 2135
+   * - Gray words of the write pointer that arrived
+     - 2062
+     - 2040
+   * - Gray words of the read pointer that arrived
+     - 2133
+     - 2133
+   * - cycles with wfull, with rempty
+     - 1930, 678
+     - 1922, 679
+
+Both runs take the same writes and reads, while the count of distinct write-pointer words
+that arrive and the cycles of wfull and rempty differ a little. The kit's models change a
+flip-flop's output one unit delay after its edge and the RTL at the edge, which can move a
+sample from one word to the next, but the difference was not traced further. The fault gray_bit_swap (tests/faults/gray_bit_swap.patch) swaps bits 1 and 2 of
+the write pointer where they enter their synchronisers, and ``make block-sim`` then stops
+on a word that the writer never held.
+
+4. Pin access
+=============
+
+``sorrel access`` counts, for each signal pin of each sorrel instance, the access points of
+the detailed router that lie on an li1 column and a met1 track of the block and that no
+other net's wire covers (README, section 3.3). The access fixture places sosy_dfxmh_1 twice
+in each of the orientations N, FS, FN and S between sky130_fd_sc_hd__dfxtp_1,
+sky130_fd_sc_hd__inv_1 and the tap cell, one openroad run an orientation. Its counts are
+the same in all four orientations, and are given below with the least count of each pin
+in the routed block. The first column is a fixture run on the layout of commit ce0f7c1,
+made here while the command was written, and the other two come from the run of
+section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - pin
+     - fixture, before the re-route
+     - fixture
+     - routed block, least
+   * - CLK
+     - 3
+     - 3
+     - 2
+   * - D
+     - 1
+     - 2
+     - 2
+   * - Q
+     - 6
+     - 6
+     - 5
+
+The first fixture run, on the layout of commit ce0f7c1, found one access point on D in
+every orientation, so every synchroniser input of the block was a miss. D's strip covers
+the li1 column x = 2.07 um and the met1 tracks at 0.85, 1.19 and 1.53 um. clkn ran in met1
+at y 1.21 to 1.47 um on both sides of the strip and rose over it to the feedback row (1.61
+to 1.84 um). A via's met1 at 1.53 um overlaps the rise, and a met1 wire on the 1.19 um
+track (1.12 to 1.26 um) meets clkn on both sides of the strip, and the router took no
+point at either. Widening the gap between the two sides from 0.54 um to 0.62, 0.74 and
+0.86 um left the count at one in three fixture runs of that trial.
+
+clkn now runs on the feedback row from the clock inverter to past the D pin and drops to
+its middle row only after it, and the clock buffer's input takes clkn there through a
+longer li1 stub. D then has 2 points, at 0.85 and 1.19 um, which
+test_d_of_the_flip_flop_counts_as_worked_by_hand works out from the LEF and the track
+grid. The re-route passed drc, abutment, lvs, pex, lef and original, and moved CLK to Q
+by 0.7 to 2.5 ps (doc/comparison.rst, section 4).
+
+In the routed block other nets' wires cover one point of three CLK pins and of five Q
+pins, and the least is 2. The router's own points in the routed block are exactly the fixture's placed in the two
+variants that the block uses (N and FS), which ``sorrel access`` requires before it
+counts.
+
+The fault pin_off_grid (tests/faults/pin_off_grid.patch) moves D's strip and label
+0.23 um to the left, off its li1 column. signoff's faults check runs ``sorrel access
+--fixture --check`` on the patched copy, which prints "pin D has 0 access points" in all
+four orientations and exits 1.
+
+5. Time
+=======
+
+The plan gives the block 6 minutes and the fixture under one minute on two cores. The
+times of the two runs of README section 2, ``.ci/run`` on clean clones of commit 6a551c7
+on 8 cores and pinned to two, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step
+     - 8 cores
+     - 2 cores
+   * - ``make block`` (flow and report)
+     - 129 s
+     - 127 s
+   * - ``make block-sim`` and ``make block-sim-routed``
+     - 2 s and 3 s
+     - 2 s and 2 s
+   * - ``make access-fixture``
+     - 7 s
+     - 11 s
+   * - signoff's routed check
+     - 38 s
+     - 59 s
+
+The block takes about 2 minutes on two cores, a third of the plan's 6, and no more on 8,
+because the flow runs mostly on one core for a block of this size. The fixture's four
+openroad runs take 11 s on two cores.

@@ -35,20 +35,23 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 311bb5f are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`).
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 6a551c7 are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`).
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| venv | 17 s | 18 s |
-| cdl, layout and extract | 8 s | 11 s |
-| lib | 133 s | 287 s |
-| verilog | 1 s | 1 s |
-| tau-kit | 167 s | 335 s |
-| unit | 124 s | 176 s |
-| signoff | 148 s | 411 s |
-| .ci/run, whole | 599 s | 1239 s |
+| venv | 23 s | 17 s |
+| cdl, layout and extract | 13 s | 11 s |
+| lib | 219 s | 390 s |
+| verilog | 2 s | 1 s |
+| tau-kit | 223 s | 343 s |
+| block | 129 s | 127 s |
+| block-sim and block-sim-routed | 5 s | 4 s |
+| access-fixture | 7 s | 11 s |
+| unit | 223 s | 200 s |
+| signoff | 247 s | 467 s |
+| .ci/run, whole | 1092 s | 1572 s |
 
-Extraction with wire resistance (section 3.1) raised the 2-core run from 593 s at commit 91488dc to 2209 s at commit d0143d7, and the KLU solver brought it down to 1239 s (doc/metastability.rst, section 4).
+Extraction with wire resistance (section 3.1) raised the 2-core run from 593 s at commit 91488dc to 2209 s at commit d0143d7, and the KLU solver brought it down to 1239 s (doc/metastability.rst, section 4). The CDC block, its simulations and the access fixture (section 3.3) add about 2.5 minutes on either core count, because the flow runs mostly on one core for a block of this size. The simulation steps ran up to 1.6 times slower than in the runs of commit 311bb5f (lib on 8 cores, 219 s against 133 s) with nearly the same transient counts, and two 8-core runs an hour apart, of commits 158bdfa and 6a551c7 with the same netlists, took 193 s and 219 s for lib, so the machine's speed varied between the runs.
 
 ## 3. Commands
 
@@ -65,7 +68,7 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
 | `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [--work DIR] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
 | `sorrel tau --kit REFERENCE ... [--corners tt,ss]` | measures kit references into build/tau/kit/CORNER.json |
-| `sorrel access --odb FILE \| --fixture [--work DIR] [--lef DIR] [--check]` | counts the on-grid met1 access points of every signal pin of every sorrel instance |
+| `sorrel access --odb FILE [--netlist FILE] \| --fixture [--work DIR] [--lef DIR] [--check]` | counts the on-grid met1 access points of every signal pin of every sorrel instance |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
 
@@ -96,14 +99,14 @@ Internal energy is the energy drawn from VPWR in the event, less leakage and, fo
 
 One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
-The characterisation of sosy_dfxmh_1 at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does, and wrote libraries equal to them byte for byte.
+The characterisation of sosy_dfxmh_1 at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does. Each wrote the ss library equal to the committed one byte for byte, and the tt library with one entry 0.1 ps apart (hold of D falling at the fastest slews, -16.64 against -16.74 ps), within the rebuilt check's 0.5 ps. The tt library of the 8-core run was then committed.
 
 | run | jobs | transients (tt, ss) | wall time |
 |---|---|---|---|
-| `make lib`, 8 cores | 8 | 296, 305 | 133 s |
-| `make lib`, pinned to two cores | 2 | 296, 305 | 287 s |
+| `make lib`, 8 cores | 8 | 299, 304 | 219 s |
+| `make lib`, pinned to two cores | 2 | 299, 304 | 390 s |
 
-On 8 cores the constraint job of each corner is the longest, at 127 s and 132 s.
+On 8 cores the constraint job of each corner is the longest, at 215 s and 218 s.
 
 ### 3.2 Metastability
 
@@ -126,14 +129,14 @@ Latch decay holds CLK at the level in which the latch holds. A switch first ties
 
 Clock to Q and energy put the cell and its reference in one deck on one CLK and D, each with its own supply and load. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s is that of the cell followed by a second one on the same 500 MHz clock, with data edges at 50 MHz, and each latch of the first resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd).
 
-The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, and a cell's bench 95 at tt and 92 at ss.
+The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, and a cell's bench 92 at each corner.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 167 s | 335 s |
-| `signoff run`, spec check (tau_dfxmh_1 at tt and ss) | 126 s | 357 s |
-| `signoff run`, whole | 148 s | 411 s |
-| .ci/run, whole | 599 s | 1239 s |
+| `make tau-kit`, dfxtp_1 at tt and ss | 223 s | 343 s |
+| `signoff run`, spec check (tau_dfxmh_1 at tt and ss, and the access bench) | 212 s | 407 s |
+| `signoff run`, whole | 247 s | 467 s |
+| .ci/run, whole | 1092 s | 1572 s |
 
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
@@ -143,11 +146,20 @@ The proof block, cdc_gray_ptr, passes a 4-bit Gray-coded FIFO pointer from a wri
 
 The testbench runs both clocks at their SDC periods from a fixed seed for 4000 read-clock cycles, with write and read requests in phases that fill and drain the FIFO. At each receiving edge it checks that the synchronised pointer is a whole Gray word that the sender held two to three receiving periods earlier and that it never moves backwards, and it keeps a count of writes and reads at the ports, which must stay within 0 to 8. `make block-sim` runs it on the RTL and `make block-sim-routed` on the routed netlist, with the kit's functional models and the sorrel Verilog models. Neither run turns on the models' timing checks, because the crossings violate setup by design.
 
-`sorrel access` counts, for every signal pin of every sorrel instance, the access points that the detailed router finds and that lie on an li1 column (x = 0.23 + 0.46k um) and a met1 track (y = 0.17 + 0.34k um) of the block, with no wire of another net over them on li1 or met1. A pin with fewer than the specification's least (access_min_points, 2) is printed as a miss, and the least count is printed last as min_points. The counting is done in the package, and sorrel/access_dump.py only writes the block's pins, access points, tracks and wires as JSON. That script runs under `openroad -python`, which is the tools' Python 3.13 with the standard library and odb. The router stores each placement variant's points in that variant's placed frame and does not say which variant a point belongs to, so the points of each orientation are taken from an access fixture that places every sorrel cell twice beside kit cells (dfxtp_1, inv_1 and the tap cell) in one orientation. block/access_fixture.tcl places and runs the router's pin access on four such fixtures, N, FS, FN and S, each in its own openroad run. On the routed block the command first requires the router's own points to be exactly the fixture's points placed in each variant that the block's instances take, and stops otherwise. `make access-fixture` fails on any miss, and signoff's access bench runs the command on the routed block.
+`sorrel access` counts, for every signal pin of every sorrel instance, the access points that the detailed router finds and that lie on an li1 column (x = 0.23 + 0.46k um) and a met1 track (y = 0.17 + 0.34k um) of the block, with no wire of another net over them on li1 or met1. A pin with fewer than the specification's least (access_min_points, 2) is printed as a miss, and the least count is printed last as min_points. The counting is done in the package, and sorrel/access_dump.py only writes the block's pins, access points, tracks and wires as JSON. That script runs under `openroad -python`, which is the tools' Python 3.13 with the standard library and odb. The router stores each placement variant's points in that variant's placed frame and does not say which variant a point belongs to, so the points of each orientation are taken from an access fixture that places every sorrel cell twice beside kit cells (dfxtp_1, inv_1 and the tap cell) in one orientation. block/access_fixture.tcl places and runs the router's pin access on four such fixtures, N, FS, FN and S, each in its own openroad run. On the routed block the command first requires the router's own points to be exactly the fixture's points placed in each variant that the block's instances take, and stops otherwise. The block's figures and the history of its pin access are in doc/block.rst. `make access-fixture` fails on any miss. signoff's access bench runs the command on the routed block with `--netlist`, which holds the signal ports of the cell's extracted netlist to the pins that the block gives for that cell.
 
 ## 4. Sign-off
 
 The library is judged by `signoff`, which is installed on the machine and is not part of this repository. Its configuration is signoff/sorrel.toml, which includes the locked specification in signoff/sorrel.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, one row each with its reason. `sorrel lvs CELL` runs the same layout match for one cell.
+
+signoff's faults check plants each fault below in a copy of the project and must see the named check fail. Each patch in tests/faults says in its first lines that it is a deliberate test bug.
+
+| fault | patch | caught by |
+|---|---|---|
+| d_clk_swap | D and CLK of sosy_dfxmh_1 swapped in the schematic and the layout together | logic |
+| master_loop_cut | the master's feedback data gates on ma in place of mb, schematic and layout | spec row dfxmh_1_regen |
+| pin_off_grid | D of sosy_dfxmh_1 moved 0.23 um off its li1 column in the layout | `sorrel access --fixture --check`, which prints "pin D has 0 access points" |
+| gray_bit_swap | bits 1 and 2 of the write pointer swapped where they enter their synchronisers | `make block-sim`, which prints "FAIL: rq2_wptr" |
 
 ## 5. Tools
 
@@ -178,7 +190,7 @@ The repository is laid out as a cell library, with one folder for each cell and 
 | sorrel/ | the Python package behind the `sorrel` command |
 | block/ | RTL, bench, ORFS configuration and SDC of the CDC block |
 | signoff/ | signoff configuration, locked limits and the pending list |
-| doc/ | datasheets and the design review table |
+| doc/ | the design review table, the comparison and metastability pages, and the block report |
 | tests/ | unit tests, tests/cases, tests/fixtures and tests/faults |
 | Makefile, pyproject.toml, README.md, .ci/run | build, package, this file, CI |
 
