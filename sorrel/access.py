@@ -423,6 +423,7 @@ def checked(result, what):
 def dump(odb, target, cells, timeout=TIMEOUT):
     if not Path(odb).is_file():
         raise SorrelError(f"missing {odb}")
+    Path(target).unlink(missing_ok=True)
     command = [openroad(), "-no_init", "-python", "-exit", str(DUMP_SCRIPT), str(odb), str(target), *cells]
     checked(tools.run(command, "openroad -python", timeout), f"access dump of {odb}")
     if not Path(target).is_file():
@@ -436,6 +437,8 @@ def build_fixture(cells, work, lef_folder, orient, timeout=TIMEOUT):
     folder = platform()
     netlist, placement, (width, height) = fixture(cells, lef_folder, orient)
     work.mkdir(parents=True, exist_ok=True)
+    odb = work / "fixture.odb"
+    odb.unlink(missing_ok=True)
     paths.write_file(work / "fixture.v", netlist)
     paths.write_file(work / "placement.txt", placement)
     lefs = [folder / "lef" / "sky130_fd_sc_hd.tlef", folder / "lef" / "sky130_fd_sc_hd_merged.lef"]
@@ -447,7 +450,6 @@ def build_fixture(cells, work, lef_folder, orient, timeout=TIMEOUT):
     result = checked(tools.run(command, "openroad (access fixture)", timeout, cwd=work, env=env),
                      f"access fixture in {orient}")
     (work / "fixture.out").write_text(result.stdout + result.stderr)
-    odb = work / "fixture.odb"
     if not odb.is_file():
         raise SorrelError(f"the access fixture in {orient} wrote no {odb}")
     return dump(odb, work / "access.json", cells, timeout)

@@ -368,3 +368,13 @@ def test_command_refuses_a_missing_block(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(access, "fixture_runs", lambda cells, work, lef: ([], {}))
     err = fails_in_one_line(capsys, ["access", "--odb", str(tmp_path / "none.odb"), "--work", str(tmp_path)])
     assert "missing" in err and "none.odb" in err
+
+
+def test_a_dump_that_openroad_does_not_write_fails_even_with_an_old_one(tmp_path, monkeypatch):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    target = tmp_path / "block.json"
+    target.write_text(json.dumps(made_up()))
+    monkeypatch.setattr(access, "openroad", lambda: "true")
+    with pytest.raises(SorrelError, match="wrote no"):
+        access.dump(odb, target, [CELL])
