@@ -3,7 +3,6 @@
 # ======================================================================
 import json
 import os
-import re
 import shutil
 import sys
 import time
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from sorrel import paths, subckt, tools
+from sorrel import lef, paths, subckt, tools
 from sorrel.errors import SorrelError, clip
 
 DUMP_SCRIPT = Path(__file__).resolve().parent / "access_dump.py"
@@ -311,26 +310,12 @@ def report(counts, minimum):
 def lef_pins(cell, folder):
     """Signal pins of a cell's LEF with their directions, and its width
     in sites."""
-    path = Path(folder) / f"{cell}.lef"
-    text = paths.read_text(path, "LEF")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if not size:
-        raise SorrelError(f"{paths.shown(path)} has no SIZE line")
-    sites = float(size.group(1)) / SITE_UM
+    path = lef.cell_path(cell, folder)
+    width, _ = lef.size(path)
+    sites = width / SITE_UM
     if abs(sites - round(sites)) > 1e-6:
-        raise SorrelError(f"{paths.shown(path)}: width {size.group(1)} um is not whole sites")
-    pins = []
-    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
-        use = re.search(r"^\s*USE\s+(\S+)\s*;", body, re.MULTILINE)
-        if use and use.group(1) in ("POWER", "GROUND"):
-            continue
-        direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", body, re.MULTILINE)
-        if not direction:
-            raise SorrelError(f"{paths.shown(path)}: pin {name} has no DIRECTION")
-        pins.append((name, direction.group(1)))
-    if not pins:
-        raise SorrelError(f"{paths.shown(path)} has no signal pin")
-    return pins, round(sites)
+        raise SorrelError(f"{paths.shown(path)}: width {width:g} um is not whole sites")
+    return lef.signal_pins(path), round(sites)
 
 
 def fixture(cells, folder, orient):

@@ -3,14 +3,13 @@
 # ======================================================================
 import json
 import math
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from sorrel import corners as corner_table
-from sorrel import liberty, measure, paths, spice, subckt, tools
+from sorrel import lef, liberty, measure, paths, spice, subckt, tools
 from sorrel.errors import SorrelError
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -521,15 +520,8 @@ def run_job(job, build, netlists, guesses, timeout):
 # ----------------------------------------------------------------------
 
 def area(cell):
-    path = paths.ROOT / "lef" / f"{cell}.lef"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise SorrelError(f"missing {path}, which gives the cell's area") from None
-    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if not found:
-        raise SorrelError(f"{path} has no SIZE line")
-    return float(found.group(1)) * float(found.group(2))
+    width, height = lef.size(lef.cell_path(cell))
+    return width * height
 
 
 def when(clock, data, q):
