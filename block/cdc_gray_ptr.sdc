@@ -15,7 +15,7 @@ create_clock -name rclk -period 7.3 [get_ports rclk]
 set_input_delay  1.00 -clock wclk [get_ports {wrst_n winc}]
 set_output_delay 1.00 -clock wclk [get_ports {wfull waddr[*] wq2_rptr[*]}]
 set_input_delay  1.46 -clock rclk [get_ports {rrst_n rinc}]
-set_output_delay 1.46 -clock rclk [get_ports {rempty raddr[*] rq2_wptr[*]}]
+set_output_delay 1.46 -clock rclk [get_ports {rempty raddr[*] rq2_wptr[*] rq2_wfull}]
 
 set_load 0.005 [all_outputs]
 

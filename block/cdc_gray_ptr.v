@@ -6,9 +6,9 @@
 `default_nettype none
 
 // ----------------------------------------------------------------------
-// Two-stage synchroniser
+// Two hardened flip-flops in series
 // ----------------------------------------------------------------------
-module sync2 (
+module flop_sync2 (
     input  wire clk,
     input  wire d,
     output wire q
@@ -36,7 +36,8 @@ module cdc_gray_ptr (
     input  wire       rinc,
     output reg        rempty,
     output wire [2:0] raddr,
-    output wire [3:0] rq2_wptr
+    output wire [3:0] rq2_wptr,
+    output wire       rq2_wfull
 );
 
     reg  [3:0] wbin;
@@ -86,16 +87,19 @@ module cdc_gray_ptr (
     // clock period, which the max-delay bound in the SDC keeps.
 
     // write pointer into rclk
-    sync2 wptr_sync0 (.clk(rclk), .d(wptr[0]), .q(rq2_wptr[0]));
-    sync2 wptr_sync1 (.clk(rclk), .d(wptr[1]), .q(rq2_wptr[1]));
-    sync2 wptr_sync2 (.clk(rclk), .d(wptr[2]), .q(rq2_wptr[2]));
-    sync2 wptr_sync3 (.clk(rclk), .d(wptr[3]), .q(rq2_wptr[3]));
+    sosy_sync2_1 wptr_sync0 (.CLK(rclk), .D(wptr[0]), .Q(rq2_wptr[0]));
+    sosy_sync2_1 wptr_sync1 (.CLK(rclk), .D(wptr[1]), .Q(rq2_wptr[1]));
+    sosy_sync2_1 wptr_sync2 (.CLK(rclk), .D(wptr[2]), .Q(rq2_wptr[2]));
+    sosy_sync2_1 wptr_sync3 (.CLK(rclk), .D(wptr[3]), .Q(rq2_wptr[3]));
 
     // read pointer into wclk
-    sync2 rptr_sync0 (.clk(wclk), .d(rptr[0]), .q(wq2_rptr[0]));
-    sync2 rptr_sync1 (.clk(wclk), .d(rptr[1]), .q(wq2_rptr[1]));
-    sync2 rptr_sync2 (.clk(wclk), .d(rptr[2]), .q(wq2_rptr[2]));
-    sync2 rptr_sync3 (.clk(wclk), .d(rptr[3]), .q(wq2_rptr[3]));
+    sosy_sync2_1 rptr_sync0 (.CLK(wclk), .D(rptr[0]), .Q(wq2_rptr[0]));
+    sosy_sync2_1 rptr_sync1 (.CLK(wclk), .D(rptr[1]), .Q(wq2_rptr[1]));
+    sosy_sync2_1 rptr_sync2 (.CLK(wclk), .D(rptr[2]), .Q(wq2_rptr[2]));
+    sosy_sync2_1 rptr_sync3 (.CLK(wclk), .D(rptr[3]), .Q(wq2_rptr[3]));
+
+    // full flag into rclk, for status on the read side
+    flop_sync2 wfull_sync (.clk(rclk), .d(wfull), .q(rq2_wfull));
 
 endmodule
 

@@ -19,7 +19,7 @@ export SDC_FILE        = block/cdc_gray_ptr.sdc
 # The GDS is the one that Magic writes from each cell's generator. The
 # cells are instantiated by name, and DONT_USE keeps synthesis from
 # mapping ordinary flip-flops onto them.
-SORREL_CELLS          = sosy_dfxmh_1
+SORREL_CELLS          = sosy_dfxmh_1 sosy_sync2_1
 export ADDITIONAL_LEFS = $(foreach cell,$(SORREL_CELLS),lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(foreach cell,$(SORREL_CELLS),lib/tt/$(cell).lib)
 export ADDITIONAL_GDS  = $(foreach cell,$(SORREL_CELLS),build/gds/$(cell).gds)

@@ -6,7 +6,7 @@
 BLOCK_SIM_DIR := build/block/sim
 BLOCK_RTL     := block/cdc_gray_ptr.v
 BLOCK_BENCH   := block/bench/tb_cdc_gray_ptr.v
-BLOCK_MODELS  := verilog/sosy_dfxmh_1.v
+BLOCK_MODELS  := verilog/sosy_dfxmh_1.v verilog/sosy_sync2_1.v
 BLOCK_SEED    ?= 1
 NETLIST       ?= build/block/results/sky130hd/cdc_gray_ptr/base/6_final.v
 

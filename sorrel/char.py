@@ -1,8 +1,10 @@
 # ======================================================================
 # char.py  cell characterisation into Liberty by ngspice
 # ======================================================================
+import itertools
 import json
 import math
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -32,26 +34,72 @@ WIDE = {"setup": (-1.5 * NS, 2.5 * NS), "hold": (-1.5 * NS, 2.5 * NS), "pulse": 
 
 @dataclass(frozen=True)
 class Stages:
-    """Nets of a flip-flop that the benches preset and judge: the first
-    stage's output, and the true and complement node of each latch."""
+    """Nets of a flip-flop or synchroniser that the benches preset and
+    judge: the first stage's output, and the true and complement node of
+    each stage's master and slave latch."""
     first: str
-    master: tuple
-    slave: tuple
+    pairs: tuple
+    first_inverted: bool = False
+
+    @property
+    def count(self):
+        return len(self.pairs)
 
     @property
     def latches(self):
-        return {"master": self.master, "slave": self.slave}
+        """Latch nets by name: master and slave of a flip-flop, master1,
+        slave1, master2 and so on in a synchroniser."""
+        names = {}
+        for number, (master, slave) in enumerate(self.pairs, 1):
+            tag = "" if self.count == 1 else str(number)
+            names[f"master{tag}"] = master
+            names[f"slave{tag}"] = slave
+        return names
+
+    @property
+    def master(self):
+        return self.pairs[0][0]
+
+    @property
+    def slave(self):
+        return self.pairs[0][1]
+
+    def first_level(self, stored):
+        """Level of the first stage's output net while stage 1 stores a value."""
+        return 1 - stored if self.first_inverted else stored
+
+
+LATCH_NAME = re.compile(r"(master|slave)(\d*)")
+
+
+def latch_kind(name):
+    found = LATCH_NAME.fullmatch(name)
+    if found is None:
+        raise SorrelError(f"{name} is not a latch name")
+    return found.group(1)
+
+
+def latch_stage(name):
+    found = LATCH_NAME.fullmatch(name)
+    if found is None:
+        raise SorrelError(f"{name} is not a latch name")
+    return int(found.group(2) or 1)
 
 
 # the true node of a latch is high while it stores a 1
 CELL_NETS = {
-    "sosy_dfxmh_1": Stages(first="q", master=("xdut.mb", "xdut.ma"), slave=("xdut.sa", "xdut.sb")),
+    "sosy_dfxmh_1": Stages(first="q", pairs=((("xdut.mb", "xdut.ma"), ("xdut.sa", "xdut.sb")),)),
+    "sosy_sync2_1": Stages(first="xdut.sb1", first_inverted=True,
+                           pairs=((("xdut.mb1", "xdut.ma1"), ("xdut.sa1", "xdut.sb1")),
+                                  (("xdut.mb2", "xdut.ma2"), ("xdut.sa2", "xdut.sb2")))),
 }
 
 GROUPS = ["delay", "constraint", "pulse", "static", "energy"]
 
-# transients of each group at one corner, for planning jobs
+# transients of each group at one corner, for planning jobs; a chained
+# cell's transient costs about 1.75 times one flip-flop's a stage more
 COST = {"delay": 49, "constraint": 180, "pulse": 30, "static": 12, "energy": 28}
+STAGE_COST = 0.75
 
 
 def ramp(slew_ns):
@@ -91,7 +139,7 @@ def deck(cell, corner, netlist):
         f".lib \"{paths.kit_file(MODELS)}\" {corner.process}",
         f".include \"{Path(netlist).resolve()}\"",
         f".temp {corner.temp!r}",
-        f".param vdd={corner.vdd!r} master=0 slave=0",
+        f".param vdd={corner.vdd!r} " + " ".join(f"{name}=0" for name in stages.latches),
         OPTIONS,
         "VPWR vpwr 0 {vdd}",
         "VCLK clk 0 pwl(0 0 1 0)",
@@ -129,11 +177,29 @@ class Bench:
         vectors = ["v(clk)", "v(d)", "v(q)", "i(vpwr)", "i(vclk)", "i(vd)"] + list(extra)
         return self.session.tran(STEP, stop, vectors)
 
-    def op(self, clock, data, master, slave):
-        self.session.command(f"alterparam master={master}", f"alterparam slave={slave}", "reset",
-                             f"alter @vclk[pwl] = {spice.pwl([(0, clock), (1, clock)])}",
+    def preset(self, states):
+        """Stored value of each latch, as the .nodeset of the next
+        operating point and transient takes it."""
+        self.session.command(*(f"alterparam {name}={states[name]}" for name in self.stages.latches), "reset")
+
+    def op(self, clock, data, states):
+        self.preset(states)
+        self.session.command(f"alter @vclk[pwl] = {spice.pwl([(0, clock), (1, clock)])}",
                              f"alter @vd[pwl] = {spice.pwl([(0, data), (1, data)])}")
         return self.session.op(["v(q)", "i(vpwr)", f"v({self.stages.master[0]})", f"v({self.stages.slave[0]})"])
+
+
+def stage_states(stages, clock, data, stored):
+    """Latch values of a cell at rest: each stage holds its stored value
+    while CLK is high; while CLK is low each master follows its input,
+    D or the stage before."""
+    states = {}
+    for number, value in enumerate(stored, 1):
+        tag = "" if stages.count == 1 else str(number)
+        feed = data if number == 1 else stored[number - 2]
+        states[f"master{tag}"] = value if clock else feed
+        states[f"slave{tag}"] = value
+    return states
 
 
 def levels(vdd, start, edges):
@@ -186,7 +252,13 @@ def delay_point(bench, slew_ns, load_pf):
     # CLK edges: preset Q low, then Q rises, then Q falls
     edges = [start + k * h for k in range(6)]
     clock = levels(vdd, 0, [(edge, r) for edge in edges[:5]])
-    data = levels(vdd, 0, [(start + 1.5 * h, rd), (start + 3.5 * h, rd)])
+    if bench.stages.count == 1:
+        data = levels(vdd, 0, [(start + 1.5 * h, rd), (start + 3.5 * h, rd)])
+    else:
+        # every stage starts low, and stage 1 takes a 1 at the first edge
+        # and a 0 at the second, so Q rises and falls on the same edges
+        bench.preset({name: 0 for name in bench.stages.latches})
+        data = levels(vdd, 1, [(start + 1.5 * h, rd)])
     waves = bench.run(clock, data, load_pf * PF, edges[5])
 
     results = {}
@@ -279,16 +351,18 @@ def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset):
         data = levels(vdd, 1 - captured, [(preset_end, rd), (clock_middle + offset - rd / 2, rd)])
 
     stop = max(clock_middle, clock_middle + offset) + rd + 2.0 * NS
-    waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop)
     first = f"v({stages.first})"
+    extra = [] if stages.first == "q" else [first]
+    waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=extra)
+    level = stages.first_level(captured)
     before = measure.value_at(waves.time, waves[first], edge)
-    if abs(before - (1 - captured) * vdd) > SETTLED * vdd:
+    if abs(before - (1 - level) * vdd) > SETTLED * vdd:
         raise SorrelError(f"{kind} bench: the preset state did not hold at {edge / NS:.3f} ns")
     after = measure.value_at(waves.time, waves[first], stop)
-    if abs(after - captured * vdd) > SETTLED * vdd:
+    if abs(after - level * vdd) > SETTLED * vdd:
         return None
     clock_time = measure.crossing(waves.time, waves["v(clk)"], 0.5 * vdd, True, edge, "CLK")
-    output = measure.crossing(waves.time, waves[first], 0.5 * vdd, captured == 1, edge, stages.first)
+    output = measure.crossing(waves.time, waves[first], 0.5 * vdd, level == 1, edge, stages.first)
     return output - clock_time
 
 
@@ -332,6 +406,8 @@ def guess_at(guesses, key, i, j=None):
 def pulse_holds(bench, high, slew_ns, width, value):
     """A CLK pulse of the given 50% width (high or low) that must move a
     stored 1 - value to value, after which Q and every latch hold it."""
+    if bench.stages.count > 1:
+        return chain_pulse_holds(bench, high, slew_ns, width, value)
     vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
     stages = bench.stages
     first_edge = 0.2 * NS
@@ -354,6 +430,63 @@ def pulse_holds(bench, high, slew_ns, width, value):
     settled(waves, "q", pulse, 1 - value, vdd, "pulse bench preset")
     return all(abs(measure.value_at(waves.time, waves[f"v({net})"], stop) - value * vdd) <= SETTLED * vdd
                for net in nets)
+
+
+def pulse_presets(count, value):
+    """Values stored by stages 1 to count before a pulse: alternating,
+    stage 1 holding 1 - value, so that the pulse must flip every latch
+    that it opens."""
+    return [(1 - value) if number % 2 else value for number in range(1, count + 1)]
+
+
+def pulse_expected(count, high, value):
+    """Latch values after a pulse that moves D = value into stage 1 and
+    each stage's value on by one: (masters, slaves), stage by stage. A
+    high pulse ends with CLK low, so each later master then follows the
+    slave before it."""
+    before = [value] + pulse_presets(count, value)
+    slaves = before[:count]
+    masters = [value] + (slaves[:-1] if high else before[1:count])
+    return masters, slaves
+
+
+def chain_pulse_holds(bench, high, slew_ns, width, value):
+    """pulse_holds for a synchroniser. The stages are preset by the
+    operating point, so that one pulse must flip the slaves (high pulse)
+    or masters (low pulse) of every stage, and each latch is judged on
+    the value that it must end with."""
+    vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
+    stages = bench.stages
+    count = stages.count
+    presets = pulse_presets(count, value)
+    clock_level = 0 if high else 1
+
+    # CLK low: each master follows the stage before; CLK high: it holds
+    states = {}
+    for number, stored in enumerate(presets, 1):
+        feed = (1 - value) if number == 1 else presets[number - 2]
+        states[f"master{number}"] = feed if high else stored
+        states[f"slave{number}"] = stored
+    bench.preset(states)
+
+    settle = 1.0 * NS + r
+    data_edge = 0.2 * NS + 0.5 * NS
+    pulse = data_edge + rd + settle
+    clock = levels(vdd, clock_level, [(pulse, r), (pulse + width, r)])
+    data = levels(vdd, 1 - value, [(data_edge, rd)])
+    stop = pulse + width + r + settle
+    nets = [pair[0] for pair in stages.latches.values()]
+    waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=[f"v({net})" for net in nets])
+    settled(waves, "q", pulse, presets[-1], vdd, "pulse bench preset")
+
+    masters, slaves = pulse_expected(count, high, value)
+    expected = {"q": slaves[-1]}
+    for number in range(count):
+        master, slave = stages.pairs[number]
+        expected[master[0]] = masters[number]
+        expected[slave[0]] = slaves[number]
+    return all(abs(measure.value_at(waves.time, waves[f"v({net})"], stop) - level * vdd) <= SETTLED * vdd
+               for net, level in expected.items())
 
 
 def least_width(bench, high, slew_ns, value, guess):
@@ -383,16 +516,19 @@ def pulse_group(bench, guesses):
 
 def static_group(bench, guesses):
     vdd = bench.vdd
+    count = bench.stages.count
     leakage = []
     for clock in (0, 1):
         for data in (0, 1):
-            for stored in (0, 1):
-                master = stored if clock else data
-                point = bench.op(clock * vdd, data * vdd, master, stored)
-                if abs(point["v(q)"] - stored * vdd) > SETTLED * vdd:
-                    raise SorrelError(f"leakage at CLK={clock} D={data}: Q did not hold {stored}")
-                leakage.append({"clock": clock, "data": data, "q": stored,
-                                "power": -vdd * point["i(vpwr)"] / 1e-9})
+            for stored in itertools.product((0, 1), repeat=count):
+                point = bench.op(clock * vdd, data * vdd, stage_states(bench.stages, clock, data, stored))
+                q = stored[-1]
+                if abs(point["v(q)"] - q * vdd) > SETTLED * vdd:
+                    raise SorrelError(f"leakage at CLK={clock} D={data}: Q did not hold {q}")
+                state = {"clock": clock, "data": data, "q": q, "power": -vdd * point["i(vpwr)"] / 1e-9}
+                if count > 1:
+                    state["stages"] = list(stored)
+                leakage.append(state)
     # pin capacitance by the charge that a D or CLK edge draws from its driver
     r = ramp(DATA_SLEW)
     settle = 2.0 * NS
@@ -425,6 +561,8 @@ def energy_group(bench, guesses):
 
         # CLK edges with D steady and Q equal to D
         for state in (0, 1):
+            if bench.stages.count > 1:
+                bench.preset({name: state for name in bench.stages.latches})
             clock = levels(vdd, 0, [(start + k * h, r) for k in range(5)])
             data = levels(vdd, state, [])
             waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, start + 5 * h)
@@ -436,6 +574,8 @@ def energy_group(bench, guesses):
 
         # D edges at each CLK level with Q steady low
         for level in (0, 1):
+            if bench.stages.count > 1:
+                bench.preset({name: 0 for name in bench.stages.latches})
             preset = [(start, rd)] if level else [(start, rd), (start + rd + h, rd)]
             clock = levels(vdd, 0, preset)
             ready = preset[-1][0] + rd + h
@@ -446,6 +586,22 @@ def energy_group(bench, guesses):
             for key, begin in (("rise", ready), ("fall", ready + r + h)):
                 value = supply_energy(bench, waves, begin, begin + r + h) / PJ
                 tables.setdefault(f"data_{level}_{key}", [None] * len(liberty.SLEWS))[i] = value
+
+        # a synchroniser's first stage taking D while Q holds: stage 1
+        # changes on the rising edge, stage 2's master on the falling one
+        if bench.stages.count > 1:
+            for value in (0, 1):
+                bench.preset({name: 1 - value for name in bench.stages.latches})
+                clock = levels(vdd, 0, [(start, r), (start + h, r)])
+                stop = start + 2 * h
+                waves = bench.run(clock, levels(vdd, value, []), CONSTRAINT_LOAD * PF, stop,
+                                  extra=[f"v({bench.stages.first})"])
+                what = f"first-stage energy, D={value}"
+                settled(waves, "q", stop, 1 - value, vdd, what)
+                settled(waves, bench.stages.first, stop, bench.stages.first_level(value), vdd, what)
+                for key, begin in (("rise", start), ("fall", start + h)):
+                    energy = supply_energy(bench, waves, begin, begin + h) / PJ
+                    tables.setdefault(f"first_{value}_{key}", [None] * len(liberty.SLEWS))[i] = energy
     return tables
 
 
@@ -465,7 +621,8 @@ class Job:
 
     @property
     def cost(self):
-        return sum(COST[group] for group in self.groups)
+        scale = 1 + STAGE_COST * (CELL_NETS[self.cell].count - 1) if self.cell in CELL_NETS else 1
+        return scale * sum(COST[group] for group in self.groups)
 
     @property
     def name(self):
@@ -553,23 +710,42 @@ def input_pin(name, capacitance, clock):
     return pin
 
 
+def state_variables(count):
+    """ff variables of each stage, the last one being Q's."""
+    return [f"IQ{number}" for number in range(1, count)] + ["IQ"]
+
+
+def leakage_states(leakage):
+    """Leakage by the pins that a when condition can name. A synchroniser's
+    earlier stages are not pins, so their states are averaged."""
+    grouped = {}
+    for state in leakage:
+        grouped.setdefault((state["clock"], state["data"], state["q"]), []).append(state["power"])
+    return [(key, sum(values) / len(values)) for key, values in grouped.items()]
+
+
 def cell_group(cell, results):
-    """The Liberty cell group of a rising-edge D flip-flop from the
-    results of its arc groups."""
+    """The Liberty cell group of a rising-edge D flip-flop or synchroniser
+    from the results of its arc groups."""
     delay, constraint, pulse = results["delay"], results["constraint"], results["pulse"]
     static, energy = results["static"], results["energy"]
     group = liberty.Group("cell", cell)
     group.simple("area", area(cell))
     leakage = static["leakage"]
     group.simple("cell_leakage_power", sum(state["power"] for state in leakage) / len(leakage))
-    for state in leakage:
+    for (clock, data, q), power in leakage_states(leakage):
         item = group.add(liberty.Group("leakage_power"))
-        item.simple("value", state["power"])
-        item.simple("when", when(state["clock"], state["data"], state["q"]))
+        item.simple("value", power)
+        item.simple("when", when(clock, data, q))
 
-    state = group.add(liberty.Group("ff", ("IQ", "IQ_N")))
-    state.simple("clocked_on", "CLK")
-    state.simple("next_state", "D")
+    # one ff group a stage, so that the views carry the cell's latency
+    variables = state_variables(CELL_NETS[cell].count)
+    source = "D"
+    for variable in variables:
+        state = group.add(liberty.Group("ff", (variable, f"{variable}_N")))
+        state.simple("clocked_on", "CLK")
+        state.simple("next_state", source)
+        source = variable
 
     for name, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         supply = group.add(liberty.Group("pg_pin", name))
@@ -581,6 +757,11 @@ def cell_group(cell, results):
     for level, condition in ((0, "!D&!Q"), (1, "D&Q")):
         clock.add(power_group(condition, None, "power_inputs_1", liberty.SLEWS, None,
                               energy[f"clock_{level}_rise"], energy[f"clock_{level}_fall"]))
+    # a synchroniser's first stage changing while Q holds
+    for level, condition in ((0, "!D&Q"), (1, "D&!Q")):
+        if f"first_{level}_rise" in energy:
+            clock.add(power_group(condition, None, "power_inputs_1", liberty.SLEWS, None,
+                                  energy[f"first_{level}_rise"], energy[f"first_{level}_fall"]))
     timing = clock.add(liberty.Group("timing"))
     timing.simple("related_pin", "CLK")
     timing.simple("timing_type", "min_pulse_width")
@@ -603,7 +784,7 @@ def cell_group(cell, results):
     # Q
     output = group.add(liberty.Group("pin", "Q"))
     output.simple("direction", "output")
-    output.simple("function", "IQ")
+    output.simple("function", variables[-1])
     output.simple("max_capacitance", liberty.LOADS[-1])
     output.simple("max_transition", max(max(row) for key in ("rise_transition", "fall_transition") for row in delay[key]))
     output.simple("related_ground_pin", "VGND")

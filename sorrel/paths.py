@@ -8,7 +8,7 @@ from sorrel.errors import SorrelError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CELLS = ["sosy_dfxmh_1"]
+CELLS = ["sosy_dfxmh_1", "sosy_sync2_1"]
 
 
 def pdk_root():

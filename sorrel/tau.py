@@ -16,13 +16,14 @@ from sorrel.errors import SorrelError
 NS, PS, FF = 1e-9, 1e-12, 1e-15
 
 # kit reference of each cell and how many of it the cell stands for
-REFERENCES = {"sosy_dfxmh_1": ("sky130_fd_sc_hd__dfxtp_1", 1)}
+REFERENCES = {"sosy_dfxmh_1": ("sky130_fd_sc_hd__dfxtp_1", 1),
+              "sosy_sync2_1": ("sky130_fd_sc_hd__dfxtp_1", 2)}
 
 # latch nodes (true, complement) of the kit references, read from their
 # extracted netlists: the true node is high while the latch stores a 1
 KIT_NETS = {
-    "sky130_fd_sc_hd__dfxtp_1": char.Stages(first=None, master=("xdut.a_634_159", "xdut.a_466_413"),
-                                            slave=("xdut.a_891_413", "xdut.a_1059_315")),
+    "sky130_fd_sc_hd__dfxtp_1": char.Stages(first=None, pairs=((("xdut.a_634_159", "xdut.a_466_413"),
+                                                                 ("xdut.a_891_413", "xdut.a_1059_315")),)),
 }
 
 # CLK level at which each latch holds
@@ -155,6 +156,19 @@ def worst_ratio(ours, reference, what):
     return max(ours[key] / reference[key] for key in ours)
 
 
+def mtbf_latches(latches):
+    """Latches whose holding phases count toward MTBF: those of every
+    stage but the last, which samples. A flip-flop counts its own stage,
+    since the flip-flop after it samples."""
+    stages = max(char.latch_stage(name) for name in latches)
+    return [name for name in latches if char.latch_stage(name) <= max(1, stages - 1)]
+
+
+def first_master(latches):
+    """The first stage's master, where the bisection runs."""
+    return next(name for name in latches if char.latch_kind(name) == "master" and char.latch_stage(name) == 1)
+
+
 def mtbf(clock_hz, data_hz, window_s, latch_taus):
     """MTBF in seconds of a flip-flop followed by another on the same
     clock, each latch of the first resolving for its half period:
@@ -266,6 +280,13 @@ def model_set(corner, header):
     return f"{header} ({len(includes)} files, no section of {char.MODELS})"
 
 
+def stage_count(cell):
+    stages = char.CELL_NETS.get(cell) or KIT_NETS.get(cell)
+    if stages is None:
+        raise SorrelError(f"no latch nets are known for {cell}")
+    return stages.count
+
+
 def latch_nets(cell):
     stages = char.CELL_NETS.get(cell) or KIT_NETS.get(cell)
     if stages is None:
@@ -353,7 +374,7 @@ class Bisection:
         preset = [(0.2 * NS, self.ramp), (0.7 * NS, self.ramp)]
         self.clock = char.levels(vdd, 0, preset + [(self.edge, self.ramp)])
         self.stop = self.edge + RESOLVE_SPAN[bench.corner.name]
-        self.true, self.complement = bench.nets["master"]
+        self.true, self.complement = bench.nets[first_master(bench.nets)]
         old = 0 if rising else 1
         params = []
         for latch in bench.nets:
@@ -464,7 +485,7 @@ def decay_latch(bench, latch, netlist, cell, start="balance"):
         raise SorrelError(f"decay start {start} is neither balance nor tied")
     session, vdd = bench.session, bench.vdd
     true, complement = bench.nets[latch]
-    clock = HOLDING[latch]
+    clock = HOLDING[char.latch_kind(latch)]
 
     # every latch preset to D = 0, then the held one balanced by a tie
     params = []
@@ -636,20 +657,21 @@ def hand_check(bench, latch, netlist, cell):
 # ----------------------------------------------------------------------
 
 def pair_deck(cell, reference, corner, netlists, header):
-    """The cell and its reference on one CLK and D, each with its own
-    supply and load."""
+    """The cell and its reference on one CLK, each with its own D, supply
+    and load, since a synchroniser's Q follows D later than the
+    reference's."""
     lines = [f"* sorrel tau {cell} beside {reference} {corner.name}", *models(corner, header)]
     for path in dict.fromkeys(netlists.values()):
         lines.append(f".include \"{Path(path).resolve()}\"")
-    lines += [f".param supply={corner.vdd!r}", char.OPTIONS,
-              "VCLK clk 0 pwl(0 0 1 0)", "VD d 0 pwl(0 0 1 0)"]
+    lines += [f".param supply={corner.vdd!r}", char.OPTIONS, "VCLK clk 0 pwl(0 0 1 0)"]
     for tag, name in (("dut", cell), ("ref", reference)):
         ports = char.subckt_ports(netlists[name], name)
-        nodes = {"CLK": "clk", "D": "d", "Q": f"q_{tag}", "VGND": "0", "VNB": "0",
+        nodes = {"CLK": "clk", "D": f"d_{tag}", "Q": f"q_{tag}", "VGND": "0", "VNB": "0",
                  "VPB": f"vpwr_{tag}", "VPWR": f"vpwr_{tag}"}
         if sorted(ports) != sorted(nodes):
             raise SorrelError(f"{name} has ports {' '.join(ports)}, the bench drives {' '.join(nodes)}")
-        lines += [f"VPWR_{tag} vpwr_{tag} 0 {{supply}}",
+        lines += [f"VD_{tag} d_{tag} 0 pwl(0 0 1 0)",
+                  f"VPWR_{tag} vpwr_{tag} 0 {{supply}}",
                   f"X{tag} {' '.join(nodes[port] for port in ports)} {name}",
                   f"CLOAD_{tag} q_{tag} 0 1e-15"]
     lines.append(".end")
@@ -697,25 +719,31 @@ def outcome(check, *arguments):
 
 
 def pair_run(session, clock, data, loads, stop):
-    session.command(f"alter @vclk[pwl] = {spice.pwl(clock)}", f"alter @vd[pwl] = {spice.pwl(data)}",
+    """data holds the D waveform of the cell and of the reference."""
+    session.command(f"alter @vclk[pwl] = {spice.pwl(clock)}", f"alter @vd_dut[pwl] = {spice.pwl(data[0])}",
+                    f"alter @vd_ref[pwl] = {spice.pwl(data[1])}",
                     f"alter cload_dut = {spice.number(loads[0])}", f"alter cload_ref = {spice.number(loads[1])}")
     vectors = ["v(clk)", "v(q_dut)", "v(q_ref)", "i(vpwr_dut)", "i(vpwr_ref)"]
     return session.tran(char.STEP, stop, vectors)
 
 
-def clock_to_q(session, vdd, load, corner):
+def clock_to_q(session, vdd, load, corner, latency=(1, 1)):
     """Q rise and Q fall delay of both cells at one load, CLK at SLEW and
-    D settled long before each edge."""
+    D settled long before each edge. latency gives the rising edges from
+    D to Q of the cell and the reference; the later one sets the edges
+    that are timed, and each cell's D moves that many edges before."""
     r = char.ramp(SLEW)
     half = char.half_period(SLEW, load * 1e12, corner)
     start = 0.2 * NS
-    edges = [start + k * half for k in range(6)]
-    clock = char.levels(vdd, 0, [(edge, r) for edge in edges[:5]])
-    data = char.levels(vdd, 0, [(start + 1.5 * half, r), (start + 3.5 * half, r)])
-    waves = pair_run(session, clock, data, (load, load), edges[5])
+    most = max(latency)
+    edges = [start + k * half for k in range(2 * most + 4)]
+    clock = char.levels(vdd, 0, [(edge, r) for edge in edges[:-1]])
+    data = [char.levels(vdd, 0, [(start + (2 * (most - count) + 1.5) * half, r),
+                                 (start + (2 * (most - count) + 3.5) * half, r)]) for count in latency]
+    waves = pair_run(session, clock, data, (load, load), edges[-1])
     delays = {}
     for tag in ("dut", "ref"):
-        for rising, edge in ((True, 2), (False, 4)):
+        for rising, edge in ((True, 2 * most), (False, 2 * most + 2)):
             what = f"clock to Q of {tag} at {load / FF:.3g} fF, Q {'rise' if rising else 'fall'}"
             outcome(char.settled, waves, f"q_{tag}", edges[edge], 0 if rising else 1, vdd, what)
             outcome(char.settled, waves, f"q_{tag}", edges[edge + 1], 1 if rising else 0, vdd, what)
@@ -737,7 +765,8 @@ def cycle_energy(session, vdd, state):
         edges += [(start + k * CLOCK_PERIOD, r), (start + (k + 0.5) * CLOCK_PERIOD, r)]
     clock = char.levels(vdd, 0, edges)
     stop = start + cycles * CLOCK_PERIOD
-    waves = pair_run(session, clock, char.levels(vdd, state, []), (ENERGY_LOAD, ENERGY_LOAD), stop)
+    steady = char.levels(vdd, state, [])
+    waves = pair_run(session, clock, (steady, steady), (ENERGY_LOAD, ENERGY_LOAD), stop)
     begin = start + WARM_CYCLES * CLOCK_PERIOD
     energy = {}
     for tag in ("dut", "ref"):
@@ -757,7 +786,8 @@ def pair_group(cell, reference, corner, netlists, header, folder, timeout):
             tcq = {}
             for name, load in zip(("light", "heavy"), result["loads"]):
                 result["transients"] += 1
-                for (tag, edge), value in clock_to_q(session, vdd, load, corner).items():
+                latency = (stage_count(cell), stage_count(reference))
+                for (tag, edge), value in clock_to_q(session, vdd, load, corner, latency).items():
                     tcq.setdefault(tag, {})[f"{edge}_{name}"] = value
             result["tcq"] = tcq
         except NoFit as error:
@@ -786,7 +816,7 @@ def latch_job(kind, cell, corner, netlist, header, folder, timeout):
         if kind in ("rise", "fall"):
             result = bisection_edge(bench, kind == "rise", None)
         else:
-            result = {"latches": {latch: decay_latch(bench, latch, netlist, cell) for latch in HOLDING}}
+            result = {"latches": {latch: decay_latch(bench, latch, netlist, cell) for latch in bench.nets}}
         result["transients"] = bench.transients
         return result
     finally:
@@ -837,7 +867,7 @@ def summary(results):
             reasons.append(f"no decay tau for the {latch}: {decay['no_fit']}")
         else:
             figures[f"decay_tau_{latch}_ps"] = decay["tau"] / PS
-    taus = [figures.get(f"decay_tau_{latch}_ps") for latch in HOLDING]
+    taus = [figures.get(f"decay_tau_{latch}_ps") for latch in mtbf_latches(results["decay"]["latches"])]
     if "window_ps" in figures and None not in taus:
         figures["mtbf_s"] = mtbf(1 / CLOCK_PERIOD, DATA_RATE, figures["window_ps"] * PS, [tau * PS for tau in taus])
     return figures, reasons
@@ -968,7 +998,7 @@ def run(args):
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,
                            (reference, reference_netlist))
     figures, reasons = summary(results)
-    figures.update(ratios(figures, kit_figures, results["pair"], count, reasons))
+    figures.update(ratios(figures, kit_figures, results["pair"], count, reasons, list(results["decay"]["latches"])))
     (folder / "results.json").write_text(json.dumps({"results": results, "figures": figures,
                                                      "reasons": reasons}, indent=1, default=str) + "\n")
     for name in FIGURES + sorted(set(figures) - set(FIGURES)):
@@ -984,16 +1014,18 @@ def run(args):
 FIGURES = ["tau_ps", "decay_tau_ps", "agree_pct", "regen_db", "window_ps", "tau_ratio", "tcq_ratio", "energy_ratio"]
 
 
-def ratios(figures, kit_figures, pair, count, reasons):
-    """The bench's figures against the reference."""
-    found = {"regen_db": figures["regen_master_db"]}
-    if "decay_tau_master_ps" in figures:
-        found["decay_tau_ps"] = figures["decay_tau_master_ps"]
+def ratios(figures, kit_figures, pair, count, reasons, names=tuple(HOLDING)):
+    """The bench's figures against the reference. names are the cell's
+    latches; each is held to the reference's latch of the same kind."""
+    first = first_master(names)
+    found = {"regen_db": figures[f"regen_{first}_db"]}
+    if f"decay_tau_{first}_ps" in figures:
+        found["decay_tau_ps"] = figures[f"decay_tau_{first}_ps"]
         if "tau_ps" in figures:
             found["agree_pct"] = 100 * abs(figures["tau_ps"] - found["decay_tau_ps"]) / figures["tau_ps"]
-    latches = {latch: figures.get(f"decay_tau_{latch}_ps") for latch in HOLDING}
+    latches = {latch: figures.get(f"decay_tau_{latch}_ps") for latch in names}
     if all(value is not None for value in latches.values()):
-        reference = {latch: kit_figures.get(f"decay_tau_{latch}_ps") for latch in HOLDING}
+        reference = {latch: kit_figures.get(f"decay_tau_{char.latch_kind(latch)}_ps") for latch in names}
         found["tau_ratio"] = worst_ratio(latches, reference, "tau_ratio")
     else:
         reasons.append("no tau_ratio, since a latch has no decay tau")

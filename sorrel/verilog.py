@@ -1,5 +1,5 @@
 # ======================================================================
-# verilog.py  behavioural Verilog model of a flip-flop cell
+# verilog.py  behavioural Verilog model of a flip-flop or synchroniser
 # ======================================================================
 import math
 import re
@@ -18,6 +18,7 @@ POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 FF_KEYS = ("clocked_on", "next_state")
 STATE_GROUPS = ("ff_bank", "latch", "latch_bank", "statetable")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+NUMBERS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
 
 
 def register(subparsers):
@@ -38,22 +39,127 @@ def identifier(name, what, where):
     return name
 
 
-def state(cell):
-    """The ff variable, clock pin, data pin, inputs and output of a
-    rising-edge D flip-flop."""
-    flops = cell.all("ff")
-    if len(flops) != 1:
-        raise SorrelError(f"{cell.where}: cell {cell.name} has {len(flops)} ff groups, the model needs exactly one")
-    for kind in STATE_GROUPS:
-        if cell.first(kind) is not None:
-            raise SorrelError(f"{cell.first(kind).where}: the model does not support a {kind} group")
-    flop = flops[0]
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def check_flop(flop, count):
     variable = identifier(flop.name, "ff variable", flop.where)
+    keys = [attribute.key for attribute in flop.attributes]
     for attribute in flop.attributes:
         if attribute.key not in FF_KEYS:
             raise SorrelError(f"{attribute.where}: ff {variable} has {attribute.key}, which the model does not support")
+        if keys.count(attribute.key) > 1:
+            raise SorrelError(f"{attribute.where}: ff {variable} has {attribute.key} more than once")
     if flop.groups:
         raise SorrelError(f"{flop.where}: ff {variable} holds a {flop.groups[0].kind} group, which the model does not support")
+    every = "the ff group" if count == 1 else f"each of the {count} ff groups"
+    for key in FF_KEYS:
+        if key not in keys:
+            raise SorrelError(f"{flop.where}: ff {variable} has no {key}, and {every} needs clocked_on and next_state")
+
+
+def chain(flops, inputs, output):
+    """Stage variables in order from the data pin to the output, the clock
+    and the data pin. The graph of next_state references is checked whole,
+    so that each fault is named rather than reported as a broken chain."""
+    single = len(flops) == 1
+    source = {flop.name: flop.value("next_state") for flop in flops}
+    found = {flop.name: flop for flop in flops}
+
+    # names
+    declared = {}
+    for flop in flops:
+        for name in flop.arguments:
+            if name in declared:
+                raise SorrelError(f"{flop.where}: ff group {flop.name} repeats variable {name}, "
+                                  f"declared at {declared[name]}")
+            declared[name] = flop.where
+        if flop.name in inputs or flop.name == output.name:
+            raise SorrelError(f"{flop.where}: ff variable {flop.name} is also the name of a pin")
+        if flop.name == "notifier":
+            raise SorrelError(f"{flop.where}: ff variable notifier would clash with the model's notifier register")
+
+    # one clock
+    first = flops[0]
+    clock = first.value("clocked_on")
+    for flop in flops[1:]:
+        if flop.value("clocked_on") != clock:
+            raise SorrelError(f"{flop.where}: ff {flop.name} is clocked on {flop.value('clocked_on')} and "
+                              f"ff {first.name} on {clock}, and the model needs one clock for every stage")
+    if clock not in inputs:
+        raise SorrelError(f"{first.where}: ff {first.name} is clocked on {clock}, and the model supports only "
+                          "the rising edge of an input pin")
+
+    # next states
+    for flop in flops:
+        read = source[flop.name]
+        if read in found or (read in inputs and read != clock):
+            continue
+        if single:
+            raise SorrelError(f"{flop.where}: ff {flop.name} has next_state {read}, and the model supports only "
+                              "an input pin other than the clock")
+        raise SorrelError(f"{flop.where}: ff {flop.name} has next_state {read}, which is neither a data input "
+                          "nor the variable of another stage")
+
+    # cycles
+    for flop in flops:
+        path = [flop.name]
+        while source[path[-1]] in found and source[path[-1]] not in path:
+            path.append(source[path[-1]])
+        if source[path[-1]] == flop.name:
+            if len(path) == 1:
+                raise SorrelError(f"{flop.where}: ff {flop.name} reads itself, and the model supports only a chain "
+                                  "from a data input")
+            raise SorrelError(f"{flop.where}: ffs {listed(path)} read each other in a cycle, and the model supports "
+                              "only a chain from a data input")
+
+    # branches
+    readers = {}
+    for flop in flops:
+        readers.setdefault(source[flop.name], []).append(flop.name)
+    for flop in flops:
+        names = readers.get(flop.name, [])
+        if len(names) > 1:
+            every = "both" if len(names) == 2 else "all"
+            raise SorrelError(f"{found[names[1]].where}: ffs {listed(names)} {every} read ff {flop.name}, "
+                              "and the model supports only a chain without branches")
+
+    # output and unread stages
+    function = output.value("function")
+    ends = [flop for flop in flops if flop.name not in readers]
+    if function not in found:
+        if single:
+            wanted = f"the ff variable {first.name}"
+        elif len(ends) == 1:
+            wanted = f"the last stage {ends[0].name}"
+        else:
+            wanted = "the variable of the last stage"
+        raise SorrelError(f"{output.where}: output {output.name} has function {function}, and the model "
+                          f"supports only {wanted}")
+    for flop in ends:
+        if flop.name != function:
+            raise SorrelError(f"{flop.where}: no stage reads ff {flop.name}, and it is not the function of output "
+                              f"{output.name} ({function}), which must be the last stage")
+
+    # stage order
+    stages = [function]
+    while source[stages[0]] in found:
+        stages.insert(0, source[stages[0]])
+    return stages, clock, source[stages[0]]
+
+
+def state(cell):
+    """The stage variables in order, clock pin, data pin, inputs and output
+    of a rising-edge D flip-flop or of a chain of them."""
+    flops = cell.all("ff")
+    if not flops:
+        raise SorrelError(f"{cell.where}: cell {cell.name} has no ff group, the model needs at least one")
+    for kind in STATE_GROUPS:
+        if cell.first(kind) is not None:
+            raise SorrelError(f"{cell.first(kind).where}: the model does not support a {kind} group")
+    for flop in flops:
+        check_flop(flop, len(flops))
 
     # pins
     inputs, outputs = [], []
@@ -72,22 +178,13 @@ def state(cell):
         raise SorrelError(f"{cell.where}: cell {cell.name} has {len(outputs)} output pins, the model needs exactly one")
     output = outputs[0]
 
-    # clock, data and output function
-    clock, data = flop.value("clocked_on"), flop.value("next_state")
-    if clock not in inputs:
-        raise SorrelError(f"{flop.where}: ff {variable} is clocked on {clock}, and the model supports only "
-                          "the rising edge of an input pin")
-    if data not in inputs or data == clock:
-        raise SorrelError(f"{flop.where}: ff {variable} has next_state {data}, and the model supports only "
-                          "an input pin other than the clock")
+    # clock, data and stages
+    stages, clock, data = chain(flops, inputs, output)
     unused = [name for name in inputs if name not in (clock, data)]
     if unused:
-        raise SorrelError(f"{cell.where}: input {unused[0]} is not used by the ff group")
-    function = output.value("function")
-    if function != variable:
-        raise SorrelError(f"{output.where}: output {output.name} has function {function}, and the model "
-                          f"supports only the ff variable {variable}")
-    return variable, clock, data, inputs, output
+        groups = "ff group" if len(flops) == 1 else "ff groups"
+        raise SorrelError(f"{cell.where}: input {unused[0]} is not used by the {groups}")
+    return stages, clock, data, inputs, output
 
 
 # ----------------------------------------------------------------------
@@ -146,6 +243,47 @@ def largest(check, kind, what):
 # Model
 # ----------------------------------------------------------------------
 
+def spelled(count):
+    return NUMBERS.get(count, str(count))
+
+
+def behaviour(stages, clock, data, output):
+    """Title, header notes and always blocks of a flip-flop or of a chain."""
+    if len(stages) == 1:
+        variable = stages[0]
+        blocks = [
+            "    // state",
+            f"    always @(posedge {clock})",
+            f"        {variable} <= {data};",
+            "",
+            "    // a failed timing check toggles the notifier and makes the state unknown",
+            "    always @(notifier)",
+            f"        {variable} <= 1'bx;",
+        ]
+        return "a rising-edge D flip-flop", [], blocks
+
+    count = spelled(len(stages))
+    notes = [
+        f"// {output.name} follows {data} {count} rising edges of {clock} later, one stage per edge.",
+        "//",
+    ]
+    blocks = []
+    for number, (variable, read) in enumerate(zip(stages, [data] + stages[:-1]), 1):
+        blocks += [
+            f"    // stage {number}",
+            f"    always @(posedge {clock})",
+            f"        {variable} <= {read};",
+            "",
+        ]
+    blocks += [
+        f"    // The checks of {data} belong to stage 1, so a failed check makes only {stages[0]}",
+        "    // unknown. The unknown then moves down the chain, one stage per edge.",
+        "    always @(notifier)",
+        f"        {stages[0]} <= 1'bx;",
+    ]
+    return f"a {count}-stage synchroniser", notes, blocks
+
+
 def model(cell, lib):
     """Verilog text of the cell from its Liberty file."""
     cell = paths.check_cell(cell)
@@ -155,7 +293,7 @@ def model(cell, lib):
     if group.name != cell:
         raise SorrelError(f"{lib} describes cell {group.name}, not {cell}")
 
-    variable, clock, data, inputs, output = state(group)
+    stages, clock, data, inputs, output = state(group)
     data_pin = group.first("pin", data)
 
     arc = timing(output, clock, "rising_edge", "arcs")
@@ -168,15 +306,17 @@ def model(cell, lib):
         for table in ("rise_constraint", "fall_constraint"):
             checks[kind, table] = largest(check, table, f"the {kind} check of {data}")
 
+    title, notes, blocks = behaviour(stages, clock, data, output)
     source = paths.shown(lib)
     ns = "{:.4f}".format
     lines = [
         "// " + "=" * 70,
-        f"// {cell}.v  behavioural model of a rising-edge D flip-flop",
+        f"// {cell}.v  behavioural model of {title}",
         "// " + "=" * 70,
         f"// Generated by `sorrel verilog {cell}` from {source}",
         f"// (library {library.name}). It must not be edited by hand.",
         "//",
+        *notes,
         f"// The {clock} to {output.name} delays are the cell_rise and cell_fall entries at an input",
         f"// slew of {SLEW:g} ns and a load of {LOAD:g} pF, without interpolation.",
         "// Setup and hold are the largest entries of their tables, so the model is",
@@ -193,18 +333,12 @@ def model(cell, lib):
         f"    output wire {output.name}",
         ");",
         "",
-        f"    reg {variable};",
+        *(f"    reg {variable};" for variable in stages),
         "    reg notifier;",
         "",
-        "    // state",
-        f"    always @(posedge {clock})",
-        f"        {variable} <= {data};",
+        *blocks,
         "",
-        "    // a failed timing check toggles the notifier and makes the state unknown",
-        "    always @(notifier)",
-        f"        {variable} <= 1'bx;",
-        "",
-        f"    assign {output.name} = {variable};",
+        f"    assign {output.name} = {stages[-1]};",
         "",
         "    specify",
         f"        (posedge {clock} => ({output.name} +: {data})) = ({ns(rise)}, {ns(fall)});",

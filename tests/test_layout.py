@@ -5,6 +5,7 @@ import ast
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -12,7 +13,7 @@ import time
 import pytest
 from helpers import fails_in_one_line, fake_tool
 
-from sorrel import layout, paths
+from sorrel import layout, paths, row
 from sorrel.cli import main
 from sorrel.errors import SorrelError
 from sorrel.layout import Cell, internal, um
@@ -155,12 +156,16 @@ def test_misspelt_layer_is_refused():
 
 
 def test_generator_with_misspelt_layer_writes_no_tcl(tmp_path):
+    # the misspelling goes into a copy of the row template that the
+    # generator draws on
     copy = tmp_path / "cells" / "sosy_dfxmh_1" / "layout.py"
     copy.parent.mkdir(parents=True)
-    text = GENERATOR.read_text()
+    copy.write_text(GENERATOR.read_text())
+    shutil.copytree(paths.ROOT / "sorrel", tmp_path / "sorrel")
+    template = tmp_path / "sorrel" / "row.py"
+    text = template.read_text()
     assert text.count('"locali"') > 1
-    copy.write_text(text.replace('"locali"', '"localli"', 1))
-    (tmp_path / "sorrel").symlink_to(paths.ROOT / "sorrel")
+    template.write_text(text.replace('"locali"', '"localli"', 1))
     out = tmp_path / "out.tcl"
     result = subprocess.run([sys.executable, str(copy), str(out)], capture_output=True, text=True)
     assert result.returncode == 1
@@ -264,8 +269,10 @@ SHORT_GATES = {"clk", "clkp", "d", "min", "mfc", "mfd", "mf", "sin", "sfc", "sfd
 
 
 def test_generator_names_are_whole_words():
-    tree = ast.parse(GENERATOR.read_text())
-    names = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name)}
-    names |= {node.arg for node in ast.walk(tree) if isinstance(node, ast.arg)}
-    assert not names & SHORT_NAMES
-    assert not {gate[0] for gate in generator().GATES} & SHORT_GATES
+    for path in (GENERATOR, paths.ROOT / "sorrel" / "row.py"):
+        tree = ast.parse(path.read_text())
+        names = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name)}
+        names |= {node.arg for node in ast.walk(tree) if isinstance(node, ast.arg)}
+        assert not names & SHORT_NAMES, path
+    drawn = row.Row("probe", 19, generator().STAGES, ports=row.PORTS)
+    assert not {gate.name for gate in drawn.gates} & SHORT_GATES

@@ -249,6 +249,85 @@ def test_summary_leaves_out_an_edge_without_tau():
     assert reasons == ["no tau for D fall: no bracket"]
 
 
+# ----------------------------------------------------------------------
+# Synchronisers: every latch measured, all but the last stage in MTBF
+# ----------------------------------------------------------------------
+
+def chain_runs(latch_taus):
+    """Runs of a synchroniser with made-up decay taus by latch name."""
+    results = runs()
+    results["decay"]["latches"] = {latch: {"tau": tau_ps * PS, "regen_db": 66.0, "no_fit": None,
+                                           "hand": {"tau": 0.9 * tau_ps * PS}}
+                                   for latch, tau_ps in latch_taus.items()}
+    return results
+
+
+def test_two_stage_cell_and_two_flip_flops_give_one_mtbf():
+    # DR-19: the second stage of sosy_sync2_1 samples, as the second
+    # sosy_dfxmh_1 does when two are placed in series
+    single, _ = tau.summary(runs(master=(38.0, 70.0), slave=(45.0, 65.0)))
+    chain, _ = tau.summary(chain_runs({"master1": 38.0, "slave1": 45.0, "master2": 38.0, "slave2": 45.0}))
+    assert chain["mtbf_s"] == pytest.approx(single["mtbf_s"], rel=1e-12)
+    assert chain["mtbf_s"] == pytest.approx(math.exp(1000 / 38 + 1000 / 45) / (200e-12 * 5e8 * 5e7), rel=1e-9)
+
+
+def test_last_stage_taus_do_not_move_mtbf():
+    slow_sampler = {"master1": 38.0, "slave1": 45.0, "master2": 90.0, "slave2": 120.0}
+    fast_sampler = {"master1": 38.0, "slave1": 45.0, "master2": 20.0, "slave2": 25.0}
+    slow, _ = tau.summary(chain_runs(slow_sampler))
+    fast, _ = tau.summary(chain_runs(fast_sampler))
+    assert slow["mtbf_s"] == pytest.approx(fast["mtbf_s"], rel=1e-12)
+
+
+def test_three_stages_differ_by_the_middle_stage_term():
+    two = {"master1": 38.0, "slave1": 45.0, "master2": 40.0, "slave2": 50.0}
+    three = {**two, "master3": 30.0, "slave3": 35.0}
+    mtbf_two, _ = tau.summary(chain_runs(two))
+    mtbf_three, _ = tau.summary(chain_runs(three))
+    # the middle stage resolves for 1 ns in each latch
+    ratio = mtbf_three["mtbf_s"] / mtbf_two["mtbf_s"]
+    assert ratio == pytest.approx(math.exp(1000 / 40 + 1000 / 50), rel=1e-9)
+
+
+def test_latches_counted_toward_mtbf():
+    assert tau.mtbf_latches(["master", "slave"]) == ["master", "slave"]
+    assert tau.mtbf_latches(["master1", "slave1", "master2", "slave2"]) == ["master1", "slave1"]
+    assert tau.mtbf_latches(["master1", "slave1", "master2", "slave2", "master3", "slave3"]) == [
+        "master1", "slave1", "master2", "slave2"]
+
+
+@pytest.mark.parametrize("worst_latch", ["master1", "slave1", "master2", "slave2"])
+def test_chain_tau_ratio_is_the_worst_latch_over_the_same_kind(worst_latch):
+    taus = {"master1": 35.0, "slave1": 30.0, "master2": 35.0, "slave2": 30.0}
+    taus[worst_latch] = 63.0
+    names = list(taus)
+    figures, reasons = tau.summary(chain_runs(taus))
+    figures.update(tau.ratios(figures, KIT_LATCHES, made_pair(), 2, reasons, names))
+    kind = "master" if worst_latch.startswith("master") else "slave"
+    assert figures["tau_ratio"] == pytest.approx(63.0 / KIT_LATCHES[f"decay_tau_{kind}_ps"])
+
+
+def test_chain_regen_and_agreement_are_the_first_masters():
+    taus = {"master1": 40.0, "slave1": 30.0, "master2": 20.0, "slave2": 30.0}
+    results = chain_runs(taus)
+    results["decay"]["latches"]["master2"]["regen_db"] = 20.0
+    figures, reasons = tau.summary(results)
+    figures.update(tau.ratios(figures, KIT_LATCHES, made_pair(), 2, reasons, list(taus)))
+    assert figures["regen_db"] == pytest.approx(66.0)
+    assert figures["decay_tau_ps"] == pytest.approx(40.0)
+    assert figures["agree_pct"] == pytest.approx(100 * abs(41.0 - 40.0) / 41.0)
+
+
+def test_chain_latch_without_decay_tau_leaves_no_ratio():
+    taus = {"master1": 40.0, "slave1": 30.0, "master2": 20.0, "slave2": 30.0}
+    results = chain_runs(taus)
+    results["decay"]["latches"]["slave2"].update(tau=None, no_fit="no growth")
+    figures, reasons = tau.summary(results)
+    figures.update(tau.ratios(figures, KIT_LATCHES, made_pair(), 2, reasons, list(taus)))
+    assert "tau_ratio" not in figures
+    assert "no decay tau for the slave2: no growth" in reasons
+
+
 @pytest.mark.parametrize("dut, ref, worst", [
     ((200.0, 220.0, 500.0, 400.0), (100.0, 100.0, 200.0, 200.0), 2.5),     # slower than the reference
     ((50.0, 80.0, 100.0, 100.0), (100.0, 100.0, 200.0, 200.0), 0.8),       # faster

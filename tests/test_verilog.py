@@ -288,3 +288,270 @@ def test_model_simulates(tmp_path, options):
         assert shown == ["x", "1", "1", "0"]
     else:
         assert shown == ["1", "1", "0", "0"]
+
+
+# ----------------------------------------------------------------------
+# Synchroniser
+# ----------------------------------------------------------------------
+SYNC = "sosy_sync2_1"
+SYNC_CASE = Path(__file__).parent / "cases" / "verilog" / f"{SYNC}.lib"
+PATTERN = (1, 1, 0, 1, 0, 0, 1, 1, 1, 0)       # D before each rising edge
+
+
+def sync_base():
+    return liberty.parse(SYNC_CASE.read_text(), str(SYNC_CASE))
+
+
+def flop(library, name):
+    return library.first("cell").first("ff", name)
+
+
+def new_flop(library, variable, next_state):
+    """An ff group put in after the cell's last one."""
+    cell = library.first("cell")
+    group = liberty.Group("ff", (variable, f"{variable}_N"))
+    group.simple("clocked_on", "CLK")
+    group.simple("next_state", next_state)
+    last = max(index for index, old in enumerate(cell.groups) if old.kind == "ff")
+    cell.groups.insert(last + 1, group)
+    return group
+
+
+def three_stages(library):
+    """IQ1, IQ2, IQ: a stage put in between the two of the case."""
+    new_flop(library, "IQ2", "IQ1")
+    flop(library, "IQ").attribute("next_state").values = ("IQ2",)
+
+
+def always_blocks(text):
+    """Label, register and source of each clocked block."""
+    return re.findall(r"// (.+)\n\s*always @\(posedge CLK\)\n\s*(\w+) <= (\w+);", text)
+
+
+def test_synchroniser_model():
+    text = verilog.model(SYNC, SYNC_CASE)
+    lines = text.splitlines()
+    assert lines[1] == f"// {SYNC}.v  behavioural model of a two-stage synchroniser"
+    assert "// Q follows D two rising edges of CLK later, one stage per edge." in lines
+    assert f"from tests/cases/verilog/{SYNC}.lib" in text and f"(library {SYNC}__tt_025C_1v80)" in text
+
+    regs = [line.split()[1] for line in lines if line.startswith("    reg ")]
+    assert regs == ["IQ1;", "IQ;", "notifier;"]
+    assert always_blocks(text) == [("stage 1", "IQ1", "D"), ("stage 2", "IQ", "IQ1")]
+    assert re.search(r"always @\(notifier\)\n\s*IQ1 <= 1'bx;", text)
+    assert text.count("1'bx") == 1
+    assert "    assign Q = IQ;" in lines
+
+    # the timing of lib/tt/sosy_dfxmh_1.lib, from which the case was made
+    assert specify(text) == (0.3718, 0.3952, 0.2909, 0.0065, 0.5859, 0.1573)
+
+
+def test_three_stages(tmp_path):
+    library = sync_base()
+    three_stages(library)
+    text = verilog.model(SYNC, saved(tmp_path, library))
+    assert "behavioural model of a three-stage synchroniser" in text
+    assert "// Q follows D three rising edges of CLK later, one stage per edge." in text
+    assert always_blocks(text) == [("stage 1", "IQ1", "D"), ("stage 2", "IQ2", "IQ1"), ("stage 3", "IQ", "IQ2")]
+    assert "    assign Q = IQ;" in text.splitlines()
+
+
+def test_stage_order_follows_next_state(tmp_path):
+    # the stages are read from next_state, not from the order of the ff groups
+    library = sync_base()
+    cell = library.first("cell")
+    first, second = (index for index, group in enumerate(cell.groups) if group.kind == "ff")
+    cell.groups[first], cell.groups[second] = cell.groups[second], cell.groups[first]
+    swapped = saved(tmp_path, library)
+    assert verilog.model(SYNC, swapped) == verilog.model(SYNC, SYNC_CASE).replace(str(paths.shown(SYNC_CASE)),
+                                                                                   str(paths.shown(swapped)))
+
+
+def test_synchroniser_command(tmp_path, capsys, command):
+    out = tmp_path / "out"
+    assert cli.main(["verilog", SYNC, "--lib", str(SYNC_CASE), "--out", str(out)]) == 0
+    assert capsys.readouterr().out.startswith("wrote ")
+    assert sorted(path.name for path in out.iterdir()) == [f"{SYNC}.v"]
+    assert (out / f"{SYNC}.v").read_text() == verilog.model(SYNC, SYNC_CASE)
+
+
+def test_flip_flop_model_unchanged(tmp_path, capsys, command):
+    out = tmp_path / "out"
+    assert cli.main(["verilog", CELL, "--out", str(out)]) == 0
+    assert (out / f"{CELL}.v").read_bytes() == (paths.ROOT / "verilog" / f"{CELL}.v").read_bytes()
+
+
+# malformed chains
+def unknown_next_state(library):
+    flop(library, "IQ").attribute("next_state").values = ("IQ1_N",)
+
+
+def clock_as_next_state(library):
+    flop(library, "IQ").attribute("next_state").values = ("CLK",)
+
+
+def branch(library):
+    new_flop(library, "IQ2", "IQ1")
+
+
+def unread_stage(library):
+    new_flop(library, "IQ2", "D")
+
+
+def unread_last_stage(library):
+    new_flop(library, "IQ2", "IQ")
+
+
+def cycle(library):
+    flop(library, "IQ1").attribute("next_state").values = ("IQ",)
+
+
+def self_cycle(library):
+    flop(library, "IQ1").attribute("next_state").values = ("IQ1",)
+
+
+def three_cycle(library):
+    three_stages(library)
+    flop(library, "IQ1").attribute("next_state").values = ("IQ",)
+
+
+def second_clock(library):
+    flop(library, "IQ").attribute("clocked_on").values = ("CLKB",)
+
+
+def output_on_first_stage(library):
+    pin(library, "Q").attribute("function").values = ("IQ1",)
+
+
+def output_on_inverted_stage(library):
+    pin(library, "Q").attribute("function").values = ("IQ_N",)
+
+
+def repeated_variable(library):
+    flop(library, "IQ").arguments = ("IQ1", "IQ_N")
+
+
+def repeated_inverted_variable(library):
+    flop(library, "IQ").arguments = ("IQ", "IQ1_N")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (unknown_next_state, "next_state IQ1_N, which is neither a data input nor the variable of another stage"),
+    (clock_as_next_state, "next_state CLK, which is neither"),
+    (branch, "ffs IQ and IQ2 both read ff IQ1"),
+    (unread_stage, "no stage reads ff IQ2, and it is not the function of output Q (IQ)"),
+    (unread_last_stage, "no stage reads ff IQ2"),
+    (cycle, "ffs IQ1 and IQ read each other in a cycle"),
+    (self_cycle, "ff IQ1 reads itself"),
+    (three_cycle, "ffs IQ1, IQ and IQ2 read each other in a cycle"),
+    (second_clock, "ff IQ is clocked on CLKB and ff IQ1 on CLK"),
+    (output_on_first_stage, "no stage reads ff IQ, and it is not the function of output Q (IQ1), "
+                            "which must be the last stage"),
+    (output_on_inverted_stage, "output Q has function IQ_N, and the model supports only the last stage IQ"),
+    (repeated_variable, "ff group IQ1 repeats variable IQ1"),
+    (repeated_inverted_variable, "ff group IQ repeats variable IQ1_N"),
+])
+def test_malformed_chain_fails_without_writing(tmp_path, capsys, command, edit, words):
+    library = sync_base()
+    edit(library)
+    lib = saved(tmp_path, library)
+    with pytest.raises(SorrelError) as caught:
+        verilog.model(SYNC, lib)
+    assert words in str(caught.value) and len(str(caught.value).splitlines()) == 1
+
+    out = tmp_path / "out"
+    assert words in fails_in_one_line(capsys, ["verilog", SYNC, "--lib", str(lib), "--out", str(out)])
+    assert not out.exists() or not any(out.iterdir())
+
+
+# simulation
+def latency(stages):
+    """Q after each rising edge of PATTERN for a chain of stages, unknown
+    until the first value of D has passed through."""
+    return ["x" if edge < stages - 1 else str(PATTERN[edge - stages + 1]) for edge in range(len(PATTERN))]
+
+
+def sync_bench(cell, steps):
+    return f"""\
+`timescale 1ns / 1ps
+module bench;
+    reg CLK = 0, D = 0;
+    wire Q;
+`ifdef USE_POWER_PINS
+    supply0 VGND, VNB;
+    supply1 VPB, VPWR;
+    {cell} dut (.CLK(CLK), .D(D), .VGND(VGND), .VNB(VNB), .VPB(VPB), .VPWR(VPWR), .Q(Q));
+`else
+    {cell} dut (.CLK(CLK), .D(D), .Q(Q));
+`endif
+    initial begin
+{steps}        $finish;
+    end
+endmodule
+"""
+
+
+def simulate(tmp_path, cell, model_text, bench, options):
+    """Lines that the bench prints, from iverilog and vvp."""
+    program = shutil.which("iverilog")
+    assert program, "iverilog is not on PATH"
+    runtime = Path(program).with_name("vvp")
+    assert runtime.is_file(), f"no vvp beside {program}"
+    (tmp_path / f"{cell}.v").write_text(model_text)
+    (tmp_path / "bench.v").write_text(bench)
+    subprocess.run([program, "-g2012", *options, "-o", "bench.vvp", f"{cell}.v", "bench.v"],
+                   cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    result = subprocess.run([runtime, "-n", "bench.vvp"], cwd=tmp_path, check=True,
+                            capture_output=True, text=True, timeout=60)
+    return result.stdout.splitlines()
+
+
+def test_pattern_tells_latencies_apart():
+    assert len({tuple(latency(stages)) for stages in (1, 2, 3)}) == 3
+
+
+@pytest.mark.parametrize("stages", [2, 3])
+@pytest.mark.parametrize("options", [[], ["-DUSE_POWER_PINS"], ["-gspecify"]])
+def test_synchroniser_simulates(tmp_path, options, stages):
+    library = sync_base()
+    if stages == 3:
+        three_stages(library)
+    text = verilog.model(SYNC, saved(tmp_path, library))
+
+    # D changes on the falling edge, well clear of setup and hold
+    steps = "".join(f"        D = {value};\n"
+                    "        #5 CLK = 1;\n"
+                    '        #0.2 $display("early %b", Q);\n'
+                    '        #1 $display("late %b", Q);\n'
+                    "        #3.8 CLK = 0;\n" for value in PATTERN)
+    shown = simulate(tmp_path, SYNC, text, sync_bench(SYNC, steps), options)
+    late = [line.split()[1] for line in shown if line.startswith("late ")]
+    early = [line.split()[1] for line in shown if line.startswith("early ")]
+
+    # Q 1.2 ns after each edge, then 0.2 ns after, which is still the old value under the path delay
+    assert late == latency(stages)
+    if "-gspecify" in options:
+        assert early == ["x"] + latency(stages)[:-1]
+    else:
+        assert early == latency(stages)
+
+
+@pytest.mark.parametrize("options", [[], ["-gspecify"]])
+def test_notifier_unknown_moves_down_the_chain(tmp_path, options):
+    # iverilog does not evaluate timing checks, so the bench sets the notifier as a failed check would
+    edge = ("        #5 CLK = 1;\n"
+            '        #1.2 $display("edge IQ1 %b Q %b", dut.IQ1, Q);\n'
+            "        #3.8 CLK = 0;\n")
+    failure = ("        dut.notifier = 1'b0;\n"
+               '        #0.1 $display("check IQ1 %b Q %b", dut.IQ1, Q);\n')
+    steps = "        D = 1;\n" + edge * 2 + failure + edge * 2
+    shown = simulate(tmp_path, SYNC, verilog.model(SYNC, SYNC_CASE), sync_bench(SYNC, steps), options)
+
+    # only the first stage goes unknown, and Q takes the unknown one edge later
+    assert [line for line in shown if line.startswith(("edge ", "check "))] == [
+        "edge IQ1 1 Q x",
+        "edge IQ1 1 Q 1",
+        "check IQ1 x Q 1",
+        "edge IQ1 1 Q x",
+        "edge IQ1 1 Q 1",
+    ]

@@ -61,6 +61,7 @@ module tb_cdc_gray_ptr;
     wire       rempty;
     wire [2:0] raddr;
     wire [3:0] rq2_wptr;
+    wire       rq2_wfull;
 
     cdc_gray_ptr dut (
         .wclk     (wclk),
@@ -74,7 +75,8 @@ module tb_cdc_gray_ptr;
         .rinc     (rinc),
         .rempty   (rempty),
         .raddr    (raddr),
-        .rq2_wptr (rq2_wptr)
+        .rq2_wptr (rq2_wptr),
+        .rq2_wfull(rq2_wfull)
     );
 
     wire write = winc & ~wfull;
@@ -99,6 +101,14 @@ module tb_cdc_gray_ptr;
         .destination_clk  (wclk),
         .destination_live (wrst_n),
         .word             (wq2_rptr)
+    );
+
+    tb_flag_monitor #(.NAME("rq2_wfull"), .PERIOD(RCLK_PERIOD)) full_monitor (
+        .source_live      (wrst_n),
+        .flag             (wfull),
+        .destination_clk  (rclk),
+        .destination_live (rrst_n),
+        .seen             (rq2_wfull)
     );
 
     // ------------------------------------------------------------------
@@ -231,6 +241,7 @@ module tb_cdc_gray_ptr;
                  writes, reads, full_cycles, empty_cycles);
         $display("wptr words arrived = %0d", write_monitor.arrived);
         $display("rptr words arrived = %0d", read_monitor.arrived);
+        $display("wfull changes arrived = %0d", full_monitor.arrived);
 
         if (full_cycles == 0) begin
             reason = "wfull was never asserted";
@@ -238,6 +249,10 @@ module tb_cdc_gray_ptr;
         end
         if (empty_cycles == 0) begin
             reason = "rempty was never asserted after a read";
+            fail;
+        end
+        if (full_monitor.arrived < 2) begin
+            reason = "rq2_wfull never rose and fell";
             fail;
         end
         $display("PASS");
@@ -357,6 +372,98 @@ module tb_pointer_monitor #(
             if (started && word != last)
                 arrived = arrived + 1;
             last    = word;
+            started = 1'b1;
+        end
+
+endmodule
+
+// ----------------------------------------------------------------------
+// Flag monitor
+// ----------------------------------------------------------------------
+// Keeps the times at which the source flag changed, as the pointer
+// monitor keeps its words, and checks the synchronised flag at every destination edge against the value that the
+// flag held two to three destination periods earlier.
+module tb_flag_monitor #(
+    parameter      NAME   = "rq2_wfull",
+    parameter real PERIOD = 7.3
+) (
+    input wire source_live,
+    input wire flag,
+    input wire destination_clk,
+    input wire destination_live,
+    input wire seen
+);
+
+    localparam integer HISTORY = 16;
+
+    real          changed [0:HISTORY - 1];
+    reg           value   [0:HISTORY - 1];
+    integer       slot    = 0;
+    integer       arrived = 0;
+    reg           last;
+    reg           started = 1'b0;
+    reg [8*100:1] reason;
+    integer       index;
+    real          latest;
+    real          earliest;
+
+    initial
+        for (index = 0; index < HISTORY; index = index + 1) begin
+            changed[index] = -1.0e9;
+            value[index]   = 1'b0;
+        end
+
+    // true if the flag held the value at some time in [start, stop]
+    function held;
+        input      level;
+        input real start;
+        input real stop;
+        integer entry;
+        integer next;
+        real    end_time;
+        begin
+            held = 1'b0;
+            for (entry = 0; entry < HISTORY; entry = entry + 1) begin
+                next     = (entry + 1) % HISTORY;
+                end_time = entry == (slot + HISTORY - 1) % HISTORY ? 1.0e18 : changed[next];
+                if (value[entry] == level && changed[entry] <= stop && end_time >= start)
+                    held = 1'b1;
+            end
+        end
+    endfunction
+
+    task fail;
+        begin
+            $display("FAIL: %0s", reason);
+            $fatal(1);
+        end
+    endtask
+
+    // source side, at the time the flag moves
+    always @(flag)
+        if (source_live && (flag === 1'b0 || flag === 1'b1) && flag !== value[(slot + HISTORY - 1) % HISTORY]) begin
+            changed[slot] = $realtime;
+            value[slot]   = flag;
+            slot          = (slot + 1) % HISTORY;
+        end
+
+    // destination side
+    always @(posedge destination_clk)
+        if (destination_live) begin
+            latest   = $realtime - 2.0 * PERIOD;
+            earliest = $realtime - 3.0 * PERIOD;
+            if (seen === 1'bx || seen === 1'bz) begin
+                $sformat(reason, "%0s unknown at %0.3f ns", NAME, $realtime);
+                fail;
+            end
+            if (!held(seen, earliest, latest)) begin
+                $sformat(reason, "%0s = %b at %0.3f ns, a value the source did not hold from %0.3f to %0.3f ns",
+                         NAME, seen, $realtime, earliest, latest);
+                fail;
+            end
+            if (started && seen != last)
+                arrived = arrived + 1;
+            last    = seen;
             started = 1'b1;
         end
 
