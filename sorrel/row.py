@@ -184,6 +184,9 @@ class Row:
     """A single-height cell of clock drivers, a data inverter, flop
     stages in series and an output inverter."""
 
+    # feedback data gate of each latch and the node that drives it
+    FEEDBACK_WIRES = (("master_feedback_data", "mb"), ("slave_feedback_data", "sb"))
+
     def __init__(self, name, sites, stages, clock_widths=ONE_STAGE_CLOCK, ports=None):
         self.name = name
         self.sites = sites
@@ -485,9 +488,10 @@ class Row:
         cell.box("metal1", tab_right + 140, FORWARD_ROW - 115, gate_x("slave_forward") + 145, FORWARD_ROW + 115)
 
         # feedback row: forward output to feedback gate
-        for gate, node in (("master_feedback_data", "mb"), ("slave_feedback_data", "sb")):
-            x0, x1 = gate_x(gate), verticals[stage.net(node)][0]
-            self.mcon(cell, x1, FEEDBACK_ROW)
+        for gate, node in self.FEEDBACK_WIRES:
+            node_x = verticals[stage.net(node)][0]
+            x0, x1 = sorted((gate_x(gate), node_x))
+            self.mcon(cell, node_x, FEEDBACK_ROW)
             cell.box("metal1", x0 - 145, FEEDBACK_ROW - 115, x1 + 145, FEEDBACK_ROW + 115)
 
     # ------------------------------------------------------------------

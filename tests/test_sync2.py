@@ -107,7 +107,7 @@ def test_leakage_of_a_hidden_stage_is_averaged():
 @pytest.mark.parametrize("edge", [
     "rise",
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: at the middle slews D falling sets up 13.8 ps shorter on sosy_sync2_1 (167.9 ps) "
+        "listed miss: at the middle slews D falling sets up 13.9 ps shorter on sosy_sync2_1 (167.8 ps) "
         "than on sosy_dfxmh_1 (181.7 ps) at tt, in the Liberty that sorrel char wrote for this commit; "
         "its clock drivers are sized for two stages"))),
 ])
@@ -171,7 +171,7 @@ def test_setup_judged_at_q_collapses_to_the_balance_point(bench):
 @pytest.mark.parametrize("kind, edge", [
     ("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
     pytest.param("hold", "fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: judged at Q, D falling 30% short of its hold (-109 against -84 ps at the middle "
+        "listed miss: judged at Q, D falling 30% short of its hold (-109.1 against -83.9 ps at the middle "
         "slews, tt) is still captured right; stage 1 pushes out but resolves long before the edge that "
         "moves Q, so only the first-stage test below sees it"))),
 ])

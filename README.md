@@ -9,8 +9,11 @@ The cells built so far are listed below, each with the kit cell that it is compa
 | cell | function | rows | width | reference |
 |---|---|---|---|---|
 | sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | 19 sites (23.773 um2) | sky130_fd_sc_hd__dfxtp_1 |
+| sosy_sync2_1 | two-stage synchroniser, rising edge, Q follows D two edges later | 1 | 31 sites (38.787 um2) | 2 x sky130_fd_sc_hd__dfxtp_1 |
 
 Each latch is an inverter closed by a clocked inverter whose data devices sit at the rails. The devices of these regenerative loops are nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
+
+Both cells are drawn on one row template, sorrel/row.py. A cell's generator lists its flop stages, each placed at an x offset on the site grid with its own net suffix, and the template adds the clock inverter and buffer, the data inverter, the output inverter, the rails, wells, implants and markers. In sosy_sync2_1 the two stages share the clock drivers, which are sized for both (clock inverter nfet 0.65 um, buffer pfet 1.00 um), and the second stage takes the first stage's output node sb1 in diffusion. The first stage's latch nodes (ma1, mb1, sa1, sb1) are labelled nets, so that benches can probe them. The cell's floorplan is given in doc/comparison.rst.
 
 ## 2. Building
 
@@ -89,13 +92,17 @@ Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and
 
 | group | Liberty | method |
 |---|---|---|
-| delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step |
-| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which Q captures the new value with its delay no more than 10% above settled, 0.05 ps final bracket |
-| pulse | minimum CLK high and low width at three CLK slews | least width after which Q and both latches hold the new value, the wider of the two stored values, and never narrower than the ramp |
-| static | leakage in all eight states of CLK, D and Q, and the CLK and D capacitance | operating points with the latches preset by .nodeset, and charge drawn over swing |
-| energy | CLK energy with D and Q steady (when D&Q and !D&!Q), and D energy at each CLK level | supply energy of each edge, less leakage |
+| delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step; a synchroniser's earlier stages are preset by .nodeset, so Q moves on the same edges |
+| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which the first stage's output captures the new value with its delay no more than 10% above settled, within one CLK edge, 0.05 ps final bracket |
+| pulse | minimum CLK high and low width at three CLK slews | least width after which Q and every latch hold their new values, the wider of the two stored values, and never narrower than the ramp |
+| static | leakage in every state of CLK, D and the stages, and the CLK and D capacitance | operating points with the latches preset by .nodeset, and charge drawn over swing |
+| energy | CLK energy with D and every stage steady (when D&Q and !D&!Q), D energy at each CLK level, and in a synchroniser CLK energy with the first stage changing while Q holds (when D&!Q and !D&Q) | supply energy of each edge, less leakage |
 
 Internal energy is the energy drawn from VPWR in the event, less leakage and, for a rising Q, the load's CV². CLK energy is given only for the states in which Q holds, so that an edge that moves Q counts once, in Q's arc.
+
+A synchroniser's Liberty has one ff group for each stage (IQ1 takes D, IQ takes IQ1, and Q is IQ), so that OpenSTA, Yosys and the Verilog model all carry its latency of two edges. Its first stage's output (sb1 in sosy_sync2_1, the complement of the stored value) is the net on which setup and hold are judged. Judged at Q, the 10% rule never trips, because the first stage resolves long before the edge that moves Q, and the bisection ends at the balance point (tests/test_sync2.py shows both). Its leakage is written for the states of CLK, D and Q, each the mean over the states of the earlier stages, which no when condition can name. For a CLK pulse each stage is preset so that the pulse must flip the slave (high pulse) or the master (low pulse) of every stage, and each latch is judged on the value that it must end with.
+
+signoff's arcs check notes the setup and hold of sosy_sync2_1 as not simulated, since no input sequence of one edge shows them at Q. tests/test_sync2.py checks them instead, at the middle slews. The first stage works at each written value and is disturbed 30% short of it, and judged at Q, three of the four are disturbed 30% short. The fourth, hold of D falling, is a listed miss (an expected failure), because stage 1 pushes out but still resolves long before the edge that moves Q.
 
 One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
@@ -110,24 +117,24 @@ On 8 cores the constraint job of each corner is the longest, at 215 s and 218 s.
 
 ### 3.2 Metastability
 
-`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's bench tau_dfxmh_1 runs the command on signoff's own netlist and model header, in signoff's run folder, and judges the figures in the table below at tt and ss.
+`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1, two of them for sosy_sync2_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's benches tau_dfxmh_1 and tau_sync2_1 run the command on signoff's own netlist and model header, in signoff's run folder, and judge the figures in the table below at tt and ss.
 
 | figure | method |
 |---|---|
 | tau_ps | offset bisection of the first master latch, the mean of a rising and a falling data edge |
 | window_ps | Tw of the same runs, both sides of the balance offset, the mean of both data edges |
-| decay_tau_ps | latch decay of the master, CLK high |
+| decay_tau_ps | latch decay of the first stage's master, CLK high |
 | agree_pct | the two methods' difference, in percent of tau_ps |
-| regen_db | growth of a 1 mV difference of the master over 1 ns |
-| tau_ratio | decay tau of each latch over the reference's same latch (master to master, slave to slave), the worst |
+| regen_db | growth of a 1 mV difference of the first stage's master over 1 ns |
+| tau_ratio | decay tau of each latch of every stage over the reference's latch of the same kind (master to master, slave to slave), the worst |
 | tcq_ratio | CLK to Q over the reference's, Q rising and falling at the reference's third and sixth load points (3.43 fF and 61.8 fF at tt, 4.42 fF and 116.4 fF at ss), CLK slew 0.1225 ns, the worst of the four |
-| energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count, the worse of D = 0 and D = 1 |
+| energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count (two dfxtp_1 for sosy_sync2_1), the worse of D = 0 and D = 1 |
 
 The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. Its steps use 10 ps as the largest step and reltol 1e-3 down to a 1 ps bracket, and then a 1 ps largest step and reltol 1e-6 down to 1e-18 s. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
 
 Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it. The pieces of a net that wire resistance splits are taken as one node.
 
-Clock to Q and energy put the cell and its reference in one deck on one CLK and D, each with its own supply and load. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s is that of the cell followed by a second one on the same 500 MHz clock, with data edges at 50 MHz, and each latch of the first resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd).
+Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
 The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, and a cell's bench 92 at each corner.
 
@@ -142,9 +149,9 @@ A figure that the waveforms do not give, such as a decay that never reaches 100 
 
 ### 3.3 CDC block and pin access
 
-The proof block, cdc_gray_ptr, passes a 4-bit Gray-coded FIFO pointer from a write clock of 5.0 ns to a read clock of 7.3 ns and back, each bit through a two-stage synchroniser, and raises full and empty in their own domains. Each synchroniser is two sosy_dfxmh_1 instantiated by name in the module sync2, until sosy_sync2_1 takes its place. The RTL, SDC, ORFS configuration and testbench are in block/. The SDC bounds each crossing with `set_max_delay -ignore_clock_latency` of 2.0 ns, which limits the skew across each Gray bus, and declares no hold relation between the clocks. `make block` runs the installed ORFS (FLOW_HOME, default /opt/orfs/flow) on the sky130hd platform in build/block, from synthesis by Yosys with the kit's typical Liberty and the committed sorrel Liberty at tt to the final GDS. The sorrel LEF, Liberty and GDS are added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, the sorrel cells are on DONT_USE, the stock tap cells are used, and OR_SEED is fixed at 1. signoff's routed check runs DRC and LVS on 6_final.gds. The flow's own `make lvs` is not used.
+The proof block, cdc_gray_ptr, passes a 4-bit Gray-coded FIFO pointer from a write clock of 5.0 ns to a read clock of 7.3 ns and back, each bit through a sosy_sync2_1, and raises full and empty in their own domains. The full flag also crosses into the read domain as rq2_wfull, through two sosy_dfxmh_1 in series (the module flop_sync2), so that every cell of the library is placed and routed. Both cells are instantiated by name. The RTL, SDC, ORFS configuration and testbench are in block/. The SDC bounds each crossing with `set_max_delay -ignore_clock_latency` of 2.0 ns, which limits the skew across each Gray bus, and declares no hold relation between the clocks. `make block` runs the installed ORFS (FLOW_HOME, default /opt/orfs/flow) on the sky130hd platform in build/block, from synthesis by Yosys with the kit's typical Liberty and the committed sorrel Liberty at tt to the final GDS. The sorrel LEF, Liberty and GDS are added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, the sorrel cells are on DONT_USE, the stock tap cells are used, and OR_SEED is fixed at 1. signoff's routed check runs DRC and LVS on 6_final.gds. The flow's own `make lvs` is not used.
 
-The testbench runs both clocks at their SDC periods from a fixed seed for 4000 read-clock cycles, with write and read requests in phases that fill and drain the FIFO. At each receiving edge it checks that the synchronised pointer is a whole Gray word that the sender held two to three receiving periods earlier and that it never moves backwards, and it keeps a count of writes and reads at the ports, which must stay within 0 to 8. `make block-sim` runs it on the RTL and `make block-sim-routed` on the routed netlist, with the kit's functional models and the sorrel Verilog models. Neither run turns on the models' timing checks, because the crossings violate setup by design.
+The testbench runs both clocks at their SDC periods from a fixed seed for 4000 read-clock cycles, with write and read requests in phases that fill and drain the FIFO. At each receiving edge it checks that the synchronised pointer is a whole Gray word that the sender held two to three receiving periods earlier and that it never moves backwards, and that rq2_wfull is a value that wfull held two to three read periods earlier, and it keeps a count of writes and reads at the ports, which must stay within 0 to 8. `make block-sim` runs it on the RTL and `make block-sim-routed` on the routed netlist, with the kit's functional models and the sorrel Verilog models. Neither run turns on the models' timing checks, because the crossings violate setup by design.
 
 `sorrel access` counts, for every signal pin of every sorrel instance, the access points that the detailed router finds and that lie on an li1 column (x = 0.23 + 0.46k um) and a met1 track (y = 0.17 + 0.34k um) of the block, with no wire of another net over them on li1 or met1. A pin with fewer than the specification's least (access_min_points, 2) is printed as a miss, and the least count is printed last as min_points. The counting is done in the package, and sorrel/access_dump.py only writes the block's pins, access points, tracks and wires as JSON. That script runs under `openroad -python`, which is the tools' Python 3.13 with the standard library and odb. The router stores each placement variant's points in that variant's placed frame and does not say which variant a point belongs to, so the points of each orientation are taken from an access fixture that places every sorrel cell twice beside kit cells (dfxtp_1, inv_1 and the tap cell) in one orientation. block/access_fixture.tcl places and runs the router's pin access on four such fixtures, N, FS, FN and S, each in its own openroad run. On the routed block the command first requires the router's own points to be exactly the fixture's points placed in each variant that the block's instances take, and stops otherwise. The block's figures and the history of its pin access are in doc/block.rst. `make access-fixture` fails on any miss. signoff's access bench runs the command on the routed block with `--netlist`, which holds the signal ports of the cell's extracted netlist to the pins that the block gives for that cell.
 
