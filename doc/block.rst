@@ -14,9 +14,11 @@ write pointer is counted in binary and in Gray code in the wclk domain, and its 
 Gray word crosses into the rclk domain one bit a synchroniser. The read pointer crosses the
 other way. Full is compared in the wclk domain and empty in the rclk domain, each against
 the synchronised pointer of the other side, and both are registered. The block holds no
-memory array, because the crossing is what it proves. Each synchroniser is the module
-sync2, two sosy_dfxmh_1 in series instantiated by name, until sosy_sync2_1 takes its
-place. The RTL is block/cdc_gray_ptr.v and the constraints block/cdc_gray_ptr.sdc.
+memory array, because the crossing is what it proves. Each pointer bit crosses through
+one sosy_sync2_1, eight in all. The full flag also crosses into the rclk domain as the
+port rq2_wfull, through the module flop_sync2 of two sosy_dfxmh_1 in series, so that every
+cell of the library is placed and routed in the block. Both cells are instantiated by
+name. The RTL is block/cdc_gray_ptr.v and the constraints block/cdc_gray_ptr.sdc.
 
 The ports are listed below.
 
@@ -76,10 +78,14 @@ The ports are listed below.
      - 4
      - rclk
      - write pointer in Gray code after its synchronisers
+   * - rq2_wfull
+     - 1
+     - rclk
+     - wfull after flop_sync2
 
-The synchronised pointers are ports so that the testbench can check them on the routed
-netlist, whose inner nets are renamed. The synchroniser flip-flops have no reset, so both
-resets must be held for at least two cycles of both clocks.
+The synchronised pointers and rq2_wfull are ports so that the testbench can check them on
+the routed netlist, whose inner nets are renamed. The synchroniser flip-flops have no
+reset, so both resets must be held for at least two cycles of both clocks.
 
 2. Constraints
 ==============
@@ -104,11 +110,12 @@ build/block with block/config.mk. The settings are given below.
    * - setting
      - value
    * - synthesis
-     - Yosys in the flow, with sky130_fd_sc_hd__tt_025C_1v80.lib and lib/tt/sosy_dfxmh_1.lib
+     - Yosys in the flow, with sky130_fd_sc_hd__tt_025C_1v80.lib, lib/tt/sosy_dfxmh_1.lib and
+       lib/tt/sosy_sync2_1.lib
    * - sorrel views
      - ADDITIONAL_LEFS lef/, ADDITIONAL_LIBS lib/tt/, ADDITIONAL_GDS build/gds/ from ``make layout``
    * - DONT_USE_CELLS
-     - sosy_dfxmh_1, so that synthesis maps no other flip-flop onto it
+     - sosy_dfxmh_1 and sosy_sync2_1, so that synthesis maps no other flip-flop onto them
    * - CORE_UTILIZATION
      - 45%
    * - PLACE_DENSITY
@@ -118,12 +125,14 @@ build/block with block/config.mk. The settings are given below.
    * - taps
      - the platform's sky130_fd_sc_hd__tapvpwrvgnd_1
 
-The figures of the run are given below. They come from ``.ci/run`` on a clean clone of
-commit 6a551c7 on all 8 cores of this machine, but for the last row, which comes from the
-same run pinned to two cores. The two runs gave the same block. The cell counts, area and slacks are
-printed by block/report.tcl from 6_final.odb with the flow's SPEF at tt, the DRC count is
-that of the router's final report, and the DRC and LVS results are signoff's routed check
-in the same run.
+The figures of the block are given below. They come from ``.ci/run`` on a clean clone of
+commit d237f1f on all 8 cores of this machine, but for the last row, which comes from
+``.ci/run`` on another clean clone of the same commit pinned to two cores. The two runs
+gave the same block, with the same database hash at every stage of the flow that writes
+one and the same report. The cell counts, area and slacks are printed by block/report.tcl
+from 6_final.odb with the flow's SPEF at tt, the DRC count is that of the router's final
+report, and the DRC and LVS results are signoff's routed check in the 8-core run, which
+the 2-core run repeated.
 
 .. list-table::
    :header-rows: 1
@@ -131,44 +140,47 @@ in the same run.
 
    * - figure
      - value
+   * - instances of sosy_sync2_1
+     - 8
    * - instances of sosy_dfxmh_1
-     - 16
+     - 2
    * - kit logic cells (flip-flops, gates, clock and port buffers)
-     - 78
+     - 77
    * - kit tap, fill and decap cells
-     - 218
+     - 243
    * - design area and utilisation after the flow
-     - 1378 um2, 60%
+     - 1498 um2, 59%
    * - worst setup slack, paths captured by wclk
-     - 3.743 ns
+     - 3.728 ns
    * - worst hold slack, paths captured by wclk
-     - 0.983 ns
+     - 1.003 ns
    * - worst setup slack, paths captured by rclk
-     - 5.547 ns
+     - 5.541 ns
    * - worst hold slack, paths captured by rclk
-     - 1.445 ns
+     - 1.453 ns
    * - worst slack against the 2.0 ns bound, wclk to rclk
-     - 1.464 ns
+     - 1.448 ns
    * - worst slack against the 2.0 ns bound, rclk to wclk
-     - 1.478 ns
+     - 1.444 ns
    * - router's DRC violations
      - 0
    * - signoff routed check
-     - no DRC violation in KLayout or Magic, LVS 1410 devices matched
+     - no DRC violation in KLayout or Magic, LVS 1518 devices matched
    * - least access count (access_min_points)
      - 2, with no pin below two
    * - flow time, 8 cores
-     - 127 s (the flow's own stages 75 s)
+     - 106 s (the flow's own stages 59 s)
    * - flow time, pinned to 2 cores
-     - 125 s (the flow's own stages 83 s)
+     - 118 s (the flow's own stages 76 s)
 
 The CORE_UTILIZATION of 45% counts the synthesised area only, and the flow's port and
-clock buffers raise the utilisation to 60%.
+clock buffers raise the utilisation to 59%.
 
 The testbench (block/bench/tb_cdc_gray_ptr.v) runs both clocks at their SDC periods from
 seed 1 for 4000 rclk cycles, with requests that fill, drain and balance the FIFO in turn.
-In the same run it gave the counts below, on the RTL and on the routed netlist with the
-kit's functional models and verilog/sosy_dfxmh_1.v.
+In the run of d237f1f on 8 cores it gave the counts below, on the RTL and on the routed
+netlist with the kit's functional models, verilog/sosy_dfxmh_1.v and
+verilog/sosy_sync2_1.v. The run pinned to two cores gave the same counts.
 
 .. list-table::
    :header-rows: 1
@@ -189,56 +201,88 @@ kit's functional models and verilog/sosy_dfxmh_1.v.
    * - cycles with wfull, with rempty
      - 1930, 678
      - 1922, 679
+   * - changes of rq2_wfull that arrived
+     - 780
+     - 1457
 
-Both runs take the same writes and reads, while the count of distinct write-pointer words
-that arrive and the cycles of wfull and rempty differ a little. The kit's models change a
-flip-flop's output one unit delay after its edge and the RTL at the edge, which can move a
-sample from one word to the next, but the difference was not traced further. The fault gray_bit_swap (tests/faults/gray_bit_swap.patch) swaps bits 1 and 2 of
-the write pointer where they enter their synchronisers, and ``make block-sim`` then stops
-on a word that the writer never held.
+Both simulations take the same writes and reads, while the count of distinct write-pointer
+words that arrive and the cycles of wfull and rempty differ a little. The kit's models
+change a flip-flop's output one unit delay after its edge and the RTL at the edge, which
+can move a sample from one word to the next, but the difference was not traced further.
+
+rq2_wfull changed 1457 times on the routed netlist against 780 times on the RTL, nearly
+twice as often, while wfull was high for nearly the same number of wclk cycles. Both
+simulations passed the check that every value of rq2_wfull is one that wfull held two to
+three rclk periods earlier. The difference was not traced.
+
+The fault gray_bit_swap (tests/faults/gray_bit_swap.patch) swaps bits 1 and 2 of the write
+pointer where they enter their synchronisers, and ``make block-sim`` then stops on a word
+that the writer never held.
 
 4. Pin access
 =============
 
 ``sorrel access`` counts, for each signal pin of each sorrel instance, the access points of
 the detailed router that lie on an li1 column and a met1 track of the block and that no
-other net's wire covers (README, section 3.3). The access fixture places sosy_dfxmh_1 twice
-in each of the orientations N, FS, FN and S between sky130_fd_sc_hd__dfxtp_1,
-sky130_fd_sc_hd__inv_1 and the tap cell, one openroad run an orientation. Its counts are
-the same in all four orientations, and are given below with the least count of each pin
-in the routed block. The first column is a fixture run on the layout of commit ce0f7c1,
-made here while the command was written, and the other two come from the run of
-section 3.
+other net's wire covers (README, section 3.3). The access fixture places sosy_dfxmh_1 and
+sosy_sync2_1 twice each in each of the orientations N, FS, FN and S between
+sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__inv_1 and the tap cell, one openroad run an
+orientation. The command prints its misses and the least count only, so the counts of
+each pin below were read from the dumps of the run of section 3 with the command's own
+counting (count_pins in sorrel/access.py), the fixture's from build/access and the routed
+block's from signoff's access bench. The fixture gave the same counts in all four
+orientations, and the least count of each pin over the block's instances is set beside
+them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 28 16 28 28
 
-   * - pin
-     - fixture, before the re-route
+   * - cell
+     - pin
      - fixture
      - routed block, least
-   * - CLK
+   * - sosy_sync2_1
+     - CLK
      - 3
-     - 3
      - 2
-   * - D
-     - 1
+   * - sosy_sync2_1
+     - D
      - 2
      - 2
-   * - Q
+   * - sosy_sync2_1
+     - Q
      - 6
      - 6
-     - 5
+   * - sosy_dfxmh_1
+     - CLK
+     - 3
+     - 2
+   * - sosy_dfxmh_1
+     - D
+     - 2
+     - 2
+   * - sosy_dfxmh_1
+     - Q
+     - 6
+     - 6
 
-The first fixture run, on the layout of commit ce0f7c1, found one access point on D in
-every orientation, so every synchroniser input of the block was a miss. D's strip covers
-the li1 column x = 2.07 um and the met1 tracks at 0.85, 1.19 and 1.53 um. clkn ran in met1
-at y 1.21 to 1.47 um on both sides of the strip and rose over it to the feedback row (1.61
-to 1.84 um). A via's met1 at 1.53 um overlaps the rise, and a met1 wire on the 1.19 um
-track (1.12 to 1.26 um) meets clkn on both sides of the strip, and the router took no
-point at either. Widening the gap between the two sides from 0.54 um to 0.62, 0.74 and
-0.86 um left the count at one in three fixture runs of that trial.
+In the routed block other nets' wires cover one CLK point of wptr_sync3 (sosy_sync2_1)
+and of wfull_sync.stage1 (sosy_dfxmh_1), and no point of any D or Q pin, so the least is
+2. The router's own points in the routed block are exactly the fixture's placed in the two
+variants that the block uses (N and FS, for both cells), which ``sorrel access`` requires
+before it counts.
+
+The first fixture run of sosy_dfxmh_1, on the layout of commit ce0f7c1 and made while the
+command was written, found one access point on D in every orientation, against three on
+CLK and six on Q, so every synchroniser input of the block, then sixteen sosy_dfxmh_1, was
+a miss. D's strip covers the li1 column x = 2.07 um and the met1 tracks at 0.85, 1.19 and
+1.53 um. clkn ran in met1 at y 1.21 to 1.47 um on both sides of the strip and rose over it
+to the feedback row (1.61 to 1.84 um). A via's met1 at 1.53 um overlaps the rise, and a
+met1 wire on the 1.19 um track (1.12 to 1.26 um) meets clkn on both sides of the strip,
+and the router took no point at either. Widening the gap between the two sides from
+0.54 um to 0.62, 0.74 and 0.86 um left the count at one in three fixture runs of that
+trial.
 
 clkn now runs on the feedback row from the clock inverter to past the D pin and drops to
 its middle row only after it, and the clock buffer's input takes clkn there through a
@@ -247,10 +291,13 @@ test_d_of_the_flip_flop_counts_as_worked_by_hand works out from the LEF and the 
 grid. The re-route passed drc, abutment, lvs, pex, lef and original, and moved CLK to Q
 by 0.7 to 2.5 ps (doc/comparison.rst, section 4).
 
-In the routed block other nets' wires cover one point of three CLK pins and of five Q
-pins, and the least is 2. The router's own points in the routed block are exactly the fixture's placed in the two
-variants that the block uses (N and FS), which ``sorrel access`` requires before it
-counts.
+The first layout of sosy_sync2_1 had the poly contact of its clock inverter one row
+higher, above the inverter's nfet, which is 0.65 um wide to drive both stages and wider
+than that of sosy_dfxmh_1. The CLK strip therefore began at 0.995 um and lost the 0.85 um
+track. In the routed block of that layout another net's wire covered one of the two
+remaining points of wptr_sync3's CLK, and ``sorrel access`` on that block printed
+min_points = 1. The strip now reaches down to 0.765 um above the wide nfet too, and CLK
+has three points in every orientation again.
 
 The fault pin_off_grid (tests/faults/pin_off_grid.patch) moves D's strip and label
 0.23 um to the left, off its li1 column. signoff's faults check runs ``sorrel access
@@ -261,8 +308,8 @@ four orientations and exits 1.
 =======
 
 The plan gives the block 6 minutes and the fixture under one minute on two cores. The
-times of the two runs of README section 2, ``.ci/run`` on clean clones of commit 6a551c7
-on 8 cores and pinned to two, are given below.
+step times of the two runs of section 3, ``.ci/run`` on clean clones of commit d237f1f on
+8 cores and pinned to two, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -272,18 +319,20 @@ on 8 cores and pinned to two, are given below.
      - 8 cores
      - 2 cores
    * - ``make block`` (flow and report)
-     - 129 s
-     - 127 s
+     - 109 s
+     - 120 s
    * - ``make block-sim`` and ``make block-sim-routed``
-     - 2 s and 3 s
+     - 2 s and 2 s
      - 2 s and 2 s
    * - ``make access-fixture``
-     - 7 s
-     - 11 s
+     - 8 s
+     - 14 s
    * - signoff's routed check
-     - 38 s
-     - 59 s
+     - 75 s
+     - 546 s
 
-The block takes about 2 minutes on two cores, a third of the plan's 6, and no more on 8,
-because the flow runs mostly on one core for a block of this size. The fixture's four
-openroad runs take 11 s on two cores.
+The block takes 2 minutes on two cores, a third of the plan's 6, and hardly less on 8,
+so the flow gains little from more cores for a block of this size. The fixture's four
+orientations take 14 s on two cores. signoff runs its checks side by side (the check
+times of the 8-core run add up to 1132 s within its 408 s), so on two cores the routed
+check shares them with the simulating checks, and its time grows sevenfold.

@@ -28,22 +28,26 @@ to them.
 Note that the columns of the sosy cells and of the kit come from different runs. The
 kit's tables were made by the kit's own characterisation, whose netlists and model
 versions are not recorded on this machine, while the sosy cells are simulated here after
-extraction with wire resistance. The kit's ss delays are 0.99 to 1.65 times those of
-sosy_dfxmh_1, where its tt delays are 0.79 to 0.90 times, so neither column of the kit
-is a like-for-like reference. The kit's own schematic netlist of dfxtp_1 shows the same,
-in an ngspice batch run of tests/cases/char/clk_to_q.sp with the kit's netlist, cell and
-each corner put in (run once while this table was written, and not repeated by CI). At a
-CLK slew of 53.1 ps and 23.6 fF it gives Q rising and falling at 358.9 and 251.0 ps at tt
-and 538.9 and 392.0 ps at ss, a ratio of 1.50 between the corners, while the kit's
-tables give 437.6 and 370.6 ps at tt and 1004.8 and 816.4 ps at ss, a ratio of 2.30.
-Ratios between the extracted netlists of each sosy cell and its kit reference come with
-the tau bench.
+extraction with wire resistance. At the points of section 2 the kit's ss delays are
+0.99 to 1.14 times those of sosy_dfxmh_1, where its tt delays are 0.79 to 0.90 times,
+so neither column of the kit is a like-for-like reference. The kit's own schematic
+netlist of dfxtp_1 shows the same, in an ngspice batch run of
+tests/cases/char/clk_to_q.sp with the kit's netlist, cell and each corner put in. At a
+CLK slew of 53.1 ps and 23.6 fF it gives Q rising and falling at 358.9 and 251.0 ps at
+tt and 538.9 and 392.0 ps at ss, ratios of 1.50 and 1.56 between the corners. These four
+figures come from that one run, which neither CI nor the tests repeat. The kit's tables
+at the same point give 437.6 and 370.6 ps at tt and 833.9 and 706.4 ps at ss, read as in
+section 2, a ratio of 1.91 on both edges. Ratios between the extracted netlists of each
+sosy cell and its kit reference come with the tau bench.
 
 2. Clock to Q of sosy_dfxmh_1
 =============================
 
 The clock-to-Q delays at three points of the 7 x 7 tables are given below, in ps. The
-point is given as CLK slew (20% to 80%) and load.
+point is given as CLK slew (20% to 80%) and load. The kit's ss library indexes the slews
+and loads of dfxtp_1 at other points than its tt library, so the kit's ss figures at the
+second and third points lie between the points of its table. They are interpolated in it
+linearly in slew and load, as a timer reads them.
 
 .. list-table::
    :header-rows: 1
@@ -97,27 +101,22 @@ point is given as CLK slew (20% to 80%) and load.
      - 122.5 ps, 3.43 fF
      - Q rise
      - 585.3
-     - 714.3
+     - 655.3
    * - ss
      - 122.5 ps, 3.43 fF
      - Q fall
      - 602.7
-     - 658.6
+     - 603.1
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
      - 1477.4
-     - 2361.8
+     - 1479.9
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
      - 1117.2
-     - 1848.0
-
-Note that the kit's ss library indexes dfxtp_1's slews and loads otherwise than its tt
-library, and the dfxtp_1 ss figures at the second and third points of this table are the
-entries at the same places of its tables, at 223.6 ps and 4.42 fF and at 1774.8 ps and
-116.4 fF.
+     - 1194.8
 
 At tt sosy_dfxmh_1 is 11% to 26% slower than the kit's tables of dfxtp_1 at these
 points. The same bench on dfxtp_1 extracted with wire resistance gives Q 7% to 17%
@@ -129,7 +128,11 @@ this gap is the extraction. Both cells extracted alike differ by 4% to 8%
 =======================================
 
 Setup and hold of D against CLK are given below, in ps, at the fastest slews of both
-pins (10 ps) and as the largest entry of each 3 x 3 table.
+pins (10 ps) and as the largest figure over the nine points of the 3 x 3 tables of
+sosy_dfxmh_1, which are slews of 10 ps, 0.5 ns and 1.5 ns on each pin. The kit's tt
+tables have the same points. Its ss tables are indexed at 10 ps, 2.5 ns and 5 ns, so
+they are interpolated at the nine points linearly in both slews, as a timer reads them,
+and both largest columns cover slews up to 1.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -169,25 +172,25 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - 144.5
      - 122.8
      - 546.6
-     - 1113.4
+     - 511.6
    * - ss
      - setup, D falling
      - 150.2
      - 260.2
      - 750.2
-     - 1968.5
+     - 880.1
    * - ss
      - hold, D rising
      - -91.5
      - -67.6
      - 118.5
-     - 525.7
+     - 168.8
    * - ss
      - hold, D falling
      - -21.3
      - -96.9
      - 328.2
-     - 831.5
+     - 261.2
 
 The area of sosy_dfxmh_1 is 23.773 um2 (19 sites) against 20.019 um2 for dfxtp_1, a
 ratio of 1.19 within the goal of 1.25.
@@ -411,7 +414,8 @@ both corners, and Q fall is later.
 ===============================================
 
 Setup and hold of D against CLK are given below, in ps, at the fastest slews of both
-pins (10 ps) and as the largest entry of each 3 x 3 table.
+pins (10 ps) and as the largest figure over slews up to 1.5 ns, with the kit's tables
+read as in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -451,32 +455,30 @@ pins (10 ps) and as the largest entry of each 3 x 3 table.
      - 155.0
      - 122.8
      - 559.0
-     - 1113.4
+     - 511.6
    * - ss
      - setup, D falling
      - 149.1
      - 260.2
      - 747.4
-     - 1968.5
+     - 880.1
    * - ss
      - hold, D rising
      - -86.0
      - -67.6
      - 91.5
-     - 525.7
+     - 168.8
    * - ss
      - hold, D falling
      - -16.4
      - -96.9
      - 306.2
-     - 831.5
+     - 261.2
 
 Setup and hold are judged on the first stage's output within one clock edge, so they
 compare with those of one dfxtp_1 and are close to those of sosy_dfxmh_1. At tt with
 500 ps slews on CLK and D, the setup of D rising and falling is 116.2 and 167.8 ps for
-sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1. The kit's ss constraint tables
-run to slews of 5 ns where those of the sosy cells end at 1.5 ns, so the largest ss
-entries of dfxtp_1, here and in section 3, lie outside the range of the others.
+sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1.
 
 The least CLK pulse widths at a CLK slew of 10 ps are given below, in ps. The high pulse
 is the rise_constraint of the min_pulse_width group on CLK, and the low pulse is its

@@ -142,10 +142,19 @@ built yet, the row names the line of signoff/pending that holds it open.
      - Judged at Q of a synchroniser, the 10% push-out never trips, so setup collapses to
        the balance point.
      - Constraints are judged on the labelled first-stage net in a one-edge window.
-     - sorrel char judges setup and hold on the first stage's output, which in
-       sosy_dfxmh_1 is Q, within one clock edge. signoff's arcs check finds the cell working
-       at each setup and hold of both corners and disturbed 30% short of it. The comparison
-       of sosy_sync2_1 with sosy_dfxmh_1 waits for plan:cell:sosy_sync2_1.
+     - sorrel char judges setup and hold on the first stage's output within one clock
+       edge: Q in sosy_dfxmh_1, and the labelled net sb1 in sosy_sync2_1.
+       tests/test_sync2.py: test_setup_agrees_with_the_flip_flop holds D rising at the
+       middle slews to within 5 ps of sosy_dfxmh_1 at tt (116.2 against 120.7 ps), and D
+       falling (167.8 against 181.7 ps) is a listed miss, since the synchroniser's clock
+       drivers are sized for two stages.
+       test_setup_judged_at_q_collapses_to_the_balance_point shows the case itself: with
+       the 10% rule applied at Q after the next edge, the bisection ends within 1 ps of
+       the least offset at which stage 1 captures at all, more than 10 ps short of the
+       written setup. signoff's arcs check notes the setup and hold of sosy_sync2_1 as not
+       simulated, so test_first_stage_is_disturbed_30_percent_short and
+       test_cell_works_at_its_constraint_and_fails_30_percent_short check them (the second
+       judged at Q, where hold of D falling is a listed miss).
    * - DR-10
      - minor
      - Two one-cell Liberty files with one library name make OpenSTA print Warning 1140.
@@ -189,8 +198,11 @@ signoff/pending.
        in its own holding phase. tau_ratio is the worst of them, and MTBF is computed from
        each latch's tau over its own clock phase.
      - sorrel tau measures the decay of the master with CLK high and of the slave with CLK
-       low. tau_ratio is the worst latch against the same latch of dfxtp_1, and mtbf_s sums
-       each latch's half period over its own tau (doc/metastability.rst, section 3). In
+       low, in every stage (four latches in sosy_sync2_1). tau_ratio is the worst latch
+       against the latch of the same kind of dfxtp_1, and mtbf_s sums each latch's half
+       period over its own tau (doc/metastability.rst, section 3).
+       test_chain_tau_ratio_is_the_worst_latch_over_the_same_kind puts the worst tau on
+       each of the four latches in turn. In
        test_weaker_slave_raises_tau_ratio, 4 fF more on the slave's true node raises the
        slave's decay tau from 41.6 to 55.0 ps and tau_ratio from 0.585 to 0.774 at tt (a
        run of that test's code on the netlists of commit d0143d7).
@@ -206,8 +218,12 @@ signoff/pending.
      - sorrel char's energy group writes CLK energy when D&Q and !D&!Q, and D energy when
        CLK and !CLK. signoff's arcs check compares each pin's energy with ngspice at both
        corners. tests/test_char.py compares the CLK energy when D&Q at a 122.5 ps slew with
-       a plain ngspice deck over ten cycles at 500 MHz. Earlier stages changing waits for
-       plan:cell:sosy_sync2_1.
+       a plain ngspice deck over ten cycles at 500 MHz. In sosy_sync2_1 the energy group
+       also writes CLK energy when D&!Q and !D&Q, in which stage 1 changes on the rising
+       edge and stage 2's master on the falling one while Q holds.
+       test_first_stage_energy_against_a_plain_deck holds the rise plus fall of D&!Q at a
+       122.5 ps slew to a plain ngspice deck within 5%, and finds it more than 1.1 times
+       the quiet clock's.
    * - DR-14
      - A minimum pulse width judged at the first stage can clear stage 1 while the last stage
        of sosy_sync2r_4 keeps its 1.
@@ -215,7 +231,11 @@ signoff/pending.
        for RESET_B and SET_B at both CLK levels, and the worst is taken.
      - CLK pulse widths of sosy_dfxmh_1 are judged on Q and both latch nodes, for either
        stored value, and the wider is written (tests/test_char.py checks the choice in both
-       orders). RESET_B and SET_B wait in plan:review2:pulse_all_stages.
+       orders). In sosy_sync2_1 the stages are preset so that one pulse must flip the
+       slave (high pulse) or master (low pulse) of every stage, and all four latches and Q
+       are judged. test_written_pulse_width_holds_every_latch finds every latch holding at
+       the written high and low widths at a 10 ps CLK slew, and at least one failing 10%
+       shorter. RESET_B and SET_B wait in plan:review2:pulse_all_stages.
    * - DR-15
      - tcq_ratio names no edge, input slew or load, so a light load and one edge let a slow
        output stage pass.
@@ -227,7 +247,10 @@ signoff/pending.
        a copy with the output pfet at half width gives 1.64 for Q rise at 61.8 fF and 1.14
        at 3.43 fF at tt (a run of that test's code on the netlists of commit d0143d7), so
        the row fails at the heavy load. The load points and the reference's delays are
-       held to the kit's Liberty (section 4, heavy load).
+       held to the kit's Liberty (section 4, heavy load). sosy_sync2_1 is held to dfxtp_1
+       in the same way, with each cell's D moved as many edges ahead as its stages
+       (test_pair_clock_to_q_matches_the_liberty holds that bench's CLK to Q of
+       sosy_sync2_1 to its Liberty within 2 ps).
    * - DR-16
      - Four Release 2 cells add characterisation, tau benches and three kit references, about
        75 minutes on 2 cores against 60, and the named levers act on characterisation alone.
@@ -245,7 +268,7 @@ signoff/pending.
 
 A third review worked the plan for sosy_sync2_1, sosy_sync2r_1 and sosy_sync3r_1 against
 sosy_dfxmh_1 as built, with timing runs on chained extracted netlists. Each finding below
-binds a cell that is not drawn yet, so each is held open by that cell's row of
+binds its cells, and a cell that is not drawn yet is held open by its row of
 signoff/pending.
 
 .. list-table::
@@ -261,21 +284,33 @@ signoff/pending.
        about 180 transients a corner, so Release 1 prices at 68 minutes on 2 cores.
      - Each cell is priced from measured rates scaled by its stages, and the levers are
        taken in order until the 2-core run fits in 60 minutes.
-     - .ci/run prints every step's time. The 2-core runs of this library so far are in
-       README sections 2 and 3.2. The synchronisers wait in plan:cell:sosy_sync2_1,
-       plan:cell:sosy_sync2r_1 and plan:cell:sosy_sync3r_1.
+     - .ci/run prints every step's time. With sosy_sync2_1, ``.ci/run`` on clean clones of
+       commit d237f1f took 1573 s on 8 cores and 3102 s (51.7 minutes) pinned to two, so
+       no lever was needed (README, section 2). sorrel char prices a chained cell's
+       groups 1.75 times a stage more when it plans its jobs. The other synchronisers
+       wait in plan:cell:sosy_sync2r_1 and plan:cell:sosy_sync3r_1, and will need the
+       levers.
    * - DR-18
      - Clock drivers sized for one stage slow CLK to Q by about 49 ps a further stage, and
        sosy_sync2_1 at the flip-flop's pitch is 33 sites against a 32-site goal.
      - Shared clock drivers are sized for the stage count, and each floorplan is sketched
        and compared with its area goal before it is drawn.
-     - plan:cell:sosy_sync2_1 and the area goal rows of signoff/pending.
+     - sosy_sync2_1's clock inverter nfet is 0.65 um and its buffer pfet 1.00 um, the
+       devices of the edges that CLK to Q waits for, and tcq_ratio is 1.142 at worst
+       (Q fall at the light load, tt). The floorplan sketch gave 30 sites and the drawn
+       cell is 31 sites, 38.787 um2 against the 40.04 um2 goal (doc/comparison.rst,
+       section 7.1). The other synchronisers' area goals stay in signoff/pending.
    * - DR-19
      - Summing the last stage's latches into the MTBF overstates it by about exp(52) at
        500 MHz.
      - The MTBF sums the latches of every stage but the last.
-     - sosy_dfxmh_1's mtbf_s is that of the cell followed by a second flip-flop that only
-       samples (README, section 3.2). The synchronisers wait in plan:cell:sosy_sync2_1.
+     - ``sorrel tau`` sums the latches of every stage but the last (mtbf_latches), and
+       sosy_dfxmh_1's mtbf_s is that of the cell followed by a second flip-flop that only
+       samples (README, section 3.2). tests/test_tau.py:
+       test_two_stage_cell_and_two_flip_flops_give_one_mtbf (equal at made-up taus and
+       worked by hand), test_last_stage_taus_do_not_move_mtbf, and
+       test_three_stages_differ_by_the_middle_stage_term (exp(1000/40 + 1000/50) for a
+       middle stage of 40 and 50 ps).
    * - DR-20
      - Removal had no pass rule, so a bisection on the final value ends at the balance
        point.

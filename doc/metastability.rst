@@ -1,24 +1,23 @@
 .. ======================================================================
-.. metastability.rst  sosy_dfxmh_1 resolution beside dfxtp_1
+.. metastability.rst  sosy_dfxmh_1 and sosy_sync2_1 resolution beside dfxtp_1
 .. ======================================================================
 
-==============================================================
-sosy_dfxmh_1 metastability beside sky130_fd_sc_hd__dfxtp_1
-==============================================================
+=============================================================================
+sosy_dfxmh_1 and sosy_sync2_1 metastability beside sky130_fd_sc_hd__dfxtp_1
+=============================================================================
 
 1. Resolution
 =============
 
-sosy_dfxmh_1 is built to resolve a metastable master faster than the kit's
-sky130_fd_sc_hd__dfxtp_1, with the devices of both latch loops on nfet_01v8 and
-pfet_01v8. Its figures below were printed by signoff's bench tau_dfxmh_1 (``sorrel tau``
-on signoff's netlist of the layout of commit e51e034, extracted with wire resistance), in
-the ``signoff run signoff/sorrel.toml`` of ``.ci/run`` on a clean clone of commit 311bb5f
-pinned to two cores. The dfxtp_1 figures come from ``make tau-kit`` in the same run, on
-the kit's layout extracted the same way through
-signoff/kit.toml. Both cells are therefore compared with their wiring resistance,
-wiring capacitance and junction capacitance. The methods are those of README
-section 3.2.
+sosy_dfxmh_1, like each stage of sosy_sync2_1 (section 6), is built to resolve a
+metastable master faster than the kit's sky130_fd_sc_hd__dfxtp_1, with the devices of both
+latch loops on nfet_01v8 and pfet_01v8. Its figures below were printed by signoff's bench
+tau_dfxmh_1 (``sorrel tau`` on signoff's netlist of the layout of commit e51e034,
+extracted with wire resistance), in the ``signoff run signoff/sorrel.toml`` of ``.ci/run``
+on a clean clone of commit 311bb5f pinned to two cores. The dfxtp_1 figures come from
+``make tau-kit`` in the same run, on the kit's layout extracted the same way through
+signoff/kit.toml. Both cells are therefore compared with their wiring resistance, wiring
+capacitance and junction capacitance. The methods are those of README section 3.2.
 
 The resolution figures at tt and ss are given in the next table, in ps.
 
@@ -365,3 +364,302 @@ the decay taus of both latches moved by less than 0.1 ps at both corners.
 
 The clock buffer's longer li1 input and clkn's run over D add wiring to clkn, which
 costs 0.3 to 0.4 fJ a cycle and up to 2.2 ps of CLK to Q. Every row is still met.
+
+6. sosy_sync2_1 beside two dfxtp_1
+==================================
+
+sosy_sync2_1 holds two flop stages of the sosy_dfxmh_1 design in one row, sharing one
+clock inverter and one clock buffer, and Q follows D two rising CLK edges later. Its
+reference is two dfxtp_1 in series. Every figure of this section was printed in
+``.ci/run`` on a clean clone of commit d237f1f on all 8 cores, called the run of d237f1f
+below. The cell's figures come from signoff's bench tau_sync2_1 in its ``signoff run``,
+the sosy_dfxmh_1 figures set beside them from tau_dfxmh_1 in the same ``signoff run``,
+and the dfxtp_1 figures from its ``make tau-kit`` (build/tau/kit/tt.json and ss.json,
+which the bench repeats as its ref_* figures). The methods are those of README section
+3.2, with latch decay run on each of the four latches in its own holding phase.
+
+6.1 Resolution
+--------------
+
+The decay taus of the four latches in the run of d237f1f are given in the next table, in
+ps, beside the dfxtp_1 latch of the same kind that tau_ratio holds each to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - latch
+     - sosy_sync2_1, tt
+     - dfxtp_1, tt
+     - sosy_sync2_1, ss
+     - dfxtp_1, ss
+   * - master1 (CLK high)
+     - 40.74
+     - 73.86
+     - 62.06
+     - 169.73
+   * - slave1 (CLK low)
+     - 42.06
+     - 71.02
+     - 64.66
+     - 188.37
+   * - master2 (CLK high)
+     - 40.68
+     - 73.86
+     - 61.98
+     - 169.73
+   * - slave2 (CLK low)
+     - 41.55
+     - 71.02
+     - 67.55
+     - 188.37
+
+The other resolution figures of the same run are given in the next table. The first
+master is master1 in sosy_sync2_1 and the master in dfxtp_1, and ``make tau-kit`` prints
+no agree_pct.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - figure
+     - sosy_sync2_1, tt
+     - dfxtp_1, tt
+     - sosy_sync2_1, ss
+     - dfxtp_1, ss
+   * - tau by offset bisection, first master (ps)
+     - 40.93
+     - 74.01
+     - 61.90
+     - 170.49
+   * - agree_pct (%)
+     - 0.46
+     -
+     - 0.27
+     -
+   * - regen_db, first master (dB)
+     - 70.80
+     - 70.76
+     - 69.88
+     - 53.18
+   * - hand check C / gm, master1 (ps)
+     - 37.55
+     - 56.81
+     - 64.80
+     - 151.50
+   * - hand check C / gm, slave1 (ps)
+     - 38.83
+     - 49.09
+     - 67.30
+     - 129.35
+   * - hand check C / gm, master2 (ps)
+     - 37.36
+     - 56.81
+     - 64.48
+     - 151.50
+   * - hand check C / gm, slave2 (ps)
+     - 29.87
+     - 49.09
+     - 51.24
+     - 129.35
+   * - Tw, both sides, mean of both data edges (ps)
+     - 22833
+     - 640
+     - 68876
+     - 413
+
+Both masters and the second slave resolve within 0.3% of sosy_dfxmh_1's latches of the
+same kind in the same run (master 40.73 and 62.10 ps, slave 41.58 and 67.61 ps at tt and
+ss). The first slave differs. Its node sb1 also drives the second stage, so its hand
+check joins ma2 to sb1 (7.41 fF at tt, against 4.44 fF on sb2), and its decay tau is 1.2%
+slower than slave2's at tt and 4.3% faster at ss.
+
+Tw is 1.67 times that of sosy_dfxmh_1 in the same run at tt (13689 ps) and 1.35 times at
+ss (51023 ps). At each of the twelve points of the fit (three offsets on both sides of
+both data edges), the first master of sosy_sync2_1 took 17 to 19 ps longer from CLK's 50%
+point to resolve than that of sosy_dfxmh_1 at tt, and 17 to 20 ps longer at ss, at nearly
+the same tau. The cause of that delay was not traced.
+
+6.2 Specification rows
+----------------------
+
+The bench's figures in the run of d237f1f against the locked rows sync2_1_* of
+signoff/sorrel.limits.toml are given in the next table. Every required row is met at both
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 20 20
+
+   * - figure
+     - tt
+     - ss
+     - limit
+     - row
+   * - agree_pct
+     - 0.46
+     - 0.27
+     - at most 10
+     - sync2_1_tau_agree
+   * - regen_db
+     - 70.8
+     - 69.9
+     - at least 40
+     - sync2_1_regen
+   * - tau_ratio (slave1 at tt, master1 at ss)
+     - 0.592
+     - 0.366
+     - at most 0.7 (0.4 stretch)
+     - sync2_1_tau_ratio
+   * - tcq_ratio (Q fall at the light load at tt, Q rise at the heavy load at ss)
+     - 1.142
+     - 1.069
+     - at most 1.2
+     - sync2_1_tcq_ratio
+   * - energy_ratio (D = 0 at tt, D = 1 at ss)
+     - 0.945
+     - 0.938
+     - at most 1.2
+     - sync2_1_energy_ratio
+
+The stretch row sync2_1_tau_ratio_stretch (tau_ratio at most 0.4) is not met. It is
+missed at tt, where slave1, at 42.06 ps, is 0.59 of dfxtp_1's slave, and met at ss, as for
+sosy_dfxmh_1 in section 1.
+
+6.3 Clock to Q and energy
+-------------------------
+
+The clock-to-Q deck holds sosy_sync2_1 and one dfxtp_1 on one CLK. The D of sosy_sync2_1
+moves two edges ahead of the timed edge and that of dfxtp_1 one edge ahead, so both Q
+move on the same CLK edge. The delays of the run of d237f1f, at a CLK slew of 122.5 ps and
+the loads of section 2, are given in the next table, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - edge and load
+     - sosy_sync2_1
+     - dfxtp_1
+     - ratio
+   * - tt, Q rise, 3.43 fF
+     - 373.9
+     - 356.4
+     - 1.049
+   * - tt, Q fall, 3.43 fF
+     - 422.6
+     - 370.2
+     - 1.142
+   * - tt, Q rise, 61.8 fF
+     - 895.0
+     - 827.0
+     - 1.082
+   * - tt, Q fall, 61.8 fF
+     - 644.5
+     - 586.3
+     - 1.099
+   * - ss, Q rise, 4.42 fF
+     - 587.9
+     - 572.2
+     - 1.027
+   * - ss, Q fall, 4.42 fF
+     - 631.0
+     - 597.6
+     - 1.056
+   * - ss, Q rise, 116.4 fF
+     - 1923.7
+     - 1799.7
+     - 1.069
+   * - ss, Q fall, 116.4 fF
+     - 1240.5
+     - 1198.3
+     - 1.035
+
+Against sosy_dfxmh_1 in the same run, Q rise is 2 to 4 ps later at tt and 8 to 10 ps
+earlier at ss. Q fall is 27 ps later at tt and 20 to 21 ps later at ss, and Q fall at the
+light load at tt sets tcq_ratio, 0.06 under its limit.
+
+The VPWR energy of one CLK cycle at 500 MHz with D steady and 5 fF on Q in the run of
+d237f1f is given in the next table, in fJ. The dfxtp_1 column is one flip-flop, and
+energy_ratio divides by twice it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner and D
+     - sosy_sync2_1
+     - dfxtp_1
+     - two dfxtp_1
+     - ratio
+   * - tt, D = 0
+     - 77.3
+     - 40.9
+     - 81.8
+     - 0.945
+   * - tt, D = 1
+     - 77.4
+     - 40.9
+     - 81.9
+     - 0.945
+   * - ss, D = 0
+     - 61.3
+     - 32.7
+     - 65.4
+     - 0.937
+   * - ss, D = 1
+     - 61.4
+     - 32.7
+     - 65.5
+     - 0.938
+
+sosy_sync2_1 draws 14% less than two sosy_dfxmh_1 at tt and 15% less at ss. In the same
+run sosy_dfxmh_1 drew 44.9 and 45.0 fJ at tt and 35.9 and 36.0 fJ at ss, with D = 0 and
+D = 1.
+
+6.4 MTBF
+--------
+
+The bench prints mtbf_s for the case of section 3, with fc = 500 MHz, a 50% duty cycle
+and data edges at fd = 50 MHz. The first stage's master resolves while CLK is high and
+its slave while CLK is low, each for T / 2 = 1 ns with its own tau, so
+mtbf = exp(T / 2 / tau_master1 + T / 2 / tau_slave1) / (Tw fc fd). The second stage is
+not counted, because it samples the first stage as the second flip-flop of two
+sosy_dfxmh_1 in series samples the first. The two give the same MTBF at equal taus and
+equal Tw. The MTBF at tt is worked below from the figures of section 6.1.
+
+- The exponent is 1000 / 40.74 + 1000 / 42.06 = 24.546 + 23.776 = 48.322, and
+  exp(48.322) = 9.68e20.
+- The rate of entries is Tw fc fd = 2.2833e-8 s x 5e8 / s x 5e7 / s = 5.708e8 / s.
+- The MTBF is 9.68e20 / 5.708e8 = 1.696e12 s, about 54,000 years.
+
+The bench printed 1.69666e12 s (mtbf_s) for the same case, which the hand figure matches
+to 0.03%. The MTBF of sosy_sync2_1 and of two sosy_dfxmh_1 in series in the run of
+d237f1f is given in the next table, in s, with two dfxtp_1 in series from its
+``make tau-kit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - cells
+     - tt
+     - ss
+   * - sosy_sync2_1
+     - 1.70e12
+     - 3.01e4
+   * - two sosy_dfxmh_1
+     - 3.74e12
+     - 2.05e4
+   * - two dfxtp_1
+     - 6.2e4
+     - 0.0071
+
+At tt the MTBF of sosy_sync2_1 is 0.45 of that of two sosy_dfxmh_1. Its Tw is 1.67 times
+larger (22833 against 13689 ps), and its slave1, at 42.06 ps against 41.58 ps, loses a
+factor of exp(1000 / 41.58 - 1000 / 42.06) = 1.32, while the masters agree within 0.01 ps.
+Together these account for the factor of 2.2 between the two. At ss the MTBF of
+sosy_sync2_1 is 1.47 times that of two sosy_dfxmh_1. Its Tw is 1.35 times larger (68876
+against 51023 ps) and lowers it, but its slave1 resolves faster than the slave of
+sosy_dfxmh_1 (64.66 against 67.61 ps), which gains a factor of
+exp(1000 / 64.66 - 1000 / 67.61) = 1.96, and its master1, 0.04 ps faster, gains 1.01.

@@ -68,32 +68,6 @@ def picoseconds(table, i, j):
     return round(table.values[i][j] * 1000, 1)
 
 
-def test_clock_to_q_rows():
-    checked = 0
-    for row in rows():
-        if len(row) != 5 or row[2] not in EDGES:
-            continue
-        corner, point, edge, mine, theirs = row
-        slew, load = point.split(", ")
-        for cell, text in ((ours(corner), mine), (kit(corner), theirs)):
-            timing = cell.first("pin", "Q").first("timing")
-            table = liberty.read_table(timing.first(EDGES[edge]))
-            assert float(text) == picoseconds(table, SLEWS[slew], LOADS[load]), row
-        checked += 1
-    assert checked == 12
-
-
-def test_kit_ss_points_of_the_clock_to_q_table():
-    found = re.search(r"places of its tables, at ([0-9.]+) ps and ([0-9.]+) fF and at ([0-9.]+) ps and ([0-9.]+) fF",
-                      prose())
-    assert found
-    table = liberty.read_table(kit("ss").first("pin", "Q").first("timing").first("cell_rise"))
-    points = [(table.index_1[SLEWS[slew]], table.index_2[LOADS[load]])
-              for slew, load in (("122.5 ps", "3.43 fF"), ("650.7 ps", "61.8 fF"))]
-    expected = [value * 1000 for point in points for value in point]
-    assert [float(value) for value in found.groups()] == pytest.approx(expected, abs=0.05)
-
-
 def at(table, slew, load=None):
     """A table's value at a slew (ns) and load (pF), linear between its
     index points as a timer reads it, and exact on them."""
@@ -111,19 +85,76 @@ def at(table, slew, load=None):
             + (1 - across) * up * value[i][j + 1] + across * up * value[i + 1][j + 1])
 
 
-def test_sync2_clock_to_q_rows():
+def clock_to_q(cell, edge):
+    return liberty.read_table(cell.first("pin", "Q").first("timing").first(EDGES[edge]))
+
+
+def check_clock_to_q_rows(name, read):
     checked = 0
-    for row in rows(SYNC_CELL):
+    for row in rows(name):
         if len(row) != 5 or row[2] not in EDGES:
             continue
         corner, point, edge, mine, theirs = row
         slew, load = point.split(", ")
-        for cell, text in ((sync(corner), mine), (kit(corner), theirs)):
-            table = liberty.read_table(cell.first("pin", "Q").first("timing").first(EDGES[edge]))
-            value = at(table, liberty.SLEWS[SLEWS[slew]], liberty.LOADS[LOADS[load]])
+        for cell, text in ((read(corner), mine), (kit(corner), theirs)):
+            value = at(clock_to_q(cell, edge), liberty.SLEWS[SLEWS[slew]], liberty.LOADS[LOADS[load]])
             assert float(text) == round(value * 1000, 1), row
         checked += 1
-    assert checked == 12
+    return checked
+
+
+def test_clock_to_q_rows():
+    assert check_clock_to_q_rows(CELL, ours) == 12
+
+
+def test_sync2_clock_to_q_rows():
+    assert check_clock_to_q_rows(SYNC_CELL, sync) == 12
+
+
+def test_kit_ss_clock_to_q_is_read_between_its_points():
+    assert ("the kit's ss figures at the second and third points lie between the points of its table. They are "
+            "interpolated in it linearly in slew and load") in prose()
+    for edge in EDGES:
+        assert clock_to_q(kit("tt"), edge).index_1 == list(liberty.SLEWS)
+        assert clock_to_q(kit("tt"), edge).index_2 == list(liberty.LOADS)
+        table = clock_to_q(kit("ss"), edge)
+        for slew, load in (("122.5 ps", "3.43 fF"), ("650.7 ps", "61.8 fF")):
+            assert liberty.SLEWS[SLEWS[slew]] not in table.index_1
+            assert liberty.LOADS[LOADS[load]] not in table.index_2
+
+
+def test_kit_against_sosy_dfxmh_1_in_section_1():
+    found = re.search(r"the kit's ss delays are ([0-9.]+) to ([0-9.]+) times those of sosy_dfxmh_1, where its tt "
+                      r"delays are ([0-9.]+) to ([0-9.]+) times", prose())
+    assert found
+    ratios = {"tt": [], "ss": []}
+    for row in rows():
+        if len(row) == 5 and row[2] in EDGES:
+            ratios[row[0]].append(float(row[4]) / float(row[3]))
+    expected = [f"{bound(ratios[corner]):.2f}" for corner in ("ss", "tt") for bound in (min, max)]
+    assert list(found.groups()) == expected
+
+
+def test_kit_schematic_run_against_its_tables():
+    slew, load = liberty.SLEWS[2], liberty.LOADS[4]
+    assert f"At a CLK slew of {slew * 1000:.1f} ps and {load * 1000:.1f} fF it gives" in prose()
+
+    # the ngspice figures come from one run that no test repeats
+    found = re.search(r"Q rising and falling at ([0-9.]+) and ([0-9.]+) ps at tt and ([0-9.]+) and ([0-9.]+) ps at "
+                      r"ss, ratios of ([0-9.]+) and ([0-9.]+) between the corners", prose())
+    assert found
+    tt_rise, tt_fall, ss_rise, ss_fall, rise, fall = found.groups()
+    assert (rise, fall) == (f"{float(ss_rise) / float(tt_rise):.2f}", f"{float(ss_fall) / float(tt_fall):.2f}")
+
+    found = re.search(r"The kit's tables at the same point give ([0-9.]+) and ([0-9.]+) ps at tt and ([0-9.]+) and "
+                      r"([0-9.]+) ps at ss, read as in section 2, a ratio of ([0-9.]+) on both edges", prose())
+    assert found
+    figures = {(corner, edge): at(clock_to_q(kit(corner), edge), slew, load) * 1000
+               for corner in KIT for edge in EDGES}
+    assert [float(value) for value in found.groups()[:4]] == [round(figures[corner, edge], 1)
+                                                              for corner in KIT for edge in EDGES]
+    for edge in EDGES:
+        assert found.group(5) == f"{figures['ss', edge] / figures['tt', edge]:.2f}"
 
 
 def constraint(cell, kind, edge):
@@ -131,43 +162,46 @@ def constraint(cell, kind, edge):
     return liberty.read_table(timing.first(f"{edge}_constraint"))
 
 
-def test_constraint_rows():
+def largest(table, points):
+    """The largest of a table read at the points of another, ps."""
+    return round(max(at(table, clock, data) for clock in points.index_1 for data in points.index_2) * 1000, 1)
+
+
+def check_constraint_rows(name, read):
     checked = 0
-    for row in rows():
+    for row in rows(name):
         if len(row) != 6 or row[1] not in CONSTRAINTS:
             continue
-        corner, name, mine, theirs, mine_largest, theirs_largest = row
-        kind, edge = CONSTRAINTS[name]
-        for cell, first, largest in ((ours(corner), mine, mine_largest), (kit(corner), theirs, theirs_largest)):
+        corner, constrained, mine, theirs, mine_largest, theirs_largest = row
+        kind, edge = CONSTRAINTS[constrained]
+        points = constraint(read(corner), kind, edge)
+        for cell, first, most in ((read(corner), mine, mine_largest), (kit(corner), theirs, theirs_largest)):
             table = constraint(cell, kind, edge)
             assert float(first) == picoseconds(table, 0, 0), row
-            assert float(largest) == round(max(max(values) for values in table.values) * 1000, 1), row
+            assert float(most) == largest(table, points), row
+        assert float(mine_largest) == round(max(max(values) for values in points.values) * 1000, 1), row
         checked += 1
-    assert checked == 8
+    return checked
+
+
+def test_constraint_rows():
+    assert check_constraint_rows(CELL, ours) == 8
 
 
 def test_sync2_constraint_rows():
-    checked = 0
-    for row in rows(SYNC_CELL):
-        if len(row) != 6 or row[1] not in CONSTRAINTS:
-            continue
-        corner, name, mine, theirs, mine_largest, theirs_largest = row
-        kind, edge = CONSTRAINTS[name]
-        for cell, first, largest in ((sync(corner), mine, mine_largest), (kit(corner), theirs, theirs_largest)):
-            table = constraint(cell, kind, edge)
-            assert float(first) == picoseconds(table, 0, 0), row
-            assert float(largest) == round(max(max(values) for values in table.values) * 1000, 1), row
-        checked += 1
-    assert checked == 8
+    assert check_constraint_rows(SYNC_CELL, sync) == 8
 
 
-def test_kit_ss_constraint_slews():
-    assert "run to slews of 5 ns where those of the sosy cells end at 1.5 ns" in prose()
-    for cell, last in ((kit("ss"), 5.0), (ours("ss"), 1.5), (sync("ss"), 1.5)):
+def test_constraint_slews():
+    assert ("sosy_dfxmh_1, which are slews of 10 ps, 0.5 ns and 1.5 ns on each pin. The kit's tt tables have the "
+            "same points. Its ss tables are indexed at 10 ps, 2.5 ns and 5 ns") in prose()
+    sosy = list(liberty.CONSTRAINT_SLEWS)
+    for cell, points in ((ours("tt"), sosy), (ours("ss"), sosy), (sync("tt"), sosy), (sync("ss"), sosy),
+                         (kit("tt"), sosy), (kit("ss"), [0.01, 2.5, 5.0])):
         for kind in ("setup_rising", "hold_rising"):
             for edge in ("rise", "fall"):
                 table = constraint(cell, kind, edge)
-                assert table.index_1[-1] == table.index_2[-1] == last
+                assert table.index_1 == table.index_2 == points
 
 
 def test_sync2_middle_setup_follows_both_liberty_files():

@@ -38,23 +38,23 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 6a551c7 are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`).
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit d237f1f, the first with sosy_sync2_1, are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| venv | 23 s | 17 s |
-| cdl, layout and extract | 13 s | 11 s |
-| lib | 219 s | 390 s |
+| venv | 17 s | 17 s |
+| cdl, layout and extract | 17 s | 17 s |
+| lib | 456 s | 1180 s |
 | verilog | 2 s | 1 s |
-| tau-kit | 223 s | 343 s |
-| block | 129 s | 127 s |
-| block-sim and block-sim-routed | 5 s | 4 s |
-| access-fixture | 7 s | 11 s |
-| unit | 223 s | 200 s |
-| signoff | 247 s | 467 s |
-| .ci/run, whole | 1092 s | 1572 s |
+| tau-kit | 197 s | 289 s |
+| block | 109 s | 120 s |
+| block-sim and block-sim-routed | 4 s | 4 s |
+| access-fixture | 8 s | 14 s |
+| unit | 354 s | 315 s |
+| signoff | 408 s | 1145 s |
+| .ci/run, whole | 1573 s | 3102 s |
 
-Extraction with wire resistance (section 3.1) raised the 2-core run from 593 s at commit 91488dc to 2209 s at commit d0143d7, and the KLU solver brought it down to 1239 s (doc/metastability.rst, section 4). The CDC block, its simulations and the access fixture (section 3.3) add about 2.5 minutes on either core count, because the flow runs mostly on one core for a block of this size. The simulation steps ran up to 1.6 times slower than in the runs of commit 311bb5f (lib on 8 cores, 219 s against 133 s) with nearly the same transient counts, and two 8-core runs an hour apart, of commits 158bdfa and 6a551c7 with the same netlists, took 193 s and 219 s for lib, so the machine's speed varied between the runs.
+The 2-core run takes 51.7 minutes against the plan's budget of 60. sosy_sync2_1 added 1530 s to it, against the 1572 s of commit 6a551c7 with sosy_dfxmh_1 alone. Most of that is its characterisation (652 s at tt and 841 s at ss on one core each, against 287 s and about 380 s for sosy_dfxmh_1), signoff's arcs check (950 s on two cores) and its tau bench at both corners. The 2-core run of commit 6a551c7 took lib 390 s, tau-kit 343 s, unit 200 s and signoff 467 s. Step times on this machine vary by about 15% between runs of one commit.
 
 ## 3. Commands
 
@@ -106,14 +106,14 @@ signoff's arcs check notes the setup and hold of sosy_sync2_1 as not simulated, 
 
 One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
-The characterisation of sosy_dfxmh_1 at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does. Each wrote the ss library equal to the committed one byte for byte, and the tt library with one entry 0.1 ps apart (hold of D falling at the fastest slews, -16.64 against -16.74 ps), within the rebuilt check's 0.5 ps. The tt library of the 8-core run was then committed.
+The characterisation of both cells at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does, and each wrote all four Liberty files equal to the committed ones byte for byte.
 
-| run | jobs | transients (tt, ss) | wall time |
-|---|---|---|---|
-| `make lib`, 8 cores | 8 | 299, 304 | 219 s |
-| `make lib`, pinned to two cores | 2 | 299, 304 | 390 s |
+| run | jobs | transients of sosy_dfxmh_1 (tt, ss) | transients of sosy_sync2_1 (tt, ss) | wall time |
+|---|---|---|---|---|
+| `make lib`, 8 cores | 8 | 296, 304 | 304, 328 | 456 s |
+| `make lib`, pinned to two cores | 4 | 296, 304 | 304, 328 | 1180 s |
 
-On 8 cores the constraint job of each corner is the longest, at 215 s and 218 s.
+On 8 cores the longest job is sosy_sync2_1's delay, pulse, static and energy groups at ss, at 455 s. A transient of sosy_sync2_1 costs about twice one of sosy_dfxmh_1, as the plan's rates for two stages in series give. On two cores each cell and corner is one session, and sosy_sync2_1 took 652 s at tt and 841 s at ss. The first characterisation of sosy_sync2_1, with no committed Liberty to centre its brackets, took 720 transients a corner in its constraint group alone, against about 170 once the Liberty was committed.
 
 ### 3.2 Metastability
 
@@ -136,13 +136,15 @@ Latch decay holds CLK at the level in which the latch holds. A switch first ties
 
 Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
-The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, and a cell's bench 92 at each corner.
+The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 92 at each corner, and the bench of sosy_sync2_1 96, since it decays four latches.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 223 s | 343 s |
-| `signoff run`, spec check (tau_dfxmh_1 at tt and ss, and the access bench) | 212 s | 407 s |
-| `signoff run`, whole | 247 s | 467 s |
+| `make tau-kit`, dfxtp_1 at tt and ss | 197 s | 289 s |
+| tau_dfxmh_1 at tt, ss (the bench's own time) | 181 s, 232 s | 217 s, 402 s |
+| tau_sync2_1 at tt, ss (the bench's own time) | 213 s, 350 s | 506 s, 533 s |
+| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 376 s | 1080 s |
+| `signoff run`, whole | 408 s | 1145 s |
 | .ci/run, whole | 1092 s | 1572 s |
 
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
