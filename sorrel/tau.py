@@ -280,18 +280,19 @@ def model_set(corner, header):
     return f"{header} ({len(includes)} files, no section of {char.MODELS})"
 
 
-def stage_count(cell):
+def cell_stages(cell):
     stages = char.CELL_NETS.get(cell) or KIT_NETS.get(cell)
     if stages is None:
         raise SorrelError(f"no latch nets are known for {cell}")
-    return stages.count
+    return stages
+
+
+def stage_count(cell):
+    return cell_stages(cell).count
 
 
 def latch_nets(cell):
-    stages = char.CELL_NETS.get(cell) or KIT_NETS.get(cell)
-    if stages is None:
-        raise SorrelError(f"no latch nets are known for {cell}")
-    return stages.latches
+    return cell_stages(cell).latches
 
 
 def latch_deck(cell, corner, netlist, header):

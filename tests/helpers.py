@@ -3,6 +3,7 @@
 # ======================================================================
 import re
 import subprocess
+import sys
 from math import ceil
 
 from sorrel import char, paths
@@ -65,3 +66,13 @@ def plain_deck(case, tmp_path, netlist):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
     return {key: float(value) for key, value in found.items()}
+
+
+def refused_generator(generator, out):
+    """Run a cell generator's copy, which must refuse in one line of
+    standard error and write no Tcl; returns that line."""
+    result = subprocess.run([sys.executable, str(generator), str(out)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1
+    assert not out.exists()
+    return result.stderr

@@ -11,7 +11,7 @@ import sys
 import time
 
 import pytest
-from helpers import fails_in_one_line, fake_tool
+from helpers import fails_in_one_line, fake_tool, refused_generator
 
 from sorrel import layout, paths, row
 from sorrel.cli import main
@@ -166,12 +166,7 @@ def test_generator_with_misspelt_layer_writes_no_tcl(tmp_path):
     text = template.read_text()
     assert text.count('"locali"') > 1
     template.write_text(text.replace('"locali"', '"localli"', 1))
-    out = tmp_path / "out.tcl"
-    result = subprocess.run([sys.executable, str(copy), str(out)], capture_output=True, text=True)
-    assert result.returncode == 1
-    assert len(result.stderr.splitlines()) == 1
-    assert "localli is not a type of Magic's sky130A tech" in result.stderr
-    assert not out.exists()
+    assert "localli is not a type of Magic's sky130A tech" in refused_generator(copy, tmp_path / "out.tcl")
 
 
 def test_magic_error_line_fails(tmp_path):

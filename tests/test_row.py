@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from helpers import refused_generator
 
 from sorrel import paths, row
 from sorrel.errors import SorrelError
@@ -123,12 +124,7 @@ def test_generator_refuses_a_stage_off_the_grid_in_one_line(tmp_path):
     assert "offset=12 * row.SITE" in text
     copy.write_text(text.replace("offset=12 * row.SITE", "offset=12 * row.SITE + 230"))
     (tmp_path / "sorrel").symlink_to(paths.ROOT / "sorrel")
-    out = tmp_path / "out.tcl"
-    result = subprocess.run([sys.executable, str(copy), str(out)], capture_output=True, text=True)
-    assert result.returncode == 1
-    assert len(result.stderr.splitlines()) == 1
-    assert "stage 2 at x = 5750 nm is off the 460 nm site grid" in result.stderr
-    assert not out.exists()
+    assert "stage 2 at x = 5750 nm is off the 460 nm site grid" in refused_generator(copy, tmp_path / "out.tcl")
 
 
 def test_flip_flop_generator_is_a_list_of_stages():
