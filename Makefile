@@ -143,6 +143,9 @@ signoff: .venv/.done
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo; \
+	echo "== clock rule against sosy_dfxmh_1 in signoff's figures"; \
+	$(PY) -m pytest -q -rxX -p no:cacheprovider tests/after_signoff/signoff_clock_rule.py || status=1; \
+	echo; \
 	echo "== signoff/pending"; \
 	if test -f signoff/pending; then cat signoff/pending; else echo "no file signoff/pending"; fi; \
 	exit $$status

@@ -1,22 +1,20 @@
 # ======================================================================
 # report.tcl  figures of the routed cdc_gray_ptr block
 # ======================================================================
-# Run by make block as `openroad -exit` from the repository root, with
-# BLOCK_RESULTS and BLOCK_LIBS set.
+# Run by make block as `openroad -no_init -exit` from the repository
+# root, with BLOCK_RESULTS and BLOCK_LIBS set.
 
-foreach name {BLOCK_RESULTS BLOCK_LIBS} {
-    if {![info exists ::env($name)]} {
-        puts stderr "report: $name is not set"
-        exit 1
-    }
-}
-set results $::env(BLOCK_RESULTS)
+source [file join [file dirname [info script]] report_timing.tcl]
 
-foreach lib $::env(BLOCK_LIBS) {
+set results [block_report::need BLOCK_RESULTS]
+set libs    [block_report::need BLOCK_LIBS]
+block_report::need_files [list {*}$libs $results/6_final.odb $results/6_final.sdc $results/6_final.spef]
+
+foreach lib $libs {
     read_liberty $lib
 }
-read_db $results/6_final.odb
-read_sdc $results/6_final.sdc
+read_db   $results/6_final.odb
+read_sdc  $results/6_final.sdc
 read_spef $results/6_final.spef
 
 # ----------------------------------------------------------------------
@@ -45,30 +43,4 @@ report_design_area
 # ----------------------------------------------------------------------
 # Timing at tt
 # ----------------------------------------------------------------------
-foreach clock {wclk rclk} {
-    foreach {check delay} {setup max hold min} {
-        set paths [find_timing_paths -path_delay $delay -to [get_clocks $clock] -group_path_count 1]
-        if {[llength $paths] == 0} {
-            puts stderr "report: no $check path ends at $clock"
-            exit 1
-        }
-        set slack [get_property [lindex $paths 0] slack]
-        puts [format "worst %s slack, paths captured by %s: %.3f ns" $check $clock $slack]
-    }
-}
-
-# ----------------------------------------------------------------------
-# Crossings
-# ----------------------------------------------------------------------
-# bounded by set_max_delay in the SDC, so these paths carry no clock
-# relation and are reported apart from the two clocks' own paths
-foreach {source target} {wclk rclk rclk wclk} {
-    set paths [find_timing_paths -path_delay max -from [get_clocks $source] -to [get_clocks $target] \
-                   -group_path_count 1]
-    if {[llength $paths] == 0} {
-        puts stderr "report: no path crosses from $source to $target"
-        exit 1
-    }
-    set slack [get_property [lindex $paths 0] slack]
-    puts [format "worst max-delay slack, %s to %s: %.3f ns" $source $target $slack]
-}
+block_report::figures

@@ -3,515 +3,533 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect -38 261 2890 582
+rect -38 261 2982 582
 << pwell >>
 rect 121 -17 155 17
 << nmos >>
-rect 84 47 114 177
-rect 303 47 333 131
-rect 399 47 429 131
-rect 537 47 567 131
-rect 675 47 705 131
-rect 804 47 834 175
-rect 900 47 930 175
-rect 1038 47 1068 131
-rect 1176 47 1206 131
-rect 1305 47 1335 175
-rect 1401 47 1431 175
-rect 1641 47 1671 131
-rect 1779 47 1809 131
-rect 1908 47 1938 175
-rect 2004 47 2034 175
-rect 2142 47 2172 131
-rect 2280 47 2310 131
-rect 2409 47 2439 175
-rect 2505 47 2535 175
-rect 2724 47 2754 177
+rect 83 47 115 131
+rect 175 47 207 131
+rect 302 47 334 131
+rect 394 47 426 131
+rect 491 47 521 131
+rect 629 47 659 131
+rect 767 47 797 131
+rect 896 47 926 175
+rect 992 47 1022 175
+rect 1130 47 1160 131
+rect 1268 47 1298 131
+rect 1397 47 1427 175
+rect 1493 47 1523 175
+rect 1733 47 1763 131
+rect 1871 47 1901 131
+rect 2000 47 2030 175
+rect 2096 47 2126 175
+rect 2234 47 2264 131
+rect 2372 47 2402 131
+rect 2501 47 2531 175
+rect 2597 47 2627 175
+rect 2816 47 2846 177
 << pmos >>
-rect 675 386 705 470
-rect 804 302 834 470
-rect 900 302 930 470
-rect 1176 386 1206 470
-rect 1305 302 1335 470
-rect 1401 302 1431 470
-rect 1779 386 1809 470
-rect 1908 302 1938 470
-rect 2004 302 2034 470
-rect 2280 386 2310 470
-rect 2409 302 2439 470
-rect 2505 302 2535 470
+rect 767 386 797 470
+rect 896 302 926 470
+rect 992 302 1022 470
+rect 1268 386 1298 470
+rect 1397 302 1427 470
+rect 1493 302 1523 470
+rect 1871 386 1901 470
+rect 2000 302 2030 470
+rect 2096 302 2126 470
+rect 2372 386 2402 470
+rect 2501 302 2531 470
+rect 2597 302 2627 470
 << pmoshvt >>
-rect 84 369 114 497
-rect 303 297 333 497
-rect 399 369 429 497
-rect 537 413 567 497
-rect 1038 413 1068 497
-rect 1641 413 1671 497
-rect 2142 413 2172 497
-rect 2724 297 2754 497
+rect 83 373 115 497
+rect 175 373 207 497
+rect 302 369 334 497
+rect 394 369 426 497
+rect 491 369 521 497
+rect 629 413 659 497
+rect 1130 413 1160 497
+rect 1733 413 1763 497
+rect 2234 413 2264 497
+rect 2816 297 2846 497
 << ndiff >>
-rect 28 93 84 177
+rect 846 131 896 175
+rect 28 93 83 131
 rect 28 59 36 93
-rect 70 59 84 93
-rect 28 47 84 59
-rect 114 133 170 177
-rect 114 99 128 133
-rect 162 99 170 133
-rect 754 131 804 175
-rect 114 47 170 99
-rect 224 110 303 131
-rect 224 76 232 110
-rect 266 76 303 110
-rect 224 47 303 76
-rect 333 93 399 131
-rect 333 59 349 93
-rect 383 59 399 93
-rect 333 47 399 59
-rect 429 110 537 131
-rect 429 76 466 110
-rect 500 76 537 110
-rect 429 47 537 76
-rect 567 110 675 131
-rect 567 76 604 110
-rect 638 76 675 110
-rect 567 47 675 76
-rect 705 47 804 131
-rect 834 93 900 175
-rect 834 59 850 93
-rect 884 59 900 93
-rect 834 47 900 59
-rect 930 131 984 175
-rect 1255 131 1305 175
-rect 930 110 1038 131
-rect 930 76 967 110
-rect 1001 76 1038 110
-rect 930 47 1038 76
-rect 1068 110 1176 131
-rect 1068 76 1105 110
-rect 1139 76 1176 110
-rect 1068 47 1176 76
-rect 1206 47 1305 131
-rect 1335 93 1401 175
-rect 1335 59 1351 93
-rect 1385 59 1401 93
-rect 1335 47 1401 59
-rect 1431 131 1485 175
-rect 1858 131 1908 175
-rect 1431 110 1641 131
-rect 1431 76 1468 110
-rect 1502 76 1641 110
-rect 1431 47 1641 76
-rect 1671 110 1779 131
-rect 1671 76 1708 110
-rect 1742 76 1779 110
-rect 1671 47 1779 76
-rect 1809 47 1908 131
-rect 1938 93 2004 175
-rect 1938 59 1954 93
-rect 1988 59 2004 93
-rect 1938 47 2004 59
-rect 2034 131 2088 175
-rect 2359 131 2409 175
-rect 2034 110 2142 131
-rect 2034 76 2071 110
-rect 2105 76 2142 110
-rect 2034 47 2142 76
-rect 2172 110 2280 131
-rect 2172 76 2209 110
-rect 2243 76 2280 110
-rect 2172 47 2280 76
-rect 2310 47 2409 131
-rect 2439 93 2505 175
-rect 2439 59 2455 93
-rect 2489 59 2505 93
-rect 2439 47 2505 59
-rect 2535 132 2614 175
-rect 2535 98 2572 132
-rect 2606 98 2614 132
-rect 2535 47 2614 98
-rect 2668 93 2724 177
-rect 2668 59 2676 93
-rect 2710 59 2724 93
-rect 2668 47 2724 59
-rect 2754 133 2810 177
-rect 2754 99 2768 133
-rect 2802 99 2810 133
-rect 2754 47 2810 99
+rect 70 59 83 93
+rect 28 47 83 59
+rect 115 110 175 131
+rect 115 76 128 110
+rect 162 76 175 110
+rect 115 47 175 76
+rect 207 93 302 131
+rect 207 59 237 93
+rect 271 59 302 93
+rect 207 47 302 59
+rect 334 110 394 131
+rect 334 76 347 110
+rect 381 76 394 110
+rect 334 47 394 76
+rect 426 93 491 131
+rect 426 59 441 93
+rect 475 59 491 93
+rect 426 47 491 59
+rect 521 110 629 131
+rect 521 76 558 110
+rect 592 76 629 110
+rect 521 47 629 76
+rect 659 110 767 131
+rect 659 76 696 110
+rect 730 76 767 110
+rect 659 47 767 76
+rect 797 47 896 131
+rect 926 93 992 175
+rect 926 59 942 93
+rect 976 59 992 93
+rect 926 47 992 59
+rect 1022 131 1076 175
+rect 1347 131 1397 175
+rect 1022 110 1130 131
+rect 1022 76 1059 110
+rect 1093 76 1130 110
+rect 1022 47 1130 76
+rect 1160 110 1268 131
+rect 1160 76 1197 110
+rect 1231 76 1268 110
+rect 1160 47 1268 76
+rect 1298 47 1397 131
+rect 1427 93 1493 175
+rect 1427 59 1443 93
+rect 1477 59 1493 93
+rect 1427 47 1493 59
+rect 1523 131 1577 175
+rect 1950 131 2000 175
+rect 1523 110 1733 131
+rect 1523 76 1560 110
+rect 1594 76 1733 110
+rect 1523 47 1733 76
+rect 1763 110 1871 131
+rect 1763 76 1800 110
+rect 1834 76 1871 110
+rect 1763 47 1871 76
+rect 1901 47 2000 131
+rect 2030 93 2096 175
+rect 2030 59 2046 93
+rect 2080 59 2096 93
+rect 2030 47 2096 59
+rect 2126 131 2180 175
+rect 2451 131 2501 175
+rect 2126 110 2234 131
+rect 2126 76 2163 110
+rect 2197 76 2234 110
+rect 2126 47 2234 76
+rect 2264 110 2372 131
+rect 2264 76 2301 110
+rect 2335 76 2372 110
+rect 2264 47 2372 76
+rect 2402 47 2501 131
+rect 2531 93 2597 175
+rect 2531 59 2547 93
+rect 2581 59 2597 93
+rect 2531 47 2597 59
+rect 2627 132 2706 175
+rect 2627 98 2664 132
+rect 2698 98 2706 132
+rect 2627 47 2706 98
+rect 2760 93 2816 177
+rect 2760 59 2768 93
+rect 2802 59 2816 93
+rect 2760 47 2816 59
+rect 2846 133 2902 177
+rect 2846 99 2860 133
+rect 2894 99 2902 133
+rect 2846 47 2902 99
 << pdiff >>
-rect 28 485 84 497
+rect 28 485 83 497
 rect 28 451 36 485
-rect 70 451 84 485
-rect 28 369 84 451
-rect 114 446 170 497
-rect 114 412 128 446
-rect 162 412 170 446
-rect 114 369 170 412
-rect 224 444 303 497
-rect 224 410 232 444
-rect 266 410 303 444
-rect 224 376 303 410
-rect 224 342 232 376
-rect 266 342 303 376
-rect 224 297 303 342
-rect 333 485 399 497
-rect 333 451 349 485
-rect 383 451 399 485
-rect 333 369 399 451
-rect 429 468 537 497
-rect 429 434 466 468
-rect 500 434 537 468
-rect 429 413 537 434
-rect 567 470 621 497
-rect 984 470 1038 497
-rect 567 458 675 470
-rect 567 424 604 458
-rect 638 424 675 458
-rect 567 413 675 424
-rect 429 369 483 413
-rect 621 386 675 413
-rect 705 386 804 470
-rect 333 297 383 369
-rect 754 302 804 386
-rect 834 458 900 470
-rect 834 424 850 458
-rect 884 424 900 458
-rect 834 302 900 424
-rect 930 458 1038 470
-rect 930 424 967 458
-rect 1001 424 1038 458
-rect 930 413 1038 424
-rect 1068 470 1122 497
-rect 1485 470 1641 497
-rect 1068 458 1176 470
-rect 1068 424 1105 458
-rect 1139 424 1176 458
-rect 1068 413 1176 424
-rect 930 302 984 413
-rect 1122 386 1176 413
-rect 1206 386 1305 470
-rect 1255 302 1305 386
-rect 1335 458 1401 470
-rect 1335 424 1351 458
-rect 1385 424 1401 458
-rect 1335 302 1401 424
-rect 1431 458 1641 470
-rect 1431 424 1468 458
-rect 1502 424 1641 458
-rect 1431 413 1641 424
-rect 1671 470 1725 497
-rect 2088 470 2142 497
-rect 1671 458 1779 470
-rect 1671 424 1708 458
-rect 1742 424 1779 458
-rect 1671 413 1779 424
-rect 1431 302 1485 413
-rect 1725 386 1779 413
-rect 1809 386 1908 470
-rect 1858 302 1908 386
-rect 1938 458 2004 470
-rect 1938 424 1954 458
-rect 1988 424 2004 458
-rect 1938 302 2004 424
-rect 2034 458 2142 470
-rect 2034 424 2071 458
-rect 2105 424 2142 458
-rect 2034 413 2142 424
-rect 2172 470 2226 497
-rect 2668 485 2724 497
-rect 2172 458 2280 470
-rect 2172 424 2209 458
-rect 2243 424 2280 458
-rect 2172 413 2280 424
-rect 2034 302 2088 413
-rect 2226 386 2280 413
-rect 2310 386 2409 470
-rect 2359 302 2409 386
-rect 2439 458 2505 470
-rect 2439 424 2455 458
-rect 2489 424 2505 458
-rect 2439 302 2505 424
-rect 2535 437 2614 470
-rect 2535 403 2572 437
-rect 2606 403 2614 437
-rect 2535 369 2614 403
-rect 2535 335 2572 369
-rect 2606 335 2614 369
-rect 2535 302 2614 335
-rect 2668 451 2676 485
-rect 2710 451 2724 485
-rect 2668 297 2724 451
-rect 2754 444 2810 497
-rect 2754 410 2768 444
-rect 2802 410 2810 444
-rect 2754 376 2810 410
-rect 2754 342 2768 376
-rect 2802 342 2810 376
-rect 2754 297 2810 342
+rect 70 451 83 485
+rect 28 373 83 451
+rect 115 448 175 497
+rect 115 414 128 448
+rect 162 414 175 448
+rect 115 373 175 414
+rect 207 485 302 497
+rect 207 451 237 485
+rect 271 451 302 485
+rect 207 373 302 451
+rect 252 369 302 373
+rect 334 446 394 497
+rect 334 412 347 446
+rect 381 412 394 446
+rect 334 369 394 412
+rect 426 485 491 497
+rect 426 451 441 485
+rect 475 451 491 485
+rect 426 369 491 451
+rect 521 468 629 497
+rect 521 434 558 468
+rect 592 434 629 468
+rect 521 413 629 434
+rect 659 470 713 497
+rect 1076 470 1130 497
+rect 659 458 767 470
+rect 659 424 696 458
+rect 730 424 767 458
+rect 659 413 767 424
+rect 521 369 575 413
+rect 713 386 767 413
+rect 797 386 896 470
+rect 846 302 896 386
+rect 926 458 992 470
+rect 926 424 942 458
+rect 976 424 992 458
+rect 926 302 992 424
+rect 1022 458 1130 470
+rect 1022 424 1059 458
+rect 1093 424 1130 458
+rect 1022 413 1130 424
+rect 1160 470 1214 497
+rect 1577 470 1733 497
+rect 1160 458 1268 470
+rect 1160 424 1197 458
+rect 1231 424 1268 458
+rect 1160 413 1268 424
+rect 1022 302 1076 413
+rect 1214 386 1268 413
+rect 1298 386 1397 470
+rect 1347 302 1397 386
+rect 1427 458 1493 470
+rect 1427 424 1443 458
+rect 1477 424 1493 458
+rect 1427 302 1493 424
+rect 1523 458 1733 470
+rect 1523 424 1560 458
+rect 1594 424 1733 458
+rect 1523 413 1733 424
+rect 1763 470 1817 497
+rect 2180 470 2234 497
+rect 1763 458 1871 470
+rect 1763 424 1800 458
+rect 1834 424 1871 458
+rect 1763 413 1871 424
+rect 1523 302 1577 413
+rect 1817 386 1871 413
+rect 1901 386 2000 470
+rect 1950 302 2000 386
+rect 2030 458 2096 470
+rect 2030 424 2046 458
+rect 2080 424 2096 458
+rect 2030 302 2096 424
+rect 2126 458 2234 470
+rect 2126 424 2163 458
+rect 2197 424 2234 458
+rect 2126 413 2234 424
+rect 2264 470 2318 497
+rect 2760 485 2816 497
+rect 2264 458 2372 470
+rect 2264 424 2301 458
+rect 2335 424 2372 458
+rect 2264 413 2372 424
+rect 2126 302 2180 413
+rect 2318 386 2372 413
+rect 2402 386 2501 470
+rect 2451 302 2501 386
+rect 2531 458 2597 470
+rect 2531 424 2547 458
+rect 2581 424 2597 458
+rect 2531 302 2597 424
+rect 2627 437 2706 470
+rect 2627 403 2664 437
+rect 2698 403 2706 437
+rect 2627 369 2706 403
+rect 2627 335 2664 369
+rect 2698 335 2706 369
+rect 2627 302 2706 335
+rect 2760 451 2768 485
+rect 2802 451 2816 485
+rect 2760 297 2816 451
+rect 2846 444 2902 497
+rect 2846 410 2860 444
+rect 2894 410 2902 444
+rect 2846 376 2902 410
+rect 2846 342 2860 376
+rect 2894 342 2902 376
+rect 2846 297 2902 342
 << ndiffc >>
 rect 36 59 70 93
-rect 128 99 162 133
-rect 232 76 266 110
-rect 349 59 383 93
-rect 466 76 500 110
-rect 604 76 638 110
-rect 850 59 884 93
-rect 967 76 1001 110
-rect 1105 76 1139 110
-rect 1351 59 1385 93
-rect 1468 76 1502 110
-rect 1708 76 1742 110
-rect 1954 59 1988 93
-rect 2071 76 2105 110
-rect 2209 76 2243 110
-rect 2455 59 2489 93
-rect 2572 98 2606 132
-rect 2676 59 2710 93
-rect 2768 99 2802 133
+rect 128 76 162 110
+rect 237 59 271 93
+rect 347 76 381 110
+rect 441 59 475 93
+rect 558 76 592 110
+rect 696 76 730 110
+rect 942 59 976 93
+rect 1059 76 1093 110
+rect 1197 76 1231 110
+rect 1443 59 1477 93
+rect 1560 76 1594 110
+rect 1800 76 1834 110
+rect 2046 59 2080 93
+rect 2163 76 2197 110
+rect 2301 76 2335 110
+rect 2547 59 2581 93
+rect 2664 98 2698 132
+rect 2768 59 2802 93
+rect 2860 99 2894 133
 << pdiffc >>
 rect 36 451 70 485
-rect 128 412 162 446
-rect 232 410 266 444
-rect 232 342 266 376
-rect 349 451 383 485
-rect 466 434 500 468
-rect 604 424 638 458
-rect 850 424 884 458
-rect 967 424 1001 458
-rect 1105 424 1139 458
-rect 1351 424 1385 458
-rect 1468 424 1502 458
-rect 1708 424 1742 458
-rect 1954 424 1988 458
-rect 2071 424 2105 458
-rect 2209 424 2243 458
-rect 2455 424 2489 458
-rect 2572 403 2606 437
-rect 2572 335 2606 369
-rect 2676 451 2710 485
-rect 2768 410 2802 444
-rect 2768 342 2802 376
+rect 128 414 162 448
+rect 237 451 271 485
+rect 347 412 381 446
+rect 441 451 475 485
+rect 558 434 592 468
+rect 696 424 730 458
+rect 942 424 976 458
+rect 1059 424 1093 458
+rect 1197 424 1231 458
+rect 1443 424 1477 458
+rect 1560 424 1594 458
+rect 1800 424 1834 458
+rect 2046 424 2080 458
+rect 2163 424 2197 458
+rect 2301 424 2335 458
+rect 2547 424 2581 458
+rect 2664 403 2698 437
+rect 2664 335 2698 369
+rect 2768 451 2802 485
+rect 2860 410 2894 444
+rect 2860 342 2894 376
 << poly >>
-rect 84 497 114 523
-rect 303 497 333 523
-rect 399 497 429 523
-rect 537 497 567 523
-rect 1038 497 1068 523
-rect 1641 497 1671 523
-rect 2142 497 2172 523
-rect 2724 497 2754 523
-rect 84 265 114 369
-rect 675 470 705 496
-rect 804 470 834 496
-rect 900 470 930 496
-rect 537 376 567 413
-rect 49 249 114 265
-rect 49 215 59 249
-rect 93 215 114 249
-rect 303 219 333 297
-rect 399 219 429 369
-rect 519 366 585 376
-rect 519 332 535 366
-rect 569 332 585 366
-rect 675 349 705 386
-rect 519 322 585 332
-rect 657 339 723 349
-rect 657 305 673 339
-rect 707 305 723 339
-rect 657 295 723 305
-rect 1176 470 1206 496
-rect 1305 470 1335 496
-rect 1401 470 1431 496
-rect 1038 376 1068 413
-rect 1020 366 1086 376
-rect 1020 332 1036 366
-rect 1070 332 1086 366
-rect 1176 349 1206 386
-rect 1020 322 1086 332
-rect 1158 339 1224 349
-rect 1158 305 1174 339
-rect 1208 305 1224 339
-rect 804 264 834 302
-rect 900 264 930 302
-rect 1158 295 1224 305
-rect 1779 470 1809 496
-rect 1908 470 1938 496
-rect 2004 470 2034 496
-rect 1641 376 1671 413
-rect 1623 366 1689 376
-rect 1623 332 1639 366
-rect 1673 332 1689 366
-rect 1779 349 1809 386
-rect 1623 322 1689 332
-rect 1761 339 1827 349
-rect 1761 305 1777 339
-rect 1811 305 1827 339
-rect 1305 264 1335 302
-rect 1401 264 1431 302
-rect 1761 295 1827 305
-rect 2280 470 2310 496
-rect 2409 470 2439 496
-rect 2505 470 2535 496
-rect 2142 376 2172 413
-rect 2124 366 2190 376
-rect 2124 332 2140 366
-rect 2174 332 2190 366
-rect 2280 349 2310 386
-rect 2124 322 2190 332
-rect 2262 339 2328 349
-rect 2262 305 2278 339
-rect 2312 305 2328 339
-rect 1908 264 1938 302
-rect 2004 264 2034 302
-rect 2262 295 2328 305
-rect 2409 264 2439 302
-rect 2505 264 2535 302
-rect 2724 265 2754 297
-rect 792 248 846 264
-rect 49 199 114 215
-rect 84 177 114 199
-rect 291 203 345 219
-rect 291 169 301 203
-rect 335 169 345 203
-rect 291 153 345 169
-rect 387 203 441 219
-rect 792 214 802 248
-rect 836 214 846 248
-rect 387 169 397 203
-rect 431 169 441 203
-rect 387 153 441 169
-rect 519 203 585 213
-rect 519 169 535 203
-rect 569 169 585 203
-rect 519 159 585 169
-rect 657 203 723 213
-rect 657 169 673 203
-rect 707 169 723 203
-rect 792 198 846 214
-rect 888 248 942 264
-rect 888 214 898 248
-rect 932 214 942 248
-rect 888 198 942 214
-rect 1293 248 1347 264
-rect 1293 214 1303 248
-rect 1337 214 1347 248
-rect 1020 203 1086 213
-rect 804 175 834 198
-rect 900 175 930 198
-rect 657 159 723 169
-rect 303 131 333 153
-rect 399 131 429 153
-rect 537 131 567 159
-rect 675 131 705 159
-rect 1020 169 1036 203
-rect 1070 169 1086 203
-rect 1020 159 1086 169
-rect 1158 203 1224 213
-rect 1158 169 1174 203
-rect 1208 169 1224 203
-rect 1293 198 1347 214
-rect 1389 248 1443 264
-rect 1389 214 1399 248
-rect 1433 214 1443 248
-rect 1389 198 1443 214
-rect 1896 248 1950 264
-rect 1896 214 1906 248
-rect 1940 214 1950 248
-rect 1623 203 1689 213
-rect 1305 175 1335 198
-rect 1401 175 1431 198
-rect 1158 159 1224 169
-rect 1038 131 1068 159
-rect 1176 131 1206 159
-rect 1623 169 1639 203
-rect 1673 169 1689 203
-rect 1623 159 1689 169
-rect 1761 203 1827 213
-rect 1761 169 1777 203
-rect 1811 169 1827 203
-rect 1896 198 1950 214
-rect 1992 248 2046 264
-rect 1992 214 2002 248
-rect 2036 214 2046 248
-rect 1992 198 2046 214
-rect 2397 248 2451 264
-rect 2397 214 2407 248
-rect 2441 214 2451 248
-rect 2124 203 2190 213
-rect 1908 175 1938 198
-rect 2004 175 2034 198
-rect 1761 159 1827 169
-rect 1641 131 1671 159
-rect 1779 131 1809 159
-rect 2124 169 2140 203
-rect 2174 169 2190 203
-rect 2124 159 2190 169
-rect 2262 203 2328 213
-rect 2262 169 2278 203
-rect 2312 169 2328 203
-rect 2397 198 2451 214
-rect 2493 248 2547 264
-rect 2493 214 2503 248
-rect 2537 214 2547 248
-rect 2493 198 2547 214
-rect 2689 249 2754 265
-rect 2689 215 2699 249
-rect 2733 215 2754 249
-rect 2689 199 2754 215
-rect 2409 175 2439 198
-rect 2505 175 2535 198
-rect 2724 177 2754 199
-rect 2262 159 2328 169
-rect 2142 131 2172 159
-rect 2280 131 2310 159
-rect 84 21 114 47
-rect 303 21 333 47
-rect 399 21 429 47
-rect 537 21 567 47
-rect 675 21 705 47
-rect 804 21 834 47
-rect 900 21 930 47
-rect 1038 21 1068 47
-rect 1176 21 1206 47
-rect 1305 21 1335 47
-rect 1401 21 1431 47
-rect 1641 21 1671 47
-rect 1779 21 1809 47
-rect 1908 21 1938 47
-rect 2004 21 2034 47
-rect 2142 21 2172 47
-rect 2280 21 2310 47
-rect 2409 21 2439 47
-rect 2505 21 2535 47
-rect 2724 21 2754 47
+rect 83 497 115 523
+rect 175 497 207 523
+rect 302 497 334 523
+rect 394 497 426 523
+rect 491 497 521 523
+rect 629 497 659 523
+rect 1130 497 1160 523
+rect 1733 497 1763 523
+rect 2234 497 2264 523
+rect 2816 497 2846 523
+rect 83 219 115 373
+rect 49 203 115 219
+rect 175 203 207 373
+rect 767 470 797 496
+rect 896 470 926 496
+rect 992 470 1022 496
+rect 629 376 659 413
+rect 302 219 334 369
+rect 49 169 59 203
+rect 93 169 207 203
+rect 49 153 115 169
+rect 83 131 115 153
+rect 175 131 207 169
+rect 268 203 334 219
+rect 394 203 426 369
+rect 491 219 521 369
+rect 611 366 677 376
+rect 611 332 627 366
+rect 661 332 677 366
+rect 767 349 797 386
+rect 611 322 677 332
+rect 749 339 815 349
+rect 749 305 765 339
+rect 799 305 815 339
+rect 749 295 815 305
+rect 1268 470 1298 496
+rect 1397 470 1427 496
+rect 1493 470 1523 496
+rect 1130 376 1160 413
+rect 1112 366 1178 376
+rect 1112 332 1128 366
+rect 1162 332 1178 366
+rect 1268 349 1298 386
+rect 1112 322 1178 332
+rect 1250 339 1316 349
+rect 1250 305 1266 339
+rect 1300 305 1316 339
+rect 896 264 926 302
+rect 992 264 1022 302
+rect 1250 295 1316 305
+rect 1871 470 1901 496
+rect 2000 470 2030 496
+rect 2096 470 2126 496
+rect 1733 376 1763 413
+rect 1715 366 1781 376
+rect 1715 332 1731 366
+rect 1765 332 1781 366
+rect 1871 349 1901 386
+rect 1715 322 1781 332
+rect 1853 339 1919 349
+rect 1853 305 1869 339
+rect 1903 305 1919 339
+rect 1397 264 1427 302
+rect 1493 264 1523 302
+rect 1853 295 1919 305
+rect 2372 470 2402 496
+rect 2501 470 2531 496
+rect 2597 470 2627 496
+rect 2234 376 2264 413
+rect 2216 366 2282 376
+rect 2216 332 2232 366
+rect 2266 332 2282 366
+rect 2372 349 2402 386
+rect 2216 322 2282 332
+rect 2354 339 2420 349
+rect 2354 305 2370 339
+rect 2404 305 2420 339
+rect 2000 264 2030 302
+rect 2096 264 2126 302
+rect 2354 295 2420 305
+rect 2501 264 2531 302
+rect 2597 264 2627 302
+rect 2816 265 2846 297
+rect 884 248 938 264
+rect 268 169 278 203
+rect 312 169 426 203
+rect 268 153 334 169
+rect 302 131 334 153
+rect 394 131 426 169
+rect 479 203 533 219
+rect 884 214 894 248
+rect 928 214 938 248
+rect 479 169 489 203
+rect 523 169 533 203
+rect 479 153 533 169
+rect 611 203 677 213
+rect 611 169 627 203
+rect 661 169 677 203
+rect 611 159 677 169
+rect 749 203 815 213
+rect 749 169 765 203
+rect 799 169 815 203
+rect 884 198 938 214
+rect 980 248 1034 264
+rect 980 214 990 248
+rect 1024 214 1034 248
+rect 980 198 1034 214
+rect 1385 248 1439 264
+rect 1385 214 1395 248
+rect 1429 214 1439 248
+rect 1112 203 1178 213
+rect 896 175 926 198
+rect 992 175 1022 198
+rect 749 159 815 169
+rect 491 131 521 153
+rect 629 131 659 159
+rect 767 131 797 159
+rect 1112 169 1128 203
+rect 1162 169 1178 203
+rect 1112 159 1178 169
+rect 1250 203 1316 213
+rect 1250 169 1266 203
+rect 1300 169 1316 203
+rect 1385 198 1439 214
+rect 1481 248 1535 264
+rect 1481 214 1491 248
+rect 1525 214 1535 248
+rect 1481 198 1535 214
+rect 1988 248 2042 264
+rect 1988 214 1998 248
+rect 2032 214 2042 248
+rect 1715 203 1781 213
+rect 1397 175 1427 198
+rect 1493 175 1523 198
+rect 1250 159 1316 169
+rect 1130 131 1160 159
+rect 1268 131 1298 159
+rect 1715 169 1731 203
+rect 1765 169 1781 203
+rect 1715 159 1781 169
+rect 1853 203 1919 213
+rect 1853 169 1869 203
+rect 1903 169 1919 203
+rect 1988 198 2042 214
+rect 2084 248 2138 264
+rect 2084 214 2094 248
+rect 2128 214 2138 248
+rect 2084 198 2138 214
+rect 2489 248 2543 264
+rect 2489 214 2499 248
+rect 2533 214 2543 248
+rect 2216 203 2282 213
+rect 2000 175 2030 198
+rect 2096 175 2126 198
+rect 1853 159 1919 169
+rect 1733 131 1763 159
+rect 1871 131 1901 159
+rect 2216 169 2232 203
+rect 2266 169 2282 203
+rect 2216 159 2282 169
+rect 2354 203 2420 213
+rect 2354 169 2370 203
+rect 2404 169 2420 203
+rect 2489 198 2543 214
+rect 2585 248 2639 264
+rect 2585 214 2595 248
+rect 2629 214 2639 248
+rect 2585 198 2639 214
+rect 2781 249 2846 265
+rect 2781 215 2791 249
+rect 2825 215 2846 249
+rect 2781 199 2846 215
+rect 2501 175 2531 198
+rect 2597 175 2627 198
+rect 2816 177 2846 199
+rect 2354 159 2420 169
+rect 2234 131 2264 159
+rect 2372 131 2402 159
+rect 83 21 115 47
+rect 175 21 207 47
+rect 302 21 334 47
+rect 394 21 426 47
+rect 491 21 521 47
+rect 629 21 659 47
+rect 767 21 797 47
+rect 896 21 926 47
+rect 992 21 1022 47
+rect 1130 21 1160 47
+rect 1268 21 1298 47
+rect 1397 21 1427 47
+rect 1493 21 1523 47
+rect 1733 21 1763 47
+rect 1871 21 1901 47
+rect 2000 21 2030 47
+rect 2096 21 2126 47
+rect 2234 21 2264 47
+rect 2372 21 2402 47
+rect 2501 21 2531 47
+rect 2597 21 2627 47
+rect 2816 21 2846 47
 << polycont >>
-rect 59 215 93 249
-rect 535 332 569 366
-rect 673 305 707 339
-rect 1036 332 1070 366
-rect 1174 305 1208 339
-rect 1639 332 1673 366
-rect 1777 305 1811 339
-rect 2140 332 2174 366
-rect 2278 305 2312 339
-rect 301 169 335 203
-rect 802 214 836 248
-rect 397 169 431 203
-rect 535 169 569 203
-rect 673 169 707 203
-rect 898 214 932 248
-rect 1303 214 1337 248
-rect 1036 169 1070 203
-rect 1174 169 1208 203
-rect 1399 214 1433 248
-rect 1906 214 1940 248
-rect 1639 169 1673 203
-rect 1777 169 1811 203
-rect 2002 214 2036 248
-rect 2407 214 2441 248
-rect 2140 169 2174 203
-rect 2278 169 2312 203
-rect 2503 214 2537 248
-rect 2699 215 2733 249
+rect 59 169 93 203
+rect 627 332 661 366
+rect 765 305 799 339
+rect 1128 332 1162 366
+rect 1266 305 1300 339
+rect 1731 332 1765 366
+rect 1869 305 1903 339
+rect 2232 332 2266 366
+rect 2370 305 2404 339
+rect 278 169 312 203
+rect 894 214 928 248
+rect 489 169 523 203
+rect 627 169 661 203
+rect 765 169 799 203
+rect 990 214 1024 248
+rect 1395 214 1429 248
+rect 1128 169 1162 203
+rect 1266 169 1300 203
+rect 1491 214 1525 248
+rect 1998 214 2032 248
+rect 1731 169 1765 203
+rect 1869 169 1903 203
+rect 2094 214 2128 248
+rect 2499 214 2533 248
+rect 2232 169 2266 203
+rect 2370 169 2404 203
+rect 2595 214 2629 248
+rect 2791 215 2825 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -544,163 +562,168 @@ rect 2455 527 2513 561
 rect 2547 527 2605 561
 rect 2639 527 2697 561
 rect 2731 527 2789 561
-rect 2823 527 2852 561
+rect 2823 527 2881 561
+rect 2915 527 2944 561
 rect 20 485 86 527
 rect 20 451 36 485
 rect 70 451 86 485
-rect 333 485 399 527
-rect 128 446 162 462
-rect 128 362 162 412
-rect 29 265 63 330
-rect 29 249 93 265
-rect 29 215 59 249
-rect 29 199 93 215
-rect 29 153 63 199
-rect 128 133 162 328
+rect 221 485 287 527
+rect 128 448 162 464
+rect 221 451 237 485
+rect 271 451 287 485
+rect 425 485 491 527
+rect 347 459 381 462
+rect 128 362 162 414
+rect 425 451 441 485
+rect 475 451 491 485
+rect 558 468 592 484
+rect 29 219 63 330
+rect 29 203 93 219
+rect 29 169 59 203
+rect 29 153 93 169
+rect 128 110 162 328
+rect 278 203 312 328
+rect 278 153 312 169
 rect 20 59 36 93
 rect 70 59 86 93
-rect 128 83 162 99
-rect 232 459 266 460
-rect 333 451 349 485
-rect 383 451 399 485
-rect 466 468 500 484
-rect 232 376 266 410
-rect 232 119 266 342
-rect 301 203 335 328
-rect 301 153 335 169
-rect 397 203 431 347
-rect 397 153 431 169
-rect 466 110 500 434
-rect 535 366 569 425
-rect 535 316 569 332
-rect 604 458 638 474
-rect 834 458 900 527
-rect 834 424 850 458
-rect 884 424 900 458
-rect 967 458 1001 474
-rect 535 203 569 248
-rect 535 153 569 169
-rect 604 203 638 424
-rect 967 362 1001 424
-rect 1105 458 1139 474
-rect 673 339 707 355
-rect 673 288 707 305
-rect 802 248 836 328
-rect 232 60 266 76
+rect 347 119 381 412
+rect 489 203 523 347
+rect 489 153 523 169
+rect 128 60 162 76
 rect 20 17 86 59
-rect 333 59 349 93
-rect 383 59 399 93
-rect 466 60 500 76
-rect 604 110 638 169
-rect 673 203 707 219
-rect 802 198 836 214
-rect 898 248 932 264
-rect 898 203 932 214
-rect 673 119 707 169
-rect 967 110 1001 328
-rect 1036 366 1070 382
-rect 1036 288 1070 332
-rect 604 60 638 76
-rect 333 17 399 59
-rect 834 59 850 93
-rect 884 59 900 93
-rect 1036 203 1070 219
-rect 1036 119 1070 169
-rect 1105 119 1139 424
-rect 1174 339 1208 425
-rect 1335 458 1401 527
-rect 1335 424 1351 458
-rect 1385 424 1401 458
-rect 1468 458 1502 474
-rect 1468 362 1502 424
-rect 1174 289 1208 305
-rect 1303 248 1337 328
-rect 1174 203 1208 219
-rect 1303 198 1337 214
-rect 1399 248 1433 264
-rect 1399 203 1433 214
-rect 1174 153 1208 169
-rect 1105 110 1238 119
-rect 967 60 1001 76
-rect 1139 85 1238 110
-rect 1468 110 1502 328
-rect 1105 60 1139 76
-rect 834 17 900 59
-rect 1335 59 1351 93
-rect 1385 59 1401 93
-rect 1536 119 1570 425
-rect 1639 366 1673 425
-rect 1639 316 1673 332
-rect 1708 458 1742 474
-rect 1938 458 2004 527
-rect 1938 424 1954 458
-rect 1988 424 2004 458
-rect 2071 458 2105 474
-rect 1639 203 1673 248
-rect 1639 153 1673 169
-rect 1708 203 1742 424
-rect 2071 362 2105 424
-rect 2209 458 2243 474
-rect 1777 339 1811 355
-rect 1777 288 1811 305
-rect 1906 248 1940 328
-rect 1708 110 1742 169
-rect 1468 60 1502 76
-rect 1777 203 1811 219
-rect 1906 198 1940 214
-rect 2002 248 2036 264
-rect 2002 203 2036 214
-rect 1777 119 1811 169
-rect 2071 110 2105 328
-rect 2140 366 2174 382
-rect 2140 288 2174 332
-rect 1708 60 1742 76
-rect 1335 17 1401 59
-rect 1938 59 1954 93
-rect 1988 59 2004 93
-rect 2140 203 2174 219
-rect 2140 119 2174 169
-rect 2209 119 2243 424
-rect 2278 339 2312 425
-rect 2439 458 2505 527
-rect 2439 424 2455 458
-rect 2489 424 2505 458
-rect 2660 485 2726 527
-rect 2572 437 2606 453
-rect 2660 451 2676 485
-rect 2710 451 2726 485
-rect 2572 369 2606 403
-rect 2278 289 2312 305
-rect 2407 248 2441 328
-rect 2278 203 2312 219
-rect 2407 198 2441 214
-rect 2503 248 2537 264
-rect 2503 203 2537 214
-rect 2572 249 2606 328
-rect 2768 444 2823 460
-rect 2802 410 2823 444
-rect 2768 376 2823 410
-rect 2802 342 2823 376
-rect 2699 249 2733 265
-rect 2572 215 2699 249
-rect 2278 153 2312 169
-rect 2572 132 2606 215
-rect 2699 199 2733 215
-rect 2209 110 2342 119
-rect 2071 60 2105 76
-rect 2243 85 2342 110
-rect 2209 60 2243 76
-rect 1938 17 2004 59
-rect 2439 59 2455 93
-rect 2489 59 2505 93
-rect 2572 82 2606 98
-rect 2768 133 2823 342
-rect 2802 99 2823 133
-rect 2439 17 2505 59
-rect 2660 59 2676 93
-rect 2710 59 2726 93
-rect 2768 83 2823 99
-rect 2660 17 2726 59
+rect 221 59 237 93
+rect 271 59 287 93
+rect 558 110 592 434
+rect 627 366 661 425
+rect 627 316 661 332
+rect 696 458 730 474
+rect 926 458 992 527
+rect 926 424 942 458
+rect 976 424 992 458
+rect 1059 458 1093 474
+rect 627 203 661 248
+rect 627 153 661 169
+rect 696 203 730 424
+rect 1059 362 1093 424
+rect 1197 458 1231 474
+rect 765 339 799 355
+rect 765 288 799 305
+rect 894 248 928 328
+rect 347 60 381 76
+rect 221 17 287 59
+rect 425 59 441 93
+rect 475 59 491 93
+rect 558 60 592 76
+rect 696 110 730 169
+rect 765 203 799 219
+rect 894 198 928 214
+rect 990 248 1024 264
+rect 990 203 1024 214
+rect 765 119 799 169
+rect 1059 110 1093 328
+rect 1128 366 1162 382
+rect 1128 288 1162 332
+rect 696 60 730 76
+rect 425 17 491 59
+rect 926 59 942 93
+rect 976 59 992 93
+rect 1128 203 1162 219
+rect 1128 119 1162 169
+rect 1197 119 1231 424
+rect 1266 339 1300 425
+rect 1427 458 1493 527
+rect 1427 424 1443 458
+rect 1477 424 1493 458
+rect 1560 458 1594 474
+rect 1560 362 1594 424
+rect 1266 289 1300 305
+rect 1395 248 1429 328
+rect 1266 203 1300 219
+rect 1395 198 1429 214
+rect 1491 248 1525 264
+rect 1491 203 1525 214
+rect 1266 153 1300 169
+rect 1197 110 1330 119
+rect 1059 60 1093 76
+rect 1231 85 1330 110
+rect 1560 110 1594 328
+rect 1197 60 1231 76
+rect 926 17 992 59
+rect 1427 59 1443 93
+rect 1477 59 1493 93
+rect 1628 119 1662 425
+rect 1731 366 1765 425
+rect 1731 316 1765 332
+rect 1800 458 1834 474
+rect 2030 458 2096 527
+rect 2030 424 2046 458
+rect 2080 424 2096 458
+rect 2163 458 2197 474
+rect 1731 203 1765 248
+rect 1731 153 1765 169
+rect 1800 203 1834 424
+rect 2163 362 2197 424
+rect 2301 458 2335 474
+rect 1869 339 1903 355
+rect 1869 288 1903 305
+rect 1998 248 2032 328
+rect 1800 110 1834 169
+rect 1560 60 1594 76
+rect 1869 203 1903 219
+rect 1998 198 2032 214
+rect 2094 248 2128 264
+rect 2094 203 2128 214
+rect 1869 119 1903 169
+rect 2163 110 2197 328
+rect 2232 366 2266 382
+rect 2232 288 2266 332
+rect 1800 60 1834 76
+rect 1427 17 1493 59
+rect 2030 59 2046 93
+rect 2080 59 2096 93
+rect 2232 203 2266 219
+rect 2232 119 2266 169
+rect 2301 119 2335 424
+rect 2370 339 2404 425
+rect 2531 458 2597 527
+rect 2531 424 2547 458
+rect 2581 424 2597 458
+rect 2752 485 2818 527
+rect 2664 437 2698 453
+rect 2752 451 2768 485
+rect 2802 451 2818 485
+rect 2664 369 2698 403
+rect 2370 289 2404 305
+rect 2499 248 2533 328
+rect 2370 203 2404 219
+rect 2499 198 2533 214
+rect 2595 248 2629 264
+rect 2595 203 2629 214
+rect 2664 249 2698 328
+rect 2860 444 2915 460
+rect 2894 410 2915 444
+rect 2860 376 2915 410
+rect 2894 342 2915 376
+rect 2791 249 2825 265
+rect 2664 215 2791 249
+rect 2370 153 2404 169
+rect 2664 132 2698 215
+rect 2791 199 2825 215
+rect 2301 110 2434 119
+rect 2163 60 2197 76
+rect 2335 85 2434 110
+rect 2301 60 2335 76
+rect 2030 17 2096 59
+rect 2531 59 2547 93
+rect 2581 59 2597 93
+rect 2664 82 2698 98
+rect 2860 133 2915 342
+rect 2894 99 2915 133
+rect 2531 17 2597 59
+rect 2752 59 2768 93
+rect 2802 59 2818 93
+rect 2860 83 2915 99
+rect 2752 17 2818 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -732,7 +755,8 @@ rect 2455 -17 2513 17
 rect 2547 -17 2605 17
 rect 2639 -17 2697 17
 rect 2731 -17 2789 17
-rect 2823 -17 2852 17
+rect 2823 -17 2881 17
+rect 2915 -17 2944 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -765,47 +789,48 @@ rect 2513 527 2547 561
 rect 2605 527 2639 561
 rect 2697 527 2731 561
 rect 2789 527 2823 561
+rect 2881 527 2915 561
+rect 347 446 381 459
+rect 347 425 381 446
 rect 128 328 162 362
-rect 232 444 266 459
-rect 232 425 266 444
-rect 301 328 335 362
-rect 232 110 266 119
-rect 232 85 266 110
-rect 535 425 569 459
-rect 535 248 569 282
-rect 673 254 707 288
-rect 802 328 836 362
-rect 967 328 1001 362
-rect 604 169 638 203
-rect 898 169 932 203
-rect 673 85 707 119
-rect 1036 254 1070 288
-rect 1036 85 1070 119
-rect 1174 425 1208 459
-rect 1303 328 1337 362
-rect 1468 328 1502 362
-rect 1174 169 1208 203
-rect 1399 169 1433 203
-rect 1238 85 1272 119
-rect 1536 425 1570 459
-rect 1639 425 1673 459
-rect 1639 248 1673 282
-rect 1777 254 1811 288
-rect 1906 328 1940 362
-rect 2071 328 2105 362
-rect 1708 169 1742 203
-rect 1536 85 1570 119
-rect 2002 169 2036 203
-rect 1777 85 1811 119
-rect 2140 254 2174 288
-rect 2140 85 2174 119
-rect 2278 425 2312 459
-rect 2407 328 2441 362
-rect 2572 335 2606 362
-rect 2572 328 2606 335
-rect 2278 169 2312 203
-rect 2503 169 2537 203
-rect 2342 85 2376 119
+rect 278 328 312 362
+rect 347 110 381 119
+rect 347 85 381 110
+rect 627 425 661 459
+rect 627 248 661 282
+rect 765 254 799 288
+rect 894 328 928 362
+rect 1059 328 1093 362
+rect 696 169 730 203
+rect 990 169 1024 203
+rect 765 85 799 119
+rect 1128 254 1162 288
+rect 1128 85 1162 119
+rect 1266 425 1300 459
+rect 1395 328 1429 362
+rect 1560 328 1594 362
+rect 1266 169 1300 203
+rect 1491 169 1525 203
+rect 1330 85 1364 119
+rect 1628 425 1662 459
+rect 1731 425 1765 459
+rect 1731 248 1765 282
+rect 1869 254 1903 288
+rect 1998 328 2032 362
+rect 2163 328 2197 362
+rect 1800 169 1834 203
+rect 1628 85 1662 119
+rect 2094 169 2128 203
+rect 1869 85 1903 119
+rect 2232 254 2266 288
+rect 2232 85 2266 119
+rect 2370 425 2404 459
+rect 2499 328 2533 362
+rect 2664 335 2698 362
+rect 2664 328 2698 335
+rect 2370 169 2404 203
+rect 2595 169 2629 203
+rect 2434 85 2468 119
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -837,8 +862,9 @@ rect 2513 -17 2547 17
 rect 2605 -17 2639 17
 rect 2697 -17 2731 17
 rect 2789 -17 2823 17
+rect 2881 -17 2915 17
 << metal1 >>
-rect 0 561 2852 592
+rect 0 561 2944 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -870,159 +896,160 @@ rect 2455 527 2513 561
 rect 2547 527 2605 561
 rect 2639 527 2697 561
 rect 2731 527 2789 561
-rect 2823 527 2852 561
-rect 0 496 2852 527
-rect 220 459 278 465
-rect 220 425 232 459
-rect 266 456 278 459
-rect 523 459 581 465
-rect 523 456 535 459
-rect 266 428 535 456
-rect 266 425 278 428
-rect 220 419 278 425
-rect 523 425 535 428
-rect 569 456 581 459
-rect 1162 459 1220 465
-rect 1162 456 1174 459
-rect 569 428 1174 456
-rect 569 425 581 428
-rect 523 419 581 425
-rect 1162 425 1174 428
-rect 1208 456 1220 459
-rect 1524 459 1582 465
-rect 1524 456 1536 459
-rect 1208 428 1536 456
-rect 1208 425 1220 428
-rect 1162 419 1220 425
-rect 1524 425 1536 428
-rect 1570 456 1582 459
-rect 1627 459 1685 465
-rect 1627 456 1639 459
-rect 1570 428 1639 456
-rect 1570 425 1582 428
-rect 1524 419 1582 425
-rect 1627 425 1639 428
-rect 1673 456 1685 459
-rect 2266 459 2324 465
-rect 2266 456 2278 459
-rect 1673 428 2278 456
-rect 1673 425 1685 428
-rect 1627 419 1685 425
-rect 2266 425 2278 428
-rect 2312 425 2324 459
-rect 2266 419 2324 425
-rect 116 362 496 368
+rect 2823 527 2881 561
+rect 2915 527 2944 561
+rect 0 496 2944 527
+rect 335 459 393 465
+rect 335 425 347 459
+rect 381 456 393 459
+rect 615 459 673 465
+rect 615 456 627 459
+rect 381 428 627 456
+rect 381 425 393 428
+rect 335 419 393 425
+rect 615 425 627 428
+rect 661 456 673 459
+rect 1254 459 1312 465
+rect 1254 456 1266 459
+rect 661 428 1266 456
+rect 661 425 673 428
+rect 615 419 673 425
+rect 1254 425 1266 428
+rect 1300 456 1312 459
+rect 1616 459 1674 465
+rect 1616 456 1628 459
+rect 1300 428 1628 456
+rect 1300 425 1312 428
+rect 1254 419 1312 425
+rect 1616 425 1628 428
+rect 1662 456 1674 459
+rect 1719 459 1777 465
+rect 1719 456 1731 459
+rect 1662 428 1731 456
+rect 1662 425 1674 428
+rect 1616 419 1674 425
+rect 1719 425 1731 428
+rect 1765 456 1777 459
+rect 2358 459 2416 465
+rect 2358 456 2370 459
+rect 1765 428 2370 456
+rect 1765 425 1777 428
+rect 1719 419 1777 425
+rect 2358 425 2370 428
+rect 2404 425 2416 459
+rect 2358 419 2416 425
+rect 116 362 588 368
 rect 116 328 128 362
-rect 162 328 301 362
-rect 335 328 496 362
-rect 116 322 496 328
-rect 790 362 1013 368
-rect 790 328 802 362
-rect 836 328 967 362
-rect 1001 328 1013 362
-rect 790 322 1013 328
-rect 1291 362 1514 368
-rect 1291 328 1303 362
-rect 1337 328 1468 362
-rect 1502 328 1514 362
-rect 1291 322 1514 328
-rect 1894 362 2117 368
-rect 1894 328 1906 362
-rect 1940 328 2071 362
-rect 2105 328 2117 362
-rect 1894 322 2117 328
-rect 2395 362 2618 368
-rect 2395 328 2407 362
-rect 2441 328 2572 362
-rect 2606 328 2618 362
-rect 2395 322 2618 328
-rect 468 294 496 322
-rect 468 288 2324 294
-rect 468 282 673 288
-rect 468 248 535 282
-rect 569 254 673 282
-rect 707 254 1036 288
-rect 1070 282 1777 288
-rect 1070 254 1639 282
-rect 569 248 1639 254
-rect 1673 254 1777 282
-rect 1811 254 2140 288
-rect 2174 254 2324 288
-rect 1673 248 2324 254
-rect 468 242 2324 248
-rect 592 203 944 209
-rect 592 169 604 203
-rect 638 169 898 203
-rect 932 169 944 203
-rect 592 163 944 169
-rect 1162 203 1220 242
-rect 1162 169 1174 203
-rect 1208 169 1220 203
-rect 1162 163 1220 169
-rect 1248 203 1445 209
-rect 1248 169 1399 203
-rect 1433 169 1445 203
-rect 1248 163 1445 169
-rect 1696 203 2048 209
-rect 1696 169 1708 203
-rect 1742 169 2002 203
-rect 2036 169 2048 203
-rect 1696 163 2048 169
-rect 2266 203 2324 242
-rect 2266 169 2278 203
-rect 2312 169 2324 203
-rect 2266 163 2324 169
-rect 2352 203 2549 209
-rect 2352 169 2503 203
-rect 2537 169 2549 203
-rect 2352 163 2549 169
-rect 1248 125 1284 163
-rect 2352 125 2388 163
-rect 220 119 278 125
-rect 220 85 232 119
-rect 266 116 278 119
-rect 661 119 719 125
-rect 661 116 673 119
-rect 266 88 673 116
-rect 266 85 278 88
-rect 220 79 278 85
-rect 661 85 673 88
-rect 707 116 719 119
-rect 1024 119 1082 125
-rect 1024 116 1036 119
-rect 707 88 1036 116
-rect 707 85 719 88
-rect 661 79 719 85
-rect 1024 85 1036 88
-rect 1070 85 1082 119
-rect 1024 79 1082 85
-rect 1226 119 1284 125
-rect 1226 85 1238 119
-rect 1272 85 1284 119
-rect 1226 79 1284 85
-rect 1524 119 1582 125
-rect 1524 85 1536 119
-rect 1570 116 1582 119
-rect 1765 119 1823 125
-rect 1765 116 1777 119
-rect 1570 88 1777 116
-rect 1570 85 1582 88
-rect 1524 79 1582 85
-rect 1765 85 1777 88
-rect 1811 116 1823 119
-rect 2128 119 2186 125
-rect 2128 116 2140 119
-rect 1811 88 2140 116
-rect 1811 85 1823 88
-rect 1765 79 1823 85
-rect 2128 85 2140 88
-rect 2174 85 2186 119
-rect 2128 79 2186 85
-rect 2330 119 2388 125
-rect 2330 85 2342 119
-rect 2376 85 2388 119
-rect 2330 79 2388 85
-rect 0 17 2852 48
+rect 162 328 278 362
+rect 312 328 588 362
+rect 116 322 588 328
+rect 882 362 1105 368
+rect 882 328 894 362
+rect 928 328 1059 362
+rect 1093 328 1105 362
+rect 882 322 1105 328
+rect 1383 362 1606 368
+rect 1383 328 1395 362
+rect 1429 328 1560 362
+rect 1594 328 1606 362
+rect 1383 322 1606 328
+rect 1986 362 2209 368
+rect 1986 328 1998 362
+rect 2032 328 2163 362
+rect 2197 328 2209 362
+rect 1986 322 2209 328
+rect 2487 362 2710 368
+rect 2487 328 2499 362
+rect 2533 328 2664 362
+rect 2698 328 2710 362
+rect 2487 322 2710 328
+rect 560 294 588 322
+rect 560 288 2416 294
+rect 560 282 765 288
+rect 560 248 627 282
+rect 661 254 765 282
+rect 799 254 1128 288
+rect 1162 282 1869 288
+rect 1162 254 1731 282
+rect 661 248 1731 254
+rect 1765 254 1869 282
+rect 1903 254 2232 288
+rect 2266 254 2416 288
+rect 1765 248 2416 254
+rect 560 242 2416 248
+rect 684 203 1036 209
+rect 684 169 696 203
+rect 730 169 990 203
+rect 1024 169 1036 203
+rect 684 163 1036 169
+rect 1254 203 1312 242
+rect 1254 169 1266 203
+rect 1300 169 1312 203
+rect 1254 163 1312 169
+rect 1340 203 1537 209
+rect 1340 169 1491 203
+rect 1525 169 1537 203
+rect 1340 163 1537 169
+rect 1788 203 2140 209
+rect 1788 169 1800 203
+rect 1834 169 2094 203
+rect 2128 169 2140 203
+rect 1788 163 2140 169
+rect 2358 203 2416 242
+rect 2358 169 2370 203
+rect 2404 169 2416 203
+rect 2358 163 2416 169
+rect 2444 203 2641 209
+rect 2444 169 2595 203
+rect 2629 169 2641 203
+rect 2444 163 2641 169
+rect 1340 125 1376 163
+rect 2444 125 2480 163
+rect 335 119 393 125
+rect 335 85 347 119
+rect 381 116 393 119
+rect 753 119 811 125
+rect 753 116 765 119
+rect 381 88 765 116
+rect 381 85 393 88
+rect 335 79 393 85
+rect 753 85 765 88
+rect 799 116 811 119
+rect 1116 119 1174 125
+rect 1116 116 1128 119
+rect 799 88 1128 116
+rect 799 85 811 88
+rect 753 79 811 85
+rect 1116 85 1128 88
+rect 1162 85 1174 119
+rect 1116 79 1174 85
+rect 1318 119 1376 125
+rect 1318 85 1330 119
+rect 1364 85 1376 119
+rect 1318 79 1376 85
+rect 1616 119 1674 125
+rect 1616 85 1628 119
+rect 1662 116 1674 119
+rect 1857 119 1915 125
+rect 1857 116 1869 119
+rect 1662 88 1869 116
+rect 1662 85 1674 88
+rect 1616 79 1674 85
+rect 1857 85 1869 88
+rect 1903 116 1915 119
+rect 2220 119 2278 125
+rect 2220 116 2232 119
+rect 1903 88 2232 116
+rect 1903 85 1915 88
+rect 1857 79 1915 85
+rect 2220 85 2232 88
+rect 2266 85 2278 119
+rect 2220 79 2278 85
+rect 2422 119 2480 125
+rect 2422 85 2434 119
+rect 2468 85 2480 119
+rect 2422 79 2480 85
+rect 0 17 2944 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1054,14 +1081,15 @@ rect 2455 -17 2513 17
 rect 2547 -17 2605 17
 rect 2639 -17 2697 17
 rect 2731 -17 2789 17
-rect 2823 -17 2852 17
-rect 0 -48 2852 -17
+rect 2823 -17 2881 17
+rect 2915 -17 2944 17
+rect 0 -48 2944 -17
 << labels >>
 rlabel locali 29 220 63 254 0 CLK
 port 1 nsew signal input
-rlabel locali 397 220 431 254 0 D
+rlabel locali 489 220 523 254 0 D
 port 2 nsew signal input
-rlabel locali 2789 220 2823 254 0 Q
+rlabel locali 2881 220 2915 254 0 Q
 port 7 nsew signal output
 rlabel metal1 29 -17 63 17 0 VGND
 port 3 nsew ground bidirectional
@@ -1072,25 +1100,25 @@ port 4 nsew ground bidirectional
 rlabel nwell 121 527 155 561 0 VPB
 port 5 nsew power bidirectional
 rlabel locali 128 300 162 316 0 clkn
-rlabel locali 232 300 266 316 0 clkp
-rlabel locali 466 300 500 316 0 dn
-rlabel locali 604 300 638 316 0 ma1
-rlabel locali 967 300 1001 316 0 mb1
-rlabel locali 1105 300 1139 316 0 sa1
-rlabel locali 1468 300 1502 316 0 sb1
-rlabel locali 1708 300 1742 316 0 ma2
-rlabel locali 2071 300 2105 316 0 mb2
-rlabel locali 2209 300 2243 316 0 sa2
-rlabel locali 2572 300 2606 316 0 sb2
+rlabel locali 347 300 381 316 0 clkp
+rlabel locali 558 300 592 316 0 dn
+rlabel locali 696 300 730 316 0 ma1
+rlabel locali 1059 300 1093 316 0 mb1
+rlabel locali 1197 300 1231 316 0 sa1
+rlabel locali 1560 300 1594 316 0 sb1
+rlabel locali 1800 300 1834 316 0 ma2
+rlabel locali 2163 300 2197 316 0 mb2
+rlabel locali 2301 300 2335 316 0 sa2
+rlabel locali 2664 300 2698 316 0 sb2
 << properties >>
-string FIXED_BBOX 0 0 2852 544
+string FIXED_BBOX 0 0 2944 544
 string generator cells/sosy_sync2_1/layout.py
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 506 2852 582 0 250 603 506 1002 250 1104 506 1605 250 1707 506 2106 250 2208 506 2688 250 2852 506
-string MASKHINTS_NPC 515 269 589 386 653 269 727 359 1016 269 1090 386 1154 269 1228 359 1619 269 1693 386 1757 269 1831 359 2120 269 2194 386 2258 269 2332 359 0 195 2852 269
-string MASKHINTS_NSDM 0 -38 2852 203
-string MASKHINTS_PSDM 0 271 2852 582
-string MASKHINTS_STDCELL 0 0 2852 544
+string MASKHINTS_HVTP 0 506 2944 582 0 250 695 506 1094 250 1196 506 1697 250 1799 506 2198 250 2300 506 2780 250 2944 506
+string MASKHINTS_NPC 607 269 681 386 745 269 819 359 1108 269 1182 386 1246 269 1320 359 1711 269 1785 386 1849 269 1923 359 2212 269 2286 386 2350 269 2424 359 0 195 2944 269
+string MASKHINTS_NSDM 0 -38 2944 203
+string MASKHINTS_PSDM 0 271 2944 582
+string MASKHINTS_STDCELL 0 0 2944 544
 << end >>

@@ -96,6 +96,12 @@ def rectangle(values, where):
     return x0, y0, x1, y1
 
 
+def pin_shape(values, where):
+    if not isinstance(values, list) or len(values) != 5 or not isinstance(values[0], str):
+        raise SorrelError(f"{where} is not a layer and four numbers")
+    return rectangle(values[1:], where)
+
+
 def grid(values, where):
     if not isinstance(values, list) or not values:
         raise SorrelError(f"{where} has no track pattern")
@@ -131,7 +137,7 @@ def read_dump(path):
         height = whole(field(master, "height", int, at), at)
         pins = {}
         for pin, table in field(master, "pins", dict, at).items():
-            shapes = [rectangle(shape[1:], f"{at} pin {pin} shape")
+            shapes = [pin_shape(shape, f"{at} pin {pin} shape")
                       for shape in field(table, "shapes", list, f"{at} pin {pin}")]
             if not shapes:
                 raise SorrelError(f"{at} pin {pin} has no shape")
@@ -157,6 +163,8 @@ def read_dump(path):
         if len(location) != 2:
             raise SorrelError(f"{at} ({name}) has no x and y")
         nets = field(inst, "nets", dict, at)
+        if not all(net is None or isinstance(net, str) for net in nets.values()):
+            raise SorrelError(f"{at} ({name}) has a net that is not a name")
         instances.append({"name": name, "master": master, "orient": orient,
                           "location": (whole(location[0], at), whole(location[1], at)),
                           "variant": whole(field(inst, "variant", int, at), at), "nets": nets})
@@ -247,6 +255,39 @@ def agree(dump, table):
                                   f"not found alike")
 
 
+def touches(one, other):
+    return one[0] <= other[2] and other[0] <= one[2] and one[1] <= other[3] and other[1] <= one[3]
+
+
+def placed_box(box, orient, width, height, location):
+    corners = [placed(corner, orient, width, height) for corner in (box[:2], box[2:])]
+    xs, ys = sorted(x for x, _ in corners), sorted(y for _, y in corners)
+    x0, y0 = location
+    return x0 + xs[0], y0 + ys[0], x0 + xs[1], y0 + ys[1]
+
+
+def routed(dump):
+    """Every signal pin of every sorrel instance in a routed block is
+    reached by a wire of its own net, seen in plan on li1 or met1. A block
+    dump without one has lost its wires, and every point would then count
+    as clear."""
+    if not dump["wires"]:
+        raise SorrelError("the block dump holds no li1 or met1 wire, so the block is not routed")
+    boxes = {}
+    for net, _, box in dump["wires"]:
+        boxes.setdefault(net, []).append(box)
+    for inst in dump["instances"]:
+        width, height, pins = dump["masters"][inst["master"]]
+        for pin, (shapes, _) in sorted(pins.items()):
+            net = inst["nets"].get(pin)
+            if net is None:
+                raise SorrelError(f"{inst['name']} pin {pin} is on no net, so the block is not routed")
+            spots = [placed_box(shape, inst["orient"], width, height, inst["location"]) for shape in shapes]
+            if not any(touches(spot, box) for spot in spots for box in boxes.get(net, ())):
+                raise SorrelError(f"{inst['name']} pin {pin}: no wire of net {net} reaches it, "
+                                  f"so the block dump has lost its wires")
+
+
 def covered(point, net, wires):
     x, y = point
     return any(other != net and x0 <= x <= x1 and y0 <= y <= y1
@@ -290,13 +331,17 @@ def least(counts):
     return min(counts, key=lambda item: (item.count, item.instance, item.pin))
 
 
+def misses(counts, minimum):
+    """The pins below the least count, fewest points first."""
+    return sorted((item for item in counts if item.count < minimum),
+                  key=lambda item: (item.count, item.instance, item.pin))
+
+
 def report(counts, minimum):
     """The misses, one line each, and the least count last."""
-    lines = []
-    for item in sorted(counts, key=lambda item: (item.count, item.instance, item.pin)):
-        if item.count < minimum:
-            lines.append(f"miss: {item.instance} ({item.master} {DEF_NAMES[item.orient]}) pin "
-                         f"{item.pin} has {item.count} access points, below {minimum}")
+    lines = [f"miss: {item.instance} ({item.master} {DEF_NAMES[item.orient]}) pin "
+             f"{item.pin} has {item.count} access points, below {minimum}"
+             for item in misses(counts, minimum)]
     worst = least(counts)
     lines.append(f"pins = {len(counts)}")
     lines.append(f"min_points = {worst.count}")
@@ -503,6 +548,7 @@ def run(args):
         counts = [item for each in dumps for item in count_pins(each, table)]
     else:
         block = read_dump(dump(args.odb, args.work / "block.json", cells))
+        routed(block)
         if args.netlist:
             same_ports(block, args.netlist)
         agree(block, table)
@@ -510,7 +556,7 @@ def run(args):
     for line in report(counts, minimum):
         print(line)
     print(f"access: {time.monotonic() - started:.1f} s", file=sys.stderr)
-    misses = sum(item.count < minimum for item in counts)
-    if args.check and misses:
-        raise SorrelError(f"{misses} pins have fewer than {minimum} access points")
+    short = len(misses(counts, minimum))
+    if args.check and short:
+        raise SorrelError(f"{short} pins have fewer than {minimum} access points")
     return 0

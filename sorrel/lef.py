@@ -1,6 +1,7 @@
 # ======================================================================
 # lef.py  size and signal pins of a cell's LEF
 # ======================================================================
+import math
 import re
 from pathlib import Path
 
@@ -18,9 +19,13 @@ def size(path):
     if not found:
         raise SorrelError(f"{paths.shown(path)} has no SIZE line")
     try:
-        return float(found.group(1)), float(found.group(2))
+        width, height = float(found.group(1)), float(found.group(2))
     except ValueError:
         raise SorrelError(f"{paths.shown(path)}: unreadable SIZE {found.group(1)} BY {found.group(2)}") from None
+    if not (0 < width < math.inf and 0 < height < math.inf):
+        raise SorrelError(f"{paths.shown(path)}: SIZE {found.group(1)} BY {found.group(2)} "
+                          f"is not a finite positive size")
+    return width, height
 
 
 def signal_pins(path):

@@ -86,7 +86,8 @@ class Gate:
     high_threshold: bool
     n_net: str
     p_net: str
-    kind: str         # split, clock_pin, clock_buffer, data_pin, forward, feedback or output
+    kind: str         # split, clock_pin, clock_buffer, finger, data_pin, forward, feedback or output
+    length: int = 150
 
 
 @dataclass(frozen=True)
@@ -131,21 +132,45 @@ def supply_pair(net):
 ONE_STAGE_CLOCK = ((N_WIDTH_INPUT, P_WIDTH_INPUT), (N_WIDTH_INPUT, P_WIDTH_INPUT))
 
 
-def clock_drivers(widths=ONE_STAGE_CLOCK):
+# x of the data inverter at stage offset 0, and the site that a second
+# finger of each clock driver adds before it
+DATA_INVERTER = 2070
+FINGER_SITES = {1: 0, 2: 1}
+
+
+def clock_drivers(widths=ONE_STAGE_CLOCK, fingers=1, data_x=DATA_INVERTER, length=150):
     """Clock inverter (CLK to clkn) and buffer (clkn to clkp), each with
-    its (n, p) widths, sized for the stages that they drive."""
+    its (n, p) widths per finger and its gate length, sized for the
+    stages that they drive."""
     (inverter_n, inverter_p), (buffer_n, buffer_p) = widths
-    gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin"),
-             Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer")]
+    supply = Node("VGND", "VPWR", data_x - 240, "clock_buffer" if fingers == 1 else "clock_buffer_b",
+                  "data_inverter")
+    if fingers == 1:
+        gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", length),
+                 Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", length)]
+        nodes = [Node("VGND", "VPWR", 265, None, "clock_inverter"),
+                 Node("clkn", "clkn", 725, "clock_inverter", None),
+                 Node("clkp", "clkp", 1245, None, "clock_buffer"),
+                 supply]
+        return gates, nodes
+
+    # Two fingers each: the outputs sit between their fingers and the
+    # fingers are joined in poly under the output's li1.
+    gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", length),
+             Gate("clock_inverter_b", 955, inverter_n, inverter_p, True, "CLK", "CLK", "finger", length),
+             Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", length),
+             Gate("clock_buffer_b", 2050, buffer_n, buffer_p, True, "clkn", "clkn", "finger", length)]
     nodes = [Node("VGND", "VPWR", 265, None, "clock_inverter"),
-             Node("clkn", "clkn", 725, "clock_inverter", None),
-             Node("clkp", "clkp", 1245, None, "clock_buffer"),
-             Node("VGND", "VPWR", 1830, "clock_buffer", "data_inverter")]
+             Node("clkn", "clkn", 725, "clock_inverter", "clock_inverter_b"),
+             Node("VGND", "VPWR", 1270, "clock_inverter_b", "clock_buffer"),
+             Node("clkp", "clkp", 1820, "clock_buffer", "clock_buffer_b"),
+             supply]
     return gates, nodes
 
 
 def data_input(stage):
-    gates = [Gate("data_inverter", 2070, N_WIDTH_INPUT, P_WIDTH_INPUT, True, "D", "D", "data_pin")]
+    x = DATA_INVERTER + stage.offset
+    gates = [Gate("data_inverter", x, N_WIDTH_INPUT, P_WIDTH_INPUT, True, "D", "D", "data_pin")]
     nodes = [Node("dn", "dn", stage.offset + STAGE_INPUT, "data_inverter", stage.gate("master_input"))]
     return gates, nodes
 
@@ -187,16 +212,21 @@ class Row:
     # feedback data gate of each latch and the node that drives it
     FEEDBACK_WIRES = (("master_feedback_data", "mb"), ("slave_feedback_data", "sb"))
 
-    def __init__(self, name, sites, stages, clock_widths=ONE_STAGE_CLOCK, ports=None):
+    def __init__(self, name, sites, stages, clock_widths=ONE_STAGE_CLOCK, ports=None, fingers=1,
+                 clock_length=150):
         self.name = name
         self.sites = sites
         self.stages = list(stages)
         self.ports = ports
+        if fingers not in FINGER_SITES:
+            raise SorrelError(f"{name}: clock drivers of {fingers} fingers are not drawn, only "
+                              f"{' or '.join(map(str, FINGER_SITES))}")
+        self.fingers = fingers
         if not self.stages:
             raise SorrelError(f"{name}: a row needs at least one stage")
         self.check_stages()
         self.gates, self.nodes = [], []
-        self.add(*clock_drivers(clock_widths))
+        self.add(*clock_drivers(clock_widths, fingers, DATA_INVERTER + self.stages[0].offset, clock_length))
         self.add(*data_input(self.stages[0]))
         for stage, following in zip(self.stages, self.stages[1:] + [None]):
             self.add(*flop_stage(stage, following and following.gate("master_input")))
@@ -218,10 +248,16 @@ class Row:
         ordered = sorted(self.stages, key=lambda stage: stage.offset)
         if ordered != self.stages:
             raise SorrelError(f"{self.name}: stages are not in order along the row")
-        if len({stage.suffix for stage in self.stages}) != len(self.stages):
-            raise SorrelError(f"{self.name}: two stages share the suffix '{self.stages[0].suffix}'")
+        suffixes = [stage.suffix for stage in self.stages]
+        for suffix in suffixes:
+            if suffixes.count(suffix) > 1:
+                raise SorrelError(f"{self.name}: two stages share the suffix '{suffix}'")
         if self.stages[0].offset < 0:
             raise SorrelError(f"{self.name}: stage 1 at x = {self.stages[0].offset} nm overlaps the data inverter")
+        lead = FINGER_SITES[self.fingers] * SITE
+        if self.stages[0].offset < lead:
+            raise SorrelError(f"{self.name}: stage 1 at x = {self.stages[0].offset} nm overlaps clock drivers of "
+                              f"{self.fingers} fingers, which need it at x = {lead} nm or more")
         for number, (first, second) in enumerate(zip(self.stages, self.stages[1:]), 2):
             if second.strap - 85 - 170 < first.span[1] + 85:
                 raise SorrelError(f"{self.name}: stage {number} at x = {second.offset} nm overlaps "
@@ -292,11 +328,12 @@ class Row:
                     cell.box(layer, node.x - 125, y0, node.x + 125, y1)
                 for gate in sides:
                     gate_bottom, gate_top = self.span(gate, row)
+                    half = gate.length // 2
                     # at least 0.25 um of diffusion beyond every gate (poly.7)
                     if node.x > gate.x:
-                        x0, x1 = gate.x, max(node.x, gate.x + 75 + 250)
+                        x0, x1 = gate.x, max(node.x, gate.x + half + 250)
                     else:
-                        x0, x1 = min(node.x, gate.x - 75 - 250), gate.x
+                        x0, x1 = min(node.x, gate.x - half - 250), gate.x
                     cell.box(layer, x0, gate_bottom, x1, gate_top)
 
     def poly(self, cell):
@@ -304,15 +341,19 @@ class Row:
             x = gate.x
             n_bottom, n_top = self.span(gate, "n")
             p_bottom, p_top = self.span(gate, "p")
-            cell.box("nfet", x - 75, n_bottom, x + 75, n_top)
-            cell.box("pfethvt" if gate.high_threshold else "pfet", x - 75, p_bottom, x + 75, p_top)
-            cell.box("poly", x - 75, n_bottom - POLY_ENDCAP, x + 75, n_bottom)
-            cell.box("poly", x - 75, p_top, x + 75, p_top + POLY_ENDCAP)
+            half = gate.length // 2
+            cell.box("nfet", x - half, n_bottom, x + half, n_top)
+            cell.box("pfethvt" if gate.high_threshold else "pfet", x - half, p_bottom, x + half, p_top)
+            cell.box("poly", x - half, n_bottom - POLY_ENDCAP, x + half, n_bottom)
+            cell.box("poly", x - half, p_top, x + half, p_top + POLY_ENDCAP)
+            if gate.kind == "finger":
+                partner = self.gate(gate.name[:-len("_b")])
+                cell.box("poly", partner.x - half, POLY_CONTACT_ROW_N[0], x + half, POLY_CONTACT_ROW_N[1])
             if gate.n_net == gate.p_net:
-                cell.box("poly", x - 75, n_top, x + 75, p_bottom)
+                cell.box("poly", x - half, n_top, x + half, p_bottom)
             else:
-                cell.box("poly", x - 75, n_top, x + 75, POLY_CONTACT_ROW_N[0])
-                cell.box("poly", x - 75, self.p_contact_row(gate)[1], x + 75, p_bottom)
+                cell.box("poly", x - half, n_top, x + half, POLY_CONTACT_ROW_N[0])
+                cell.box("poly", x - half, self.p_contact_row(gate)[1], x + half, p_bottom)
 
     def node_contacts(self, cell):
         """Diffusion contacts and their li1: stubs to the rails, verticals for signals."""
@@ -412,8 +453,11 @@ class Row:
                 self.poly_contact(cell, x - 115, row, False)
                 cell.box("locali", 145, POLY_CONTACT_ROW_N[0] - 80, 315, 1650)
             elif gate.kind == "clock_buffer":
-                # input from the clkn feedback-row run
+                # input from the clkn feedback-row run; with two fingers
+                # clkp sits right of the gate, so the pad moves to the supply
                 row = self.input_contact_row(gate)
+                if self.fingers > 1:
+                    x -= 115
                 self.poly_contact(cell, x, row, False)
                 cell.box("locali", x - 85, row[0] - 80, x + 85, FEEDBACK_ROW + 85)
                 self.mcon(cell, x, FEEDBACK_ROW)
@@ -441,10 +485,11 @@ class Row:
 
         # clkn: feedback row from the clock inverter over the D pin, then down
         # to the middle row, which leaves D two met1 tracks open to the west
+        drop = CLKN_DROP + self.gate("data_inverter").x - DATA_INVERTER
         self.mcon(cell, clkn_x, FEEDBACK_ROW)
-        cell.box("metal1", clkn_x - 145, FEEDBACK_ROW - 115, CLKN_DROP, FEEDBACK_ROW + 115)
-        cell.box("metal1", CLKN_DROP - 140, CLKN_BUS[0], CLKN_DROP, FEEDBACK_ROW + 115)
-        cell.box("metal1", CLKN_DROP - 140, CLKN_BUS[0],
+        cell.box("metal1", clkn_x - 145, FEEDBACK_ROW - 115, drop, FEEDBACK_ROW + 115)
+        cell.box("metal1", drop - 140, CLKN_BUS[0], drop, FEEDBACK_ROW + 115)
+        cell.box("metal1", drop - 140, CLKN_BUS[0],
                  self.gate(last.gate("slave_feedback_clock")).x + 145, CLKN_BUS[1])
 
         # clkp: high row along the cell, low row along each stage
@@ -552,6 +597,6 @@ PORTS = [("CLK", "input"), ("D", "input"), ("VGND", "inout"), ("VNB", "inout"),
          ("VPB", "inout"), ("VPWR", "inout"), ("Q", "output")]
 
 
-def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK):
+def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK, fingers=1, clock_length=150):
     """The drawn cell of a row of flop stages."""
-    return Row(name, sites, stages, clock_widths, PORTS).build()
+    return Row(name, sites, stages, clock_widths, PORTS, fingers, clock_length).build()

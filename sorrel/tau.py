@@ -1,11 +1,14 @@
 # ======================================================================
 # tau.py  metastability resolution against the kit reference
 # ======================================================================
+import csv
 import hashlib
+import io
 import json
 import math
 import re
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -808,6 +811,282 @@ def pair_group(cell, reference, corner, netlists, header, folder, timeout):
 
 
 # ----------------------------------------------------------------------
+# Clock edges at each latch, beside sosy_dfxmh_1
+# ----------------------------------------------------------------------
+
+CLOCK_REFERENCE = "sosy_dfxmh_1"
+CLOCK_RULE = 5.0           # %, from sosy_dfxmh_1: clock delays and slews at each latch, CLK widths
+CLOCK_NETS = {"clkn": False, "clkp": True}   # whether the net moves with CLK
+# the first drawn sosy_sync2_1's clkn was still 20 mV short of the rail
+# 1 ns after CLK fell at ss
+CLOCK_PHASE = 2.0 * NS
+CLOCK_QUANTITIES = ("delay", "slew")
+# a 10 ps largest step, as in the delay runs, moved a clock slew by
+# 0.66 ps from a 0.25 ps step's, and 2 ps keeps every figure within 0.05 ps
+CLOCK_STEP = 2e-12
+
+# the input gate and the clocked feedback of a master sit on its
+# complement node (ma), those of a slave on its true node (sa)
+STORAGE = {"master": 1, "slave": 0}
+
+
+def clocked_gates(path, cell):
+    """Gate pieces of clkn and clkp at each latch, {latch: {net: [piece]}}.
+    A latch's clocked devices have the net on the gate and the latch's
+    storage node on the drain or source. Each net must reach both the
+    input gate and the feedback of every latch."""
+    found = subckt.read(path, cell)
+    devices = [(device.gate, *(subckt.net(node) for node in (device.drain, device.gate, device.source)))
+               for device in found.devices]
+    gates = {}
+    for latch, pair in latch_nets(cell).items():
+        nets = [name.split(".", 1)[1] for name in pair]
+        side = STORAGE[char.latch_kind(latch)]
+        storage, other = nets[side], nets[1 - side]
+        stacks = {end for _, drain, gate, source in devices if gate == other for end in (drain, source)} - {storage}
+        gates[latch] = {}
+        for clock in CLOCK_NETS:
+            parts = {"input gate": set(), "feedback": set()}
+            for piece, drain, gate, source in devices:
+                if gate != clock or storage not in (drain, source):
+                    continue
+                far = source if drain == storage else drain
+                parts["feedback" if far in stacks else "input gate"].add(piece)
+            for part, pieces in parts.items():
+                if not pieces:
+                    raise SorrelError(f"{paths.shown(path)}: the {latch} of {cell} has no device gated by {clock} "
+                                      f"in its {part} on {storage}")
+            gates[latch][clock] = sorted(parts["input gate"] | parts["feedback"])
+    return gates
+
+
+def clock_deck(cell, corner, netlists, header):
+    """The cell and sosy_dfxmh_1 on one CLK, D low, ENERGY_LOAD on each Q,
+    and every latch of both preset to D."""
+    lines = [f"* sorrel tau {cell} clock edges beside {CLOCK_REFERENCE} {corner.name}", *models(corner, header)]
+    for path in dict.fromkeys(netlists.values()):
+        lines.append(f".include \"{Path(path).resolve()}\"")
+    lines += [f".param supply={corner.vdd!r}", char.OPTIONS,
+              "VPWR vpwr 0 {supply}", "VCLK clk 0 pwl(0 0 1 0)", "VD d 0 0"]
+    nodeset = []
+    for tag, name in (("dut", cell), ("ref", CLOCK_REFERENCE)):
+        for true, complement in latch_nets(name).values():
+            for node, level in ((true, 0.0), (complement, corner.vdd)):
+                nodeset.append(f"v(x{tag}.{node.split('.', 1)[1]})={level!r}")
+        ports = char.subckt_ports(netlists[name], name)
+        nodes = {"CLK": "clk", "D": "d", "Q": f"q_{tag}", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+        if sorted(ports) != sorted(nodes):
+            raise SorrelError(f"{name} has ports {' '.join(ports)}, the bench drives {' '.join(nodes)}")
+        lines += [f"X{tag} {' '.join(nodes[port] for port in ports)} {name}",
+                  f"CLOAD_{tag} q_{tag} 0 {spice.number(ENERGY_LOAD)}"]
+    lines += [".nodeset " + " ".join(nodeset), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_edges(waves, tag, gates, measured, vdd):
+    """Delay from CLK's 50% point to each net's 50% point, and its 20% to
+    80% slew, at each latch of one instance and each CLK edge."""
+    found = {}
+    clock_wave = waves["v(clk)"]
+    for latch, nets in gates.items():
+        for net, pieces in nets.items():
+            for edge, begin in measured.items():
+                clock_rising = edge == "rise"
+                rising = CLOCK_NETS[net] == clock_rising
+                clock_time = measure.crossing(waves.time, clock_wave, 0.5 * vdd, clock_rising, begin, "CLK")
+                chosen = None
+                for piece in pieces:
+                    node, what = f"x{tag}.{piece}", f"{net} at the {latch} of x{tag} ({piece})"
+                    outcome(char.settled, waves, node, begin, 0 if rising else 1, vdd, what)
+                    wave = waves[f"v({node})"]
+                    middle = outcome(measure.crossing, waves.time, wave, 0.5 * vdd, rising, begin, what)
+                    first, last = outcome(measure.transition, waves.time, wave, 0.2 * vdd, 0.8 * vdd, rising,
+                                          begin, what)
+                    figures = {"delay": middle - clock_time, "slew": last - first, "piece": piece}
+                    # the latch has switched once its last clocked gate has, so of
+                    # two pieces of one net the later is taken
+                    if chosen is None or figures["delay"] > chosen["delay"]:
+                        chosen = figures
+                found.setdefault(latch, {}).setdefault(net, {})[edge] = chosen
+    return found
+
+
+def clock_group(cell, corner, netlists, header, folder, timeout):
+    """Clock delays and slews at every latch of the cell and of
+    sosy_dfxmh_1, in one transient with a CLK rise from rest and a fall.
+    netlists holds the cell's and the reference's; a lone entry serves
+    both."""
+    gates = {"dut": clocked_gates(netlists[cell], cell),
+             "ref": clocked_gates(netlists[CLOCK_REFERENCE], CLOCK_REFERENCE)}
+    session = spice.Session(clock_deck(cell, corner, netlists, header), folder, timeout)
+    try:
+        vdd = corner.vdd
+        measured = {"rise": 0.2 * NS, "fall": 0.2 * NS + CLOCK_PHASE}
+        clock = char.levels(vdd, 0, [(edge, char.ramp(SLEW)) for edge in measured.values()])
+        nodes = sorted({f"x{tag}.{piece}" for tag, latches in gates.items()
+                        for nets in latches.values() for pieces in nets.values() for piece in pieces})
+        vectors = ["v(clk)", "v(q_dut)", "v(q_ref)"] + [f"v({node})" for node in nodes]
+        session.command(f"alter @vclk[pwl] = {spice.pwl(clock)}")
+        waves = session.tran(CLOCK_STEP, measured["fall"] + CLOCK_PHASE, vectors)
+        result = {"transients": 1, "gates": gates}
+        try:
+            for tag in gates:
+                for when in (0.0, waves.time[-1]):
+                    outcome(char.settled, waves, f"q_{tag}", when, 0, vdd, f"clock run of x{tag} with D low")
+            result["edges"] = {tag: clock_edges(waves, tag, gates[tag], measured, vdd) for tag in gates}
+        except NoFit as error:
+            result["clock_no_fit"] = str(error)
+        return result
+    finally:
+        session.close()
+
+
+def worst_deviation(ours, reference, what):
+    """The largest |ours / reference - 1| in percent over the keys that
+    both give, and its key; a key of one side alone is an error."""
+    if not ours or set(ours) != set(reference):
+        raise SorrelError(f"{what}: the cell gives {sorted(ours)} and the reference {sorted(reference)}")
+    for side, values in (("cell", ours), ("reference", reference)):
+        for key, value in values.items():
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise SorrelError(f"{what}: the {side}'s {key} is {value}, not a positive number")
+    key = max(ours, key=lambda name: abs(ours[name] / reference[name] - 1))
+    return 100 * abs(ours[key] / reference[key] - 1), key
+
+
+def within_rule(percent):
+    return percent <= CLOCK_RULE
+
+
+def clock_figures(clock, reasons):
+    """Each latch's clock delays and slews in ps, sosy_dfxmh_1's beside
+    them, and clock_rule_pct: the worst deviation of any of the cell's
+    from the reference's latch of the same kind."""
+    if "edges" not in clock:
+        reasons.append(f"no clock_rule_pct: {clock['clock_no_fit']}")
+        return {}
+    found, ours, reference = {}, {}, {}
+    for tag, prefix in (("dut", "clock"), ("ref", "clock_ref")):
+        for latch, nets in clock["edges"][tag].items():
+            for net, edges in nets.items():
+                for edge, figures in edges.items():
+                    for quantity in CLOCK_QUANTITIES:
+                        found[f"{prefix}_{latch}_{net}_{edge}_{quantity}_ps"] = figures[quantity] / PS
+    references = clock["edges"]["ref"]
+    for latch, nets in clock["edges"]["dut"].items():
+        kind = char.latch_kind(latch)
+        if kind not in references:
+            raise SorrelError(f"clock_rule_pct: {CLOCK_REFERENCE} has no {kind} latch for the {latch}")
+        for net, edges in nets.items():
+            for edge, figures in edges.items():
+                for quantity in CLOCK_QUANTITIES:
+                    key = f"{latch} {net} {edge} {quantity}"
+                    ours[key] = figures[quantity]
+                    reference[key] = references[kind][net][edge][quantity]
+    found["clock_rule_pct"], clock["worst"] = worst_deviation(ours, reference, "clock_rule_pct")
+    return found
+
+
+# ----------------------------------------------------------------------
+# CLK widths and sign-off figures against sosy_dfxmh_1
+# ----------------------------------------------------------------------
+
+SIGNOFF_CONFIG = paths.ROOT / "signoff" / "sorrel.toml"
+SIGNOFF_VALUES = BUILD / "signoff" / "sorrel" / "spec" / "values.csv"
+SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+WIDTH_SIDES = {"high": "rise_constraint", "low": "fall_constraint"}
+
+
+def clock_widths(path, cell):
+    """Least CLK high and low widths in ns of a cell's Liberty file, from
+    its min_pulse_width timing on pin CLK, by side and CLK slew."""
+    library = liberty.parse(paths.read_text(path, "Liberty file"), str(path))
+    group = library.first("cell", cell)
+    if group is None:
+        raise SorrelError(f"{path} has no cell {cell}")
+    pin = group.first("pin", "CLK")
+    if pin is None:
+        raise SorrelError(f"{path}: {cell} has no pin CLK")
+    timings = [timing for timing in pin.all("timing")
+               if timing.value("timing_type") == "min_pulse_width" and timing.value("related_pin") == "CLK"]
+    if len(timings) != 1:
+        raise SorrelError(f"{path}: pin CLK of {cell} has {len(timings)} min_pulse_width timings, not one")
+    widths = {}
+    for side, kind in WIDTH_SIDES.items():
+        found = timings[0].first(kind)
+        if found is None:
+            raise SorrelError(f"{path}: the min_pulse_width timing of {cell} has no {kind}")
+        table = liberty.read_table(found)
+        if table.index_2 is not None:
+            raise SorrelError(f"{path}: the {kind} of {cell}'s min_pulse_width has two indices, not one")
+        for slew, width in zip(table.index_1, table.values[0]):
+            widths[f"{side} width at {slew:g} ns"] = width
+    return widths
+
+
+def signoff_values(path=SIGNOFF_VALUES):
+    """signoff's spec/values.csv by row and place, {(row, where): [value]}."""
+    lines = list(csv.reader(io.StringIO(paths.read_text(path, "signoff values file"))))
+    if not lines or lines[0] != SIGNOFF_COLUMNS:
+        raise SorrelError(f"{path} begins {lines[0] if lines else 'with nothing'}, not with signoff's "
+                          f"columns {','.join(SIGNOFF_COLUMNS)}")
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SIGNOFF_COLUMNS):
+            raise SorrelError(f"{path}:{number}: {len(fields)} fields, not {len(SIGNOFF_COLUMNS)}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise SorrelError(f"{path}:{number}: value '{fields[2][:40]}' is not a number") from None
+        if not math.isfinite(value):
+            raise SorrelError(f"{path}:{number}: value {fields[2]} is not finite")
+        values.setdefault((fields[0], fields[1]), []).append(value)
+    return values
+
+
+def spec_figures(config=SIGNOFF_CONFIG):
+    """The figure of each [[spec]] row of a signoff configuration and of
+    the files that it includes, by row name."""
+    figures, pending, seen = {}, [Path(config)], set()
+    while pending:
+        path = pending.pop()
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        try:
+            data = tomllib.loads(paths.read_text(path, "signoff configuration"))
+        except tomllib.TOMLDecodeError as error:
+            raise SorrelError(f"{path} is not TOML: {error}") from None
+        include = data.get("include", [])
+        pending += [paths.ROOT / name for name in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+                raise SorrelError(f"{path}: a [[spec]] row has no name")
+            figures[row["name"]] = row.get("figure")
+    return figures
+
+
+def signoff_figure(values, figures, figure, corner):
+    """The value that signoff judged of one bench figure at one corner,
+    taken through the [[spec]] rows that name it."""
+    names = [name for name, found in figures.items() if found == figure]
+    if not names:
+        raise SorrelError(f"no [[spec]] row has the figure {figure}, so signoff records no value of it")
+    found = {value for name in names for value in values.get((name, corner), [])}
+    if len(found) != 1:
+        raise SorrelError(f"signoff's values hold {len(found)} values of {figure} at {corner} "
+                          f"(rows {', '.join(names)}), not one")
+    return found.pop()
+
+
+def window_deviation(values, figures, bench, corner):
+    """How far in percent a cell's Tw at a corner lies from sosy_dfxmh_1's."""
+    ours = signoff_figure(values, figures, f"{bench}.window_ps", corner)
+    reference = signoff_figure(values, figures, "tau_dfxmh_1.window_ps", corner)
+    return worst_deviation({"window_ps": ours}, {"window_ps": reference}, f"{bench} window_ps at {corner}")[0]
+
+
+# ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
 
@@ -824,17 +1103,23 @@ def latch_job(kind, cell, corner, netlist, header, folder, timeout):
         bench.close()
 
 
-def measure_cell(cell, corner, netlist, header, folder, workers, timeout, reference=None):
+def measure_cell(cell, corner, netlist, header, folder, workers, timeout, reference=None, clock=None):
     """Every run of one cell at one corner, in parallel sessions: each
     data sense of the bisection, the decay of every latch and, beside a
-    reference, clock to Q and energy."""
+    reference, clock to Q and energy. clock holds the netlists of the
+    clock edge run beside sosy_dfxmh_1."""
     subckt.read(netlist, cell).require(char.probes(latch_nets(cell).values()))
+    if clock is not None:
+        for name, path in clock.items():
+            clocked_gates(path, name)
     started = time.monotonic()
     jobs = {kind: (latch_job, (kind, cell, corner, netlist, header, folder, timeout))
             for kind in ("rise", "fall", "decay")}
     if reference is not None:
         netlists = {cell: netlist, reference[0]: reference[1]}
         jobs["pair"] = (pair_group, (cell, reference[0], corner, netlists, header, folder / "pair", timeout))
+    if clock is not None:
+        jobs["clock"] = (clock_group, (cell, corner, clock, header, folder / "clock", timeout))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {kind: pool.submit(function, *arguments) for kind, (function, arguments) in jobs.items()}
         results = {kind: future.result() for kind, future in futures.items()}
@@ -992,14 +1277,18 @@ def run(args):
         raise SorrelError(f"missing netlist {netlist}")
     reference, count = REFERENCES[cell]
     reference_netlist = extracted(reference)
+    clock_netlists = {cell: netlist}
+    if cell != CLOCK_REFERENCE:
+        clock_netlists[CLOCK_REFERENCE] = extracted(CLOCK_REFERENCE)
     kit_figures = read_reference(args.reference or BUILD / "tau" / "kit" / f"{corner.name}.json",
                                  reference, corner, reference_netlist, model_set(corner, args.header))
 
     folder = args.work or BUILD / "tau" / "run" / cell / corner.name
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,
-                           (reference, reference_netlist))
+                           (reference, reference_netlist), clock_netlists)
     figures, reasons = summary(results)
     figures.update(ratios(figures, kit_figures, results["pair"], count, reasons, list(results["decay"]["latches"])))
+    figures.update(clock_figures(results["clock"], reasons))
     (folder / "results.json").write_text(json.dumps({"results": results, "figures": figures,
                                                      "reasons": reasons}, indent=1, default=str) + "\n")
     for name in FIGURES + sorted(set(figures) - set(FIGURES)):
@@ -1007,12 +1296,15 @@ def run(args):
             print(f"{name} = {figures[name]:.6g}")
     for reason in reasons:
         print(f"sorrel tau: {reason}")
+    if "worst" in results["clock"]:
+        print(f"sorrel tau: clock_rule_pct is set by the {results['clock']['worst']}")
     print(f"sorrel tau: {cell} {corner.name}, {results['transients']} transients in {results['seconds']:.1f} s")
     return 0
 
 
 # the bench's figures first, in this order
-FIGURES = ["tau_ps", "decay_tau_ps", "agree_pct", "regen_db", "window_ps", "tau_ratio", "tcq_ratio", "energy_ratio"]
+FIGURES = ["tau_ps", "decay_tau_ps", "agree_pct", "regen_db", "window_ps", "tau_ratio", "tcq_ratio", "energy_ratio",
+           "clock_rule_pct"]
 
 
 def ratios(figures, kit_figures, pair, count, reasons, names=tuple(HOLDING)):

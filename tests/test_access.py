@@ -10,6 +10,7 @@ import pytest
 from helpers import fails_in_one_line
 
 from sorrel import access, paths
+from sorrel.cli import main
 from sorrel.errors import SorrelError
 
 CASES = Path(__file__).parent / "cases" / "access"
@@ -40,6 +41,10 @@ def made_up(points_a=((230, 850), (230, 1190)), points_b=((690, 510), (690, 1190
             "instances": [{"name": "u1", "master": "cell", "orient": orient, "location": list(location),
                            "variant": 0, "nets": {"A": "a", "B": "b"}}],
             "wires": [{"net": net, "layer": "met1", "box": list(box)} for net, box in wires]}
+
+
+# wires of nets a and b over the middle of pins A and B placed in R0
+ROUTES = [("a", (4800, 3950, 4860, 4000)), ("b", (5260, 4050, 5320, 4110))]
 
 
 def write(tmp_path, dump, name="dump.json"):
@@ -82,14 +87,28 @@ def test_a_point_under_another_nets_wire_is_not_counted(tmp_path):
     assert counts["A"].count == 2
 
 
-def test_a_wire_that_stops_short_of_the_point_leaves_it(tmp_path):
-    counts = counted(tmp_path, made_up(wires=[("other", (4700, 3840, 4829, 3980))]))
+# wires that end at A's point (4830, 3910) from each side
+ENDS = {"left":   (4700, 3840, 4830, 3980),
+        "right":  (4830, 3840, 5000, 3980),
+        "below":  (4760, 3700, 4900, 3910),
+        "above":  (4760, 3910, 4900, 4100)}
+SHORT = {"left":  (4700, 3840, 4829, 3980),
+         "right": (4831, 3840, 5000, 3980),
+         "below": (4760, 3700, 4900, 3909),
+         "above": (4760, 3911, 4900, 4100)}
+
+
+@pytest.mark.parametrize("side", sorted(SHORT))
+def test_a_wire_that_stops_short_of_the_point_leaves_it(tmp_path, side):
+    counts = counted(tmp_path, made_up(wires=[("other", SHORT[side])]))
     assert counts["A"].count == 2
 
 
-def test_a_wire_that_ends_on_the_point_covers_it(tmp_path):
-    counts = counted(tmp_path, made_up(wires=[("other", (4700, 3840, 4830, 3980))]))
+@pytest.mark.parametrize("side", sorted(ENDS))
+def test_a_wire_that_ends_on_the_point_covers_it(tmp_path, side):
+    counts = counted(tmp_path, made_up(wires=[("other", ENDS[side])]))
     assert counts["A"].count == 1
+    assert counts["A"].points == ((4830, 3570),)
 
 
 @pytest.mark.parametrize("orient, expected", [
@@ -103,6 +122,96 @@ def test_each_orientation_places_the_points_by_hand(tmp_path, orient, expected):
     # MX: y -> 2720 - y, so 1870 and 1530; MY: x -> 920 - 230 = 690
     counts = counted(tmp_path, made_up(orient=orient))
     assert tuple(sorted(counts["A"].points)) == expected
+
+
+# ----------------------------------------------------------------------
+# Edges of a pin
+# ----------------------------------------------------------------------
+# Pin A is li1 from (145, 765) to (315, 1735) in the master's frame.
+
+EDGES = {"left": (145, 1190), "right": (315, 1190), "bottom": (230, 765), "top": (230, 1735)}
+PAST = {"left": (144, 1190), "right": (316, 1190), "bottom": (230, 764), "top": (230, 1736)}
+
+
+@pytest.mark.parametrize("edge", sorted(EDGES))
+def test_a_point_on_each_edge_of_a_pin_lies_on_it(edge):
+    assert access.inside(EDGES[edge], [(145, 765, 315, 1735)])
+    assert not access.inside(PAST[edge], [(145, 765, 315, 1735)])
+
+
+@pytest.mark.parametrize("orient", sorted(access.ORIENTS))
+@pytest.mark.parametrize("edge", sorted(EDGES))
+def test_a_fixture_point_on_each_edge_is_taken_in_each_orientation(tmp_path, edge, orient):
+    table = access.frames(access.read_dump(write(tmp_path, made_up(points_a=(EDGES[edge],), orient=orient))))
+    assert table[("cell", orient)]["A"] == {EDGES[edge]}
+    with pytest.raises(SorrelError, match="lies off the pin"):
+        access.frames(access.read_dump(write(tmp_path, made_up(points_a=(PAST[edge],), orient=orient))))
+
+
+# ----------------------------------------------------------------------
+# Wires of a routed block
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("orient, pin_a, pin_b", [
+    ("R0",   (4745, 3485, 4915, 4455), (5205, 3145, 5375, 5020)),
+    ("MX",   (4745, 3705, 4915, 4675), (5205, 3140, 5375, 5015)),
+    ("MY",   (5205, 3485, 5375, 4455), (4745, 3145, 4915, 5020)),
+    ("R180", (5205, 3705, 5375, 4675), (4745, 3140, 4915, 5015)),
+])
+def test_pin_shapes_are_placed_as_worked_by_hand(orient, pin_a, pin_b):
+    # MX: y -> 2720 - y, so A's 765..1735 becomes 985..1955; MY: x -> 920 - x
+    assert access.placed_box((145, 765, 315, 1735), orient, 920, 2720, (4600, 2720)) == pin_a
+    assert access.placed_box((605, 425, 775, 2300), orient, 920, 2720, (4600, 2720)) == pin_b
+
+
+def test_a_block_whose_pins_are_reached_by_their_nets_is_routed(tmp_path):
+    access.routed(access.read_dump(write(tmp_path, made_up(wires=ROUTES))))
+
+
+def test_a_block_dump_without_wires_fails(tmp_path):
+    with pytest.raises(SorrelError, match="holds no li1 or met1 wire"):
+        access.routed(access.read_dump(write(tmp_path, made_up())))
+
+
+@pytest.mark.parametrize("wire, reached", [
+    ((5375, 3000, 5500, 3145), True),     # on B's corner
+    ((5376, 3000, 5500, 3145), False),    # one unit right of it
+    ((5100, 5020, 5205, 5100), True),     # on the opposite corner
+    ((5100, 5021, 5205, 5100), False),    # one unit above it
+])
+def test_a_wire_must_reach_the_pin(tmp_path, wire, reached):
+    block = access.read_dump(write(tmp_path, made_up(wires=[ROUTES[0], ("b", wire)])))
+    if reached:
+        access.routed(block)
+    else:
+        with pytest.raises(SorrelError, match="u1 pin B: no wire of net b reaches it"):
+            access.routed(block)
+
+
+def test_a_wire_of_another_net_does_not_route_a_pin(tmp_path):
+    block = access.read_dump(write(tmp_path, made_up(wires=[ROUTES[0], ("a", ROUTES[1][1])])))
+    with pytest.raises(SorrelError, match="u1 pin B: no wire of net b"):
+        access.routed(block)
+
+
+@pytest.mark.parametrize("orient, route_b, hit, miss", [
+    # hit reaches A placed in the orientation alone, miss A placed in R0 alone
+    ("MX",   (5260, 4050, 5320, 4110), (4800, 4600, 4860, 4700), (4800, 3500, 4860, 3600)),
+    ("MY",   (4800, 4050, 4860, 4110), (5260, 3950, 5320, 4000), (4800, 3950, 4860, 4000)),
+    ("R180", (4800, 4050, 4860, 4110), (5260, 4600, 5320, 4700), (4800, 3950, 4860, 4000)),
+])
+def test_the_wire_must_reach_the_pin_where_it_is_placed(tmp_path, orient, route_b, hit, miss):
+    access.routed(access.read_dump(write(tmp_path, made_up(orient=orient, wires=[("a", hit), ("b", route_b)]))))
+    block = access.read_dump(write(tmp_path, made_up(orient=orient, wires=[("a", miss), ("b", route_b)])))
+    with pytest.raises(SorrelError, match="u1 pin A: no wire of net a"):
+        access.routed(block)
+
+
+def test_a_pin_on_no_net_fails(tmp_path):
+    dump = made_up(wires=ROUTES)
+    dump["instances"][0]["nets"]["B"] = None
+    with pytest.raises(SorrelError, match="u1 pin B is on no net"):
+        access.routed(access.read_dump(write(tmp_path, dump)))
 
 
 # ----------------------------------------------------------------------
@@ -129,6 +238,12 @@ def test_report_of_pins_at_the_least_has_no_miss():
     lines = access.report([pin("A", 2), pin("B", 4)], 2)
     assert not [line for line in lines if line.startswith("miss:")]
     assert lines[-1] == "min_points = 2"
+
+
+@pytest.mark.parametrize("counts, missed", [((1, 2), ["A"]), ((2, 1), ["B"]), ((2, 2), [])])
+def test_one_point_below_the_least_is_a_miss_and_the_least_is_not(counts, missed):
+    pins = [pin("A", counts[0]), pin("B", counts[1])]
+    assert [item.pin for item in access.misses(pins, 2)] == missed
 
 
 def test_no_pins_fail():
@@ -184,6 +299,7 @@ def test_a_garbled_dump_fails(tmp_path):
     (lambda dump: dump["tracks"].update(met1_y=[[170, 0, 340]]), "no tracks"),
     (lambda dump: dump["masters"]["cell"]["pins"]["A"].update(points=[[230, "850", "li1"]]), "not a whole number"),
     (lambda dump: dump["masters"]["cell"]["pins"]["A"].update(shapes=[]), "has no shape"),
+    (lambda dump: dump["instances"][0]["nets"].update(A=3), "net that is not a name"),
     (lambda dump: dump["instances"][0].update(orient="R90"), "cannot take"),
     (lambda dump: dump["instances"][0].update(master="ghost"), "does not describe"),
     (lambda dump: dump["wires"].append({"net": "x", "layer": "met1", "box": [5, 5, 1, 1]}), "corners swapped"),
@@ -192,6 +308,15 @@ def test_a_damaged_field_fails(tmp_path, damage, message):
     dump = copy.deepcopy(made_up())
     damage(dump)
     with pytest.raises(SorrelError, match=message):
+        access.read_dump(write(tmp_path, dump))
+
+
+@pytest.mark.parametrize("shape", [None, ["li1", 145, 765, 315], [145, 765, 315, 1735], 7],
+                         ids=["null", "short", "no-layer", "number"])
+def test_a_pin_shape_that_is_not_a_layer_and_four_numbers_fails(tmp_path, shape):
+    dump = made_up()
+    dump["masters"]["cell"]["pins"]["A"]["shapes"] = [shape]
+    with pytest.raises(SorrelError, match="pin A shape is not a layer and four numbers"):
         access.read_dump(write(tmp_path, dump))
 
 
@@ -259,6 +384,9 @@ def test_fixture_refuses_a_lef_without_whole_sites(tmp_path):
         access.fixture([CELL], tmp_path, "N")
     (tmp_path / f"{CELL}.lef").write_text(re.sub(r"\n\s*SIZE [^\n]*", "", text))
     with pytest.raises(SorrelError, match="no SIZE line"):
+        access.fixture([CELL], tmp_path, "N")
+    (tmp_path / f"{CELL}.lef").write_text(re.sub(r"SIZE 8\.740", "SIZE nan", text))
+    with pytest.raises(SorrelError, match="not a finite positive size"):
         access.fixture([CELL], tmp_path, "N")
 
 
@@ -368,6 +496,39 @@ def test_command_refuses_a_missing_block(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(access, "fixture_runs", lambda cells, work, lef: ([], {}))
     err = fails_in_one_line(capsys, ["access", "--odb", str(tmp_path / "none.odb"), "--work", str(tmp_path)])
     assert "missing" in err and "none.odb" in err
+
+
+def made_up_runs(tmp_path, monkeypatch, block):
+    """The command's argv on a made-up block, with the R0 made-up fixture
+    in place of the openroad runs."""
+    fixture = access.read_dump(write(tmp_path, made_up(), "fixture.json"))
+    target = write(tmp_path, block, "block.json")
+    monkeypatch.setattr(access, "fixture_runs", lambda cells, work, lef: ([fixture], access.frames(fixture)))
+    monkeypatch.setattr(access, "dump", lambda odb, target_path, cells: target)
+    return ["access", "--odb", str(tmp_path / "block.odb"), "--work", str(tmp_path)]
+
+
+def test_check_passes_a_block_at_the_least(capsys, tmp_path, monkeypatch):
+    assert main(made_up_runs(tmp_path, monkeypatch, made_up(wires=ROUTES)) + ["--check"]) == 0
+    out = capsys.readouterr().out
+    assert "miss:" not in out and out.endswith("min_points = 2\n")
+
+
+def test_check_fails_a_pin_one_point_below_the_least(capsys, tmp_path, monkeypatch):
+    # another net's wire over A's point (4830, 3910) leaves A one point
+    argv = made_up_runs(tmp_path, monkeypatch, made_up(wires=ROUTES + [("other", ENDS["left"])]))
+    assert main(argv) == 0
+    assert capsys.readouterr().out.endswith("min_points = 1\n")
+    assert main(argv + ["--check"]) == 1
+    out, err = capsys.readouterr()
+    assert out.startswith("miss: u1 (cell N) pin A has 1 access points, below 2\n")
+    assert err.splitlines()[-1] == "sorrel: error: 1 pins have fewer than 2 access points"
+    assert [line for line in err.splitlines() if not line.startswith("access: ")] == err.splitlines()[-1:]
+
+
+def test_command_refuses_a_block_dump_without_wires(capsys, tmp_path, monkeypatch):
+    err = fails_in_one_line(capsys, made_up_runs(tmp_path, monkeypatch, made_up()))
+    assert "holds no li1 or met1 wire" in err
 
 
 def test_a_dump_that_openroad_does_not_write_fails_even_with_an_old_one(tmp_path, monkeypatch):

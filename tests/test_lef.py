@@ -35,6 +35,19 @@ def test_an_unreadable_size_fails(tmp_path):
         lef.size(copy(tmp_path, re.sub(r"SIZE 8\.740", "SIZE 8,740", TEXT)))
 
 
+@pytest.mark.parametrize("size", ["nan BY 2.720", "inf BY 2.720", "8.740 BY inf", "0 BY 2.720",
+                                  "-8.740 BY 2.720", "8.740 BY -2.720", "8.740 BY 0.000"],
+                         ids=["nan", "inf", "inf-height", "zero", "negative-width", "negative-height",
+                              "zero-height"])
+def test_a_size_that_is_not_finite_and_positive_fails(tmp_path, size):
+    with pytest.raises(SorrelError, match="is not a finite positive size"):
+        lef.size(copy(tmp_path, re.sub(r"SIZE 8\.740 BY 2\.720", f"SIZE {size}", TEXT)))
+
+
+def test_a_small_positive_size_is_read(tmp_path):
+    assert lef.size(copy(tmp_path, re.sub(r"SIZE 8\.740 BY 2\.720", "SIZE 0.001 BY 0.001", TEXT))) == (0.001, 0.001)
+
+
 def test_a_pin_without_direction_fails(tmp_path):
     text = re.sub(r"(PIN D\n)\s*DIRECTION INPUT ;\n", r"\1", TEXT)
     with pytest.raises(SorrelError, match="pin D has no DIRECTION"):

@@ -62,6 +62,13 @@ def test_stages_sharing_a_suffix_are_refused():
         build([row.Stage(0, "1"), row.Stage(12 * SITE, "1")])
 
 
+@pytest.mark.parametrize("suffixes, shared", [(("1", "2", "2"), "2"), (("2", "2", "1"), "2"), (("1", "2", "1"), "1")])
+def test_the_shared_suffix_is_the_one_named(suffixes, shared):
+    stages = [row.Stage(number * 12 * SITE, suffix) for number, suffix in enumerate(suffixes)]
+    with pytest.raises(SorrelError, match=f"share the suffix '{shared}'$"):
+        build(stages, sites=60)
+
+
 def test_cell_too_narrow_for_its_output_is_refused():
     # Q takes the column at 8.51 um and the cell ends 0.23 um later
     build([row.Stage(0)], sites=19)
@@ -103,6 +110,58 @@ def test_clock_drivers_take_their_own_widths():
 
 
 # ----------------------------------------------------------------------
+# Clock drivers of two fingers
+# ----------------------------------------------------------------------
+def two_fingers(first=SITE, length=160):
+    return row.Row("probe", 32, [row.Stage(first, "1"), row.Stage(first + 12 * SITE, "2")],
+                   ((420, 620), (420, 640)), row.PORTS, fingers=2, clock_length=length)
+
+
+def test_two_finger_drivers_place_their_outputs_between_the_fingers():
+    drawn = two_fingers()
+    nodes = {node.n_net: node for node in drawn.nodes if node.n_net in ("clkn", "clkp")}
+    assert (nodes["clkn"].left, nodes["clkn"].right) == ("clock_inverter", "clock_inverter_b")
+    assert (nodes["clkp"].left, nodes["clkp"].right) == ("clock_buffer", "clock_buffer_b")
+    fingers = [gate for gate in drawn.gates if gate.name.startswith("clock_")]
+    assert {(gate.n_width, gate.p_width, gate.length) for gate in fingers} == {(420, 620, 160), (420, 640, 160)}
+    assert len(fingers) == 4
+
+
+def test_two_finger_drivers_move_the_data_pin_one_site():
+    # D stays on the li1 column grid, one column later than in the flip-flop
+    assert two_fingers().gate("data_inverter").x == 2070 + SITE
+    assert build([row.Stage(0)], sites=19).gate("data_inverter").x == 2070
+
+
+def test_first_stage_inside_two_finger_drivers_is_refused():
+    with pytest.raises(SorrelError, match="stage 1 at x = 0 nm overlaps clock drivers of 2 fingers, "
+                                          "which need it at x = 460 nm or more"):
+        two_fingers(first=0)
+
+
+def test_three_fingers_are_refused():
+    with pytest.raises(SorrelError, match="clock drivers of 3 fingers are not drawn"):
+        row.Row("probe", 32, [row.Stage(SITE)], ports=row.PORTS, fingers=3)
+
+
+def painted(cell, layer):
+    pairs = zip(cell.lines, cell.lines[1:])
+    return {tuple(round(float(value.removesuffix("um")) * 1000) for value in box.split()[1:]) for box, paint in pairs
+            if box.startswith("box ") and paint == f"paint {layer}"}
+
+
+def test_two_finger_gates_are_joined_in_poly_at_their_length():
+    drawn = two_fingers().build()
+    poly = painted(drawn, "poly")
+    # inverter 0.495 and 0.955 um, buffer 1.59 and 2.05 um, 0.16 um gates
+    assert (415, 845, 1035, 1015) in poly
+    assert (1510, 845, 2130, 1015) in poly
+    nfets = painted(drawn, "nfet")
+    assert (875, 235, 1035, 655) in nfets
+    assert (2050 - 75, 235, 2050 + 75, 655) not in nfets
+
+
+# ----------------------------------------------------------------------
 # Generators on the template
 # ----------------------------------------------------------------------
 def labels(path, tmp_path):
@@ -121,10 +180,10 @@ def test_generator_refuses_a_stage_off_the_grid_in_one_line(tmp_path):
     copy = tmp_path / "cells" / "sosy_sync2_1" / "layout.py"
     copy.parent.mkdir(parents=True)
     text = SYNC2.read_text()
-    assert "offset=12 * row.SITE" in text
-    copy.write_text(text.replace("offset=12 * row.SITE", "offset=12 * row.SITE + 230"))
+    assert "offset=13 * row.SITE" in text
+    copy.write_text(text.replace("offset=13 * row.SITE", "offset=13 * row.SITE + 230"))
     (tmp_path / "sorrel").symlink_to(paths.ROOT / "sorrel")
-    assert "stage 2 at x = 5750 nm is off the 460 nm site grid" in refused_generator(copy, tmp_path / "out.tcl")
+    assert "stage 2 at x = 6210 nm is off the 460 nm site grid" in refused_generator(copy, tmp_path / "out.tcl")
 
 
 def test_flip_flop_generator_is_a_list_of_stages():

@@ -631,6 +631,14 @@ def test_command_without_the_kit_reference_fails(capsys, tmp_path):
 
 LATCH_WIRING = "".join(f"C{index} {net} VGND 1e-16\n" for index, net in enumerate(("ma", "mb", "sa", "sb")))
 
+# input gates and clocked feedback of both latches, which the clock run
+# looks for before any simulation
+LATCH_WIRING += "".join(f"X{index} {drain} {gate} {source} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                        for index, (drain, gate, source) in enumerate((
+                            ("ma", "clkn", "dn"), ("ma", "clkp", "dn"), ("mfn", "clkp", "ma"), ("mfp", "clkn", "ma"),
+                            ("VGND", "mb", "mfn"), ("VPWR", "mb", "mfp"), ("sa", "clkp", "mb"), ("sa", "clkn", "mb"),
+                            ("sfp", "clkp", "sa"), ("sfn", "clkn", "sa"), ("VGND", "sb", "sfn"), ("VPWR", "sb", "sfp"))))
+
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):

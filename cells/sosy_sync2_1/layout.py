@@ -10,22 +10,28 @@ from sorrel import row  # noqa: E402
 from sorrel.layout import main  # noqa: E402
 
 NAME = "sosy_sync2_1"
-SITES = 31
+SITES = 32
 
-# The second stage takes sb1 in diffusion, 12 sites after the first, so
-# it needs no data inverter of its own; the extra site over the stage
-# pitch holds the li1 strap that brings clkp down to its low row.
-STAGES = [row.Stage(offset=0, suffix="1"), row.Stage(offset=12 * row.SITE, suffix="2")]
-
-# Clock drivers sized for two stages on the edges that CLK to Q waits
-# for: clkn falling (inverter nfet) and clkp rising (buffer pfet). The
-# buffer's nfet stays at 0.42 um, since a wider one would push the D
-# pin's poly contact off the 0.85 um met1 track.
-CLOCK_WIDTHS = ((row.N_WIDTH_OUTPUT, row.P_WIDTH_INPUT), (row.N_WIDTH_INPUT, row.P_WIDTH_OUTPUT))
+# Each clock driver has two fingers for the two stages' load, and the
+# fingers take one site more, so stage 1 starts one site later. The
+# second stage takes sb1 in diffusion, 12 sites after the first, and the
+# extra site over the stage pitch holds the li1 strap that brings clkp
+# down to its low row.
+#
+# Two fingers share their output diffusion, so they carry less of their
+# own load than two flip-flop drivers and were 4% to 8% fast at 0.15 um.
+# The nfets are already at the 0.42 um least width, so the fingers take
+# 0.16 um gates, and the pfets are set for that length, so that clkn and
+# clkp at every latch keep the flip-flop's delays and slews
+# (doc/comparison.rst, section 7).
+FINGERS = 2
+CLOCK_WIDTHS = ((420, 620), (420, 640))
+CLOCK_LENGTH = 160
+STAGES = [row.Stage(offset=row.SITE, suffix="1"), row.Stage(offset=13 * row.SITE, suffix="2")]
 
 
 def build():
-    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS)
+    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS, FINGERS, CLOCK_LENGTH)
 
 
 if __name__ == "__main__":

@@ -215,17 +215,17 @@ N 6440 260 6550 260 {}
 N 6330 200 6400 200 {}
 N 6440 200 6620 200 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -460 0 0 {name=MP1
-W=0.64
-L=0.15
-nf=1
+W=1.24
+L=0.16
+nf=2
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=MN1
-W=0.65
-L=0.15
-nf=1
+W=0.84
+L=0.16
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -236,17 +236,17 @@ C {devices/lab_pin.sym} 130 -460 0 1 {name=l3 lab=VPB}
 C {devices/lab_pin.sym} 130 -340 0 1 {name=l4 lab=VNB}
 C {devices/ipin.sym} -100 -400 0 0 {name=l5 lab=CLK}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -460 0 0 {name=MP2
-W=1.00
-L=0.15
-nf=1
+W=1.28
+L=0.16
+nf=2
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=MN2
-W=0.42
-L=0.15
-nf=1
+W=0.84
+L=0.16
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X

@@ -9,11 +9,11 @@ The cells built so far are listed below, each with the kit cell that it is compa
 | cell | function | rows | width | reference |
 |---|---|---|---|---|
 | sosy_dfxmh_1 | D flip-flop, rising edge, metastability hardened | 1 | 19 sites (23.773 um2) | sky130_fd_sc_hd__dfxtp_1 |
-| sosy_sync2_1 | two-stage synchroniser, rising edge, Q follows D two edges later | 1 | 31 sites (38.787 um2) | 2 x sky130_fd_sc_hd__dfxtp_1 |
+| sosy_sync2_1 | two-stage synchroniser, rising edge, Q follows D two edges later | 1 | 32 sites (40.038 um2) | 2 x sky130_fd_sc_hd__dfxtp_1 |
 
 Each latch is an inverter closed by a clocked inverter whose data devices sit at the rails. The devices of these regenerative loops are nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
 
-Both cells are drawn on one row template, sorrel/row.py. A cell's generator lists its flop stages, each placed at an x offset on the site grid with its own net suffix, and the template adds the clock inverter and buffer, the data inverter, the output inverter, the rails, wells, implants and markers. In sosy_sync2_1 the two stages share the clock drivers, which are sized for both (clock inverter nfet 0.65 um, buffer pfet 1.00 um), and the second stage takes the first stage's output node sb1 in diffusion. The first stage's latch nodes (ma1, mb1, sa1, sb1) are labelled nets, so that benches can probe them. The cell's floorplan is given in doc/comparison.rst.
+Both cells are drawn on one row template, sorrel/row.py. A cell's generator lists its flop stages, each placed at an x offset on the site grid with its own net suffix, and the template adds the clock inverter and buffer, the data inverter, the output inverter, the rails, wells, implants and markers. In sosy_sync2_1 the two stages share the clock drivers, and each driver has two fingers with its output node between them, joined in poly. The fingers are 0.42 um nfets and 0.62 um (inverter) or 0.64 um (buffer) pfets with 0.16 um gates, so that clkn and clkp reach every latch of both stages with the delays and slews of sosy_dfxmh_1 within 5% on both CLK edges. The second stage takes the first stage's output node sb1 in diffusion. The first stage's latch nodes (ma1, mb1, sa1, sb1) are labelled nets, so that benches can probe them. The cell's floorplan is given in doc/comparison.rst.
 
 ## 2. Building
 
