@@ -7,8 +7,8 @@ rect -38 261 2982 582
 << pwell >>
 rect 121 -17 155 17
 << nmos >>
-rect 83 47 115 131
-rect 175 47 207 131
+rect 82 47 116 131
+rect 174 47 208 131
 rect 302 47 334 131
 rect 394 47 426 131
 rect 491 47 521 131
@@ -43,8 +43,8 @@ rect 2372 386 2402 470
 rect 2501 302 2531 470
 rect 2597 302 2627 470
 << pmoshvt >>
-rect 83 373 115 497
-rect 175 373 207 497
+rect 82 365 116 497
+rect 174 365 208 497
 rect 302 369 334 497
 rect 394 369 426 497
 rect 491 369 521 497
@@ -55,18 +55,18 @@ rect 2234 413 2264 497
 rect 2816 297 2846 497
 << ndiff >>
 rect 846 131 896 175
-rect 28 93 83 131
+rect 28 93 82 131
 rect 28 59 36 93
-rect 70 59 83 93
-rect 28 47 83 59
-rect 115 110 175 131
-rect 115 76 128 110
-rect 162 76 175 110
-rect 115 47 175 76
-rect 207 93 302 131
-rect 207 59 237 93
+rect 70 59 82 93
+rect 28 47 82 59
+rect 116 110 174 131
+rect 116 76 128 110
+rect 162 76 174 110
+rect 116 47 174 76
+rect 208 93 302 131
+rect 208 59 237 93
 rect 271 59 302 93
-rect 207 47 302 59
+rect 208 47 302 59
 rect 334 110 394 131
 rect 334 76 347 110
 rect 381 76 394 110
@@ -146,19 +146,18 @@ rect 2846 99 2860 133
 rect 2894 99 2902 133
 rect 2846 47 2902 99
 << pdiff >>
-rect 28 485 83 497
+rect 28 485 82 497
 rect 28 451 36 485
-rect 70 451 83 485
-rect 28 373 83 451
-rect 115 448 175 497
-rect 115 414 128 448
-rect 162 414 175 448
-rect 115 373 175 414
-rect 207 485 302 497
-rect 207 451 237 485
+rect 70 451 82 485
+rect 28 365 82 451
+rect 116 444 174 497
+rect 116 410 128 444
+rect 162 410 174 444
+rect 116 365 174 410
+rect 208 485 302 497
+rect 208 451 237 485
 rect 271 451 302 485
-rect 207 373 302 451
-rect 252 369 302 373
+rect 208 369 302 451
 rect 334 446 394 497
 rect 334 412 347 446
 rect 381 412 394 446
@@ -180,6 +179,7 @@ rect 659 413 767 424
 rect 521 369 575 413
 rect 713 386 767 413
 rect 797 386 896 470
+rect 208 365 258 369
 rect 846 302 896 386
 rect 926 458 992 470
 rect 926 424 942 458
@@ -279,7 +279,7 @@ rect 2768 59 2802 93
 rect 2860 99 2894 133
 << pdiffc >>
 rect 36 451 70 485
-rect 128 414 162 448
+rect 128 410 162 444
 rect 237 451 271 485
 rect 347 412 381 446
 rect 441 451 475 485
@@ -301,8 +301,8 @@ rect 2768 451 2802 485
 rect 2860 410 2894 444
 rect 2860 342 2894 376
 << poly >>
-rect 83 497 115 523
-rect 175 497 207 523
+rect 82 497 116 523
+rect 174 497 208 523
 rect 302 497 334 523
 rect 394 497 426 523
 rect 491 497 521 523
@@ -311,19 +311,19 @@ rect 1130 497 1160 523
 rect 1733 497 1763 523
 rect 2234 497 2264 523
 rect 2816 497 2846 523
-rect 83 219 115 373
-rect 49 203 115 219
-rect 175 203 207 373
 rect 767 470 797 496
 rect 896 470 926 496
 rect 992 470 1022 496
 rect 629 376 659 413
+rect 82 219 116 365
+rect 49 203 116 219
+rect 174 203 208 365
 rect 302 219 334 369
 rect 49 169 59 203
-rect 93 169 207 203
-rect 49 153 115 169
-rect 83 131 115 153
-rect 175 131 207 169
+rect 93 169 208 203
+rect 49 153 116 169
+rect 82 131 116 153
+rect 174 131 208 169
 rect 268 203 334 219
 rect 394 203 426 369
 rect 491 219 521 369
@@ -479,8 +479,8 @@ rect 2816 177 2846 199
 rect 2354 159 2420 169
 rect 2234 131 2264 159
 rect 2372 131 2402 159
-rect 83 21 115 47
-rect 175 21 207 47
+rect 82 21 116 47
+rect 174 21 208 47
 rect 302 21 334 47
 rect 394 21 426 47
 rect 491 21 521 47
@@ -568,12 +568,12 @@ rect 20 485 86 527
 rect 20 451 36 485
 rect 70 451 86 485
 rect 221 485 287 527
-rect 128 448 162 464
+rect 128 444 162 460
 rect 221 451 237 485
 rect 271 451 287 485
 rect 425 485 491 527
 rect 347 459 381 462
-rect 128 362 162 414
+rect 128 362 162 410
 rect 425 451 441 485
 rect 475 451 491 485
 rect 558 468 592 484

@@ -138,16 +138,17 @@ DATA_INVERTER = 2070
 FINGER_SITES = {1: 0, 2: 1}
 
 
-def clock_drivers(widths=ONE_STAGE_CLOCK, fingers=1, data_x=DATA_INVERTER, length=150):
+def clock_drivers(widths=ONE_STAGE_CLOCK, fingers=1, data_x=DATA_INVERTER, lengths=(150, 150)):
     """Clock inverter (CLK to clkn) and buffer (clkn to clkp), each with
     its (n, p) widths per finger and its gate length, sized for the
     stages that they drive."""
     (inverter_n, inverter_p), (buffer_n, buffer_p) = widths
+    inverter_length, buffer_length = lengths
     supply = Node("VGND", "VPWR", data_x - 240, "clock_buffer" if fingers == 1 else "clock_buffer_b",
                   "data_inverter")
     if fingers == 1:
-        gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", length),
-                 Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", length)]
+        gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", inverter_length),
+                 Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", buffer_length)]
         nodes = [Node("VGND", "VPWR", 265, None, "clock_inverter"),
                  Node("clkn", "clkn", 725, "clock_inverter", None),
                  Node("clkp", "clkp", 1245, None, "clock_buffer"),
@@ -156,10 +157,10 @@ def clock_drivers(widths=ONE_STAGE_CLOCK, fingers=1, data_x=DATA_INVERTER, lengt
 
     # Two fingers each: the outputs sit between their fingers and the
     # fingers are joined in poly under the output's li1.
-    gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", length),
-             Gate("clock_inverter_b", 955, inverter_n, inverter_p, True, "CLK", "CLK", "finger", length),
-             Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", length),
-             Gate("clock_buffer_b", 2050, buffer_n, buffer_p, True, "clkn", "clkn", "finger", length)]
+    gates = [Gate("clock_inverter", 495, inverter_n, inverter_p, True, "CLK", "CLK", "clock_pin", inverter_length),
+             Gate("clock_inverter_b", 955, inverter_n, inverter_p, True, "CLK", "CLK", "finger", inverter_length),
+             Gate("clock_buffer", 1590, buffer_n, buffer_p, True, "clkn", "clkn", "clock_buffer", buffer_length),
+             Gate("clock_buffer_b", 2050, buffer_n, buffer_p, True, "clkn", "clkn", "finger", buffer_length)]
     nodes = [Node("VGND", "VPWR", 265, None, "clock_inverter"),
              Node("clkn", "clkn", 725, "clock_inverter", "clock_inverter_b"),
              Node("VGND", "VPWR", 1270, "clock_inverter_b", "clock_buffer"),
@@ -213,7 +214,7 @@ class Row:
     FEEDBACK_WIRES = (("master_feedback_data", "mb"), ("slave_feedback_data", "sb"))
 
     def __init__(self, name, sites, stages, clock_widths=ONE_STAGE_CLOCK, ports=None, fingers=1,
-                 clock_length=150):
+                 clock_lengths=(150, 150)):
         self.name = name
         self.sites = sites
         self.stages = list(stages)
@@ -226,7 +227,7 @@ class Row:
             raise SorrelError(f"{name}: a row needs at least one stage")
         self.check_stages()
         self.gates, self.nodes = [], []
-        self.add(*clock_drivers(clock_widths, fingers, DATA_INVERTER + self.stages[0].offset, clock_length))
+        self.add(*clock_drivers(clock_widths, fingers, DATA_INVERTER + self.stages[0].offset, clock_lengths))
         self.add(*data_input(self.stages[0]))
         for stage, following in zip(self.stages, self.stages[1:] + [None]):
             self.add(*flop_stage(stage, following and following.gate("master_input")))
@@ -597,6 +598,6 @@ PORTS = [("CLK", "input"), ("D", "input"), ("VGND", "inout"), ("VNB", "inout"),
          ("VPB", "inout"), ("VPWR", "inout"), ("Q", "output")]
 
 
-def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK, fingers=1, clock_length=150):
+def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK, fingers=1, clock_lengths=(150, 150)):
     """The drawn cell of a row of flop stages."""
-    return Row(name, sites, stages, clock_widths, PORTS, fingers, clock_length).build()
+    return Row(name, sites, stages, clock_widths, PORTS, fingers, clock_lengths).build()

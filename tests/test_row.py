@@ -112,9 +112,9 @@ def test_clock_drivers_take_their_own_widths():
 # ----------------------------------------------------------------------
 # Clock drivers of two fingers
 # ----------------------------------------------------------------------
-def two_fingers(first=SITE, length=160):
+def two_fingers(first=SITE):
     return row.Row("probe", 32, [row.Stage(first, "1"), row.Stage(first + 12 * SITE, "2")],
-                   ((420, 620), (420, 640)), row.PORTS, fingers=2, clock_length=length)
+                   ((420, 660), (420, 640)), row.PORTS, fingers=2, clock_lengths=(170, 160))
 
 
 def test_two_finger_drivers_place_their_outputs_between_the_fingers():
@@ -123,7 +123,7 @@ def test_two_finger_drivers_place_their_outputs_between_the_fingers():
     assert (nodes["clkn"].left, nodes["clkn"].right) == ("clock_inverter", "clock_inverter_b")
     assert (nodes["clkp"].left, nodes["clkp"].right) == ("clock_buffer", "clock_buffer_b")
     fingers = [gate for gate in drawn.gates if gate.name.startswith("clock_")]
-    assert {(gate.n_width, gate.p_width, gate.length) for gate in fingers} == {(420, 620, 160), (420, 640, 160)}
+    assert {(gate.n_width, gate.p_width, gate.length) for gate in fingers} == {(420, 660, 170), (420, 640, 160)}
     assert len(fingers) == 4
 
 
@@ -153,11 +153,11 @@ def painted(cell, layer):
 def test_two_finger_gates_are_joined_in_poly_at_their_length():
     drawn = two_fingers().build()
     poly = painted(drawn, "poly")
-    # inverter 0.495 and 0.955 um, buffer 1.59 and 2.05 um, 0.16 um gates
-    assert (415, 845, 1035, 1015) in poly
+    # inverter 0.495 and 0.955 um with 0.17 um gates, buffer 1.59 and 2.05 um with 0.16 um
+    assert (410, 845, 1040, 1015) in poly
     assert (1510, 845, 2130, 1015) in poly
     nfets = painted(drawn, "nfet")
-    assert (875, 235, 1035, 655) in nfets
+    assert (870, 235, 1040, 655) in nfets
     assert (2050 - 75, 235, 2050 + 75, 655) not in nfets
 
 

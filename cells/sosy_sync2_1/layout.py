@@ -20,18 +20,19 @@ SITES = 32
 #
 # Two fingers share their output diffusion, so they carry less of their
 # own load than two flip-flop drivers and were 4% to 8% fast at 0.15 um.
-# The nfets are already at the 0.42 um least width, so the fingers take
-# 0.16 um gates, and the pfets are set for that length, so that clkn and
-# clkp at every latch keep the flip-flop's delays and slews
-# (doc/comparison.rst, section 7).
+# The nfets are already at the 0.42 um least width, so the inverter takes
+# 0.17 um gates and the buffer 0.16 um, with the pfets set for those
+# lengths. clkn and clkp then reach every latch within 5% of the
+# flip-flop's delays and slews, and the window and the CLK pulse widths
+# stay within 5% of the flip-flop's (doc/comparison.rst, section 7).
 FINGERS = 2
-CLOCK_WIDTHS = ((420, 620), (420, 640))
-CLOCK_LENGTH = 160
+CLOCK_WIDTHS = ((420, 660), (420, 640))
+CLOCK_LENGTHS = (170, 160)
 STAGES = [row.Stage(offset=row.SITE, suffix="1"), row.Stage(offset=13 * row.SITE, suffix="2")]
 
 
 def build():
-    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS, FINGERS, CLOCK_LENGTH)
+    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS, FINGERS, CLOCK_LENGTHS)
 
 
 if __name__ == "__main__":

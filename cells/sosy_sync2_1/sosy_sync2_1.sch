@@ -215,8 +215,8 @@ N 6440 260 6550 260 {}
 N 6330 200 6400 200 {}
 N 6440 200 6620 200 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -460 0 0 {name=MP1
-W=1.24
-L=0.16
+W=1.32
+L=0.17
 nf=2
 mult=1
 model=pfet_01v8_hvt
@@ -224,7 +224,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=MN1
 W=0.84
-L=0.16
+L=0.17
 nf=2
 mult=1
 model=nfet_01v8
