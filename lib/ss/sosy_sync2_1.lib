@@ -57,38 +57,38 @@ library ("sosy_sync2_1__ss_100C_1v60") {
     }
 
     cell ("sosy_sync2_1") {
-        area : 38.787200000;
-        cell_leakage_power : 5.9905173266;
+        area : 40.038400000;
+        cell_leakage_power : 5.9913717765;
         leakage_power () {
-            value : 6.5949778971;
+            value : 6.5932612259;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 7.5052573933;
+            value : 7.5035391234;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 4.4811899969;
+            value : 4.4794708387;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 5.3914682496;
+            value : 5.3897503349;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 5.3825503166;
+            value : 5.3859761096;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 6.5910096936;
+            value : 6.5944371741;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 5.3846120451;
+            value : 5.3880386375;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 6.5930730209;
+            value : 6.5965007678;
             when : "CLK&D&Q";
         }
         ff ("IQ1","IQ1_N") {
@@ -118,9 +118,9 @@ library ("sosy_sync2_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0021193983;
-            rise_capacitance : 0.0021194216;
-            fall_capacitance : 0.0021193749;
+            capacitance : 0.0037121810;
+            rise_capacitance : 0.0037121922;
+            fall_capacitance : 0.0037121698;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0277097385, 0.0276907446, 0.0276318313, 0.0274447581, 0.0270823552, 0.0267363724, 0.0266311616");
+                    values("0.0276870264, 0.0276333300, 0.0274947221, 0.0271970261, 0.0266768288, 0.0262288437, 0.0261151318");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0343935646, 0.0343377652, 0.0342088269, 0.0340325271, 0.0338402096, 0.0336098020, 0.0335375790");
+                    values("0.0389421177, 0.0388683646, 0.0386883537, 0.0384205731, 0.0380703010, 0.0376732853, 0.0375175152");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0282605716, 0.0282403856, 0.0281800284, 0.0279922903, 0.0276311138, 0.0272769724, 0.0271496390");
+                    values("0.0282421198, 0.0281864037, 0.0280458765, 0.0277500430, 0.0272341269, 0.0267783185, 0.0266410066");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0339166033, 0.0338618467, 0.0337346955, 0.0335602797, 0.0333705530, 0.0331434984, 0.0330782220");
+                    values("0.0384645503, 0.0383920247, 0.0382139282, 0.0379477063, 0.0375979742, 0.0372029609, 0.0370526177");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0442449530, 0.0442247562, 0.0441598261, 0.0439523569, 0.0435770991, 0.0432466851, 0.0431881007");
+                    values("0.0439012818, 0.0438448948, 0.0436977769, 0.0433805833, 0.0428510886, 0.0424333774, 0.0423783570");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0539982598, 0.0539429128, 0.0538143494, 0.0536326919, 0.0534083797, 0.0530670750, 0.0530768393");
+                    values("0.0560078003, 0.0559367300, 0.0557589781, 0.0554835218, 0.0550889928, 0.0546446972, 0.0545841750");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0429289373, 0.0429091351, 0.0428465987, 0.0426309679, 0.0421795936, 0.0417297126, 0.0415180966");
+                    values("0.0428032525, 0.0427498757, 0.0426113737, 0.0423016104, 0.0417025807, 0.0411427562, 0.0409128737");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0476904393, 0.0476356414, 0.0475081226, 0.0473303789, 0.0471192613, 0.0468063266, 0.0467781261");
+                    values("0.0514708444, 0.0513996400, 0.0512212311, 0.0509476649, 0.0505552635, 0.0500423418, 0.0497914976");
                 }
             }
             timing () {
@@ -173,20 +173,20 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2493975993, 0.8333333333, 2.5000000000");
+                    values("0.2805225993, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.6260504557, 0.8671039632, 2.5000000000");
+                    values("0.3919754557, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0018675354;
-            rise_capacitance : 0.0018676355;
-            fall_capacitance : 0.0018674353;
+            capacitance : 0.0018551546;
+            rise_capacitance : 0.0018552623;
+            fall_capacitance : 0.0018550469;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0122185841, 0.0121642080, 0.0120772843, 0.0119858839, 0.0119005712, 0.0118792213, 0.0121131331");
+                    values("0.0123351809, 0.0122820672, 0.0121945169, 0.0121041321, 0.0120196107, 0.0119977278, 0.0122307972");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175656769, 0.0175224012, 0.0174434527, 0.0173497371, 0.0172581712, 0.0172482204, 0.0175107346");
+                    values("0.0174534821, 0.0174111081, 0.0173335545, 0.0172409060, 0.0171492893, 0.0171351973, 0.0173933168");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005910762, 0.0005143520, 0.0003759070, 0.0002329863, 0.0001451337, 0.0001630189, 0.0003881768");
+                    values("0.0005245090, 0.0004472624, 0.0003084665, 0.0001656893, 0.0000779135, 0.0000958695, 0.0003215178");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049668335, 0.0048773684, 0.0047548417, 0.0046684319, 0.0046328110, 0.0046754899, 0.0048883054");
+                    values("0.0050333936, 0.0049438677, 0.0048216995, 0.0047360591, 0.0047008642, 0.0047438361, 0.0049572411");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1549708496, 0.3336262695, 0.5589735840", \
-                        "0.0255373535, 0.2006777344, 0.4096315918", \
-                        "-0.0541693848, 0.1143600586, 0.3147024414");
+                    values("0.1448708496, 0.3238512695, 0.5496985840", \
+                        "0.0012373535, 0.1757277344, 0.3838065918", \
+                        "-0.1106943848, 0.0569100586, 0.2553524414");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1491225098, 0.3783150391, 0.7473641113", \
-                        "-0.0136222168, 0.2096693848, 0.5645638184", \
-                        "-0.1906991699, 0.0307918945, 0.3742977539");
+                    values("0.1532725098, 0.3829400391, 0.7511891113", \
+                        "-0.0269472168, 0.1973693848, 0.5531638184", \
+                        "-0.2408491699, -0.0180081055, 0.3267977539");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0859816406, -0.2666596680, -0.4658839355", \
-                        "0.0145017090, -0.1552065430, -0.3456057129", \
-                        "0.0914560059, -0.0727895996, -0.2611996094");
+                    values("-0.0845566406, -0.2586346680, -0.4573589355", \
+                        "0.0366767090, -0.1321565430, -0.3219807129", \
+                        "0.1442810059, -0.0193395996, -0.2067246094");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0163600098, -0.2250392090, -0.5113496094", \
-                        "0.1385056641, -0.0760939453, -0.3779738281", \
-                        "0.3061887207, 0.0896054687, -0.2166689453");
+                    values("-0.0146600098, -0.2266392090, -0.5173496094", \
+                        "0.1508556641, -0.0654189453, -0.3712238281", \
+                        "0.3481137207, 0.1310554687, -0.1790689453");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7271756878;
+            max_transition : 2.7272718023;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0613232696, 0.0613889383, 0.0615223240, 0.0617420864, 0.0619877081, 0.0621477216, 0.0622356410", \
-                        "0.0613021524, 0.0613691252, 0.0615024572, 0.0617221650, 0.0619677761, 0.0621273438, 0.0622181927", \
-                        "0.0612372266, 0.0613029496, 0.0614361879, 0.0616556704, 0.0619013933, 0.0620611045, 0.0621521613", \
-                        "0.0610082379, 0.0610740680, 0.0612077515, 0.0614270423, 0.0616724696, 0.0618327078, 0.0619239993", \
-                        "0.0605602223, 0.0606263091, 0.0607610351, 0.0609802367, 0.0612255613, 0.0613888031, 0.0614805598", \
-                        "0.0601427538, 0.0602088157, 0.0603421202, 0.0605611652, 0.0608096886, 0.0609767450, 0.0610712196", \
-                        "0.0599785702, 0.0600435424, 0.0601754781, 0.0603931107, 0.0606438158, 0.0608195972, 0.0609200721");
+                    values("0.0610203375, 0.0610838131, 0.0612152156, 0.0614316076, 0.0616758132, 0.0618336707, 0.0619182295", \
+                        "0.0609677120, 0.0610332394, 0.0611592888, 0.0613763489, 0.0616198517, 0.0617788991, 0.0618681267", \
+                        "0.0608240494, 0.0608880267, 0.0610182840, 0.0612346801, 0.0614779996, 0.0616354750, 0.0617245068", \
+                        "0.0605003040, 0.0605645834, 0.0606950294, 0.0609112994, 0.0611547512, 0.0613125815, 0.0614018816", \
+                        "0.0599030708, 0.0599671385, 0.0600977037, 0.0603139965, 0.0605565585, 0.0607176965, 0.0608077697", \
+                        "0.0593844472, 0.0594492035, 0.0595796793, 0.0597962468, 0.0600435370, 0.0602085256, 0.0603010349", \
+                        "0.0592150897, 0.0592783211, 0.0594074443, 0.0596228416, 0.0598734634, 0.0600494029, 0.0601485968");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0472559699, 0.0473578147, 0.0475414938, 0.0477573674, 0.0479273251, 0.0480364722, 0.0481116356", \
-                        "0.0472375693, 0.0473403524, 0.0475227965, 0.0477387419, 0.0479084836, 0.0480175742, 0.0480926539", \
-                        "0.0471751903, 0.0472779087, 0.0474615416, 0.0476771849, 0.0478466004, 0.0479551862, 0.0480300164", \
-                        "0.0469701657, 0.0470726181, 0.0472559079, 0.0474712930, 0.0476401676, 0.0477484154, 0.0478231529", \
-                        "0.0465917108, 0.0466938106, 0.0468775288, 0.0470920124, 0.0472597984, 0.0473675146, 0.0474422237", \
-                        "0.0462584353, 0.0463596177, 0.0465427971, 0.0467566645, 0.0469223441, 0.0470297079, 0.0471046377", \
-                        "0.0461935376, 0.0462953962, 0.0464774707, 0.0466899164, 0.0468519663, 0.0469573994, 0.0470324034");
+                    values("0.0469100847, 0.0470134308, 0.0472000017, 0.0474159816, 0.0475856192, 0.0476907187, 0.0477629511", \
+                        "0.0468585935, 0.0469635675, 0.0471441918, 0.0473613092, 0.0475302198, 0.0476368439, 0.0477081044", \
+                        "0.0467145865, 0.0468175142, 0.0470027739, 0.0472192237, 0.0473878423, 0.0474926775, 0.0475637151", \
+                        "0.0463983268, 0.0465013922, 0.0466863740, 0.0469025294, 0.0470707580, 0.0471751770, 0.0472462326", \
+                        "0.0458628086, 0.0459665440, 0.0461508840, 0.0463662709, 0.0465338596, 0.0466383962, 0.0467093922", \
+                        "0.0454399133, 0.0455435073, 0.0457280599, 0.0459424963, 0.0461083155, 0.0462134244, 0.0462852776", \
+                        "0.0453784132, 0.0454818989, 0.0456660700, 0.0458794955, 0.0460415654, 0.0461459525, 0.0462188537");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4858270449, 0.4984373529, 0.5275700101, 0.5977944903, 0.7744695519, 1.2289275416, 2.4170359167", \
-                        "0.4914199539, 0.5040496223, 0.5331741802, 0.6034077035, 0.7801064309, 1.2345543827, 2.4223406754", \
-                        "0.5042998470, 0.5169133171, 0.5460518907, 0.6162782233, 0.7929640286, 1.2474142594, 2.4351992869", \
-                        "0.5333019440, 0.5459227044, 0.5750571166, 0.6452850225, 0.8219734928, 1.2764237799, 2.4642064726", \
-                        "0.5978950696, 0.6105299426, 0.6396537554, 0.7098877568, 0.8865901414, 1.3410530503, 2.5288338615", \
-                        "0.7115142325, 0.7241338772, 0.7532773177, 0.8235047969, 1.0002015161, 1.4547112104, 2.6425120537", \
-                        "0.8785435353, 0.8911710871, 0.9203180948, 0.9905483413, 1.1672818523, 1.6219062266, 2.8097864269");
+                    values("0.4931363678, 0.5057279560, 0.5348114767, 0.6049318725, 0.7814819979, 1.2360083068, 2.4242434833", \
+                        "0.4989002417, 0.5114744900, 0.5405851329, 0.6107037200, 0.7872466201, 1.2417684610, 2.4295968768", \
+                        "0.5120127519, 0.5245834897, 0.5536867994, 0.6237996136, 0.8003358601, 1.2548649428, 2.4426912383", \
+                        "0.5418770842, 0.5544522614, 0.5835622855, 0.6536772465, 0.8302209122, 1.2847432533, 2.4725689556", \
+                        "0.6101945710, 0.6227862826, 0.6518722564, 0.7219914027, 0.8985468972, 1.3530860464, 2.5409112303", \
+                        "0.7380602600, 0.7506429252, 0.7797400832, 0.8498596103, 1.0264310480, 1.4810204473, 2.6688648477", \
+                        "0.9355868621, 0.9481781226, 0.9772813630, 1.0474043330, 1.2240296537, 1.6787416859, 2.8666649136");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0450010648, 0.0571421895, 0.0902828698, 0.1814207757, 0.4229651397, 1.0580694721, 2.7271745979", \
-                        "0.0446069718, 0.0568065823, 0.0902053955, 0.1813190502, 0.4229658928, 1.0580749131, 2.7271756878", \
-                        "0.0449086858, 0.0569521318, 0.0903116450, 0.1813818324, 0.4229330961, 1.0580654113, 2.7271746745", \
-                        "0.0447496788, 0.0568934277, 0.0902706979, 0.1813408381, 0.4229515803, 1.0580712274, 2.7271754557", \
-                        "0.0447336413, 0.0567924414, 0.0901830670, 0.1813340019, 0.4229654750, 1.0580752488, 2.7271754285", \
-                        "0.0450209572, 0.0570004306, 0.0903467792, 0.1813970089, 0.4229297760, 1.0580573308, 2.7271734635", \
-                        "0.0451082922, 0.0571376712, 0.0903703565, 0.1814093689, 0.4229448590, 1.0580697789, 2.7271711710");
+                    values("0.0450254910, 0.0571361124, 0.0900603133, 0.1811752645, 0.4228721857, 1.0581804307, 2.7272718023", \
+                        "0.0449663829, 0.0570001885, 0.0903162347, 0.1811840511, 0.4228365128, 1.0581649743, 2.7272717264", \
+                        "0.0450405267, 0.0571712752, 0.0902851220, 0.1812074212, 0.4228604152, 1.0581734507, 2.7272607916", \
+                        "0.0449590209, 0.0569999135, 0.0903159701, 0.1811817642, 0.4228348960, 1.0581660379, 2.7272708930", \
+                        "0.0450452562, 0.0571592636, 0.0900825541, 0.1811826421, 0.4228744569, 1.0581811095, 2.7272697814", \
+                        "0.0450587517, 0.0572240937, 0.0901736243, 0.1811988767, 0.4228706099, 1.0581790297, 2.7272672304", \
+                        "0.0451232910, 0.0572633316, 0.0901891392, 0.1812065299, 0.4228958502, 1.0581934224, 2.7272655355");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5485271784, 0.5576264931, 0.5762865551, 0.6139508973, 0.6968368775, 0.9019271887, 1.4364262002", \
-                        "0.5543341545, 0.5633543588, 0.5819507323, 0.6196188303, 0.7025020654, 0.9075994826, 1.4420948774", \
-                        "0.5670890553, 0.5761473870, 0.5947949878, 0.6324771932, 0.7153639109, 0.9204537732, 1.4549530109", \
-                        "0.5958814053, 0.6049208551, 0.6235527855, 0.6612330983, 0.7441200523, 0.9492148917, 1.4837129661", \
-                        "0.6596481037, 0.6686767608, 0.6872978098, 0.7249745871, 0.8078588322, 1.0129557936, 1.5474518538", \
-                        "0.7710687011, 0.7801864922, 0.7988445791, 0.8364925969, 0.9193732739, 1.1244690545, 1.6589620547", \
-                        "0.9349958038, 0.9440232000, 0.9626388921, 1.0003164468, 1.0831951560, 1.2882999950, 1.8228007144");
+                    values("0.5234030850, 0.5324169956, 0.5510160106, 0.5886719267, 0.6715302721, 0.8766310731, 1.4111361843", \
+                        "0.5290607174, 0.5381638213, 0.5568220876, 0.5944716214, 0.6773318828, 0.8824273094, 1.4169365596", \
+                        "0.5422108801, 0.5513197927, 0.5699591985, 0.6075836095, 0.6904417020, 0.8955448389, 1.4300526224", \
+                        "0.5719497988, 0.5810542207, 0.5997144923, 0.6373652308, 0.7202268058, 0.9253238878, 1.4598368650", \
+                        "0.6401436265, 0.6491600295, 0.6677665259, 0.7054267273, 0.7882839807, 0.9933874978, 1.5278982102", \
+                        "0.7666066823, 0.7756394435, 0.7942641650, 0.8319276235, 0.9147800312, 1.1198813760, 1.6543904021", \
+                        "0.9608936842, 0.9700016209, 0.9886739922, 1.0263371579, 1.1091882058, 1.3142959993, 1.8488225504");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0329179771, 0.0393116185, 0.0536115870, 0.0908601971, 0.1903384201, 0.4617547908, 1.1840015097", \
-                        "0.0333335076, 0.0391145856, 0.0537017350, 0.0907273307, 0.1902087251, 0.4617885636, 1.1840232260", \
-                        "0.0331887661, 0.0393692146, 0.0536591754, 0.0906664329, 0.1903014039, 0.4617839452, 1.1840192009", \
-                        "0.0332983421, 0.0392943572, 0.0536945242, 0.0906121239, 0.1902717803, 0.4617931092, 1.1840246581", \
-                        "0.0333344344, 0.0392354300, 0.0536899441, 0.0906612390, 0.1902522500, 0.4617974173, 1.1840268378", \
-                        "0.0329555400, 0.0391183087, 0.0537462236, 0.0909066918, 0.1903443766, 0.4617745584, 1.1840175191", \
-                        "0.0333746181, 0.0391803306, 0.0537243236, 0.0907433513, 0.1902481441, 0.4618285926, 1.1840434382");
+                    values("0.0332701072, 0.0390591798, 0.0536388118, 0.0906575852, 0.1901641747, 0.4618083621, 1.1840890675", \
+                        "0.0327676693, 0.0392098430, 0.0535901003, 0.0908127033, 0.1902895404, 0.4617697871, 1.1840808007", \
+                        "0.0330226724, 0.0388088447, 0.0537156140, 0.0908275742, 0.1902646052, 0.4617941899, 1.1840936118", \
+                        "0.0327829233, 0.0392205288, 0.0535910846, 0.0908146607, 0.1902952451, 0.4617769598, 1.1840855371", \
+                        "0.0332816535, 0.0391019509, 0.0536322516, 0.0906476880, 0.1901824364, 0.4618181494, 1.1841028588", \
+                        "0.0332778673, 0.0391909657, 0.0536373203, 0.0905954526, 0.1902128482, 0.4618201552, 1.1841040596", \
+                        "0.0329945273, 0.0393473058, 0.0535057289, 0.0907869924, 0.1903216032, 0.4618305401, 1.1841117775");
                 }
             }
         }

@@ -57,38 +57,38 @@ library ("sosy_sync2_1__tt_025C_1v80") {
     }
 
     cell ("sosy_sync2_1") {
-        area : 38.787200000;
-        cell_leakage_power : 1.0202846568;
+        area : 40.038400000;
+        cell_leakage_power : 1.0286571595;
         leakage_power () {
-            value : 1.1041849435;
+            value : 1.1126086052;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.3123346410;
+            value : 1.3207595018;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.7285084536;
+            value : 0.7369345134;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.9366593501;
+            value : 0.9450832117;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.9363603892;
+            value : 0.9446815330;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.0973598030;
+            value : 1.1056803473;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.9429347303;
+            value : 0.9512548749;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 1.1039349435;
+            value : 1.1122546884;
             when : "CLK&D&Q";
         }
         ff ("IQ1","IQ1_N") {
@@ -118,9 +118,9 @@ library ("sosy_sync2_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0021724356;
-            rise_capacitance : 0.0021725134;
-            fall_capacitance : 0.0021723578;
+            capacitance : 0.0038063101;
+            rise_capacitance : 0.0038064331;
+            fall_capacitance : 0.0038061871;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0347366218, 0.0346913230, 0.0345579085, 0.0341960075, 0.0337340005, 0.0334987034, 0.0339983490");
+                    values("0.0345454801, 0.0344473376, 0.0341901137, 0.0336694033, 0.0330892057, 0.0329022579, 0.0337026572");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0436484017, 0.0435464755, 0.0433148740, 0.0430677260, 0.0428331903, 0.0427151426, 0.0433023911");
+                    values("0.0495147555, 0.0493424142, 0.0489839138, 0.0485874288, 0.0481711861, 0.0480572103, 0.0488362584");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0355692095, 0.0355235400, 0.0353911263, 0.0350342835, 0.0345754741, 0.0343288088, 0.0348067971");
+                    values("0.0353706321, 0.0352715848, 0.0350170689, 0.0345084498, 0.0339363808, 0.0337395161, 0.0345184386");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0429255942, 0.0428247390, 0.0425943528, 0.0423466945, 0.0421114734, 0.0419927948, 0.0425799529");
+                    values("0.0487894491, 0.0486193410, 0.0482615884, 0.0478628531, 0.0474447789, 0.0473283705, 0.0481047173");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0552389460, 0.0551900049, 0.0550401084, 0.0546521000, 0.0542056322, 0.0540304446, 0.0546633553");
+                    values("0.0544637830, 0.0543604421, 0.0540855433, 0.0535560513, 0.0530275767, 0.0529434139, 0.0539111628");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0692814439, 0.0691803420, 0.0689466042, 0.0686824878, 0.0683669331, 0.0682101202, 0.0691473020");
+                    values("0.0713079368, 0.0711389647, 0.0707797971, 0.0703594015, 0.0698710696, 0.0698259868, 0.0708467688");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0536647679, 0.0536175221, 0.0534774854, 0.0530559310, 0.0524737970, 0.0521283154, 0.0525148337");
+                    values("0.0533767035, 0.0532772273, 0.0530203613, 0.0524419694, 0.0517420220, 0.0514394152, 0.0521303024");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0605256800, 0.0604217473, 0.0601905821, 0.0599322365, 0.0596321104, 0.0594738049, 0.0606049280");
+                    values("0.0649465226, 0.0647784709, 0.0644145774, 0.0639925585, 0.0634760013, 0.0632579903, 0.0641241284");
                 }
             }
             timing () {
@@ -173,20 +173,20 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1454229167, 0.8333333333, 2.5000000000");
+                    values("0.1569229167, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3872017008, 0.8333333333, 2.5000000000");
+                    values("0.2473767008, 0.8333333333, 2.5000000000");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.0019113329;
-            rise_capacitance : 0.0019113797;
-            fall_capacitance : 0.0019112862;
+            capacitance : 0.0018989459;
+            rise_capacitance : 0.0018990019;
+            fall_capacitance : 0.0018988900;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0150127583, 0.0149407636, 0.0148240824, 0.0147327965, 0.0146835413, 0.0149245174, 0.0159480098");
+                    values("0.0151610178, 0.0150848585, 0.0149720138, 0.0148814262, 0.0148347008, 0.0150758689, 0.0160988067");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0218666992, 0.0218075720, 0.0216654439, 0.0215369972, 0.0214944562, 0.0218379733, 0.0230399289");
+                    values("0.0217251810, 0.0216677898, 0.0215289510, 0.0214010340, 0.0213551881, 0.0216928774, 0.0228917305");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004957139, 0.0003809177, 0.0001939422, 0.0000566254, 0.0000665360, 0.0003834190, 0.0014491834");
+                    values("0.0004119388, 0.0002957282, 0.0001088292, -0.0000284578, -0.0000182465, 0.0002998709, 0.0013676216");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0059857379, 0.0058606192, 0.0057205753, 0.0056747677, 0.0057491558, 0.0060849780, 0.0070884329");
+                    values("0.0060695693, 0.0059454044, 0.0058065928, 0.0057612538, 0.0058359834, 0.0061729263, 0.0071786900");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0896577148, 0.2077967773, 0.2939118652", \
-                        "0.0081812988, 0.1161635254, 0.1890589844", \
-                        "0.0055067871, 0.1078072266, 0.1751234863");
+                    values("0.0906327148, 0.2091467773, 0.2954868652", \
+                        "0.0065812988, 0.1146135254, 0.1878589844", \
+                        "0.0019817871, 0.1041822266, 0.1715734863");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0802943359, 0.2879969727, 0.5770594727", \
-                        "-0.0329869141, 0.1677882324, 0.4495570312", \
-                        "-0.1103379395, 0.0868971680, 0.3637526367");
+                    values("0.0919693359, 0.3006219727, 0.5882594727", \
+                        "-0.0221119141, 0.1800882324, 0.4622070312", \
+                        "-0.0985879395, 0.1005221680, 0.3782026367");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0485505371, -0.1569155273, -0.2203589844", \
-                        "0.0166905273, -0.0841700684, -0.1432215820", \
-                        "0.0197617676, -0.0776503418, -0.1358778809");
+                    values("-0.0464005371, -0.1551155273, -0.2180089844", \
+                        "0.0182405273, -0.0824700684, -0.1413715820", \
+                        "0.0224367676, -0.0748503418, -0.1328278809");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0099402832, -0.1923438477, -0.4188703125", \
-                        "0.1054966797, -0.0838593750, -0.3256501465", \
-                        "0.1761643555, -0.0091633789, -0.2538228027");
+                    values("-0.0145152832, -0.1995438477, -0.4246703125", \
+                        "0.0963966797, -0.0937343750, -0.3365251465", \
+                        "0.1634143555, -0.0220633789, -0.2672728027");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0594152167;
+            max_transition : 2.0595130637;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0763610797, 0.0764354104, 0.0765996575, 0.0768915956, 0.0772260910, 0.0774214093, 0.0772923914", \
-                        "0.0763046920, 0.0763826175, 0.0765474833, 0.0768230342, 0.0771768275, 0.0773720025, 0.0772441272", \
-                        "0.0761497575, 0.0762295345, 0.0763968503, 0.0766905636, 0.0770243877, 0.0772213905, 0.0770934342", \
-                        "0.0757067946, 0.0757856917, 0.0759564418, 0.0762505342, 0.0765836349, 0.0767805795, 0.0766581589", \
-                        "0.0751478615, 0.0752280341, 0.0753999146, 0.0756947445, 0.0760260588, 0.0762275273, 0.0761158117", \
-                        "0.0748706532, 0.0749498738, 0.0751179429, 0.0754057329, 0.0757360048, 0.0759488513, 0.0758752498", \
-                        "0.0753848919, 0.0754612138, 0.0756165399, 0.0758942623, 0.0762216247, 0.0764521193, 0.0764618874");
+                    values("0.0757231481, 0.0757985473, 0.0759649220, 0.0762586290, 0.0765918139, 0.0767812759, 0.0766477461", \
+                        "0.0756208136, 0.0756955467, 0.0758623384, 0.0761209750, 0.0764879395, 0.0766773590, 0.0765443674", \
+                        "0.0753372731, 0.0754231438, 0.0755906269, 0.0758849293, 0.0762167693, 0.0764065748, 0.0762742931", \
+                        "0.0747540328, 0.0748332221, 0.0750030532, 0.0752979221, 0.0756285216, 0.0758183821, 0.0756896936", \
+                        "0.0740975341, 0.0741766891, 0.0743468061, 0.0746395193, 0.0749697556, 0.0751637502, 0.0750471001", \
+                        "0.0738983857, 0.0739759845, 0.0741424134, 0.0744276785, 0.0747544237, 0.0749592105, 0.0748795136", \
+                        "0.0747320942, 0.0748050137, 0.0749655296, 0.0752435164, 0.0755663042, 0.0757874914, 0.0757888299");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0593187658, 0.0594451688, 0.0596710965, 0.0599427144, 0.0601518287, 0.0602681321, 0.0603328966", \
-                        "0.0592725831, 0.0593931904, 0.0596246527, 0.0598960986, 0.0601039419, 0.0602202781, 0.0602842127", \
-                        "0.0591250300, 0.0592463553, 0.0594749343, 0.0597463974, 0.0599548244, 0.0600696553, 0.0601340081", \
-                        "0.0587320980, 0.0588549702, 0.0590804633, 0.0593516774, 0.0595599664, 0.0596733005, 0.0597383248", \
-                        "0.0582696482, 0.0583904961, 0.0586187996, 0.0588887831, 0.0590949436, 0.0592097459, 0.0592736537", \
-                        "0.0580782923, 0.0582038052, 0.0584292065, 0.0586982157, 0.0589015575, 0.0590154661, 0.0590797672", \
-                        "0.0587080988, 0.0588320499, 0.0590571896, 0.0593234760, 0.0595195229, 0.0596297104, 0.0596937904");
+                    values("0.0585402816, 0.0586641574, 0.0588990309, 0.0591722237, 0.0593777891, 0.0594862568, 0.0595472248", \
+                        "0.0584370838, 0.0585629085, 0.0587961964, 0.0590704383, 0.0592737027, 0.0593827472, 0.0594425815", \
+                        "0.0581651380, 0.0582909398, 0.0585216070, 0.0587945643, 0.0589999208, 0.0591073308, 0.0591668115", \
+                        "0.0576229961, 0.0577497457, 0.0579782891, 0.0582515738, 0.0584563397, 0.0585632980, 0.0586225401", \
+                        "0.0570766786, 0.0572021087, 0.0574320404, 0.0577036008, 0.0579086586, 0.0580169608, 0.0580766628", \
+                        "0.0569733365, 0.0570986210, 0.0573293859, 0.0575997038, 0.0578018004, 0.0579112190, 0.0579715521", \
+                        "0.0579306072, 0.0580557644, 0.0582851088, 0.0585526489, 0.0587478327, 0.0588552706, 0.0589160640");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3023116058, 0.3113859767, 0.3324829965, 0.3842017357, 0.5156742269, 0.8534626300, 1.7356391848", \
-                        "0.3071982575, 0.3162599533, 0.3373632752, 0.3891262391, 0.5205238848, 0.8583208959, 1.7404898191", \
-                        "0.3185536757, 0.3276236655, 0.3487280559, 0.4004647647, 0.5319357992, 0.8697340895, 1.7519026482", \
-                        "0.3440822369, 0.3531887411, 0.3743073559, 0.4260113370, 0.5574758874, 0.8952844053, 1.7774569805", \
-                        "0.3916917713, 0.4007361760, 0.4218757069, 0.4736118128, 0.6050772482, 0.9428900075, 1.8250664750", \
-                        "0.4567747615, 0.4658716415, 0.4869929972, 0.5387018566, 0.6701841951, 1.0080370601, 1.8902460930", \
-                        "0.5283835592, 0.5374762519, 0.5585948217, 0.6102856664, 0.7417773283, 1.0797150992, 1.9619706089");
+                    values("0.2978974642, 0.3069903427, 0.3280858721, 0.3797982528, 0.5110802175, 0.8489083849, 1.7310971130", \
+                        "0.3027746549, 0.3118668710, 0.3329688320, 0.3847446679, 0.5160087549, 0.8538293512, 1.7360254275", \
+                        "0.3141953338, 0.3232923367, 0.3443951265, 0.3961125263, 0.5273942654, 0.8652167091, 1.7474102481", \
+                        "0.3396919865, 0.3487651932, 0.3698755760, 0.4216088864, 0.5528970474, 0.8907221383, 1.7729140666", \
+                        "0.3863539440, 0.3954675481, 0.4165849581, 0.4683072585, 0.5996145910, 0.9374682247, 1.8196683090", \
+                        "0.4497980795, 0.4589164805, 0.4800371872, 0.5317641231, 0.6631274057, 1.0010146191, 1.8832400141", \
+                        "0.5188450316, 0.5279537495, 0.5490628262, 0.6007722600, 0.7321273382, 1.0701139007, 1.9524046272");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0319205485, 0.0401830481, 0.0655110586, 0.1349812350, 0.3183298335, 0.7982500569, 2.0594058814", \
-                        "0.0313046918, 0.0407735406, 0.0653893853, 0.1349409356, 0.3183491521, 0.7982600376, 2.0594027013", \
-                        "0.0319204971, 0.0400966682, 0.0655182436, 0.1349736703, 0.3183325903, 0.7982451023, 2.0594053709", \
-                        "0.0317949720, 0.0406458270, 0.0655797529, 0.1350081119, 0.3182949508, 0.7982376711, 2.0594078136", \
-                        "0.0317203448, 0.0405694688, 0.0655089522, 0.1349002546, 0.3183458979, 0.7982577243, 2.0593995626", \
-                        "0.0311562967, 0.0409013109, 0.0654156229, 0.1349859427, 0.3183447248, 0.7982533768, 2.0594040824", \
-                        "0.0313195161, 0.0409236119, 0.0654042763, 0.1349603749, 0.3183485721, 0.7982844244, 2.0594152167");
+                    values("0.0312857086, 0.0409246047, 0.0655570822, 0.1348831024, 0.3181815719, 0.7983188286, 2.0594864105", \
+                        "0.0320213864, 0.0403763195, 0.0656409314, 0.1348868537, 0.3181643661, 0.7983091341, 2.0594866778", \
+                        "0.0313657913, 0.0409188888, 0.0655919113, 0.1348904537, 0.3181779536, 0.7983206380, 2.0594868128", \
+                        "0.0315309390, 0.0408176536, 0.0655288482, 0.1348167859, 0.3181972158, 0.7983234550, 2.0594828143", \
+                        "0.0317357096, 0.0408527683, 0.0656786262, 0.1349152415, 0.3181713166, 0.7983145045, 2.0594877861", \
+                        "0.0319579237, 0.0407425929, 0.0657180103, 0.1348355432, 0.3182379964, 0.7983346523, 2.0594828799", \
+                        "0.0313218057, 0.0410042186, 0.0655206795, 0.1348889714, 0.3182365218, 0.7983876888, 2.0595130637");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3614729716, 0.3680176613, 0.3813671986, 0.4077700111, 0.4645953733, 0.6032410192, 0.9638003594", \
-                        "0.3663624836, 0.3729524780, 0.3862602505, 0.4126344506, 0.4694677948, 0.6081142442, 0.9686699913", \
-                        "0.3775965097, 0.3841328800, 0.3974895481, 0.4238907587, 0.4807163836, 0.6193604021, 0.9799209684", \
-                        "0.4027054883, 0.4093572475, 0.4226294029, 0.4490554032, 0.5058707217, 0.6445248132, 1.0050819171", \
-                        "0.4493525461, 0.4558411601, 0.4692340287, 0.4956126519, 0.5524405051, 0.6910849863, 1.0516438673", \
-                        "0.5132410754, 0.5197078988, 0.5331182634, 0.5594570064, 0.6162818264, 0.7549405633, 1.1154966755", \
-                        "0.5832691729, 0.5898199188, 0.6031883411, 0.6295894977, 0.6864072771, 0.8250618991, 1.1856299383");
+                    values("0.3309709020, 0.3375344232, 0.3508848527, 0.3773041358, 0.4341134183, 0.5727606317, 0.9333482362", \
+                        "0.3359812058, 0.3425350811, 0.3558745541, 0.3822542671, 0.4390760155, 0.5777210198, 0.9383072575", \
+                        "0.3473048223, 0.3538495581, 0.3672137143, 0.3936268754, 0.4504394074, 0.5890835595, 0.9496745655", \
+                        "0.3729157902, 0.3795606657, 0.3928472825, 0.4192806880, 0.4760831085, 0.6147363741, 0.9753231757", \
+                        "0.4197605153, 0.4262290839, 0.4396370873, 0.4660101453, 0.5228280889, 0.6614739189, 1.0220607630", \
+                        "0.4829556839, 0.4894086768, 0.5028337050, 0.5291788957, 0.5859889319, 0.7246513047, 1.0852351467", \
+                        "0.5511424628, 0.5577835764, 0.5710888005, 0.5975138404, 0.6543055015, 0.7929678643, 1.1535564243");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0236462618, 0.0277877356, 0.0379359504, 0.0627240387, 0.1285534473, 0.3095905697, 0.7934756642", \
-                        "0.0239959091, 0.0281564911, 0.0375965026, 0.0624280555, 0.1286877936, 0.3095804726, 0.7934929460", \
-                        "0.0236117752, 0.0277796008, 0.0379133221, 0.0627243082, 0.1285490248, 0.3095902925, 0.7934798884", \
-                        "0.0241166969, 0.0283424353, 0.0381047145, 0.0626287329, 0.1286716102, 0.3096140574, 0.7934767182", \
-                        "0.0234658346, 0.0277349556, 0.0377919639, 0.0627090192, 0.1285284667, 0.3095788008, 0.7934885631", \
-                        "0.0239387653, 0.0276147021, 0.0374904938, 0.0627518159, 0.1286775203, 0.3096212960, 0.7934756324", \
-                        "0.0236500361, 0.0278095960, 0.0379411444, 0.0627392796, 0.1285705792, 0.3096135906, 0.7934998486");
+                    values("0.0237036676, 0.0278169734, 0.0379577198, 0.0626933973, 0.1285392770, 0.3096178430, 0.7935369096", \
+                        "0.0239690580, 0.0279977860, 0.0375760158, 0.0624475814, 0.1286470822, 0.3095950434, 0.7935558469", \
+                        "0.0236241630, 0.0277587601, 0.0379137527, 0.0626952090, 0.1285301381, 0.3096157684, 0.7935442900", \
+                        "0.0240414883, 0.0282611608, 0.0380658322, 0.0626168119, 0.1286338476, 0.3096348444, 0.7935368289", \
+                        "0.0235627844, 0.0276594741, 0.0376709149, 0.0626612001, 0.1285286560, 0.3095898052, 0.7935521545", \
+                        "0.0238085945, 0.0276000515, 0.0376706613, 0.0626399941, 0.1286570874, 0.3096443217, 0.7935376676", \
+                        "0.0240195662, 0.0282375169, 0.0380827870, 0.0626525593, 0.1286362522, 0.3096455269, 0.7935460760");
                 }
             }
         }
