@@ -7,8 +7,8 @@ rect -38 261 2982 582
 << pwell >>
 rect 121 -17 155 17
 << nmos >>
-rect 82 47 116 131
-rect 174 47 208 131
+rect 82 47 116 132
+rect 174 47 208 132
 rect 302 47 334 131
 rect 394 47 426 131
 rect 491 47 521 131
@@ -54,15 +54,16 @@ rect 1733 413 1763 497
 rect 2234 413 2264 497
 rect 2816 297 2846 497
 << ndiff >>
-rect 846 131 896 175
-rect 28 93 82 131
+rect 28 93 82 132
 rect 28 59 36 93
 rect 70 59 82 93
 rect 28 47 82 59
-rect 116 110 174 131
+rect 116 110 174 132
 rect 116 76 128 110
 rect 162 76 174 110
 rect 116 47 174 76
+rect 208 131 258 132
+rect 846 131 896 175
 rect 208 93 302 131
 rect 208 59 237 93
 rect 271 59 302 93
@@ -315,15 +316,17 @@ rect 767 470 797 496
 rect 896 470 926 496
 rect 992 470 1022 496
 rect 629 376 659 413
-rect 82 219 116 365
-rect 49 203 116 219
+rect 82 265 116 365
+rect 49 249 116 265
+rect 49 215 59 249
+rect 93 215 116 249
+rect 49 203 116 215
 rect 174 203 208 365
 rect 302 219 334 369
-rect 49 169 59 203
-rect 93 169 208 203
-rect 49 153 116 169
-rect 82 131 116 153
-rect 174 131 208 169
+rect 49 199 208 203
+rect 82 169 208 199
+rect 82 132 116 169
+rect 174 132 208 169
 rect 268 203 334 219
 rect 394 203 426 369
 rect 491 219 521 369
@@ -502,7 +505,7 @@ rect 2501 21 2531 47
 rect 2597 21 2627 47
 rect 2816 21 2846 47
 << polycont >>
-rect 59 169 93 203
+rect 59 215 93 249
 rect 627 332 661 366
 rect 765 305 799 339
 rect 1128 332 1162 366
@@ -577,10 +580,11 @@ rect 128 362 162 410
 rect 425 451 441 485
 rect 475 451 491 485
 rect 558 468 592 484
-rect 29 219 63 330
-rect 29 203 93 219
-rect 29 169 59 203
-rect 29 153 93 169
+rect 29 265 63 330
+rect 29 249 93 265
+rect 29 215 59 249
+rect 29 199 93 215
+rect 29 153 63 199
 rect 128 110 162 328
 rect 278 203 312 328
 rect 278 153 312 169

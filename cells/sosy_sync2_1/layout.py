@@ -20,13 +20,13 @@ SITES = 32
 #
 # Two fingers share their output diffusion, so they carry less of their
 # own load than two flip-flop drivers and were 4% to 8% fast at 0.15 um.
-# The nfets are already at the 0.42 um least width, so the inverter takes
-# 0.17 um gates and the buffer 0.16 um, with the pfets set for those
-# lengths. clkn and clkp then reach every latch within 5% of the
-# flip-flop's delays and slews, and the window and the CLK pulse widths
-# stay within 5% of the flip-flop's (doc/comparison.rst, section 7).
+# The inverter takes 0.17 um gates and the buffer 0.16 um, with each
+# width set for its length, so that clkn and clkp reach every latch within
+# 5% of the flip-flop's delays and slews. The inverter's 0.425 um nfets
+# set where the master closes, and so Tw, between tt and ss
+# (doc/comparison.rst, section 7.1).
 FINGERS = 2
-CLOCK_WIDTHS = ((420, 660), (420, 640))
+CLOCK_WIDTHS = ((425, 660), (420, 640))
 CLOCK_LENGTHS = (170, 160)
 STAGES = [row.Stage(offset=row.SITE, suffix="1"), row.Stage(offset=13 * row.SITE, suffix="2")]
 

@@ -223,7 +223,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=MN1
-W=0.84
+W=0.85
 L=0.17
 nf=2
 mult=1

@@ -185,6 +185,7 @@ The tools below must be on PATH, and the PDK must be installed under PDK_ROOT (d
 | signoff | | sign-off |
 | Icarus Verilog | 13 | the Verilog model test and the block's testbench |
 | OpenROAD | 26Q2 | `sorrel access` and the block's report |
+| OpenSTA (sta) | 3.1.0 | the block report's timing part on a gate-level netlist, in tests/test_report.py |
 | OpenROAD-flow-scripts | | the block flow, under FLOW_HOME, with its Yosys |
 | sky130A | | process, under PDK_ROOT |
 
