@@ -295,11 +295,11 @@ signoff/pending.
        sosy_sync2_1 at the flip-flop's pitch is 33 sites against a 32-site goal.
      - Shared clock drivers are sized for the stage count, and each floorplan is sketched
        and compared with its area goal before it is drawn.
-     - sosy_sync2_1's clock inverter nfet is 0.65 um and its buffer pfet 1.00 um, the
-       devices of the edges that CLK to Q waits for, and tcq_ratio is 1.142 at worst
-       (Q fall at the light load, tt). The floorplan sketch gave 30 sites and the drawn
-       cell is 31 sites, 38.787 um2 against the 40.04 um2 goal (doc/comparison.rst,
-       section 7.1). The other synchronisers' area goals stay in signoff/pending.
+     - sosy_sync2_1's clock inverter and buffer have two fingers each (DR-21 below), and
+       tcq_ratio is 1.076 at worst at tt and 1.072 at ss in the tau runs of commit 418e0c0.
+       The floorplan sketch gave 30 sites, the first drawing 31 and the two-finger drivers
+       32 sites, 40.038 um2 against the 40.04 um2 goal (doc/comparison.rst, section 7.1).
+       The other synchronisers' area goals stay in signoff/pending.
    * - DR-19
      - Summing the last stage's latches into the MTBF overstates it by about exp(52) at
        500 MHz.
@@ -414,3 +414,119 @@ by a run named in its row, and each is now held by the test or check named.
        --netlist``, which requires the netlist's signal ports to be the pins that it
        counts for that cell.
      - test_the_netlists_signal_ports_are_the_pins_counted.
+
+6. Findings of the fourth review
+================================
+
+The fourth review measured sosy_sync2_1 and the block on its own extraction, benches and a
+denser block, and drew 40 one-line changes of the newest code. A reading of the amended plan
+added DR-27 to DR-31. Each row below gives the repair and the test or run that holds it, or
+the row of signoff/pending that holds the finding open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - no.
+     - what fails
+     - repair
+     - test, run or pending row
+   * - DR-21
+     - sosy_sync2_1's shared drivers, widened for the rising edges only, made clkp rise
+       25 ps and fall 122 ps later at the first master than in sosy_dfxmh_1. Tw was 1.67
+       times and the least CLK low width 388 against 246 ps.
+     - Each driver of sosy_sync2_1 has two fingers with its output between them. The
+       inverter's fingers are 0.425 um nfets and 0.66 um pfets with 0.17 um gates, the
+       buffer's 0.42 um and 0.64 um with 0.16 um gates. The cell is 32 sites. ``sorrel
+       tau`` prints the delay and slew of clkn and clkp at every latch's clocked gates
+       beside sosy_dfxmh_1's, and clock_rule_pct, the worst departure.
+     - clock_rule_pct is 3.11 at tt and 2.40 at ss, Tw 13581 against 13689 ps (tt) and
+       51705 against 51023 ps (ss), in ``sorrel tau`` runs on the netlist of commit 418e0c0
+       beside sosy_dfxmh_1 on this machine. signoff's spec row sync2_1_clock_rule (at most
+       5) and tests/after_signoff/signoff_clock_rule.py, which ``make signoff`` runs on
+       signoff's own figures, hold both at tt and ss. tests/test_clock_rule.py holds the
+       committed CLK widths within 5% at every slew point. The arrangements tried and their
+       figures are in doc/comparison.rst, section 7.1.
+   * - DR-22
+     - The block report took the first path group that OpenSTA returned, a reset pin's
+       recovery, and gave 1.003 ns of hold margin where the worst register path had
+       0.560 ns.
+     - block/report_timing.tcl takes, for each clock, the worst setup and hold over every
+       path group, with recovery and removal on lines of their own, and each crossing
+       against its bound, with the start and end point of each path.
+     - tests/test_report.py runs the timing part on two cases of kit cells whose first
+       path returned is not the worst (test_the_first_path_returned_is_not_the_worst), with
+       setup below and above recovery (test_register_paths_below_the_reset_checks,
+       test_reset_recovery_below_the_register_paths), and with missing or unreadable inputs.
+       The routed block's figures are in doc/block.rst.
+   * - DR-23
+     - The proof block, two clocks and ten sorrel cells at 45%, shows nothing about density.
+     - None yet.
+     - plan:review4:dense_block.
+   * - DR-24
+     - The Liberty's setup of D falling at the middle slews was 12.6 ps (tt) and 24.1 ps
+       (ss) above a separate bench.
+     - None in the characteriser. A plain ngspice deck on the same extracted netlist, with
+       sorrel char's own rule, gave 167.89 ps against the Liberty's 167.79 ps on the
+       netlist of commit 1ae940d, and the first stage's balance point lay between 158.5 and
+       159.0 ps, so the separate bench's 155.2 ps cannot be a capture by any rule judged at
+       the first stage. Its extraction or stimulus differs. Removing the wiring
+       capacitance moved the figure above 190 ps, removing the wire resistance 0.3 ps.
+       The redrawn cell sets up D falling in 180.1 ps at tt against sosy_dfxmh_1's 181.7 ps.
+     - tests/test_setup_fall.py runs tests/cases/char/setup_fall.sp, a plain deck with its
+       own bisection, on the build's extracted netlist and holds the committed D-falling
+       setup at the middle slews within 2 ps.
+   * - DR-25
+     - 13 of 40 one-line changes passed the unit tests. A point on a pin's top edge, a blank
+       or comment line inside a .subckt, a routed dump without wires and the miss count at
+       the limit were untested, and a null pin shape, ``SIZE nan`` and a negative SIZE gave
+       tracebacks or were taken.
+     - ``sorrel access`` refuses a block dump without li1 or met1 wires, or with a sorrel
+       pin that no wire of its own net reaches, and a pin shape that is not a layer and four
+       numbers. lef.size refuses a width or height that is not finite and positive. The
+       miss count is one function. Row.check_stages names the suffix that is shared.
+     - Each change was tried once on a scratch copy, and the test named failed on it:
+       test_a_point_on_each_edge_of_a_pin_lies_on_it and
+       test_a_wire_that_ends_on_the_point_covers_it (each edge),
+       test_a_blank_or_comment_line_inside_the_subcircuit_is_passed_over,
+       test_a_block_dump_without_wires_fails and
+       test_command_refuses_a_block_dump_without_wires,
+       test_one_point_below_the_least_is_a_miss_and_the_least_is_not and
+       test_check_fails_a_pin_one_point_below_the_least,
+       test_a_pin_shape_that_is_not_a_layer_and_four_numbers_fails,
+       test_a_size_that_is_not_finite_and_positive_fails and
+       test_the_shared_suffix_is_the_one_named.
+   * - DR-26
+     - The project's own simulations are about 85% of a 2-core CI run.
+     - None yet.
+     - plan:review4:simulation_cost.
+   * - DR-27
+     - A driver pair for each stage puts sosy_sync2_1 at about 35 sites against its locked
+       40.04 um2, and sosy_sync3r_1's goal is the 29-site cap itself.
+     - sosy_sync2_1 meets its goal and the clock rule together at 32 sites. The plan's
+       estimates for a pair a stage (35 sites) and for 3 and 1.5 times wider shared devices
+       (33 to 34 sites) were not drawn.
+     - The goals check (sosy_sync2_1.area_um2 = 40.038). sosy_sync3r_1 waits in
+       plan:cell:sosy_sync3r_1.
+   * - DR-28
+     - The clock rule measured at the first master alone would pass stage 2's drivers or a
+       split stage unseen.
+     - The rule is measured at all four latches on both CLK edges, against the same latch of
+       sosy_dfxmh_1, with the CLK widths.
+     - tests/test_clock_edges.py finds the clocked gates of every latch of both cells from
+       the nets (test_gate_pieces_are_the_clocked_devices_on_each_storage_net), fails in one
+       line without one, holds the worst over every latch
+       (test_clock_rule_over_every_latch_against_the_same_kind) and compares the bench's
+       master clkp delay and slew of sosy_dfxmh_1 with a plain deck within 1 ps
+       (test_master_clkp_against_a_plain_deck).
+   * - DR-29
+     - The block's MTBF needs values that exist only after ``signoff run``, and exp()
+       overflows past e^709.
+     - None yet.
+     - plan:review4:block_mtbf.
+   * - DR-30, DR-31
+     - Two levers save nothing on two cores, and halving the cost does not reach 60
+       minutes on the slower machine.
+     - None yet.
+     - plan:review4:simulation_cost.
+

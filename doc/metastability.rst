@@ -368,21 +368,33 @@ costs 0.3 to 0.4 fJ a cycle and up to 2.2 ps of CLK to Q. Every row is still met
 6. sosy_sync2_1 beside two dfxtp_1
 ==================================
 
-sosy_sync2_1 holds two flop stages of the sosy_dfxmh_1 design in one row, sharing one
-clock inverter and one clock buffer, and Q follows D two rising CLK edges later. Its
-reference is two dfxtp_1 in series. Every figure of this section was printed in
-``.ci/run`` on a clean clone of commit d237f1f on all 8 cores, called the run of d237f1f
-below. The cell's figures come from signoff's bench tau_sync2_1 in its ``signoff run``,
-the sosy_dfxmh_1 figures set beside them from tau_dfxmh_1 in the same ``signoff run``,
-and the dfxtp_1 figures from its ``make tau-kit`` (build/tau/kit/tt.json and ss.json,
-which the bench repeats as its ref_* figures). The methods are those of README section
-3.2, with latch decay run on each of the four latches in its own holding phase.
+sosy_sync2_1 holds two flop stages of the sosy_dfxmh_1 design in one row of 32 sites
+(40.038 um2), and Q follows D two rising CLK edges later. Both stages share one clock
+inverter and one clock buffer of two fingers each. The inverter's fingers are 0.425 um
+nfet_01v8 and 0.66 um pfet_01v8_hvt devices with 0.17 um gates, and the buffer's are
+0.42 um nfet_01v8 and 0.64 um pfet_01v8_hvt devices with 0.16 um gates. At these sizes
+every latch of both stages sees the clock edges of sosy_dfxmh_1 within 5% (section 6.5).
+The cell's reference is two dfxtp_1 in series.
+
+The cell's figures in this section were printed by ``sorrel tau sosy_sync2_1`` at tt and
+at ss on the extracted netlist of the layout of commit 418e0c0, written with wire
+resistance by signoff's extraction. These are called the runs of 418e0c0 below. The
+sosy_dfxmh_1 figures set beside them come from ``sorrel tau sosy_dfxmh_1`` at each
+corner on the same machine. The layout of sosy_dfxmh_1 has not changed since commit
+158bdfa, and these runs repeat its Tw, clock-to-Q delays, energy_ratio and mtbf_s of
+section 5 to the digits given there. The dfxtp_1 figures come from ``make tau-kit`` on
+the same machine (build/tau/kit/tt.json and ss.json), which the bench repeats as its
+ref_* figures. Figures marked as the run of d237f1f were printed in ``.ci/run`` on a
+clean clone of commit d237f1f on all 8 cores, by signoff's benches tau_sync2_1 and
+tau_dfxmh_1, when the cell was drawn with one-finger clock drivers (section 6.5). The
+methods are those of README section 3.2, with latch decay run on each of the four
+latches in its own holding phase.
 
 6.1 Resolution
 --------------
 
-The decay taus of the four latches in the run of d237f1f are given in the next table, in
-ps, beside the dfxtp_1 latch of the same kind that tau_ratio holds each to.
+The decay taus of the four latches in the runs of 418e0c0 are given in the next table,
+in ps, beside the dfxtp_1 latch of the same kind that tau_ratio holds each to.
 
 .. list-table::
    :header-rows: 1
@@ -394,27 +406,27 @@ ps, beside the dfxtp_1 latch of the same kind that tau_ratio holds each to.
      - sosy_sync2_1, ss
      - dfxtp_1, ss
    * - master1 (CLK high)
-     - 40.74
+     - 40.72
      - 73.86
      - 62.06
      - 169.73
    * - slave1 (CLK low)
-     - 42.06
+     - 42.03
      - 71.02
-     - 64.66
+     - 64.61
      - 188.37
    * - master2 (CLK high)
      - 40.68
      - 73.86
-     - 61.98
+     - 61.97
      - 169.73
    * - slave2 (CLK low)
-     - 41.55
+     - 41.56
      - 71.02
-     - 67.55
+     - 67.54
      - 188.37
 
-The other resolution figures of the same run are given in the next table. The first
+The other resolution figures of the same runs are given in the next table. The first
 master is master1 in sosy_sync2_1 and the master in dfxtp_1, and ``make tau-kit`` prints
 no agree_pct.
 
@@ -428,14 +440,14 @@ no agree_pct.
      - sosy_sync2_1, ss
      - dfxtp_1, ss
    * - tau by offset bisection, first master (ps)
-     - 40.93
+     - 41.06
      - 74.01
-     - 61.90
+     - 61.86
      - 170.49
    * - agree_pct (%)
-     - 0.46
+     - 0.81
      -
-     - 0.27
+     - 0.32
      -
    * - regen_db, first master (dB)
      - 70.80
@@ -463,29 +475,35 @@ no agree_pct.
      - 51.24
      - 129.35
    * - Tw, both sides, mean of both data edges (ps)
-     - 22833
+     - 13581
      - 640
-     - 68876
+     - 51705
      - 413
 
-Both masters and the second slave resolve within 0.3% of sosy_dfxmh_1's latches of the
-same kind in the same run (master 40.73 and 62.10 ps, slave 41.58 and 67.61 ps at tt and
-ss). The first slave differs. Its node sb1 also drives the second stage, so its hand
-check joins ma2 to sb1 (7.41 fF at tt, against 4.44 fF on sb2), and its decay tau is 1.2%
-slower than slave2's at tt and 4.3% faster at ss.
+Both masters and the second slave resolve within 0.2% of the latches of the same kind in
+sosy_dfxmh_1 (master 40.73 and 62.10 ps, slave 41.58 and 67.61 ps at tt and ss). The
+first slave differs. Its node sb1 also drives the second stage, so its hand check joins
+ma2 to sb1 (7.41 fF at tt, against 4.44 fF on sb2), and its decay tau is 1.1% slower than
+slave2's at tt and 4.3% faster at ss. Every decay tau and hand check lies within 0.06 ps
+of the run of d237f1f, so the redrawn clock drivers left the latch loops as they were.
 
-Tw is 1.67 times that of sosy_dfxmh_1 in the same run at tt (13689 ps) and 1.35 times at
-ss (51023 ps). At each of the twelve points of the fit (three offsets on both sides of
-both data edges), the first master of sosy_sync2_1 took 17 to 19 ps longer from CLK's 50%
-point to resolve than that of sosy_dfxmh_1 at tt, and 17 to 20 ps longer at ss, at nearly
-the same tau. The cause of that delay was not traced.
+Tw is within 5% of that of sosy_dfxmh_1 at both corners, 13581 against 13689 ps at tt
+(0.8% smaller) and 51705 against 51023 ps at ss (1.3% larger). At each of the twelve
+points of the fit (three offsets on both sides of both data edges), the first master
+resolved between 1.7 ps earlier and 3.8 ps later than that of sosy_dfxmh_1 at tt, and
+between 1.9 ps earlier and 7.5 ps later at ss, later for a rising data edge and earlier
+for a falling one. In the run of d237f1f, on the one-finger drivers, the first master
+resolved 17 to 19 ps later than that of sosy_dfxmh_1 at tt and 17 to 20 ps later at ss,
+at nearly the same tau, and Tw was 22833 ps at tt and 68876 ps at ss.
 
 6.2 Specification rows
 ----------------------
 
-The bench's figures in the run of d237f1f against the locked rows sync2_1_* of
-signoff/sorrel.limits.toml are given in the next table. Every required row is met at both
-corners.
+The figures of the runs of 418e0c0 against the rows of sosy_sync2_1 are given in the
+next table. The first five rows are locked in signoff/sorrel.limits.toml. The last two
+are rows of signoff/sorrel.toml that hold the cell to the clock of sosy_dfxmh_1, and
+sync2_1_window only records Tw, which is compared after the signoff run with
+dfxmh_1_window of the same run. Every required row is met at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -497,8 +515,8 @@ corners.
      - limit
      - row
    * - agree_pct
-     - 0.46
-     - 0.27
+     - 0.81
+     - 0.32
      - at most 10
      - sync2_1_tau_agree
    * - regen_db
@@ -511,19 +529,29 @@ corners.
      - 0.366
      - at most 0.7 (0.4 stretch)
      - sync2_1_tau_ratio
-   * - tcq_ratio (Q fall at the light load at tt, Q rise at the heavy load at ss)
-     - 1.142
-     - 1.069
+   * - tcq_ratio (Q rise at the heavy load at both corners)
+     - 1.076
+     - 1.072
      - at most 1.2
      - sync2_1_tcq_ratio
-   * - energy_ratio (D = 0 at tt, D = 1 at ss)
-     - 0.945
-     - 0.938
+   * - energy_ratio (D = 1 at tt, D = 0 at ss)
+     - 1.007
+     - 1.005
      - at most 1.2
      - sync2_1_energy_ratio
+   * - clock_rule_pct
+     - 3.11
+     - 2.40
+     - at most 5
+     - sync2_1_clock_rule
+   * - window_ps against sosy_dfxmh_1's
+     - 13581 (-0.8%)
+     - 51705 (+1.3%)
+     - within 5%
+     - sync2_1_window
 
 The stretch row sync2_1_tau_ratio_stretch (tau_ratio at most 0.4) is not met. It is
-missed at tt, where slave1, at 42.06 ps, is 0.59 of dfxtp_1's slave, and met at ss, as for
+missed at tt, where slave1, at 42.03 ps, is 0.59 of dfxtp_1's slave, and met at ss, as for
 sosy_dfxmh_1 in section 1.
 
 6.3 Clock to Q and energy
@@ -531,8 +559,8 @@ sosy_dfxmh_1 in section 1.
 
 The clock-to-Q deck holds sosy_sync2_1 and one dfxtp_1 on one CLK. The D of sosy_sync2_1
 moves two edges ahead of the timed edge and that of dfxtp_1 one edge ahead, so both Q
-move on the same CLK edge. The delays of the run of d237f1f, at a CLK slew of 122.5 ps and
-the loads of section 2, are given in the next table, in ps.
+move on the same CLK edge. The delays of the runs of 418e0c0, at a CLK slew of 122.5 ps
+and the loads of section 2, are given in the next table, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -543,44 +571,45 @@ the loads of section 2, are given in the next table, in ps.
      - dfxtp_1
      - ratio
    * - tt, Q rise, 3.43 fF
-     - 373.9
+     - 368.7
      - 356.4
-     - 1.049
-   * - tt, Q fall, 3.43 fF
-     - 422.6
-     - 370.2
-     - 1.142
-   * - tt, Q rise, 61.8 fF
-     - 895.0
-     - 827.0
-     - 1.082
-   * - tt, Q fall, 61.8 fF
-     - 644.5
-     - 586.3
-     - 1.099
-   * - ss, Q rise, 4.42 fF
-     - 587.9
-     - 572.2
-     - 1.027
-   * - ss, Q fall, 4.42 fF
-     - 631.0
-     - 597.6
-     - 1.056
-   * - ss, Q rise, 116.4 fF
-     - 1923.7
-     - 1799.7
-     - 1.069
-   * - ss, Q fall, 116.4 fF
-     - 1240.5
-     - 1198.3
      - 1.035
+   * - tt, Q fall, 3.43 fF
+     - 392.1
+     - 370.2
+     - 1.059
+   * - tt, Q rise, 61.8 fF
+     - 889.7
+     - 827.0
+     - 1.076
+   * - tt, Q fall, 61.8 fF
+     - 614.0
+     - 586.3
+     - 1.047
+   * - ss, Q rise, 4.42 fF
+     - 593.9
+     - 572.2
+     - 1.038
+   * - ss, Q fall, 4.42 fF
+     - 605.2
+     - 597.6
+     - 1.013
+   * - ss, Q rise, 116.4 fF
+     - 1929.9
+     - 1799.7
+     - 1.072
+   * - ss, Q fall, 116.4 fF
+     - 1214.7
+     - 1198.3
+     - 1.014
 
-Against sosy_dfxmh_1 in the same run, Q rise is 2 to 4 ps later at tt and 8 to 10 ps
-earlier at ss. Q fall is 27 ps later at tt and 20 to 21 ps later at ss, and Q fall at the
-light load at tt sets tcq_ratio, 0.06 under its limit.
+Every delay of sosy_sync2_1 is 1.1 to 3.5 ps shorter than that of sosy_dfxmh_1 at tt
+and 1.6 to 5.5 ps shorter at ss. Q rise at the heavy load sets tcq_ratio at both corners,
+as it does for sosy_dfxmh_1. In the run of d237f1f, Q fall at the light load at tt was
+422.6 ps, 27 ps later than that of sosy_dfxmh_1, and set tcq_ratio at 1.142.
 
-The VPWR energy of one CLK cycle at 500 MHz with D steady and 5 fF on Q in the run of
-d237f1f is given in the next table, in fJ. The dfxtp_1 column is one flip-flop, and
+The VPWR energy of one CLK cycle at 500 MHz with D steady and 5 fF on Q in the runs of
+418e0c0 is given in the next table, in fJ. The dfxtp_1 column is one flip-flop, and
 energy_ratio divides by twice it.
 
 .. list-table::
@@ -593,29 +622,30 @@ energy_ratio divides by twice it.
      - two dfxtp_1
      - ratio
    * - tt, D = 0
-     - 77.3
+     - 82.4
      - 40.9
      - 81.8
-     - 0.945
+     - 1.007
    * - tt, D = 1
-     - 77.4
+     - 82.4
      - 40.9
      - 81.9
-     - 0.945
+     - 1.007
    * - ss, D = 0
-     - 61.3
+     - 65.7
      - 32.7
      - 65.4
-     - 0.937
+     - 1.005
    * - ss, D = 1
-     - 61.4
+     - 65.8
      - 32.7
      - 65.5
-     - 0.938
+     - 1.005
 
-sosy_sync2_1 draws 14% less than two sosy_dfxmh_1 at tt and 15% less at ss. In the same
-run sosy_dfxmh_1 drew 44.9 and 45.0 fJ at tt and 35.9 and 36.0 fJ at ss, with D = 0 and
-D = 1.
+sosy_sync2_1 draws 8.3% less than two sosy_dfxmh_1 at tt and 8.6% less at ss, against
+sosy_dfxmh_1's 44.9 and 45.0 fJ at tt and 35.9 and 36.0 fJ at ss, with D = 0 and D = 1.
+The redrawn clock drivers cost 5.0 fJ a cycle at tt and 4.4 fJ at ss, against 77.3 and
+61.3 fJ with D = 0 in the run of d237f1f.
 
 6.4 MTBF
 --------
@@ -628,15 +658,15 @@ not counted, because it samples the first stage as the second flip-flop of two
 sosy_dfxmh_1 in series samples the first. The two give the same MTBF at equal taus and
 equal Tw. The MTBF at tt is worked below from the figures of section 6.1.
 
-- The exponent is 1000 / 40.74 + 1000 / 42.06 = 24.546 + 23.776 = 48.322, and
-  exp(48.322) = 9.68e20.
-- The rate of entries is Tw fc fd = 2.2833e-8 s x 5e8 / s x 5e7 / s = 5.708e8 / s.
-- The MTBF is 9.68e20 / 5.708e8 = 1.696e12 s, about 54,000 years.
+- The exponent is 1000 / 40.725 + 1000 / 42.034 = 24.555 + 23.790 = 48.345, and
+  exp(48.345) = 9.91e20.
+- The rate of entries is Tw fc fd = 1.3581e-8 s x 5e8 / s x 5e7 / s = 3.395e8 / s.
+- The MTBF is 9.91e20 / 3.395e8 = 2.92e12 s, about 92,000 years.
 
-The bench printed 1.69666e12 s (mtbf_s) for the same case, which the hand figure matches
-to 0.03%. The MTBF of sosy_sync2_1 and of two sosy_dfxmh_1 in series in the run of
-d237f1f is given in the next table, in s, with two dfxtp_1 in series from its
-``make tau-kit``.
+The bench printed 2.91982e12 s (mtbf_s) for the same case, which the hand figure matches
+to 0.05%. The MTBF of sosy_sync2_1 and of two sosy_dfxmh_1 in series is given in the
+next table, in s, with two dfxtp_1 in series from ``make tau-kit`` and sosy_sync2_1 on
+its one-finger drivers from the run of d237f1f.
 
 .. list-table::
    :header-rows: 1
@@ -646,20 +676,204 @@ d237f1f is given in the next table, in s, with two dfxtp_1 in series from its
      - tt
      - ss
    * - sosy_sync2_1
-     - 1.70e12
-     - 3.01e4
+     - 2.92e12
+     - 4.06e4
    * - two sosy_dfxmh_1
      - 3.74e12
      - 2.05e4
    * - two dfxtp_1
      - 6.2e4
      - 0.0071
+   * - sosy_sync2_1, one-finger drivers (run of d237f1f)
+     - 1.70e12
+     - 3.01e4
 
-At tt the MTBF of sosy_sync2_1 is 0.45 of that of two sosy_dfxmh_1. Its Tw is 1.67 times
-larger (22833 against 13689 ps), and its slave1, at 42.06 ps against 41.58 ps, loses a
-factor of exp(1000 / 41.58 - 1000 / 42.06) = 1.32, while the masters agree within 0.01 ps.
-Together these account for the factor of 2.2 between the two. At ss the MTBF of
-sosy_sync2_1 is 1.47 times that of two sosy_dfxmh_1. Its Tw is 1.35 times larger (68876
-against 51023 ps) and lowers it, but its slave1 resolves faster than the slave of
-sosy_dfxmh_1 (64.66 against 67.61 ps), which gains a factor of
-exp(1000 / 64.66 - 1000 / 67.61) = 1.96, and its master1, 0.04 ps faster, gains 1.01.
+At tt the MTBF of sosy_sync2_1 is 0.78 of that of two sosy_dfxmh_1, and at ss it is 1.98
+times as large. The clock edges do not account for the difference. Tw is within 5% of
+that of sosy_dfxmh_1 at both corners (13581 against 13689 ps at tt, 51705 against
+51023 ps at ss), and master1 is within 0.04 ps of the master of sosy_dfxmh_1. The
+difference comes from slave1, which carries the input of the second stage (7.41 against
+4.44 fF at tt, section 6.1). At tt slave1, at 42.03 against 41.58 ps, loses a factor of
+exp(1000 / 42.034 - 1000 / 41.579) = 0.77, and master1 and the 0.8% smaller Tw together
+gain 1.01. At ss slave1 resolves faster than the slave of sosy_dfxmh_1 (64.61 against
+67.61 ps), which gains a factor of exp(1000 / 64.608 - 1000 / 67.615) = 1.99, and master1
+and the 1.3% larger Tw together lose 0.4%. In the run of d237f1f, with Tw 1.67 times
+that of sosy_dfxmh_1 at tt, the MTBF of sosy_sync2_1 was 0.45 of that of two
+sosy_dfxmh_1.
+
+6.5 Clock edges at every latch
+------------------------------
+
+Each latch of sosy_sync2_1 must see the clock edges of sosy_dfxmh_1. At the clocked gates
+of every latch, on both CLK edges, the delay of clkn and clkp from CLK's 50% point and
+their 20% to 80% slew must lie within 5% of those at the same latch of sosy_dfxmh_1
+(master to master, slave to slave). The clock job of ``sorrel tau`` (README section 3.2)
+puts both cells on one CLK with a 122.5 ps slew, D low and 5 fF on each Q, and
+clock_rule_pct is the largest departure. The figures of the first master in the runs of
+418e0c0 are given in the next table, with delays and slews in ps and the departure in
+percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 11 11 10 11 11 10
+
+   * - CLK edge, net and figure
+     - sosy_sync2_1, tt
+     - sosy_dfxmh_1, tt
+     - departure, tt
+     - sosy_sync2_1, ss
+     - sosy_dfxmh_1, ss
+     - departure, ss
+   * - CLK rising, clkn falls, delay
+     - 83.3
+     - 82.3
+     - +1.23
+     - 117.3
+     - 115.0
+     - +1.95
+   * - CLK rising, clkn falls, slew
+     - 58.9
+     - 59.4
+     - -0.78
+     - 80.1
+     - 78.2
+     - +2.39
+   * - CLK rising, clkp rises, delay
+     - 206.2
+     - 206.3
+     - -0.03
+     - 303.4
+     - 302.8
+     - +0.21
+   * - CLK rising, clkp rises, slew
+     - 107.8
+     - 108.6
+     - -0.78
+     - 152.0
+     - 154.7
+     - -1.69
+   * - CLK falling, clkn rises, delay
+     - 147.1
+     - 143.4
+     - +2.57
+     - 186.0
+     - 182.8
+     - +1.77
+   * - CLK falling, clkn rises, slew
+     - 137.8
+     - 140.1
+     - -1.60
+     - 176.8
+     - 178.6
+     - -1.01
+   * - CLK falling, clkp falls, delay
+     - 239.0
+     - 237.6
+     - +0.60
+     - 342.2
+     - 343.1
+     - -0.28
+   * - CLK falling, clkp falls, slew
+     - 66.2
+     - 68.2
+     - -2.94
+     - 102.5
+     - 104.7
+     - -2.16
+
+All four latches see the same edges within 0.42 ps at both corners. The worst
+departure of each latch in the same runs is given in the next table, in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 28 14 28
+
+   * - latch
+     - tt
+     - set by, tt
+     - ss
+     - set by, ss
+   * - master1
+     - -2.94
+     - clkp slew, CLK falling
+     - +2.39
+     - clkn slew, CLK rising
+   * - slave1
+     - -2.82
+     - clkp slew, CLK falling
+     - +2.34
+     - clkn slew, CLK rising
+   * - master2
+     - -3.11
+     - clkp slew, CLK falling
+     - +2.40
+     - clkn slew, CLK rising
+   * - slave2
+     - -2.96
+     - clkp slew, CLK falling
+     - +2.34
+     - clkn slew, CLK rising
+
+clock_rule_pct is 3.11 at tt and 2.40 at ss, within the 5% of the row
+sync2_1_clock_rule. At tt it is set by the slew of clkp at master2 after CLK falls (66.1
+against 68.2 ps), and at ss by the slew of clkn at master2 after CLK rises (80.1 against
+78.2 ps), as the last line of each run names them. The bench names each figure by CLK's
+edge, so these are printed as clock_master2_clkp_fall_slew_ps and
+clock_master2_clkn_rise_slew_ps. No delay departs by more than 2.71% at tt or 2.12% at
+ss, both on clkn at slave2.
+
+Until commit 0cb55ce the cell was drawn in 31 sites (38.787 um2) with one clock inverter
+and one clock buffer of one finger each, sized for two stages by widening only the
+devices that act on CLK's rising edge (inverter nfet 0.65 um, buffer pfet 1.00 um,
+0.15 um gates). The figures of that drawing in the run of d237f1f are set beside those of
+the runs of 418e0c0 in the next table. The clock job did not exist at d237f1f, so its
+edges were not measured there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - figure
+     - d237f1f, tt
+     - 418e0c0, tt
+     - d237f1f, ss
+     - 418e0c0, ss
+   * - Tw (ps)
+     - 22833
+     - 13581
+     - 68876
+     - 51705
+   * - Tw over sosy_dfxmh_1's
+     - 1.668
+     - 0.992
+     - 1.350
+     - 1.013
+   * - tau_ratio
+     - 0.592
+     - 0.592
+     - 0.366
+     - 0.366
+   * - tcq_ratio
+     - 1.142
+     - 1.076
+     - 1.069
+     - 1.072
+   * - energy_ratio
+     - 0.945
+     - 1.007
+     - 0.938
+     - 1.005
+   * - mtbf_s (s)
+     - 1.70e12
+     - 2.92e12
+     - 3.01e4
+     - 4.06e4
+   * - MTBF over two sosy_dfxmh_1
+     - 0.45
+     - 0.78
+     - 1.47
+     - 1.98
+
+The drivers of two fingers bring Tw back within 5% of that of sosy_dfxmh_1 and Q fall
+back beside that of sosy_dfxmh_1, at the cost of one site and 5.0 fJ a cycle at tt. The
+latch taus, and therefore tau_ratio, did not change.

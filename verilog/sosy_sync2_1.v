@@ -46,9 +46,9 @@ module sosy_sync2_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3699, 0.3928);
-        $setuphold(posedge CLK, posedge D, 0.2955, 0.0224, notifier);
-        $setuphold(posedge CLK, negedge D, 0.5883, 0.1634, notifier);
+        (posedge CLK => (Q +: D)) = (0.3691, 0.3921);
+        $setuphold(posedge CLK, posedge D, 0.2960, 0.0198, notifier);
+        $setuphold(posedge CLK, negedge D, 0.5889, 0.1608, notifier);
     endspecify
 
 endmodule

@@ -58,37 +58,37 @@ library ("sosy_sync2_1__ss_100C_1v60") {
 
     cell ("sosy_sync2_1") {
         area : 40.038400000;
-        cell_leakage_power : 5.9913717765;
+        cell_leakage_power : 5.9913803696;
         leakage_power () {
-            value : 6.5932612259;
+            value : 6.5932779236;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 7.5035391234;
+            value : 7.5035561764;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 4.4794708387;
+            value : 4.4794891352;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 5.3897503349;
+            value : 5.3897677432;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 5.3859761096;
+            value : 5.3859759319;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 6.5944371741;
+            value : 6.5944369965;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 5.3880386375;
+            value : 5.3880388151;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 6.5965007678;
+            value : 6.5965002349;
             when : "CLK&D&Q";
         }
         ff ("IQ1","IQ1_N") {
@@ -118,9 +118,9 @@ library ("sosy_sync2_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0037121810;
-            rise_capacitance : 0.0037121922;
-            fall_capacitance : 0.0037121698;
+            capacitance : 0.0037249334;
+            rise_capacitance : 0.0037249063;
+            fall_capacitance : 0.0037249606;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0276870264, 0.0276333300, 0.0274947221, 0.0271970261, 0.0266768288, 0.0262288437, 0.0261151318");
+                    values("0.0276897958, 0.0276360744, 0.0274963752, 0.0271948142, 0.0266714853, 0.0262241831, 0.0261161630");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0389421177, 0.0388683646, 0.0386883537, 0.0384205731, 0.0380703010, 0.0376732853, 0.0375175152");
+                    values("0.0389762576, 0.0389002531, 0.0387152723, 0.0384437934, 0.0380930287, 0.0376996138, 0.0375554466");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0282421198, 0.0281864037, 0.0280458765, 0.0277500430, 0.0272341269, 0.0267783185, 0.0266410066");
+                    values("0.0282447413, 0.0281888546, 0.0280472912, 0.0277474772, 0.0272288352, 0.0267738706, 0.0266422777");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0384645503, 0.0383920247, 0.0382139282, 0.0379477063, 0.0375979742, 0.0372029609, 0.0370526177");
+                    values("0.0384987014, 0.0384239276, 0.0382410086, 0.0379709419, 0.0376206392, 0.0372291830, 0.0370905014");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0439012818, 0.0438448948, 0.0436977769, 0.0433805833, 0.0428510886, 0.0424333774, 0.0423783570");
+                    values("0.0439031978, 0.0438465394, 0.0436982114, 0.0433766041, 0.0428449561, 0.0424282832, 0.0423789692");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0560078003, 0.0559367300, 0.0557589781, 0.0554835218, 0.0550889928, 0.0546446972, 0.0545841750");
+                    values("0.0560419682, 0.0559686319, 0.0557858912, 0.0555067479, 0.0551116783, 0.0546707968, 0.0546218212");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0428032525, 0.0427498757, 0.0426113737, 0.0423016104, 0.0417025807, 0.0411427562, 0.0409128737");
+                    values("0.0428114258, 0.0427581280, 0.0426185114, 0.0423037520, 0.0416999814, 0.0411407852, 0.0409170526");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0514708444, 0.0513996400, 0.0512212311, 0.0509476649, 0.0505552635, 0.0500423418, 0.0497914976");
+                    values("0.0515050240, 0.0514315113, 0.0512481839, 0.0509707897, 0.0505778009, 0.0500685455, 0.0498293943");
                 }
             }
             timing () {
@@ -173,11 +173,11 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2805225993, 0.8333333333, 2.5000000000");
+                    values("0.2784225993, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3919754557, 0.8333333333, 2.5000000000");
+                    values("0.3937504557, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -185,8 +185,8 @@ library ("sosy_sync2_1__ss_100C_1v60") {
             direction : "input";
             clock : "false";
             capacitance : 0.0018551546;
-            rise_capacitance : 0.0018552623;
-            fall_capacitance : 0.0018550469;
+            rise_capacitance : 0.0018552622;
+            fall_capacitance : 0.0018550470;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0123351809, 0.0122820672, 0.0121945169, 0.0121041321, 0.0120196107, 0.0119977278, 0.0122307972");
+                    values("0.0123351794, 0.0122820815, 0.0121945305, 0.0121041447, 0.0120196243, 0.0119977368, 0.0122308042");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0174534821, 0.0174111081, 0.0173335545, 0.0172409060, 0.0171492893, 0.0171351973, 0.0173933168");
+                    values("0.0174536861, 0.0174112923, 0.0173337409, 0.0172410929, 0.0171494743, 0.0171353814, 0.0173934992");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005245090, 0.0004472624, 0.0003084665, 0.0001656893, 0.0000779135, 0.0000958695, 0.0003215178");
+                    values("0.0005244501, 0.0004472192, 0.0003084307, 0.0001656524, 0.0000778787, 0.0000958402, 0.0003214994");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0050333936, 0.0049438677, 0.0048216995, 0.0047360591, 0.0047008642, 0.0047438361, 0.0049572411");
+                    values("0.0050334130, 0.0049437687, 0.0048217118, 0.0047360682, 0.0047008665, 0.0047438341, 0.0049572424");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1448708496, 0.3238512695, 0.5496985840", \
-                        "0.0012373535, 0.1757277344, 0.3838065918", \
-                        "-0.1106943848, 0.0569100586, 0.2553524414");
+                    values("0.1459708496, 0.3249512695, 0.5508735840", \
+                        "0.0033373535, 0.1775277344, 0.3857565918", \
+                        "-0.1062193848, 0.0615100586, 0.2600524414");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1532725098, 0.3829400391, 0.7511891113", \
-                        "-0.0269472168, 0.1973693848, 0.5531638184", \
-                        "-0.2408491699, -0.0180081055, 0.3267977539");
+                    values("0.1552225098, 0.3848900391, 0.7531141113", \
+                        "-0.0244972168, 0.2000693848, 0.5560138184", \
+                        "-0.2347991699, -0.0119081055, 0.3330727539");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0845566406, -0.2586346680, -0.4573589355", \
-                        "0.0366767090, -0.1321565430, -0.3219807129", \
-                        "0.1442810059, -0.0193395996, -0.2067246094");
+                    values("-0.0849816406, -0.2590846680, -0.4578839355", \
+                        "0.0350767090, -0.1338065430, -0.3236807129", \
+                        "0.1399810059, -0.0236895996, -0.2111246094");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0146600098, -0.2266392090, -0.5173496094", \
-                        "0.1508556641, -0.0654189453, -0.3712238281", \
-                        "0.3481137207, 0.1310554687, -0.1790689453");
+                    values("-0.0159100098, -0.2280892090, -0.5177496094", \
+                        "0.1485056641, -0.0676689453, -0.3734238281", \
+                        "0.3425887207, 0.1255054687, -0.1844689453");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7272718023;
+            max_transition : 2.7272721967;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0610203375, 0.0610838131, 0.0612152156, 0.0614316076, 0.0616758132, 0.0618336707, 0.0619182295", \
-                        "0.0609677120, 0.0610332394, 0.0611592888, 0.0613763489, 0.0616198517, 0.0617788991, 0.0618681267", \
-                        "0.0608240494, 0.0608880267, 0.0610182840, 0.0612346801, 0.0614779996, 0.0616354750, 0.0617245068", \
-                        "0.0605003040, 0.0605645834, 0.0606950294, 0.0609112994, 0.0611547512, 0.0613125815, 0.0614018816", \
-                        "0.0599030708, 0.0599671385, 0.0600977037, 0.0603139965, 0.0605565585, 0.0607176965, 0.0608077697", \
-                        "0.0593844472, 0.0594492035, 0.0595796793, 0.0597962468, 0.0600435370, 0.0602085256, 0.0603010349", \
-                        "0.0592150897, 0.0592783211, 0.0594074443, 0.0596228416, 0.0598734634, 0.0600494029, 0.0601485968");
+                    values("0.0610272758, 0.0610906133, 0.0612218260, 0.0614383508, 0.0616824562, 0.0618400913, 0.0619237771", \
+                        "0.0609748306, 0.0610399539, 0.0611658398, 0.0613829308, 0.0616264274, 0.0617851293, 0.0618736922", \
+                        "0.0608291664, 0.0608931949, 0.0610236763, 0.0612400523, 0.0614833236, 0.0616406282, 0.0617300887", \
+                        "0.0605006968, 0.0605647324, 0.0606950109, 0.0609110176, 0.0611545157, 0.0613120673, 0.0614011969", \
+                        "0.0598990570, 0.0599630641, 0.0600935344, 0.0603098345, 0.0605522664, 0.0607133206, 0.0608029597", \
+                        "0.0593811031, 0.0594459034, 0.0595761493, 0.0597926930, 0.0600398442, 0.0602046750, 0.0602965975", \
+                        "0.0592167302, 0.0592805515, 0.0594093869, 0.0596246534, 0.0598751262, 0.0600506480, 0.0601496068");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0469100847, 0.0470134308, 0.0472000017, 0.0474159816, 0.0475856192, 0.0476907187, 0.0477629511", \
-                        "0.0468585935, 0.0469635675, 0.0471441918, 0.0473613092, 0.0475302198, 0.0476368439, 0.0477081044", \
-                        "0.0467145865, 0.0468175142, 0.0470027739, 0.0472192237, 0.0473878423, 0.0474926775, 0.0475637151", \
-                        "0.0463983268, 0.0465013922, 0.0466863740, 0.0469025294, 0.0470707580, 0.0471751770, 0.0472462326", \
-                        "0.0458628086, 0.0459665440, 0.0461508840, 0.0463662709, 0.0465338596, 0.0466383962, 0.0467093922", \
-                        "0.0454399133, 0.0455435073, 0.0457280599, 0.0459424963, 0.0461083155, 0.0462134244, 0.0462852776", \
-                        "0.0453784132, 0.0454818989, 0.0456660700, 0.0458794955, 0.0460415654, 0.0461459525, 0.0462188537");
+                    values("0.0469124651, 0.0470154405, 0.0472018621, 0.0474182053, 0.0475877139, 0.0476928237, 0.0477653726", \
+                        "0.0468604828, 0.0469654224, 0.0471458788, 0.0473630621, 0.0475321601, 0.0476388005, 0.0477100261", \
+                        "0.0467154164, 0.0468185310, 0.0470036072, 0.0472199566, 0.0473885439, 0.0474933602, 0.0475645834", \
+                        "0.0463947707, 0.0464977599, 0.0466825415, 0.0468988105, 0.0470670872, 0.0471715170, 0.0472422421", \
+                        "0.0458572064, 0.0459600157, 0.0461448752, 0.0463601186, 0.0465277616, 0.0466322344, 0.0467030907", \
+                        "0.0454347367, 0.0455378514, 0.0457225703, 0.0459371198, 0.0461028261, 0.0462079009, 0.0462799500", \
+                        "0.0453784129, 0.0454818264, 0.0456660442, 0.0458793619, 0.0460414476, 0.0461457486, 0.0462185899");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4931363678, 0.5057279560, 0.5348114767, 0.6049318725, 0.7814819979, 1.2360083068, 2.4242434833", \
-                        "0.4989002417, 0.5114744900, 0.5405851329, 0.6107037200, 0.7872466201, 1.2417684610, 2.4295968768", \
-                        "0.5120127519, 0.5245834897, 0.5536867994, 0.6237996136, 0.8003358601, 1.2548649428, 2.4426912383", \
-                        "0.5418770842, 0.5544522614, 0.5835622855, 0.6536772465, 0.8302209122, 1.2847432533, 2.4725689556", \
-                        "0.6101945710, 0.6227862826, 0.6518722564, 0.7219914027, 0.8985468972, 1.3530860464, 2.5409112303", \
-                        "0.7380602600, 0.7506429252, 0.7797400832, 0.8498596103, 1.0264310480, 1.4810204473, 2.6688648477", \
-                        "0.9355868621, 0.9481781226, 0.9772813630, 1.0474043330, 1.2240296537, 1.6787416859, 2.8666649136");
+                    values("0.4911956034, 0.5037888057, 0.5328714349, 0.6029972889, 0.7795613557, 1.2340807799, 2.4223229961", \
+                        "0.4969898591, 0.5095607674, 0.5386635603, 0.6087801603, 0.7853167219, 1.2398442700, 2.4276706410", \
+                        "0.5100777138, 0.5226564692, 0.5517480351, 0.6218632351, 0.7984038320, 1.2529330710, 2.4407589707", \
+                        "0.5399288311, 0.5525008802, 0.5816049372, 0.6517157861, 0.8282525905, 1.2827794893, 2.4706042089", \
+                        "0.6079722087, 0.6205664606, 0.6496525464, 0.7197779342, 0.8963472046, 1.3508790770, 2.5387060565", \
+                        "0.7344193011, 0.7470092918, 0.7761103481, 0.8462370355, 1.0228249761, 1.4774021284, 2.6652493025", \
+                        "0.9288115767, 0.9413946780, 0.9705163912, 1.0406372521, 1.2172614911, 1.6719680666, 2.8598905910");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0450254910, 0.0571361124, 0.0900603133, 0.1811752645, 0.4228721857, 1.0581804307, 2.7272718023", \
-                        "0.0449663829, 0.0570001885, 0.0903162347, 0.1811840511, 0.4228365128, 1.0581649743, 2.7272717264", \
-                        "0.0450405267, 0.0571712752, 0.0902851220, 0.1812074212, 0.4228604152, 1.0581734507, 2.7272607916", \
-                        "0.0449590209, 0.0569999135, 0.0903159701, 0.1811817642, 0.4228348960, 1.0581660379, 2.7272708930", \
-                        "0.0450452562, 0.0571592636, 0.0900825541, 0.1811826421, 0.4228744569, 1.0581811095, 2.7272697814", \
-                        "0.0450587517, 0.0572240937, 0.0901736243, 0.1811988767, 0.4228706099, 1.0581790297, 2.7272672304", \
-                        "0.0451232910, 0.0572633316, 0.0901891392, 0.1812065299, 0.4228958502, 1.0581934224, 2.7272655355");
+                    values("0.0447912280, 0.0568558006, 0.0901481104, 0.1811156649, 0.4228644406, 1.0581785242, 2.7272720805", \
+                        "0.0450396090, 0.0571653630, 0.0902860140, 0.1812069961, 0.4228599997, 1.0581740126, 2.7272597663", \
+                        "0.0450254144, 0.0571986244, 0.0901591472, 0.1811950968, 0.4228718467, 1.0581801912, 2.7272683406", \
+                        "0.0450443342, 0.0571624169, 0.0902907673, 0.1812072787, 0.4228595536, 1.0581735519, 2.7272632260", \
+                        "0.0447760607, 0.0568386395, 0.0901701463, 0.1811152655, 0.4228654451, 1.0581790150, 2.7272721967", \
+                        "0.0446536026, 0.0568780208, 0.0902261093, 0.1811061391, 0.4228566012, 1.0581764344, 2.7272717926", \
+                        "0.0450944767, 0.0571358754, 0.0903594208, 0.1812136184, 0.4228737884, 1.0581813264, 2.7272682046");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5234030850, 0.5324169956, 0.5510160106, 0.5886719267, 0.6715302721, 0.8766310731, 1.4111361843", \
-                        "0.5290607174, 0.5381638213, 0.5568220876, 0.5944716214, 0.6773318828, 0.8824273094, 1.4169365596", \
-                        "0.5422108801, 0.5513197927, 0.5699591985, 0.6075836095, 0.6904417020, 0.8955448389, 1.4300526224", \
-                        "0.5719497988, 0.5810542207, 0.5997144923, 0.6373652308, 0.7202268058, 0.9253238878, 1.4598368650", \
-                        "0.6401436265, 0.6491600295, 0.6677665259, 0.7054267273, 0.7882839807, 0.9933874978, 1.5278982102", \
-                        "0.7666066823, 0.7756394435, 0.7942641650, 0.8319276235, 0.9147800312, 1.1198813760, 1.6543904021", \
-                        "0.9608936842, 0.9700016209, 0.9886739922, 1.0263371579, 1.1091882058, 1.3142959993, 1.8488225504");
+                    values("0.5214334594, 0.5304840896, 0.5491274873, 0.5867966142, 0.6696568436, 0.8747513757, 1.4092587641", \
+                        "0.5272193539, 0.5363278706, 0.5549679222, 0.5925932014, 0.6754513125, 0.8805538873, 1.4150626284", \
+                        "0.5403920188, 0.5494839852, 0.5680589206, 0.6057004294, 0.6885558880, 0.8936612954, 1.4281686240", \
+                        "0.5700758629, 0.5791862920, 0.5978278978, 0.6354539154, 0.7183133271, 0.9234176789, 1.4579271287", \
+                        "0.6378897101, 0.6469510601, 0.6656027586, 0.7032735208, 0.7861336974, 0.9912295890, 1.5257444066", \
+                        "0.7629271427, 0.7720323644, 0.7906970896, 0.8283546935, 0.9112086776, 1.1163043173, 1.6508163472", \
+                        "0.9543079426, 0.9633483864, 0.9819804034, 1.0196470070, 1.1024964573, 1.3076095405, 1.8421317794");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0332701072, 0.0390591798, 0.0536388118, 0.0906575852, 0.1901641747, 0.4618083621, 1.1840890675", \
-                        "0.0327676693, 0.0392098430, 0.0535901003, 0.0908127033, 0.1902895404, 0.4617697871, 1.1840808007", \
-                        "0.0330226724, 0.0388088447, 0.0537156140, 0.0908275742, 0.1902646052, 0.4617941899, 1.1840936118", \
-                        "0.0327829233, 0.0392205288, 0.0535910846, 0.0908146607, 0.1902952451, 0.4617769598, 1.1840855371", \
-                        "0.0332816535, 0.0391019509, 0.0536322516, 0.0906476880, 0.1901824364, 0.4618181494, 1.1841028588", \
-                        "0.0332778673, 0.0391909657, 0.0536373203, 0.0905954526, 0.1902128482, 0.4618201552, 1.1841040596", \
-                        "0.0329945273, 0.0393473058, 0.0535057289, 0.0907869924, 0.1903216032, 0.4618305401, 1.1841117775");
+                    values("0.0331582810, 0.0392861641, 0.0536083397, 0.0905736754, 0.1902429335, 0.4618035875, 1.1840849569", \
+                        "0.0330078568, 0.0388292848, 0.0537112836, 0.0908279394, 0.1902644535, 0.4617911556, 1.1840922125", \
+                        "0.0332351034, 0.0388437977, 0.0537126617, 0.0907476780, 0.1901996986, 0.4618077676, 1.1840984520", \
+                        "0.0330122724, 0.0388370203, 0.0537157018, 0.0908315492, 0.1902703109, 0.4617975182, 1.1840956901", \
+                        "0.0331047806, 0.0393227683, 0.0535909340, 0.0906299824, 0.1902656558, 0.4618104566, 1.1840988560", \
+                        "0.0329402601, 0.0393102267, 0.0535222150, 0.0907894514, 0.1903022845, 0.4617927137, 1.1840889962", \
+                        "0.0332954915, 0.0392126275, 0.0536536334, 0.0906089307, 0.1902325644, 0.4618527980, 1.1841236401");
                 }
             }
         }

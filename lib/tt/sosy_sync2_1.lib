@@ -58,33 +58,33 @@ library ("sosy_sync2_1__tt_025C_1v80") {
 
     cell ("sosy_sync2_1") {
         area : 40.038400000;
-        cell_leakage_power : 1.0286571595;
+        cell_leakage_power : 1.0286592078;
         leakage_power () {
-            value : 1.1126086052;
+            value : 1.1126130017;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.3207595018;
+            value : 1.3207634986;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.7369345134;
+            value : 0.7369385102;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.9450832117;
+            value : 0.9450876082;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.9446815330;
+            value : 0.9446805338;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.1056803473;
+            value : 1.1056807470;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.9512548749;
+            value : 0.9512550747;
             when : "CLK&D&!Q";
         }
         leakage_power () {
@@ -118,9 +118,9 @@ library ("sosy_sync2_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0038063101;
-            rise_capacitance : 0.0038064331;
-            fall_capacitance : 0.0038061871;
+            capacitance : 0.0038193070;
+            rise_capacitance : 0.0038193776;
+            fall_capacitance : 0.0038192364;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0345454801, 0.0344473376, 0.0341901137, 0.0336694033, 0.0330892057, 0.0329022579, 0.0337026572");
+                    values("0.0345456436, 0.0344468694, 0.0341864221, 0.0336612818, 0.0330807040, 0.0328967506, 0.0337102595");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0495147555, 0.0493424142, 0.0489839138, 0.0485874288, 0.0481711861, 0.0480572103, 0.0488362584");
+                    values("0.0495565464, 0.0493761738, 0.0490152898, 0.0486179908, 0.0482044783, 0.0480982647, 0.0488975039");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0353706321, 0.0352715848, 0.0350170689, 0.0345084498, 0.0339363808, 0.0337395161, 0.0345184386");
+                    values("0.0353704115, 0.0352707882, 0.0350129269, 0.0345001367, 0.0339278377, 0.0337341260, 0.0345261724");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0487894491, 0.0486193410, 0.0482615884, 0.0478628531, 0.0474447789, 0.0473283705, 0.0481047173");
+                    values("0.0488312690, 0.0486532350, 0.0482929584, 0.0478937920, 0.0474780115, 0.0473692426, 0.0481659381");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0544637830, 0.0543604421, 0.0540855433, 0.0535560513, 0.0530275767, 0.0529434139, 0.0539111628");
+                    values("0.0544625586, 0.0543590560, 0.0540799305, 0.0535466567, 0.0530178232, 0.0529365790, 0.0539170719");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0713079368, 0.0711389647, 0.0707797971, 0.0703594015, 0.0698710696, 0.0698259868, 0.0708467688");
+                    values("0.0713498083, 0.0711728888, 0.0708112882, 0.0703902673, 0.0699044510, 0.0698671060, 0.0709077341");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0533767035, 0.0532772273, 0.0530203613, 0.0524419694, 0.0517420220, 0.0514394152, 0.0521303024");
+                    values("0.0533819000, 0.0532809828, 0.0530209754, 0.0524370967, 0.0517349485, 0.0514373529, 0.0521394348");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0649465226, 0.0647784709, 0.0644145774, 0.0639925585, 0.0634760013, 0.0632579903, 0.0641241284");
+                    values("0.0649878389, 0.0648124205, 0.0644455281, 0.0640234628, 0.0635084589, 0.0632980556, 0.0641839164");
                 }
             }
             timing () {
@@ -173,11 +173,11 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1569229167, 0.8333333333, 2.5000000000");
+                    values("0.1560729167, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2473767008, 0.8333333333, 2.5000000000");
+                    values("0.2480017008, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -185,7 +185,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
             direction : "input";
             clock : "false";
             capacitance : 0.0018989459;
-            rise_capacitance : 0.0018990019;
+            rise_capacitance : 0.0018990018;
             fall_capacitance : 0.0018988900;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0151610178, 0.0150848585, 0.0149720138, 0.0148814262, 0.0148347008, 0.0150758689, 0.0160988067");
+                    values("0.0151610267, 0.0150848728, 0.0149720326, 0.0148814630, 0.0148347104, 0.0150758755, 0.0160988103");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0217251810, 0.0216677898, 0.0215289510, 0.0214010340, 0.0213551881, 0.0216928774, 0.0228917305");
+                    values("0.0217254170, 0.0216680312, 0.0215291805, 0.0214012662, 0.0213554175, 0.0216931045, 0.0228919566");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004119388, 0.0002957282, 0.0001088292, -0.0000284578, -0.0000182465, 0.0002998709, 0.0013676216");
+                    values("0.0004119390, 0.0002957257, 0.0001088284, -0.0000284605, -0.0000182467, 0.0002998639, 0.0013676159");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0060695693, 0.0059454044, 0.0058065928, 0.0057612538, 0.0058359834, 0.0061729263, 0.0071786900");
+                    values("0.0060695624, 0.0059454247, 0.0058066118, 0.0057612619, 0.0058359849, 0.0061729250, 0.0071786876");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0906327148, 0.2091467773, 0.2954868652", \
-                        "0.0065812988, 0.1146135254, 0.1878589844", \
-                        "0.0019817871, 0.1041822266, 0.1715734863");
+                    values("0.0912077148, 0.2096467773, 0.2960368652", \
+                        "0.0076812988, 0.1157385254, 0.1891089844", \
+                        "0.0047317871, 0.1069822266, 0.1744734863");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0919693359, 0.3006219727, 0.5882594727", \
-                        "-0.0221119141, 0.1800882324, 0.4622070312", \
-                        "-0.0985879395, 0.1005221680, 0.3782026367");
+                    values("0.0926193359, 0.3012969727, 0.5889344727", \
+                        "-0.0204619141, 0.1817382324, 0.4639320312", \
+                        "-0.0950879395, 0.1040721680, 0.3818276367");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0464005371, -0.1551155273, -0.2180089844", \
-                        "0.0182405273, -0.0824700684, -0.1413715820", \
-                        "0.0224367676, -0.0748503418, -0.1328278809");
+                    values("-0.0465505371, -0.1553155273, -0.2182589844", \
+                        "0.0171905273, -0.0835450684, -0.1424715820", \
+                        "0.0198367676, -0.0775003418, -0.1354778809");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0145152832, -0.1995438477, -0.4246703125", \
-                        "0.0963966797, -0.0937343750, -0.3365251465", \
-                        "0.1634143555, -0.0220633789, -0.2672728027");
+                    values("-0.0148152832, -0.1998938477, -0.4246203125", \
+                        "0.0949216797, -0.0951843750, -0.3379251465", \
+                        "0.1608143555, -0.0252633789, -0.2703478027");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0595130637;
+            max_transition : 2.0595113535;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0757231481, 0.0757985473, 0.0759649220, 0.0762586290, 0.0765918139, 0.0767812759, 0.0766477461", \
-                        "0.0756208136, 0.0756955467, 0.0758623384, 0.0761209750, 0.0764879395, 0.0766773590, 0.0765443674", \
-                        "0.0753372731, 0.0754231438, 0.0755906269, 0.0758849293, 0.0762167693, 0.0764065748, 0.0762742931", \
-                        "0.0747540328, 0.0748332221, 0.0750030532, 0.0752979221, 0.0756285216, 0.0758183821, 0.0756896936", \
-                        "0.0740975341, 0.0741766891, 0.0743468061, 0.0746395193, 0.0749697556, 0.0751637502, 0.0750471001", \
-                        "0.0738983857, 0.0739759845, 0.0741424134, 0.0744276785, 0.0747544237, 0.0749592105, 0.0748795136", \
-                        "0.0747320942, 0.0748050137, 0.0749655296, 0.0752435164, 0.0755663042, 0.0757874914, 0.0757888299");
+                    values("0.0757269588, 0.0758022709, 0.0759688001, 0.0762632135, 0.0765963516, 0.0767856688, 0.0766521783", \
+                        "0.0756247036, 0.0756995501, 0.0758660491, 0.0761242572, 0.0764916848, 0.0766810679, 0.0765475790", \
+                        "0.0753366667, 0.0754221767, 0.0755895842, 0.0758840720, 0.0762157701, 0.0764056216, 0.0762733546", \
+                        "0.0747475556, 0.0748268879, 0.0749963906, 0.0752912968, 0.0756217171, 0.0758114417, 0.0756833619", \
+                        "0.0740880690, 0.0741681106, 0.0743383824, 0.0746315594, 0.0749612172, 0.0751552459, 0.0750388714", \
+                        "0.0738922340, 0.0739701130, 0.0741368675, 0.0744231537, 0.0747499893, 0.0749547077, 0.0748753638", \
+                        "0.0747411260, 0.0748142181, 0.0749740640, 0.0752523173, 0.0755744702, 0.0757953021, 0.0757968383");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0585402816, 0.0586641574, 0.0588990309, 0.0591722237, 0.0593777891, 0.0594862568, 0.0595472248", \
-                        "0.0584370838, 0.0585629085, 0.0587961964, 0.0590704383, 0.0592737027, 0.0593827472, 0.0594425815", \
-                        "0.0581651380, 0.0582909398, 0.0585216070, 0.0587945643, 0.0589999208, 0.0591073308, 0.0591668115", \
-                        "0.0576229961, 0.0577497457, 0.0579782891, 0.0582515738, 0.0584563397, 0.0585632980, 0.0586225401", \
-                        "0.0570766786, 0.0572021087, 0.0574320404, 0.0577036008, 0.0579086586, 0.0580169608, 0.0580766628", \
-                        "0.0569733365, 0.0570986210, 0.0573293859, 0.0575997038, 0.0578018004, 0.0579112190, 0.0579715521", \
-                        "0.0579306072, 0.0580557644, 0.0582851088, 0.0585526489, 0.0587478327, 0.0588552706, 0.0589160640");
+                    values("0.0585394996, 0.0586631480, 0.0588983506, 0.0591714917, 0.0593766967, 0.0594853543, 0.0595461650", \
+                        "0.0584357594, 0.0585622841, 0.0587951086, 0.0590694907, 0.0592731032, 0.0593819596, 0.0594417915", \
+                        "0.0581598706, 0.0582857999, 0.0585165075, 0.0587894103, 0.0589942568, 0.0591016733, 0.0591611189", \
+                        "0.0576133691, 0.0577404403, 0.0579694220, 0.0582423273, 0.0584470157, 0.0585538416, 0.0586130906", \
+                        "0.0570675273, 0.0571938408, 0.0574230855, 0.0576943732, 0.0578985070, 0.0580069094, 0.0580666514", \
+                        "0.0569671974, 0.0570930410, 0.0573228235, 0.0575925586, 0.0577945328, 0.0579038817, 0.0579641521", \
+                        "0.0579349089, 0.0580608584, 0.0582904079, 0.0585578349, 0.0587533687, 0.0588605550, 0.0589212866");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2978974642, 0.3069903427, 0.3280858721, 0.3797982528, 0.5110802175, 0.8489083849, 1.7310971130", \
-                        "0.3027746549, 0.3118668710, 0.3329688320, 0.3847446679, 0.5160087549, 0.8538293512, 1.7360254275", \
-                        "0.3141953338, 0.3232923367, 0.3443951265, 0.3961125263, 0.5273942654, 0.8652167091, 1.7474102481", \
-                        "0.3396919865, 0.3487651932, 0.3698755760, 0.4216088864, 0.5528970474, 0.8907221383, 1.7729140666", \
-                        "0.3863539440, 0.3954675481, 0.4165849581, 0.4683072585, 0.5996145910, 0.9374682247, 1.8196683090", \
-                        "0.4497980795, 0.4589164805, 0.4800371872, 0.5317641231, 0.6631274057, 1.0010146191, 1.8832400141", \
-                        "0.5188450316, 0.5279537495, 0.5490628262, 0.6007722600, 0.7321273382, 1.0701139007, 1.9524046272");
+                    values("0.2971977633, 0.3062823936, 0.3273780123, 0.3790967576, 0.5103786353, 0.8482012134, 1.7303915608", \
+                        "0.3020832137, 0.3111814462, 0.3322856182, 0.3840403722, 0.5153105666, 0.8531358684, 1.7353276141", \
+                        "0.3134924722, 0.3225806072, 0.3436823324, 0.3954023503, 0.5266834644, 0.8645010800, 1.7466967635", \
+                        "0.3389221094, 0.3479798715, 0.3690971376, 0.4208398110, 0.5521296715, 0.8899532024, 1.7721474204", \
+                        "0.3851888835, 0.3942968023, 0.4154085776, 0.4671335853, 0.5984377188, 0.9362865349, 1.8184863774", \
+                        "0.4477824382, 0.4568970943, 0.4780128720, 0.5297430653, 0.6610893979, 0.9989745381, 1.8812020637", \
+                        "0.5151858425, 0.5242648018, 0.5453775888, 0.5971321241, 0.7284985374, 1.0664784448, 1.9487731680");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0312857086, 0.0409246047, 0.0655570822, 0.1348831024, 0.3181815719, 0.7983188286, 2.0594864105", \
-                        "0.0320213864, 0.0403763195, 0.0656409314, 0.1348868537, 0.3181643661, 0.7983091341, 2.0594866778", \
-                        "0.0313657913, 0.0409188888, 0.0655919113, 0.1348904537, 0.3181779536, 0.7983206380, 2.0594868128", \
-                        "0.0315309390, 0.0408176536, 0.0655288482, 0.1348167859, 0.3181972158, 0.7983234550, 2.0594828143", \
-                        "0.0317357096, 0.0408527683, 0.0656786262, 0.1349152415, 0.3181713166, 0.7983145045, 2.0594877861", \
-                        "0.0319579237, 0.0407425929, 0.0657180103, 0.1348355432, 0.3182379964, 0.7983346523, 2.0594828799", \
-                        "0.0313218057, 0.0410042186, 0.0655206795, 0.1348889714, 0.3182365218, 0.7983876888, 2.0595130637");
+                    values("0.0311683172, 0.0409116704, 0.0654746051, 0.1348631258, 0.3181870822, 0.7983207297, 2.0594853689", \
+                        "0.0319843487, 0.0405430357, 0.0656740609, 0.1348965632, 0.3181524844, 0.7983042033, 2.0594873693", \
+                        "0.0312390915, 0.0409230148, 0.0655174408, 0.1348736876, 0.3181845219, 0.7983217379, 2.0594859166", \
+                        "0.0317190879, 0.0407023094, 0.0655810903, 0.1347774567, 0.3181971415, 0.7983231022, 2.0594807699", \
+                        "0.0313929483, 0.0409345481, 0.0656039950, 0.1349044208, 0.3181934462, 0.7983217477, 2.0594870370", \
+                        "0.0314792954, 0.0409585955, 0.0656370549, 0.1348690945, 0.3182410149, 0.7983321782, 2.0594827900", \
+                        "0.0320883756, 0.0404100051, 0.0656720963, 0.1348700936, 0.3182354116, 0.7983876276, 2.0595113535");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3309709020, 0.3375344232, 0.3508848527, 0.3773041358, 0.4341134183, 0.5727606317, 0.9333482362", \
-                        "0.3359812058, 0.3425350811, 0.3558745541, 0.3822542671, 0.4390760155, 0.5777210198, 0.9383072575", \
-                        "0.3473048223, 0.3538495581, 0.3672137143, 0.3936268754, 0.4504394074, 0.5890835595, 0.9496745655", \
-                        "0.3729157902, 0.3795606657, 0.3928472825, 0.4192806880, 0.4760831085, 0.6147363741, 0.9753231757", \
-                        "0.4197605153, 0.4262290839, 0.4396370873, 0.4660101453, 0.5228280889, 0.6614739189, 1.0220607630", \
-                        "0.4829556839, 0.4894086768, 0.5028337050, 0.5291788957, 0.5859889319, 0.7246513047, 1.0852351467", \
-                        "0.5511424628, 0.5577835764, 0.5710888005, 0.5975138404, 0.6543055015, 0.7929678643, 1.1535564243");
+                    values("0.3302344602, 0.3368336192, 0.3501587442, 0.3765863563, 0.4333886108, 0.5720419291, 0.9326291646", \
+                        "0.3352946738, 0.3417948858, 0.3551801512, 0.3815440736, 0.4383669311, 0.5770108212, 0.9375976310", \
+                        "0.3465608210, 0.3531425688, 0.3664818208, 0.3929059981, 0.4497117883, 0.5883619651, 0.9489503981", \
+                        "0.3721421960, 0.3788147331, 0.3920784264, 0.4185052605, 0.4753084619, 0.6139602327, 0.9745464442", \
+                        "0.4185203833, 0.4250649321, 0.4384278259, 0.4648345377, 0.5216452176, 0.6602892603, 1.0208786150", \
+                        "0.4808301830, 0.4873850506, 0.5007474011, 0.5271529488, 0.5839636798, 0.7226218736, 1.0832043532", \
+                        "0.5475735659, 0.5542186075, 0.5675051565, 0.5938842221, 0.6506953626, 0.7893467336, 1.1499336522");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0237036676, 0.0278169734, 0.0379577198, 0.0626933973, 0.1285392770, 0.3096178430, 0.7935369096", \
-                        "0.0239690580, 0.0279977860, 0.0375760158, 0.0624475814, 0.1286470822, 0.3095950434, 0.7935558469", \
-                        "0.0236241630, 0.0277587601, 0.0379137527, 0.0626952090, 0.1285301381, 0.3096157684, 0.7935442900", \
-                        "0.0240414883, 0.0282611608, 0.0380658322, 0.0626168119, 0.1286338476, 0.3096348444, 0.7935368289", \
-                        "0.0235627844, 0.0276594741, 0.0376709149, 0.0626612001, 0.1285286560, 0.3095898052, 0.7935521545", \
-                        "0.0238085945, 0.0276000515, 0.0376706613, 0.0626399941, 0.1286570874, 0.3096443217, 0.7935376676", \
-                        "0.0240195662, 0.0282375169, 0.0380827870, 0.0626525593, 0.1286362522, 0.3096455269, 0.7935460760");
+                    values("0.0238532922, 0.0280311381, 0.0380218064, 0.0626752045, 0.1285782053, 0.3096249789, 0.7935318316", \
+                        "0.0239469786, 0.0277562940, 0.0376232690, 0.0625297283, 0.1286191236, 0.3095787941, 0.7935554143", \
+                        "0.0237791492, 0.0279286719, 0.0379945593, 0.0626881973, 0.1285565049, 0.3096242837, 0.7935386594", \
+                        "0.0241405250, 0.0283571292, 0.0380511224, 0.0625429019, 0.1286596517, 0.3096348975, 0.7935429625", \
+                        "0.0235826886, 0.0277494620, 0.0378874917, 0.0626991047, 0.1285247281, 0.3096118819, 0.7935450838", \
+                        "0.0236208247, 0.0277655051, 0.0379149291, 0.0624478296, 0.1286474281, 0.3096343183, 0.7935502296", \
+                        "0.0240738782, 0.0282459244, 0.0377129141, 0.0623920383, 0.1286854255, 0.3096238147, 0.7935677512");
                 }
             }
         }

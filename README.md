@@ -13,7 +13,7 @@ The cells built so far are listed below, each with the kit cell that it is compa
 
 Each latch is an inverter closed by a clocked inverter whose data devices sit at the rails. The devices of these regenerative loops are nfet_01v8 and pfet_01v8, and every other pfet is pfet_01v8_hvt. The hvtp layer is therefore cut around the loop pfets, which stop 0.18 um below an hvtp strip that runs along the top of the row, so that any neighbour in any flip meets full hvtp at the shared rail.
 
-Both cells are drawn on one row template, sorrel/row.py. A cell's generator lists its flop stages, each placed at an x offset on the site grid with its own net suffix, and the template adds the clock inverter and buffer, the data inverter, the output inverter, the rails, wells, implants and markers. In sosy_sync2_1 the two stages share the clock drivers, and each driver has two fingers with its output node between them, joined in poly. The fingers are 0.42 um nfets and 0.62 um (inverter) or 0.64 um (buffer) pfets with 0.16 um gates, so that clkn and clkp reach every latch of both stages with the delays and slews of sosy_dfxmh_1 within 5% on both CLK edges. The second stage takes the first stage's output node sb1 in diffusion. The first stage's latch nodes (ma1, mb1, sa1, sb1) are labelled nets, so that benches can probe them. The cell's floorplan is given in doc/comparison.rst.
+Both cells are drawn on one row template, sorrel/row.py. A cell's generator lists its flop stages, each placed at an x offset on the site grid with its own net suffix, and the template adds the clock inverter and buffer, the data inverter, the output inverter, the rails, wells, implants and markers. In sosy_sync2_1 the two stages share the clock drivers, and each driver has two fingers with its output node between them, joined in poly. The inverter's fingers are 0.425 um nfets and 0.66 um pfets with 0.17 um gates, and the buffer's 0.42 um nfets and 0.64 um pfets with 0.16 um gates, so that clkn and clkp reach every latch of both stages with the delays and slews of sosy_dfxmh_1 within 5% on both CLK edges, and the cell's window and least CLK widths stay within 5% of the flip-flop's. The second stage takes the first stage's output node sb1 in diffusion. The first stage's latch nodes (ma1, mb1, sa1, sb1) are labelled nets, so that benches can probe them. The cell's floorplan is given in doc/comparison.rst.
 
 ## 2. Building
 
@@ -129,6 +129,7 @@ On 8 cores the longest job is sosy_sync2_1's delay, pulse, static and energy gro
 | tau_ratio | decay tau of each latch of every stage over the reference's latch of the same kind (master to master, slave to slave), the worst |
 | tcq_ratio | CLK to Q over the reference's, Q rising and falling at the reference's third and sixth load points (3.43 fF and 61.8 fF at tt, 4.42 fF and 116.4 fF at ss), CLK slew 0.1225 ns, the worst of the four |
 | energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count (two dfxtp_1 for sosy_sync2_1), the worse of D = 0 and D = 1 |
+| clock_rule_pct | delay from CLK's 50% point and 20% to 80% slew of clkn and clkp at the clocked gates of every latch, both CLK edges, against the same latch of sosy_dfxmh_1; the worst departure in percent |
 
 The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. Its steps use 10 ps as the largest step and reltol 1e-3 down to a 1 ps bracket, and then a 1 ps largest step and reltol 1e-6 down to 1e-18 s. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
 
@@ -147,11 +148,15 @@ The metastability steps of the two runs of section 2 are given below. A referenc
 | `signoff run`, whole | 408 s | 1145 s |
 | .ci/run, whole | 1092 s | 1572 s |
 
+The clock run puts the cell and sosy_dfxmh_1 (build/extracted/sosy_dfxmh_1.spice) on one CLK with D low and 5 fF on each Q, and times a rising and a falling CLK edge with a 2 ps largest step. A latch's clocked gates are the gates of clkn and clkp on the devices whose drain or source is the latch's storage node (ma of a master, sa of a slave), found from the nets of the extracted netlist before any simulation. Where one net reaches a latch in two pieces, the later is taken. Each delay and slew is printed as clock_LATCH_NET_EDGE_delay_ps or _slew_ps, where EDGE is CLK's edge, beside sosy_dfxmh_1's (clock_ref_), and the last line names the figure that sets clock_rule_pct. signoff's spec row sync2_1_clock_rule holds clock_rule_pct to 5, and the rows dfxmh_1_window and sync2_1_window record both cells' Tw, so that `make signoff` can hold sosy_sync2_1's Tw within 5% of sosy_dfxmh_1's in the same run (tests/after_signoff/signoff_clock_rule.py). tests/test_clock_rule.py holds the committed least CLK high and low widths of sosy_sync2_1 within 5% of sosy_dfxmh_1's at every slew point.
+
 A figure that the waveforms do not give, such as a decay that never reaches 100 mV when a loop is open, is left out and its reason printed. The other figures are still printed and the command exits 0, so that signoff judges the rows that it has and fails the others as not measured. A failed simulation, an unreadable output, or a missing or stale reference ends the command with one line and a non-zero exit.
 
 ### 3.3 CDC block and pin access
 
 The proof block, cdc_gray_ptr, passes a 4-bit Gray-coded FIFO pointer from a write clock of 5.0 ns to a read clock of 7.3 ns and back, each bit through a sosy_sync2_1, and raises full and empty in their own domains. The full flag also crosses into the read domain as rq2_wfull, through two sosy_dfxmh_1 in series (the module flop_sync2), so that every cell of the library is placed and routed. Both cells are instantiated by name. The RTL, SDC, ORFS configuration and testbench are in block/. The SDC bounds each crossing with `set_max_delay -ignore_clock_latency` of 2.0 ns, which limits the skew across each Gray bus, and declares no hold relation between the clocks. `make block` runs the installed ORFS (FLOW_HOME, default /opt/orfs/flow) on the sky130hd platform in build/block, from synthesis by Yosys with the kit's typical Liberty and the committed sorrel Liberty at tt to the final GDS. The sorrel LEF, Liberty and GDS are added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, the sorrel cells are on DONT_USE, the stock tap cells are used, and OR_SEED is fixed at 1. signoff's routed check runs DRC and LVS on 6_final.gds. The flow's own `make lvs` is not used.
+
+`make block` then prints the block's report at tt (block/report.tcl): the cell counts and area, and for each clock the worst setup and hold slack over every path group, the worst recovery and removal slack of the reset pins on lines of their own, and each crossing's slack against its `set_max_delay` bound, each with the start and end point of its path. The timing part, block/report_timing.tcl, takes the least slack of one worst path per endpoint from every group, so a reset pin's recovery group returned first by OpenSTA is never read as the worst setup path. tests/test_report.py runs it through block/report_netlist.tcl under `sta` on small netlists of kit cells in tests/cases/report, whose first group returned is not the worst.
 
 The testbench runs both clocks at their SDC periods from a fixed seed for 4000 read-clock cycles, with write and read requests in phases that fill and drain the FIFO. At each receiving edge it checks that the synchronised pointer is a whole Gray word that the sender held two to three receiving periods earlier and that it never moves backwards, and that rq2_wfull is a value that wfull held two to three read periods earlier, and it keeps a count of writes and reads at the ports, which must stay within 0 to 8. `make block-sim` runs it on the RTL and `make block-sim-routed` on the routed netlist, with the kit's functional models and the sorrel Verilog models. Neither run turns on the models' timing checks, because the crossings violate setup by design.
 
