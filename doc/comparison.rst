@@ -12,15 +12,17 @@ sosy_dfxmh_1 and sosy_sync2_1 beside sky130_fd_sc_hd__dfxtp_1
 sosy_dfxmh_1 is a rising-edge D flip-flop whose latch loops use the low-threshold
 devices, and sky130_fd_sc_hd__dfxtp_1 is the kit flip-flop that it is placed beside.
 sosy_sync2_1 is a two-stage synchroniser, in which two flop stages of the same hardened
-design share one clock inverter and one clock buffer, and Q follows D two rising CLK
-edges later. Its reference is two dfxtp_1 in series.
+design share one clock inverter and one clock buffer of two fingers each, and Q follows
+D two rising CLK edges later. Its reference is two dfxtp_1 in series.
 
 The figures of sosy_dfxmh_1 are read from the committed lib/tt/sosy_dfxmh_1.lib and
 lib/ss/sosy_dfxmh_1.lib, which the ``sorrel char`` run of this commit wrote from the
 netlist that ``signoff extract`` gives with wire resistance (``parasitics = "rc"``).
 The figures of sosy_sync2_1 are read from lib/tt/sosy_sync2_1.lib and
-lib/ss/sosy_sync2_1.lib, which the ``sorrel char`` run of this commit wrote from the
-netlist of that cell, extracted in the same way. The figures of dfxtp_1 are read from
+lib/ss/sosy_sync2_1.lib of commit 470d0c1, called the Liberty of 470d0c1 below. They
+were written on this machine by ``make lib CELL=sosy_sync2_1 JOBS=8``, with 394
+constraint transients at tt and 431 at ss, from the netlist of the drawn cell (the layout
+of commit 418e0c0), extracted in the same way. The figures of dfxtp_1 are read from
 the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under
 PDK_ROOT. tests/test_comparison.py reads these files again and holds every figure below
 to them.
@@ -349,66 +351,71 @@ them.
    * - tt
      - 10 ps, 0.5 fF
      - Q rise
-     - 302.3
+     - 297.2
      - 269.2
    * - tt
      - 10 ps, 0.5 fF
      - Q fall
-     - 361.5
+     - 330.2
      - 265.2
    * - tt
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 374.3
+     - 369.1
      - 333.1
    * - tt
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 422.6
+     - 392.1
      - 322.9
    * - tt
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1008.0
+     - 999.0
      - 827.5
    * - tt
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 754.9
+     - 722.6
      - 638.2
    * - ss
      - 10 ps, 0.5 fF
      - Q rise
-     - 485.8
+     - 491.2
      - 565.7
    * - ss
      - 10 ps, 0.5 fF
      - Q fall
-     - 548.5
+     - 521.4
      - 523.4
    * - ss
      - 122.5 ps, 3.43 fF
      - Q rise
-     - 575.1
+     - 581.6
      - 655.3
    * - ss
      - 122.5 ps, 3.43 fF
      - Q fall
-     - 623.6
+     - 597.8
      - 603.1
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1454.7
+     - 1477.4
      - 1479.9
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1124.5
+     - 1116.3
      - 1194.8
 
-Against sosy_dfxmh_1 in section 2, Q rise of sosy_sync2_1 is close at every point of
-both corners, and Q fall is later.
+At every point of both corners, both edges of sosy_sync2_1 are between 1.3% earlier than
+those of sosy_dfxmh_1 in section 2 and equal to them. In the Liberty of commit e6cd9c1,
+written from the drawing of 31 sites with one-finger clock drivers (section 7.1), Q fall
+was 0.7% to 8.0% later than that of sosy_dfxmh_1. The tau bench extracts the cell and
+dfxtp_1 alike, and on the drawn cell it gives a tcq_ratio of 1.076 at tt and 1.072 at ss
+(``sorrel tau sosy_sync2_1`` at each corner on this machine, on the layout of 418e0c0).
+``sorrel tau sosy_dfxmh_1`` on this machine gives 1.077 and 1.073.
 
 6. Setup, hold and pulse widths of sosy_sync2_1
 ===============================================
@@ -428,57 +435,64 @@ read as in section 3.
      - dfxtp_1 largest
    * - tt
      - setup, D rising
-     - 89.7
+     - 91.2
      - 50.8
-     - 293.9
+     - 296.0
      - 243.5
    * - tt
      - setup, D falling
-     - 80.3
+     - 92.6
      - 103.3
-     - 577.1
+     - 588.9
      - 620.7
    * - tt
      - hold, D rising
-     - -48.6
+     - -46.6
      - -28.5
      - 19.8
      - 57.9
    * - tt
      - hold, D falling
-     - -9.9
+     - -14.8
      - -46.8
-     - 176.2
+     - 160.8
      - 140.9
    * - ss
      - setup, D rising
-     - 155.0
+     - 146.0
      - 122.8
-     - 559.0
+     - 550.9
      - 511.6
    * - ss
      - setup, D falling
-     - 149.1
+     - 155.2
      - 260.2
-     - 747.4
+     - 753.1
      - 880.1
    * - ss
      - hold, D rising
-     - -86.0
+     - -85.0
      - -67.6
-     - 91.5
+     - 140.0
      - 168.8
    * - ss
      - hold, D falling
-     - -16.4
+     - -15.9
      - -96.9
-     - 306.2
+     - 342.6
      - 261.2
 
 Setup and hold are judged on the first stage's output within one clock edge, so they
-compare with those of one dfxtp_1 and are close to those of sosy_dfxmh_1. At tt with
-500 ps slews on CLK and D, the setup of D rising and falling is 116.2 and 167.8 ps for
-sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1.
+compare with those of one dfxtp_1 and are close to those of sosy_dfxmh_1. At tt with 500
+ps slews on CLK and D, the setup of D rising and falling is 115.7 and 181.7 ps for
+sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1. At ss the same figures are
+177.5 and 200.1 ps against 186.6 and 201.6 ps. At tt the setup of D rising is 4.99 ps
+shorter than that of sosy_dfxmh_1, inside the 5 ps that tests/test_sync2.py allows at
+this point, and that of D falling differs by 0.04 ps. The setup of D falling at this
+point was 167.8 ps at tt in the Liberty of commit e6cd9c1. A plain ngspice deck with its
+own bisection (tests/cases/char/setup_fall.sp) on the extracted netlist of the drawn
+cell gives the figure of the Liberty of 470d0c1 within 2 ps, and
+tests/test_setup_fall.py holds the Liberty to that deck.
 
 The least CLK pulse widths at a CLK slew of 10 ps are given below, in ps. The high pulse
 is the rise_constraint of the min_pulse_width group on CLK, and the low pulse is its
@@ -494,27 +508,29 @@ fall_constraint.
      - dfxtp_1
    * - tt
      - high
-     - 145.4
+     - 156.1
      - 163.4
      - 168.7
    * - tt
      - low
-     - 387.2
+     - 248.0
      - 243.9
      - 208.2
    * - ss
      - high
-     - 249.4
+     - 278.4
      - 284.8
      - 375.2
    * - ss
      - low
-     - 626.1
+     - 393.8
      - 392.0
      - 454.3
 
-At both corners the high pulse of sosy_sync2_1 is the narrowest of the three cells and
-its low pulse the widest.
+Against sosy_dfxmh_1 the high pulse of sosy_sync2_1 is 4.5% narrower and the low pulse
+1.7% wider at tt. At ss the high pulse is 2.3% narrower and the low pulse 0.5% wider.
+Both corners are within the clock rule of section 7.1. With the one-finger drivers, the
+Liberty of commit e6cd9c1 gave a low pulse of 387.2 ps at tt and 626.1 ps at ss.
 
 7. Clock energy and area of sosy_sync2_1
 ========================================
@@ -537,31 +553,207 @@ below, in fJ.
      - 2 x dfxtp_1
      - sosy_sync2_1, D&!Q
    * - tt
-     - 77.4
+     - 82.4
      - 79.8
-     - 113.0
+     - 116.5
    * - ss
-     - 61.6
+     - 65.7
      - 61.5
-     - 90.0
+     - 93.3
 
-The area of sosy_sync2_1 is 38.787 um2 (31 sites) against 2 x 20.019 um2 = 40.038 um2
-for two dfxtp_1, which is the area goal of the specification.
+The steady figure of sosy_sync2_1 is 3.3% above that of two dfxtp_1 at tt and 6.9% above
+at ss. It was 77.4 and 61.6 fJ in the Liberty of commit e6cd9c1, before the clock
+drivers took their second fingers. The tau bench, which extracts both cells alike, gives
+an energy_ratio of 1.007 at tt and 1.005 at ss on the drawn cell, with energy_d0_dut_fj
+of 82.4 and 65.7 fJ (``sorrel tau sosy_sync2_1`` at each corner on this machine, on the
+layout of 418e0c0).
+
+The area of sosy_sync2_1 is 40.038 um2 (32 sites) against 2 x 20.019 um2 = 40.038 um2
+for two dfxtp_1, which is the area goal of the specification. The cell meets the goal
+with no margin.
 
 7.1 Floorplan
 -------------
+
+The drawn cell is 32 sites (14.72 um). The clock inverter (CLK to clkn) and the clock
+buffer (clkn to clkp) each have two fingers, with the output node between the fingers
+and the fingers joined in poly. The inverter fingers are 0.425 um nfets and 0.66 um
+high-threshold pfets with 0.17 um gates, and the buffer fingers are 0.42 um nfets and
+0.64 um high-threshold pfets with 0.16 um gates. The second fingers take one site, so
+the data inverter, both stages and the output are placed one site further right than in
+the drawing of 31 sites. Stage 2 takes the sb1 node of stage 1 in diffusion and begins
+12 sites after it, one site later than in the sketch, to leave room for a li1 strap that
+brings clkp down from the high row to the low row of stage 2. D stays on the li1 column
+grid. In ``sorrel access --fixture --check`` on the LEF of commit 418e0c0, run on this
+machine, every signal pin keeps two or more on-grid access points in every orientation,
+D and CLK among them (min_points = 2 over 48 pins).
+
+The clock drivers are held to one rule against sosy_dfxmh_1. At the clocked gates of
+every latch, on both CLK edges, the delay from the 50% point of CLK and the 20% to 80%
+slew of clkn and clkp must be within 5% of those at the same latch of sosy_dfxmh_1. The
+least CLK high and low widths must be within 5% of those of sosy_dfxmh_1. The clock job
+of ``sorrel tau`` reports the largest departure of any delay or slew at any latch as
+clock_rule_pct. Apart from this rule, Tw, the metastability window of the tau bench
+(window_ps), must be within 5% of that of sosy_dfxmh_1 at tt and at ss.
 
 At the pitch of sosy_dfxmh_1, with 1.83 um for the clock section, 6.115 um for a stage
 with its data inverter and 0.795 um for the output, two stages would need 14.855 um, or
 33 sites. The sketch made before drawing shared the clock drivers, sized for two stages
 (clock inverter nfet 0.65 um, buffer pfet 1.00 um), and fed stage 2 from the sb1 node of
-stage 1 in diffusion, with no data inverter of its own. Stage 2 then began 11 sites after
-stage 1, and the cell was 30 sites (13.8 um).
+stage 1 in diffusion, with no data inverter of its own. Stage 2 then began 11 sites
+after stage 1, and the cell was 30 sites (13.8 um). The first drawing, at those 30
+sites, failed LVS, because the low met1 row of clkp, carried on to stage 2, crossed the
+sa stub of the first slave and shorted clkp to the latch of stage 1. Stage 2 was moved
+one site to the right to make room for the li1 strap of clkp, which gave the drawing of
+31 sites (14.26 um, 38.787 um2), arrangement 1 below.
 
-The drawn cell is 31 sites (14.26 um). The first drawing at 30 sites failed LVS, because
-the low met1 row of clkp, carried on to stage 2, crossed the sa stub of the first slave
-and shorted clkp to the latch of the first stage. Stage 2 was moved one site to the
-right, and a li1 strap in that site brings clkp down from the high row to the low row of
-stage 2. The nfet of the clock buffer stays at 0.42 um, because a wider one pushes the
-poly contact of the D pin off the 0.85 um met1 track, which would cost D one of its two
-access points.
+The sketch, every arrangement of the clock drivers that was tried and the two netlist
+studies made on arrangement 6 are given in the next table, beside sosy_dfxmh_1. The
+drivers are given as the nfet width n, the pfet width p and the gate length L of each
+finger, in um. The worst departure is clock_rule_pct with the delay or slew that sets
+it, in ps against sosy_dfxmh_1's. The CLK widths and Tw are in ps, with their departure
+from those of sosy_dfxmh_1. Figures are at tt unless marked ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 27 22 14 10
+
+   * - arrangement
+     - sites
+     - clock drivers
+     - worst departure
+     - CLK high, low
+     - Tw
+   * - sosy_dfxmh_1
+     - 19
+     - one finger each, n 0.42, p 0.64, L 0.15
+     - 0 (reference)
+     - 163.4, 243.9
+     - 13689
+   * - sosy_dfxmh_1, ss
+     - 19
+     - as above
+     - 0 (reference)
+     - 284.8, 392.0
+     - 51022.8
+   * - sketch, shared one-finger drivers
+     - 30
+     - inverter n 0.65, buffer p 1.00
+     - failed LVS (clkp shorted to the latch of stage 1)
+     - not on record
+     - not on record
+   * - 1, shared one-finger drivers, drawn at 31 sites
+     - 31
+     - inverter n 0.65, p 0.64, buffer n 0.42, p 1.00, L 0.15
+     - 77.2% (slave1 clkp slew on CLK falling, 120.6 against 68.0)
+     - 145.4 (-11.0%), 387.2 (+58.7%)
+     - 22833 (+66.8%)
+   * - 2, two fingers each at the sizes of sosy_dfxmh_1, drawn, clean in DRC and LVS
+     - 32
+     - n 0.42, p 0.64, L 0.15
+     - 8.1%, 8.2% at ss (every edge 4% or more fast)
+     - not on record
+     - not on record
+   * - 3, two fingers each at L 0.16, drawn (commit 0cb55ce)
+     - 32
+     - inverter n 0.42, p 0.62, buffer n 0.42, p 0.64, L 0.16
+     - 2.2%, 2.1% at ss
+     - 154.5 (-5.5%), low not on record
+     - 12834.3 (-6.2%), 47872.2 at ss (-6.2%)
+   * - 4, as 3 with the buffer pfet at 0.62
+     - 32
+     - inverter n 0.42, p 0.62, buffer n 0.42, p 0.62, L 0.16
+     - clkp slew on CLK rising 5.4% slow
+     - 154.7 (-5.3%), 250.2 (+2.6%)
+     - not on record
+   * - 5, as 3 with the inverter pfet at 0.66
+     - 32
+     - inverter n 0.42, p 0.66, buffer n 0.42, p 0.64, L 0.16
+     - clkn slew on CLK falling 7.8% fast
+     - 157.1 (-3.9%), 242.5 (-0.6%)
+     - not on record
+   * - 6, drawn (commit 5d86b20), not kept
+     - 32
+     - inverter n 0.42, p 0.66, L 0.17, buffer n 0.42, p 0.64, L 0.16
+     - 3.1% (master2 clkp slew on CLK falling, 66.1 against 68.2)
+     - 156.9 (-4.0%), 247.4 (+1.4%)
+     - 13830.5 (+1.0%)
+   * - 6, not kept, ss
+     - 32
+     - as above
+     - 4.0% (master2 clkn slew on CLK rising, 81.3 against 78.2)
+     - 280.5 (-1.5%), 392.0 (0.0%)
+     - 53981.9 (+5.8%)
+   * - study on 6, inverter nfets at 0.43
+     - 32
+     - inverter n 0.43, p 0.66, L 0.17, buffer n 0.42, p 0.64, L 0.16
+     - 3.09%, 2.25% at ss
+     - 155.2 (-5.0%), 248.7 (+2.0%)
+     - 13328 (-2.6%), 50221.6 at ss (-1.6%)
+   * - study on 6, buffer pfets at 0.66
+     - 32
+     - inverter n 0.42, p 0.66, L 0.17, buffer n 0.42, p 0.66, L 0.16
+     - 3.19%, 4.35% at ss
+     - not on record
+     - 13216.9 (-3.4%), 50305.6 at ss (-1.4%)
+   * - 7, chosen, drawn (commit 418e0c0)
+     - 32
+     - inverter n 0.425, p 0.66, L 0.17, buffer n 0.42, p 0.64, L 0.16
+     - 3.1% (master2 clkp slew on CLK falling, 66.1 against 68.2)
+     - 156.1 (-4.5%), 248.0 (+1.7%)
+     - 13581 (-0.8%)
+   * - 7, chosen, ss
+     - 32
+     - as above
+     - 2.4% (master2 clkn slew on CLK rising, 80.1 against 78.2)
+     - 278.4 (-2.3%), 393.8 (+0.5%)
+     - 51705 (+1.3%)
+
+The runs behind the table are as follows. For sosy_dfxmh_1 the CLK widths are those of
+its committed Liberty and Tw comes from ``sorrel tau sosy_dfxmh_1`` at each corner on
+this machine. For arrangement 1 the worst departure comes from the clock job of ``sorrel
+tau`` on the extraction of commit 1ae940d, the CLK widths from the Liberty of commit
+e6cd9c1 and Tw from the run of d237f1f (the metastability page, section 6.1).
+Arrangement 2 was measured on its own extraction, and its drawing was not committed.
+Arrangements 3 to 5 were measured with the same clock job as arrangement 1, and their
+CLK widths with the pulse bench of ``sorrel char`` at a CLK slew of 10 ps. A netlist
+study, with the device sizes edited in the extracted netlist, came before each drawing.
+Arrangements 4 and 5 were not drawn, and were measured on the extracted netlist of
+arrangement 3 with their sizes edited in. For arrangement 6 the CLK widths are those of
+the Liberty of commit 1dfd8aa, characterised on the layout of 5d86b20, and the other
+figures come from ``sorrel tau sosy_sync2_1`` at each corner on the extraction of that
+layout on this machine. The two studies were run in the same way on that extracted
+netlist with the sizes of their row edited in. The CLK widths of the 0.43 um study come
+from the same pulse bench, and those of the 0.66 um study were not measured. For
+arrangement 7 the CLK widths are those of the Liberty of 470d0c1, and the other figures
+come from ``sorrel tau sosy_sync2_1`` at each corner on the extraction of the layout of
+418e0c0 on this machine.
+
+The shared one-finger drivers of arrangement 1 were far too slow for two stages. Two
+fingers at the sizes of sosy_dfxmh_1 (arrangement 2) made every edge 4% or more fast,
+because two fingers share their output diffusion and so carry less of their own
+capacitance than two flip-flop drivers. The nfets are at the least width of 0.42 um and
+cannot be narrowed, so the gates were lengthened instead. At 0.16 um on every finger
+(arrangement 3) the delays and slews met the rule. But clkn fell 1.2 ps and clkp rose
+2.6 ps earlier than in sosy_dfxmh_1, so the master closed earlier, and Tw and the least
+CLK high width fell by more than 5%. A narrower buffer pfet (arrangement 4) left the
+high width where it was and made the clkp rise slow, and a wider inverter pfet
+(arrangement 5) made clkn too fast on CLK falling. Arrangement 6 took 0.17 um gates with
+0.66 um pfets in the inverter and kept the buffer of arrangement 3. It met the clock
+rule at both corners, but its Tw at ss was 5.8% above that of sosy_dfxmh_1, so it was
+not kept.
+
+A wider inverter nfet pulls clkn down sooner after CLK rises, so the master closes
+sooner, and Tw and the least CLK high width fall together. With 0.43 um nfets, Tw came
+within 2.6% of that of sosy_dfxmh_1 at both corners, but the high width at tt fell 5.0%
+below, past the rule. Wider buffer pfets (0.66 um) also brought Tw within 3.4%, and
+moved the clock edges by up to 4.35% at ss. The chosen drivers, arrangement 7, differ
+from arrangement 6 only in the inverter nfets, at 0.425 um. At tt clkn falls at master1
+83.3 ps after CLK rises, against 83.8 ps in arrangement 6 and 82.3 ps in sosy_dfxmh_1.
+The drivers meet the clock rule at both corners, and Tw is 0.8% below that of
+sosy_dfxmh_1 at tt and 1.3% above at ss.
+
+Two arrangements were estimated before drawing and were not drawn: one pair of clock
+drivers for each stage, at about 35 sites, and drivers whose devices for the falling edge
+are 3 times and for the rising edge 1.5 times as wide, at 33 to 34 sites. Neither was
+drawn, because two fingers met the rule at 32 sites.
