@@ -576,11 +576,11 @@ rect 221 451 237 485
 rect 271 451 287 485
 rect 425 485 491 527
 rect 347 459 381 462
+rect 29 265 63 391
 rect 128 362 162 410
 rect 425 451 441 485
 rect 475 451 491 485
 rect 558 468 592 484
-rect 29 265 63 330
 rect 29 249 93 265
 rect 29 215 59 249
 rect 29 199 93 215

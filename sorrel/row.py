@@ -37,6 +37,7 @@ CLKN_BUS = (1210, 1470)
 CLKN_DROP = 2480                               # x where clkn leaves the feedback row
 NWELL_BOTTOM = 1305
 PIN_ROW = (1100, 1270)                         # li1 pins span the met1 track at 1.19 um
+CLOCK_STRIP_TOP = 1650                         # CLK strip over the 0.85, 1.19 and 1.53 um tracks
 
 # diffusion contacts: 0.04 um across the gate direction, 0.06 um along it
 DIFFUSION_ENCLOSURE = (0.04, 0.06)
@@ -214,7 +215,7 @@ class Row:
     FEEDBACK_WIRES = (("master_feedback_data", "mb"), ("slave_feedback_data", "sb"))
 
     def __init__(self, name, sites, stages, clock_widths=ONE_STAGE_CLOCK, ports=None, fingers=1,
-                 clock_lengths=(150, 150)):
+                 clock_lengths=(150, 150), clock_strip_top=CLOCK_STRIP_TOP):
         self.name = name
         self.sites = sites
         self.stages = list(stages)
@@ -223,6 +224,7 @@ class Row:
             raise SorrelError(f"{name}: clock drivers of {fingers} fingers are not drawn, only "
                               f"{' or '.join(map(str, FINGER_SITES))}")
         self.fingers = fingers
+        self.clock_strip_top = clock_strip_top
         if not self.stages:
             raise SorrelError(f"{name}: a row needs at least one stage")
         self.check_stages()
@@ -452,7 +454,7 @@ class Row:
                 # so that CLK keeps three met1 tracks.
                 row = self.input_contact_row(gate)
                 self.poly_contact(cell, x - 115, row, False)
-                cell.box("locali", 145, POLY_CONTACT_ROW_N[0] - 80, 315, 1650)
+                cell.box("locali", 145, POLY_CONTACT_ROW_N[0] - 80, 315, self.clock_strip_top)
             elif gate.kind == "clock_buffer":
                 # input from the clkn feedback-row run; with two fingers
                 # clkp sits right of the gate, so the pad moves to the supply
@@ -598,6 +600,7 @@ PORTS = [("CLK", "input"), ("D", "input"), ("VGND", "inout"), ("VNB", "inout"),
          ("VPB", "inout"), ("VPWR", "inout"), ("Q", "output")]
 
 
-def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK, fingers=1, clock_lengths=(150, 150)):
+def cell(name, sites, stages, clock_widths=ONE_STAGE_CLOCK, fingers=1, clock_lengths=(150, 150),
+         clock_strip_top=CLOCK_STRIP_TOP):
     """The drawn cell of a row of flop stages."""
-    return Row(name, sites, stages, clock_widths, PORTS, fingers, clock_lengths).build()
+    return Row(name, sites, stages, clock_widths, PORTS, fingers, clock_lengths, clock_strip_top).build()

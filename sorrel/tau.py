@@ -9,6 +9,7 @@ import math
 import re
 import time
 import tomllib
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -838,12 +839,16 @@ def clocked_gates(path, cell):
     found = subckt.read(path, cell)
     devices = [(device.gate, *(subckt.net(node) for node in (device.drain, device.gate, device.source)))
                for device in found.devices]
+    # A clocked feedback device ends on a stack node that it shares with
+    # its data device alone. The input gate ends on a net that a driver
+    # and the other half of the transmission gate share too. Telling the
+    # two apart by the stack, not by the data device's gate, keeps a latch
+    # whose feedback is miswired measurable.
+    touches = Counter(end for _, drain, _, source in devices for end in {drain, source})
     gates = {}
     for latch, pair in latch_nets(cell).items():
         nets = [name.split(".", 1)[1] for name in pair]
-        side = STORAGE[char.latch_kind(latch)]
-        storage, other = nets[side], nets[1 - side]
-        stacks = {end for _, drain, gate, source in devices if gate == other for end in (drain, source)} - {storage}
+        storage = nets[STORAGE[char.latch_kind(latch)]]
         gates[latch] = {}
         for clock in CLOCK_NETS:
             parts = {"input gate": set(), "feedback": set()}
@@ -851,7 +856,7 @@ def clocked_gates(path, cell):
                 if gate != clock or storage not in (drain, source):
                     continue
                 far = source if drain == storage else drain
-                parts["feedback" if far in stacks else "input gate"].add(piece)
+                parts["feedback" if touches[far] == 2 else "input gate"].add(piece)
             for part, pieces in parts.items():
                 if not pieces:
                     raise SorrelError(f"{paths.shown(path)}: the {latch} of {cell} has no device gated by {clock} "

@@ -91,6 +91,23 @@ def test_netlist_without_a_clocked_device_fails(tmp_path, latch, storage, clock,
         tau.clocked_gates(copy, SYNC)
 
 
+def test_master_feedback_wired_to_its_own_node_keeps_its_gate_pieces(tmp_path):
+    # as the master_loop_cut fault plants it: the feedback data gates on ma
+    text = extracted(FLIP_FLOP).read_text()
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and subckt.net(fields[2]) == "mb" \
+                and {subckt.net(fields[1]), subckt.net(fields[3])} & {"mfp", "mfn"}:
+            fields[2] = "ma"
+            line = " ".join(fields)
+        lines.append(line)
+    copy = tmp_path / f"{FLIP_FLOP}.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    assert copy.read_text() != text
+    assert tau.clocked_gates(copy, FLIP_FLOP) == tau.clocked_gates(extracted(FLIP_FLOP), FLIP_FLOP)
+
+
 def test_command_fails_in_one_line_before_any_simulation(capsys, tmp_path, monkeypatch):
     # an ngspice stand-in that fails at once, and a build with the kit reference
     monkeypatch.setattr(tau, "BUILD", tmp_path / "build")

@@ -30,9 +30,14 @@ CLOCK_WIDTHS = ((425, 660), (420, 640))
 CLOCK_LENGTHS = (170, 160)
 STAGES = [row.Stage(offset=row.SITE, suffix="1"), row.Stage(offset=13 * row.SITE, suffix="2")]
 
+# In the routed block the router ran rptr_sync3's own D net and another
+# net in met1 over two of CLK's three points, so the CLK strip reaches
+# up to the 1.87 um track for a fourth.
+CLOCK_STRIP_TOP = 1955
+
 
 def build():
-    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS, FINGERS, CLOCK_LENGTHS)
+    return row.cell(NAME, SITES, STAGES, CLOCK_WIDTHS, FINGERS, CLOCK_LENGTHS, CLOCK_STRIP_TOP)
 
 
 if __name__ == "__main__":
