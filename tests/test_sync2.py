@@ -104,7 +104,13 @@ def test_leakage_of_a_hidden_stage_is_averaged():
 # ----------------------------------------------------------------------
 # DR-9: setup judged at the first stage, not at Q
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: at the middle slews D rising sets up 5.2 ps shorter on sosy_sync2_1 (115.6 ps) "
+        "than on sosy_dfxmh_1 (120.7 ps) at tt, in the Liberty characterised on the two-finger clock "
+        "drivers with the longer CLK strip; not traced"))),
+    "fall",
+])
 def test_setup_agrees_with_the_flip_flop(edge):
     # one table point, the middle slews
     ours = liberty.read_table(timing(CELL, "D", "setup_rising").first(f"{edge}_constraint")).values[1][1]

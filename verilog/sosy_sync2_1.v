@@ -46,9 +46,9 @@ module sosy_sync2_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3691, 0.3921);
-        $setuphold(posedge CLK, posedge D, 0.2960, 0.0198, notifier);
-        $setuphold(posedge CLK, negedge D, 0.5889, 0.1608, notifier);
+        (posedge CLK => (Q +: D)) = (0.3693, 0.3922);
+        $setuphold(posedge CLK, posedge D, 0.2959, 0.0201, notifier);
+        $setuphold(posedge CLK, negedge D, 0.5887, 0.1611, notifier);
     endspecify
 
 endmodule

@@ -118,9 +118,9 @@ library ("sosy_sync2_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0037249334;
-            rise_capacitance : 0.0037249063;
-            fall_capacitance : 0.0037249606;
+            capacitance : 0.0037834799;
+            rise_capacitance : 0.0037834520;
+            fall_capacitance : 0.0037835079;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0276897958, 0.0276360744, 0.0274963752, 0.0271948142, 0.0266714853, 0.0262241831, 0.0261161630");
+                    values("0.0276562443, 0.0276019862, 0.0274599906, 0.0271553790, 0.0266276050, 0.0261760048, 0.0260650576");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0389762576, 0.0389002531, 0.0387152723, 0.0384437934, 0.0380930287, 0.0376996138, 0.0375554466");
+                    values("0.0390744138, 0.0389967324, 0.0388079625, 0.0385318164, 0.0381766291, 0.0377798334, 0.0376334397");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0282447413, 0.0281888546, 0.0280472912, 0.0277474772, 0.0272288352, 0.0267738706, 0.0266422777");
+                    values("0.0282110491, 0.0281546146, 0.0280107626, 0.0277079501, 0.0271849150, 0.0267256674, 0.0265911133");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0384987014, 0.0384239276, 0.0382410086, 0.0379709419, 0.0376206392, 0.0372291830, 0.0370905014");
+                    values("0.0385969904, 0.0385204849, 0.0383340015, 0.0380590275, 0.0377042737, 0.0373094284, 0.0371685239");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0439031978, 0.0438465394, 0.0436982114, 0.0433766041, 0.0428449561, 0.0424282832, 0.0423789692");
+                    values("0.0438693263, 0.0438122311, 0.0436615012, 0.0433368802, 0.0428007165, 0.0423798404, 0.0423276551");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0560419682, 0.0559686319, 0.0557858912, 0.0555067479, 0.0551116783, 0.0546707968, 0.0546218212");
+                    values("0.0561404183, 0.0560654763, 0.0558788937, 0.0555950472, 0.0551956421, 0.0547511010, 0.0546998688");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0428114258, 0.0427581280, 0.0426185114, 0.0423037520, 0.0416999814, 0.0411407852, 0.0409170526");
+                    values("0.0427778317, 0.0427239248, 0.0425820414, 0.0422644302, 0.0416562408, 0.0410926022, 0.0408658973");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0515050240, 0.0514315113, 0.0512481839, 0.0509707897, 0.0505778009, 0.0500685455, 0.0498293943");
+                    values("0.0516032944, 0.0515279834, 0.0513415439, 0.0510590614, 0.0506615728, 0.0501488955, 0.0499073995");
                 }
             }
             timing () {
@@ -173,11 +173,11 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2784225993, 0.8333333333, 2.5000000000");
+                    values("0.2782725993, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3937504557, 0.8333333333, 2.5000000000");
+                    values("0.3939504557, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0123351794, 0.0122820815, 0.0121945305, 0.0121041447, 0.0120196243, 0.0119977368, 0.0122308042");
+                    values("0.0123352201, 0.0122820953, 0.0121945420, 0.0121041549, 0.0120196279, 0.0119977400, 0.0122308057");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0174536861, 0.0174112923, 0.0173337409, 0.0172410929, 0.0171494743, 0.0171353814, 0.0173934992");
+                    values("0.0174536944, 0.0174113041, 0.0173337487, 0.0172410966, 0.0171494758, 0.0171353813, 0.0173934976");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005244501, 0.0004472192, 0.0003084307, 0.0001656524, 0.0000778787, 0.0000958402, 0.0003214994");
+                    values("0.0005244619, 0.0004472288, 0.0003084379, 0.0001656587, 0.0000778835, 0.0000958439, 0.0003215017");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0050334130, 0.0049437687, 0.0048217118, 0.0047360682, 0.0047008665, 0.0047438341, 0.0049572424");
+                    values("0.0050334095, 0.0049437713, 0.0048217136, 0.0047360690, 0.0047008671, 0.0047438345, 0.0049572426");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1459708496, 0.3249512695, 0.5508735840", \
-                        "0.0033373535, 0.1775277344, 0.3857565918", \
-                        "-0.1062193848, 0.0615100586, 0.2600524414");
+                    values("0.1457208496, 0.3246762695, 0.5506235840", \
+                        "0.0026873535, 0.1771777344, 0.3854315918", \
+                        "-0.1065943848, 0.0611100586, 0.2596524414");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1552225098, 0.3848900391, 0.7531141113", \
-                        "-0.0244972168, 0.2000693848, 0.5560138184", \
-                        "-0.2347991699, -0.0119081055, 0.3330727539");
+                    values("0.1548725098, 0.3845650391, 0.7528141113", \
+                        "-0.0247972168, 0.1998193848, 0.5557138184", \
+                        "-0.2351491699, -0.0122831055, 0.3327227539");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0849816406, -0.2590846680, -0.4578839355", \
-                        "0.0350767090, -0.1338065430, -0.3236807129", \
-                        "0.1399810059, -0.0236895996, -0.2111246094");
+                    values("-0.0847316406, -0.2588596680, -0.4576589355", \
+                        "0.0353767090, -0.1335065430, -0.3233807129", \
+                        "0.1403810059, -0.0232895996, -0.2107246094");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0159100098, -0.2280892090, -0.5177496094", \
-                        "0.1485056641, -0.0676689453, -0.3734238281", \
-                        "0.3425887207, 0.1255054687, -0.1844689453");
+                    values("-0.0154100098, -0.2278392090, -0.5175746094", \
+                        "0.1487556641, -0.0674439453, -0.3731738281", \
+                        "0.3429387207, 0.1258554687, -0.1841689453");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7272721967;
+            max_transition : 2.7272721209;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0610272758, 0.0610906133, 0.0612218260, 0.0614383508, 0.0616824562, 0.0618400913, 0.0619237771", \
-                        "0.0609748306, 0.0610399539, 0.0611658398, 0.0613829308, 0.0616264274, 0.0617851293, 0.0618736922", \
-                        "0.0608291664, 0.0608931949, 0.0610236763, 0.0612400523, 0.0614833236, 0.0616406282, 0.0617300887", \
-                        "0.0605006968, 0.0605647324, 0.0606950109, 0.0609110176, 0.0611545157, 0.0613120673, 0.0614011969", \
-                        "0.0598990570, 0.0599630641, 0.0600935344, 0.0603098345, 0.0605522664, 0.0607133206, 0.0608029597", \
-                        "0.0593811031, 0.0594459034, 0.0595761493, 0.0597926930, 0.0600398442, 0.0602046750, 0.0602965975", \
-                        "0.0592167302, 0.0592805515, 0.0594093869, 0.0596246534, 0.0598751262, 0.0600506480, 0.0601496068");
+                    values("0.0609933534, 0.0610567588, 0.0611879792, 0.0614044887, 0.0616485628, 0.0618062210, 0.0618894961", \
+                        "0.0609401265, 0.0610049847, 0.0611324037, 0.0613492653, 0.0615924974, 0.0617507740, 0.0618394844", \
+                        "0.0607925864, 0.0608566191, 0.0609870603, 0.0612034522, 0.0614466923, 0.0616040541, 0.0616931049", \
+                        "0.0604612315, 0.0605252500, 0.0606556857, 0.0608719408, 0.0611149777, 0.0612725542, 0.0613616874", \
+                        "0.0598551922, 0.0599191932, 0.0600496354, 0.0602659348, 0.0605083751, 0.0606693946, 0.0607590216", \
+                        "0.0593329390, 0.0593975126, 0.0595278589, 0.0597444073, 0.0599915536, 0.0601563857, 0.0602483567", \
+                        "0.0591656703, 0.0592293557, 0.0593584632, 0.0595737351, 0.0598238893, 0.0599994236, 0.0600983830");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0469124651, 0.0470154405, 0.0472018621, 0.0474182053, 0.0475877139, 0.0476928237, 0.0477653726", \
-                        "0.0468604828, 0.0469654224, 0.0471458788, 0.0473630621, 0.0475321601, 0.0476388005, 0.0477100261", \
-                        "0.0467154164, 0.0468185310, 0.0470036072, 0.0472199566, 0.0473885439, 0.0474933602, 0.0475645834", \
-                        "0.0463947707, 0.0464977599, 0.0466825415, 0.0468988105, 0.0470670872, 0.0471715170, 0.0472422421", \
-                        "0.0458572064, 0.0459600157, 0.0461448752, 0.0463601186, 0.0465277616, 0.0466322344, 0.0467030907", \
-                        "0.0454347367, 0.0455378514, 0.0457225703, 0.0459371198, 0.0461028261, 0.0462079009, 0.0462799500", \
-                        "0.0453784129, 0.0454818264, 0.0456660442, 0.0458793619, 0.0460414476, 0.0461457486, 0.0462185899");
+                    values("0.0468785982, 0.0469815706, 0.0471680133, 0.0473843012, 0.0475537515, 0.0476588395, 0.0477313740", \
+                        "0.0468258022, 0.0469304342, 0.0471120473, 0.0473291563, 0.0474981888, 0.0476043701, 0.0476756988", \
+                        "0.0466788051, 0.0467818629, 0.0469669673, 0.0471832872, 0.0473518503, 0.0474566373, 0.0475278380", \
+                        "0.0463550940, 0.0464580746, 0.0466428462, 0.0468590747, 0.0470273064, 0.0471316919, 0.0472024888", \
+                        "0.0458127284, 0.0459158486, 0.0461006657, 0.0463158972, 0.0464835029, 0.0465879528, 0.0466588154", \
+                        "0.0453862985, 0.0454894759, 0.0456742301, 0.0458886422, 0.0460543884, 0.0461594263, 0.0462314496", \
+                        "0.0453271880, 0.0454305927, 0.0456147911, 0.0458281133, 0.0459901762, 0.0460944666, 0.0461673134");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4911956034, 0.5037888057, 0.5328714349, 0.6029972889, 0.7795613557, 1.2340807799, 2.4223229961", \
-                        "0.4969898591, 0.5095607674, 0.5386635603, 0.6087801603, 0.7853167219, 1.2398442700, 2.4276706410", \
-                        "0.5100777138, 0.5226564692, 0.5517480351, 0.6218632351, 0.7984038320, 1.2529330710, 2.4407589707", \
-                        "0.5399288311, 0.5525008802, 0.5816049372, 0.6517157861, 0.8282525905, 1.2827794893, 2.4706042089", \
-                        "0.6079722087, 0.6205664606, 0.6496525464, 0.7197779342, 0.8963472046, 1.3508790770, 2.5387060565", \
-                        "0.7344193011, 0.7470092918, 0.7761103481, 0.8462370355, 1.0228249761, 1.4774021284, 2.6652493025", \
-                        "0.9288115767, 0.9413946780, 0.9705163912, 1.0406372521, 1.2172614911, 1.6719680666, 2.8598905910");
+                    values("0.4914693746, 0.5040654934, 0.5331420756, 0.6032687823, 0.7798344833, 1.2343551548, 2.4225973080", \
+                        "0.4972580546, 0.5098297067, 0.5389365499, 0.6090519168, 0.7855873780, 1.2401140324, 2.4279404442", \
+                        "0.5103413348, 0.5229178531, 0.5520110776, 0.6221261949, 0.7986647243, 1.2531949846, 2.4410207970", \
+                        "0.5401778418, 0.5527499393, 0.5818564947, 0.6519698193, 0.8285036721, 1.2830298866, 2.4708546336", \
+                        "0.6082229506, 0.6208204408, 0.6499003687, 0.7200263408, 0.8965974475, 1.3511299444, 2.5389564083", \
+                        "0.7347309716, 0.7473230016, 0.7764198833, 0.8465476567, 1.0231375812, 1.4777154327, 2.6655618839", \
+                        "0.9291915781, 0.9417748936, 0.9708994323, 1.0410215473, 1.2176452380, 1.6723511234, 2.8602739864");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0447912280, 0.0568558006, 0.0901481104, 0.1811156649, 0.4228644406, 1.0581785242, 2.7272720805", \
-                        "0.0450396090, 0.0571653630, 0.0902860140, 0.1812069961, 0.4228599997, 1.0581740126, 2.7272597663", \
-                        "0.0450254144, 0.0571986244, 0.0901591472, 0.1811950968, 0.4228718467, 1.0581801912, 2.7272683406", \
-                        "0.0450443342, 0.0571624169, 0.0902907673, 0.1812072787, 0.4228595536, 1.0581735519, 2.7272632260", \
-                        "0.0447760607, 0.0568386395, 0.0901701463, 0.1811152655, 0.4228654451, 1.0581790150, 2.7272721967", \
-                        "0.0446536026, 0.0568780208, 0.0902261093, 0.1811061391, 0.4228566012, 1.0581764344, 2.7272717926", \
-                        "0.0450944767, 0.0571358754, 0.0903594208, 0.1812136184, 0.4228737884, 1.0581813264, 2.7272682046");
+                    values("0.0448427077, 0.0569078263, 0.0901209900, 0.1811241884, 0.4228668170, 1.0581790688, 2.7272719260", \
+                        "0.0450432913, 0.0571443789, 0.0902970943, 0.1812062825, 0.4228574030, 1.0581724824, 2.7272624181", \
+                        "0.0450125366, 0.0572071033, 0.0901819017, 0.1811989122, 0.4228710230, 1.0581797585, 2.7272673399", \
+                        "0.0450466722, 0.0571420693, 0.0903004347, 0.1812064367, 0.4228570873, 1.0581721080, 2.7272653821", \
+                        "0.0448264636, 0.0568884116, 0.0901464247, 0.1811235514, 0.4228679106, 1.0581795539, 2.7272721209", \
+                        "0.0447332546, 0.0568443680, 0.0902013860, 0.1811061546, 0.4228602574, 1.0581773154, 2.7272717579", \
+                        "0.0450780629, 0.0570840332, 0.0903641956, 0.1812089777, 0.4228696068, 1.0581793949, 2.7272687092");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5214334594, 0.5304840896, 0.5491274873, 0.5867966142, 0.6696568436, 0.8747513757, 1.4092587641", \
-                        "0.5272193539, 0.5363278706, 0.5549679222, 0.5925932014, 0.6754513125, 0.8805538873, 1.4150626284", \
-                        "0.5403920188, 0.5494839852, 0.5680589206, 0.6057004294, 0.6885558880, 0.8936612954, 1.4281686240", \
-                        "0.5700758629, 0.5791862920, 0.5978278978, 0.6354539154, 0.7183133271, 0.9234176789, 1.4579271287", \
-                        "0.6378897101, 0.6469510601, 0.6656027586, 0.7032735208, 0.7861336974, 0.9912295890, 1.5257444066", \
-                        "0.7629271427, 0.7720323644, 0.7906970896, 0.8283546935, 0.9112086776, 1.1163043173, 1.6508163472", \
-                        "0.9543079426, 0.9633483864, 0.9819804034, 1.0196470070, 1.1024964573, 1.3076095405, 1.8421317794");
+                    values("0.5217051561, 0.5307492836, 0.5493885713, 0.5870569066, 0.6699168639, 0.8750123104, 1.4095194498", \
+                        "0.5274699658, 0.5365788496, 0.5552222996, 0.5928506262, 0.6757094546, 0.8808108397, 1.4153191253", \
+                        "0.5406333567, 0.5497283145, 0.5683139457, 0.6059504437, 0.6888049462, 0.8939113249, 1.4284182173", \
+                        "0.5703082811, 0.5794190157, 0.5980637601, 0.6356926235, 0.7185526884, 0.9236558930, 1.4581657540", \
+                        "0.6381363794, 0.6471960324, 0.6658445627, 0.7035154355, 0.7863754753, 0.9914721791, 1.5259863228", \
+                        "0.7632347835, 0.7723363820, 0.7910013566, 0.8286616691, 0.9115156711, 1.1166104288, 1.6511232741", \
+                        "0.9547081754, 0.9637397214, 0.9823612839, 1.0200246037, 1.1028734338, 1.3079880054, 1.8425097987");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0331582810, 0.0392861641, 0.0536083397, 0.0905736754, 0.1902429335, 0.4618035875, 1.1840849569", \
-                        "0.0330078568, 0.0388292848, 0.0537112836, 0.0908279394, 0.1902644535, 0.4617911556, 1.1840922125", \
-                        "0.0332351034, 0.0388437977, 0.0537126617, 0.0907476780, 0.1901996986, 0.4618077676, 1.1840984520", \
-                        "0.0330122724, 0.0388370203, 0.0537157018, 0.0908315492, 0.1902703109, 0.4617975182, 1.1840956901", \
-                        "0.0331047806, 0.0393227683, 0.0535909340, 0.0906299824, 0.1902656558, 0.4618104566, 1.1840988560", \
-                        "0.0329402601, 0.0393102267, 0.0535222150, 0.0907894514, 0.1903022845, 0.4617927137, 1.1840889962", \
-                        "0.0332954915, 0.0392126275, 0.0536536334, 0.0906089307, 0.1902325644, 0.4618527980, 1.1841236401");
+                    values("0.0331865003, 0.0392665210, 0.0536182586, 0.0905427501, 0.1902343673, 0.4618049894, 1.1840850534", \
+                        "0.0329655604, 0.0389002643, 0.0537015218, 0.0908312820, 0.1902701875, 0.4617882927, 1.1840902836", \
+                        "0.0332170656, 0.0387979658, 0.0537217022, 0.0907637652, 0.1902105589, 0.4618065974, 1.1840975162", \
+                        "0.0329731271, 0.0389029135, 0.0537067009, 0.0908346591, 0.1902756386, 0.4617948653, 1.1840943096", \
+                        "0.0331416291, 0.0393110913, 0.0536089691, 0.0906041605, 0.1902589687, 0.4618122084, 1.1840995462", \
+                        "0.0329768146, 0.0393293519, 0.0534850323, 0.0907718131, 0.1903002364, 0.4617967274, 1.1840908268", \
+                        "0.0333074498, 0.0391587292, 0.0536394392, 0.0906510030, 0.1902149386, 0.4618533923, 1.1841238861");
                 }
             }
         }

@@ -118,9 +118,9 @@ library ("sosy_sync2_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0038193070;
-            rise_capacitance : 0.0038193776;
-            fall_capacitance : 0.0038192364;
+            capacitance : 0.0038778475;
+            rise_capacitance : 0.0038779241;
+            fall_capacitance : 0.0038777709;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0345456436, 0.0344468694, 0.0341864221, 0.0336612818, 0.0330807040, 0.0328967506, 0.0337102595");
+                    values("0.0345024603, 0.0344023003, 0.0341388932, 0.0336090055, 0.0330228497, 0.0328344711, 0.0336451851");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0495565464, 0.0493761738, 0.0490152898, 0.0486179908, 0.0482044783, 0.0480982647, 0.0488975039");
+                    values("0.0496784518, 0.0494933489, 0.0491260229, 0.0487222273, 0.0483039234, 0.0481948680, 0.0489922884");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0353704115, 0.0352707882, 0.0350129269, 0.0345001367, 0.0339278377, 0.0337341260, 0.0345261724");
+                    values("0.0353271483, 0.0352260796, 0.0349653332, 0.0344478609, 0.0338699766, 0.0336718197, 0.0344611251");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0488312690, 0.0486532350, 0.0482929584, 0.0478937920, 0.0474780115, 0.0473692426, 0.0481659381");
+                    values("0.0489532844, 0.0487705543, 0.0484038236, 0.0479981228, 0.0475774733, 0.0474658660, 0.0482608138");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0544625586, 0.0543590560, 0.0540799305, 0.0535466567, 0.0530178232, 0.0529365790, 0.0539170719");
+                    values("0.0544191428, 0.0543140067, 0.0540320592, 0.0534938339, 0.0529596597, 0.0528741300, 0.0538519476");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0713498083, 0.0711728888, 0.0708112882, 0.0703902673, 0.0699044510, 0.0698671060, 0.0709077341");
+                    values("0.0714720158, 0.0712906697, 0.0709221962, 0.0704946510, 0.0700041180, 0.0699641277, 0.0710029452");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0533819000, 0.0532809828, 0.0530209754, 0.0524370967, 0.0517349485, 0.0514373529, 0.0521394348");
+                    values("0.0533383967, 0.0532361292, 0.0529736725, 0.0523850492, 0.0516773543, 0.0513748548, 0.0520734035");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0649878389, 0.0648124205, 0.0644455281, 0.0640234628, 0.0635084589, 0.0632980556, 0.0641839164");
+                    values("0.0651098837, 0.0649299533, 0.0645568186, 0.0641277575, 0.0636080081, 0.0633948236, 0.0642788836");
                 }
             }
             timing () {
@@ -173,11 +173,11 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1560729167, 0.8333333333, 2.5000000000");
+                    values("0.1559729167, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2480017008, 0.8333333333, 2.5000000000");
+                    values("0.2481517008, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -194,22 +194,22 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0151610267, 0.0150848728, 0.0149720326, 0.0148814630, 0.0148347104, 0.0150758755, 0.0160988103");
+                    values("0.0151610661, 0.0150848896, 0.0149720519, 0.0148814741, 0.0148347189, 0.0150758777, 0.0160988096");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0217254170, 0.0216680312, 0.0215291805, 0.0214012662, 0.0213554175, 0.0216931045, 0.0228919566");
+                    values("0.0217254289, 0.0216680398, 0.0215291890, 0.0214012672, 0.0213554186, 0.0216931008, 0.0228919524");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0004119390, 0.0002957257, 0.0001088284, -0.0000284605, -0.0000182467, 0.0002998639, 0.0013676159");
+                    values("0.0004119482, 0.0002957291, 0.0001088292, -0.0000284591, -0.0000182454, 0.0002998648, 0.0013676165");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0060695624, 0.0059454247, 0.0058066118, 0.0057612619, 0.0058359849, 0.0061729250, 0.0071786876");
+                    values("0.0060695646, 0.0059454271, 0.0058066128, 0.0057612621, 0.0058359850, 0.0061729250, 0.0071786876");
                 }
             }
             timing () {
@@ -218,16 +218,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0912077148, 0.2096467773, 0.2960368652", \
-                        "0.0076812988, 0.1157385254, 0.1891089844", \
-                        "0.0047317871, 0.1069822266, 0.1744734863");
+                    values("0.0910327148, 0.2094967773, 0.2958618652", \
+                        "0.0074812988, 0.1155635254, 0.1889089844", \
+                        "0.0044817871, 0.1067322266, 0.1742234863");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0926193359, 0.3012969727, 0.5889344727", \
-                        "-0.0204619141, 0.1817382324, 0.4639320312", \
-                        "-0.0950879395, 0.1040721680, 0.3818276367");
+                    values("0.0924193359, 0.3010969727, 0.5887344727", \
+                        "-0.0206619141, 0.1815382324, 0.4637320312", \
+                        "-0.0953629395, 0.1037971680, 0.3815776367");
                 }
             }
             timing () {
@@ -236,16 +236,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0465505371, -0.1553155273, -0.2182589844", \
-                        "0.0171905273, -0.0835450684, -0.1424715820", \
-                        "0.0198367676, -0.0775003418, -0.1354778809");
+                    values("-0.0464005371, -0.1551655273, -0.2181089844", \
+                        "0.0173905273, -0.0833700684, -0.1422715820", \
+                        "0.0200867676, -0.0772503418, -0.1352278809");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0148152832, -0.1998938477, -0.4246203125", \
-                        "0.0949216797, -0.0951843750, -0.3379251465", \
-                        "0.1608143555, -0.0252633789, -0.2703478027");
+                    values("-0.0147152832, -0.1997438477, -0.4245453125", \
+                        "0.0950966797, -0.0950093750, -0.3377501465", \
+                        "0.1610643555, -0.0250133789, -0.2701228027");
                 }
             }
         }
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0595113535;
+            max_transition : 2.0595113332;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0757269588, 0.0758022709, 0.0759688001, 0.0762632135, 0.0765963516, 0.0767856688, 0.0766521783", \
-                        "0.0756247036, 0.0756995501, 0.0758660491, 0.0761242572, 0.0764916848, 0.0766810679, 0.0765475790", \
-                        "0.0753366667, 0.0754221767, 0.0755895842, 0.0758840720, 0.0762157701, 0.0764056216, 0.0762733546", \
-                        "0.0747475556, 0.0748268879, 0.0749963906, 0.0752912968, 0.0756217171, 0.0758114417, 0.0756833619", \
-                        "0.0740880690, 0.0741681106, 0.0743383824, 0.0746315594, 0.0749612172, 0.0751552459, 0.0750388714", \
-                        "0.0738922340, 0.0739701130, 0.0741368675, 0.0744231537, 0.0747499893, 0.0749547077, 0.0748753638", \
-                        "0.0747411260, 0.0748142181, 0.0749740640, 0.0752523173, 0.0755744702, 0.0757953021, 0.0757968383");
+                    values("0.0756834480, 0.0757588166, 0.0759252662, 0.0762192165, 0.0765523900, 0.0767415952, 0.0766080729", \
+                        "0.0755794964, 0.0756542598, 0.0758208658, 0.0760787501, 0.0764464805, 0.0766358482, 0.0765024857", \
+                        "0.0752886942, 0.0753743909, 0.0755417780, 0.0758362436, 0.0761679350, 0.0763577630, 0.0762254503", \
+                        "0.0746949072, 0.0747742126, 0.0749437850, 0.0752387005, 0.0755691177, 0.0757588398, 0.0756307053", \
+                        "0.0740308961, 0.0741101549, 0.0742803180, 0.0745734454, 0.0749031472, 0.0750971552, 0.0749806923", \
+                        "0.0738300400, 0.0739078761, 0.0740745479, 0.0743607932, 0.0746871851, 0.0748920016, 0.0748126071", \
+                        "0.0746757855, 0.0747490021, 0.0749089109, 0.0751871454, 0.0755094010, 0.0757302496, 0.0757317393");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0585394996, 0.0586631480, 0.0588983506, 0.0591714917, 0.0593766967, 0.0594853543, 0.0595461650", \
-                        "0.0584357594, 0.0585622841, 0.0587951086, 0.0590694907, 0.0592731032, 0.0593819596, 0.0594417915", \
-                        "0.0581598706, 0.0582857999, 0.0585165075, 0.0587894103, 0.0589942568, 0.0591016733, 0.0591611189", \
-                        "0.0576133691, 0.0577404403, 0.0579694220, 0.0582423273, 0.0584470157, 0.0585538416, 0.0586130906", \
-                        "0.0570675273, 0.0571938408, 0.0574230855, 0.0576943732, 0.0578985070, 0.0580069094, 0.0580666514", \
-                        "0.0569671974, 0.0570930410, 0.0573228235, 0.0575925586, 0.0577945328, 0.0579038817, 0.0579641521", \
-                        "0.0579349089, 0.0580608584, 0.0582904079, 0.0585578349, 0.0587533687, 0.0588605550, 0.0589212866");
+                    values("0.0584958828, 0.0586195645, 0.0588546560, 0.0591277068, 0.0593330218, 0.0594415699, 0.0595025257", \
+                        "0.0583907143, 0.0585171667, 0.0587501113, 0.0590243979, 0.0592278684, 0.0593367559, 0.0593966130", \
+                        "0.0581118386, 0.0582377354, 0.0584684298, 0.0587412751, 0.0589461374, 0.0590535533, 0.0591130184", \
+                        "0.0575607989, 0.0576878035, 0.0579167848, 0.0581895582, 0.0583942535, 0.0585010642, 0.0585603309", \
+                        "0.0570090187, 0.0571353676, 0.0573647486, 0.0576359586, 0.0578401957, 0.0579485644, 0.0580083128", \
+                        "0.0569045525, 0.0570302185, 0.0572599370, 0.0575299632, 0.0577319229, 0.0578412781, 0.0579015542", \
+                        "0.0578696571, 0.0579955648, 0.0582250582, 0.0584926323, 0.0586879686, 0.0587953476, 0.0588561103");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2971977633, 0.3062823936, 0.3273780123, 0.3790967576, 0.5103786353, 0.8482012134, 1.7303915608", \
-                        "0.3020832137, 0.3111814462, 0.3322856182, 0.3840403722, 0.5153105666, 0.8531358684, 1.7353276141", \
-                        "0.3134924722, 0.3225806072, 0.3436823324, 0.3954023503, 0.5266834644, 0.8645010800, 1.7466967635", \
-                        "0.3389221094, 0.3479798715, 0.3690971376, 0.4208398110, 0.5521296715, 0.8899532024, 1.7721474204", \
-                        "0.3851888835, 0.3942968023, 0.4154085776, 0.4671335853, 0.5984377188, 0.9362865349, 1.8184863774", \
-                        "0.4477824382, 0.4568970943, 0.4780128720, 0.5297430653, 0.6610893979, 0.9989745381, 1.8812020637", \
-                        "0.5151858425, 0.5242648018, 0.5453775888, 0.5971321241, 0.7284985374, 1.0664784448, 1.9487731680");
+                    values("0.2973648147, 0.3064517251, 0.3275470675, 0.3792638500, 0.5105458313, 0.8483690172, 1.7305586308", \
+                        "0.3022452045, 0.3113422956, 0.3324463080, 0.3842014180, 0.5154752359, 0.8532995261, 1.7354931707", \
+                        "0.3136510529, 0.3227412693, 0.3438432808, 0.3955628657, 0.5268441847, 0.8646625227, 1.7468579794", \
+                        "0.3390780011, 0.3481390234, 0.3692546856, 0.4209957257, 0.5522852984, 0.8901091603, 1.7723032333", \
+                        "0.3853722788, 0.3944817461, 0.4155939174, 0.4673186891, 0.5986234585, 0.9364729758, 1.8186726832", \
+                        "0.4479952448, 0.4571113577, 0.4782277611, 0.5299579474, 0.6613023997, 0.9991890142, 1.8814164411", \
+                        "0.5154609190, 0.5245288307, 0.5456496690, 0.5973991629, 0.7287641701, 1.0667449568, 1.9490397979");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0311683172, 0.0409116704, 0.0654746051, 0.1348631258, 0.3181870822, 0.7983207297, 2.0594853689", \
-                        "0.0319843487, 0.0405430357, 0.0656740609, 0.1348965632, 0.3181524844, 0.7983042033, 2.0594873693", \
-                        "0.0312390915, 0.0409230148, 0.0655174408, 0.1348736876, 0.3181845219, 0.7983217379, 2.0594859166", \
-                        "0.0317190879, 0.0407023094, 0.0655810903, 0.1347774567, 0.3181971415, 0.7983231022, 2.0594807699", \
-                        "0.0313929483, 0.0409345481, 0.0656039950, 0.1349044208, 0.3181934462, 0.7983217477, 2.0594870370", \
-                        "0.0314792954, 0.0409585955, 0.0656370549, 0.1348690945, 0.3182410149, 0.7983321782, 2.0594827900", \
-                        "0.0320883756, 0.0404100051, 0.0656720963, 0.1348700936, 0.3182354116, 0.7983876276, 2.0595113535");
+                    values("0.0312040884, 0.0409180326, 0.0654961032, 0.1348685646, 0.3181860505, 0.7983203691, 2.0594856523", \
+                        "0.0319963410, 0.0405070334, 0.0656684733, 0.1348951570, 0.3181556745, 0.7983054808, 2.0594872428", \
+                        "0.0312634465, 0.0409251932, 0.0655360294, 0.1348784568, 0.3181834121, 0.7983215952, 2.0594861519", \
+                        "0.0316848241, 0.0407289699, 0.0655722180, 0.1347840363, 0.3181975722, 0.7983232977, 2.0594812233", \
+                        "0.0314576411, 0.0409280067, 0.0656198235, 0.1349078260, 0.3181915451, 0.7983210290, 2.0594872193", \
+                        "0.0315489434, 0.0409486193, 0.0656541058, 0.1348599360, 0.3182426008, 0.7983329906, 2.0594822622", \
+                        "0.0320608690, 0.0404835025, 0.0656689861, 0.1348610955, 0.3182382882, 0.7983900594, 2.0595113332");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3302344602, 0.3368336192, 0.3501587442, 0.3765863563, 0.4333886108, 0.5720419291, 0.9326291646", \
-                        "0.3352946738, 0.3417948858, 0.3551801512, 0.3815440736, 0.4383669311, 0.5770108212, 0.9375976310", \
-                        "0.3465608210, 0.3531425688, 0.3664818208, 0.3929059981, 0.4497117883, 0.5883619651, 0.9489503981", \
-                        "0.3721421960, 0.3788147331, 0.3920784264, 0.4185052605, 0.4753084619, 0.6139602327, 0.9745464442", \
-                        "0.4185203833, 0.4250649321, 0.4384278259, 0.4648345377, 0.5216452176, 0.6602892603, 1.0208786150", \
-                        "0.4808301830, 0.4873850506, 0.5007474011, 0.5271529488, 0.5839636798, 0.7226218736, 1.0832043532", \
-                        "0.5475735659, 0.5542186075, 0.5675051565, 0.5938842221, 0.6506953626, 0.7893467336, 1.1499336522");
+                    values("0.3303970903, 0.3369886673, 0.3503195619, 0.3767457741, 0.4335496312, 0.5722016677, 0.9327889490", \
+                        "0.3354457892, 0.3419575234, 0.3553345685, 0.3817009895, 0.4385236907, 0.5771678897, 0.9377546290", \
+                        "0.3467169043, 0.3532910944, 0.3666357819, 0.3930582842, 0.4498653859, 0.5885144017, 0.9491031764", \
+                        "0.3722911100, 0.3789587867, 0.3922275998, 0.4186551519, 0.4754581836, 0.6141102877, 0.9746967076", \
+                        "0.4187105180, 0.4252453057, 0.4386170130, 0.4650179032, 0.5218299125, 0.6604740250, 1.0210630612", \
+                        "0.4810530745, 0.4875955378, 0.5009652506, 0.5273671864, 0.5841782604, 0.7228371050, 1.0834197124", \
+                        "0.5478315068, 0.5545033124, 0.5677666237, 0.5941553586, 0.6509606522, 0.7896168790, 1.1502040683");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0238532922, 0.0280311381, 0.0380218064, 0.0626752045, 0.1285782053, 0.3096249789, 0.7935318316", \
-                        "0.0239469786, 0.0277562940, 0.0376232690, 0.0625297283, 0.1286191236, 0.3095787941, 0.7935554143", \
-                        "0.0237791492, 0.0279286719, 0.0379945593, 0.0626881973, 0.1285565049, 0.3096242837, 0.7935386594", \
-                        "0.0241405250, 0.0283571292, 0.0380511224, 0.0625429019, 0.1286596517, 0.3096348975, 0.7935429625", \
-                        "0.0235826886, 0.0277494620, 0.0378874917, 0.0626991047, 0.1285247281, 0.3096118819, 0.7935450838", \
-                        "0.0236208247, 0.0277655051, 0.0379149291, 0.0624478296, 0.1286474281, 0.3096343183, 0.7935502296", \
-                        "0.0240738782, 0.0282459244, 0.0377129141, 0.0623920383, 0.1286854255, 0.3096238147, 0.7935677512");
+                    values("0.0238213259, 0.0279878511, 0.0380104227, 0.0626807073, 0.1285686100, 0.3096237667, 0.7935329529", \
+                        "0.0239606995, 0.0278148350, 0.0376143891, 0.0625130838, 0.1286261979, 0.3095826734, 0.7935560612", \
+                        "0.0237471949, 0.0278821786, 0.0379803317, 0.0626914697, 0.1285464051, 0.3096228004, 0.7935407972", \
+                        "0.0241244761, 0.0283436633, 0.0380568604, 0.0625590990, 0.1286556930, 0.3096352021, 0.7935418510", \
+                        "0.0235434500, 0.0277374397, 0.0378594428, 0.0626965260, 0.1285180899, 0.3096091207, 0.7935464290", \
+                        "0.0235746695, 0.0277522999, 0.0378821121, 0.0624775165, 0.1286517773, 0.3096367981, 0.7935493465", \
+                        "0.0241179065, 0.0282962521, 0.0377782409, 0.0624197467, 0.1286897251, 0.3096282747, 0.7935673456");
                 }
             }
         }
