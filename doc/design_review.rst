@@ -144,10 +144,11 @@ built yet, the row names the line of signoff/pending that holds it open.
      - Constraints are judged on the labelled first-stage net in a one-edge window.
      - sorrel char judges setup and hold on the first stage's output within one clock
        edge: Q in sosy_dfxmh_1, and the labelled net sb1 in sosy_sync2_1.
-       tests/test_sync2.py: test_setup_agrees_with_the_flip_flop holds both data edges at
+       tests/test_sync2.py: test_setup_agrees_with_the_flip_flop holds each data edge at
        the middle slews to within 5 ps of sosy_dfxmh_1 at tt. In the Liberty of commit
-       470d0c1, on the two-finger clock drivers, D rising sets up in 115.7 against
-       120.7 ps (4.99 ps apart) and D falling in 181.7 against 181.7 ps. D falling was a
+       df8fa10, on the two-finger clock drivers, D falling sets up in 181.5 against
+       181.7 ps, and D rising in 115.6 against 120.7 ps, 5.16 ps apart, is a listed miss
+       (in the Liberty of 470d0c1 it was 4.99 ps apart and passed). D falling was the
        listed miss on the first drawing's drivers (167.8 ps).
        test_setup_judged_at_q_collapses_to_the_balance_point shows the case itself: with
        the 10% rule applied at Q after the next edge, the bisection ends within 1 ps of
@@ -473,8 +474,8 @@ the row of signoff/pending that holds the finding open.
        159.0 ps, so the separate bench's 155.2 ps cannot be a capture by any rule judged at
        the first stage. Its extraction or stimulus differs. Removing the wiring
        capacitance moved the figure above 190 ps, removing the wire resistance 0.3 ps.
-       In the Liberty of commit 470d0c1, on the redrawn cell, D falling sets up in 181.7 ps
-       at tt, as in sosy_dfxmh_1.
+       In the Liberty of commit df8fa10, on the redrawn cell, D falling sets up in 181.5 ps
+       at tt against sosy_dfxmh_1's 181.7 ps.
      - tests/test_setup_fall.py runs tests/cases/char/setup_fall.sp, a plain deck with its
        own bisection, on the build's extracted netlist and holds the committed D-falling
        setup at the middle slews within 2 ps.

@@ -108,12 +108,13 @@ def test_master_feedback_wired_to_its_own_node_keeps_its_gate_pieces(tmp_path):
     assert tau.clocked_gates(copy, FLIP_FLOP) == tau.clocked_gates(extracted(FLIP_FLOP), FLIP_FLOP)
 
 
-def test_command_fails_in_one_line_before_any_simulation(capsys, tmp_path, monkeypatch):
-    # an ngspice stand-in that fails at once, and a build with the kit reference
+def kit_build(tmp_path, monkeypatch, cells):
+    """A build folder with the given extracted netlists and the kit
+    reference's entry at tt."""
     monkeypatch.setattr(tau, "BUILD", tmp_path / "build")
     folder = tmp_path / "build" / "extracted"
     folder.mkdir(parents=True)
-    for cell in (FLIP_FLOP, KIT):
+    for cell in cells:
         (folder / f"{cell}.spice").write_text(extracted(cell).read_text())
     kit = tmp_path / "build" / "tau" / "kit"
     kit.mkdir(parents=True)
@@ -121,6 +122,11 @@ def test_command_fails_in_one_line_before_any_simulation(capsys, tmp_path, monke
     entry = {"netlist": str(paths.shown(netlist)), "sha256": tau.netlist_digest(netlist),
              "models": f"{char.MODELS} tt", "figures": {}}
     (kit / "tt.json").write_text(json.dumps({"corner": "tt", "cells": {KIT: entry}}))
+
+
+def test_command_fails_in_one_line_before_any_simulation(capsys, tmp_path, monkeypatch):
+    # an ngspice stand-in that fails at once
+    kit_build(tmp_path, monkeypatch, (FLIP_FLOP, KIT))
     script = f'exec "{sys.executable}" "{SPICE_STANDIN}" exit "$@"\n'
     monkeypatch.setenv("PATH", f"{fake_tool(tmp_path / 'bin', 'ngspice', script)}{os.pathsep}{os.environ['PATH']}")
 
@@ -133,16 +139,7 @@ def test_command_fails_in_one_line_before_any_simulation(capsys, tmp_path, monke
 
 
 def test_command_without_the_flip_flop_netlist_fails(capsys, tmp_path, monkeypatch):
-    monkeypatch.setattr(tau, "BUILD", tmp_path / "build")
-    folder = tmp_path / "build" / "extracted"
-    folder.mkdir(parents=True)
-    (folder / f"{KIT}.spice").write_text(extracted(KIT).read_text())
-    kit = tmp_path / "build" / "tau" / "kit"
-    kit.mkdir(parents=True)
-    netlist = folder / f"{KIT}.spice"
-    entry = {"netlist": str(paths.shown(netlist)), "sha256": tau.netlist_digest(netlist),
-             "models": f"{char.MODELS} tt", "figures": {}}
-    (kit / "tt.json").write_text(json.dumps({"corner": "tt", "cells": {KIT: entry}}))
+    kit_build(tmp_path, monkeypatch, (KIT,))
     error = fails_in_one_line(capsys, ["tau", SYNC, "--netlist", str(extracted(SYNC)),
                                        "--work", str(tmp_path / "run")])
     assert f"missing {tmp_path}/build/extracted/{FLIP_FLOP}.spice" in error

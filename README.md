@@ -137,7 +137,7 @@ Latch decay holds CLK at the level in which the latch holds. A switch first ties
 
 Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
-The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 92 at each corner, and the bench of sosy_sync2_1 96, since it decays four latches.
+The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 93 at each corner, and the bench of sosy_sync2_1 97, since it decays four latches. Each bench's count includes its one clock run.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
