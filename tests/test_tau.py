@@ -632,12 +632,14 @@ def test_command_without_the_kit_reference_fails(capsys, tmp_path):
 LATCH_WIRING = "".join(f"C{index} {net} VGND 1e-16\n" for index, net in enumerate(("ma", "mb", "sa", "sb")))
 
 # input gates and clocked feedback of both latches, which the clock run
-# looks for before any simulation
+# looks for before any simulation, and the drivers of the input gates'
+# nets, which set those nets apart from the feedback's stack nodes
 LATCH_WIRING += "".join(f"X{index} {drain} {gate} {source} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                         for index, (drain, gate, source) in enumerate((
                             ("ma", "clkn", "dn"), ("ma", "clkp", "dn"), ("mfn", "clkp", "ma"), ("mfp", "clkn", "ma"),
                             ("VGND", "mb", "mfn"), ("VPWR", "mb", "mfp"), ("sa", "clkp", "mb"), ("sa", "clkn", "mb"),
-                            ("sfp", "clkp", "sa"), ("sfn", "clkn", "sa"), ("VGND", "sb", "sfn"), ("VPWR", "sb", "sfp"))))
+                            ("sfp", "clkp", "sa"), ("sfn", "clkn", "sa"), ("VGND", "sb", "sfn"), ("VPWR", "sb", "sfp"),
+                            ("dn", "D", "VGND"), ("dn", "D", "VPWR"), ("mb", "ma", "VGND"), ("mb", "ma", "VPWR"))))
 
 
 @pytest.fixture
