@@ -442,11 +442,11 @@ the row of signoff/pending that holds the finding open.
        buffer's 0.42 um and 0.64 um with 0.16 um gates. The cell is 32 sites. ``sorrel
        tau`` prints the delay and slew of clkn and clkp at every latch's clocked gates
        beside sosy_dfxmh_1's, and clock_rule_pct, the worst departure.
-     - clock_rule_pct is 3.11 at tt and 2.40 at ss, Tw 13581 against 13689 ps (tt) and
-       51705 against 51023 ps (ss), in ``sorrel tau`` runs on the netlist of commit 418e0c0
-       beside sosy_dfxmh_1 on this machine. signoff's spec row sync2_1_clock_rule (at most
-       5) and tests/after_signoff/signoff_clock_rule.py, which ``make signoff`` runs on
-       signoff's own figures, hold both at tt and ss. tests/test_clock_rule.py holds the
+     - In ``signoff run`` of ``.ci/run`` on a clean clone of commit 8946997, clock_rule_pct
+       is 3.08 at tt and 2.42 at ss, and Tw is 13640.9 against 13689.0 ps (tt) and 51865.4
+       against 51022.8 ps (ss). signoff's spec row sync2_1_clock_rule (at most 5) and
+       tests/after_signoff/signoff_clock_rule.py, which ``make signoff`` runs on signoff's
+       own figures, hold both at tt and ss, and both passed in that run. tests/test_clock_rule.py holds the
        committed CLK widths within 5% at every slew point. The arrangements tried and their
        figures are in doc/comparison.rst, section 7.1.
    * - DR-22

@@ -877,3 +877,10 @@ edges were not measured there.
 The drivers of two fingers bring Tw back within 5% of that of sosy_dfxmh_1 and Q fall
 back beside that of sosy_dfxmh_1, at the cost of one site and 5.0 fJ a cycle at tt. The
 latch taus, and therefore tau_ratio, did not change.
+
+The CLK strip of commit 1c507f1, which reaches one more met1 track for pin access, adds
+about 0.06 fF to CLK and leaves the latches and the clock nets as they were. signoff's
+benches in ``.ci/run`` on a clean clone of commit 8946997 gave, at tt and ss, Tw 13640.9
+and 51865.4 ps against 13689.0 and 51022.8 ps for sosy_dfxmh_1 (-0.4% and +1.6%),
+clock_rule_pct 3.08 and 2.42, tau_ratio 0.592 and 0.366, tcq_ratio 1.076 and 1.073, and
+energy_ratio 1.008 and 1.006. The tables above keep the runs of 418e0c0.
