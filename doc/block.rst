@@ -126,52 +126,90 @@ build/block with block/config.mk. The settings are given below.
      - the platform's sky130_fd_sc_hd__tapvpwrvgnd_1
 
 The figures of the block are given below. They come from ``.ci/run`` on a clean clone of
-commit d237f1f on all 8 cores of this machine, but for the last row, which comes from
-``.ci/run`` on another clean clone of the same commit pinned to two cores. The two runs
-gave the same block, with the same database hash at every stage of the flow that writes
-one and the same report. The cell counts, area and slacks are printed by block/report.tcl
-from 6_final.odb with the flow's SPEF at tt, the DRC count is that of the router's final
-report, and the DRC and LVS results are signoff's routed check in the 8-core run, which
-the 2-core run repeated.
+commit 8946997 pinned to cores 2 to 7 of this machine (six cores), beside another clean
+clone of the same commit pinned to cores 0 and 1, whose flow time is the last row. The run
+of commit df8fa10 pinned to cores 0 and 1 gave the same cell counts, area and slacks. The
+cell counts, area and slacks are printed by block/report.tcl from 6_final.odb with the
+flow's SPEF at tt. For each clock the report takes the worst path of every endpoint in
+every path group, so setup and hold take in register inputs, output ports and max-delay
+paths alike, and the recovery and removal checks of the reset pins are given on rows of
+their own. The path of each figure is given by its start and end point. The DRC count is
+that of the router's final report, and the DRC and LVS results are signoff's routed check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 44 16 40
 
    * - figure
      - value
+     - path
    * - instances of sosy_sync2_1
      - 8
+     -
    * - instances of sosy_dfxmh_1
      - 2
+     -
    * - kit logic cells (flip-flops, gates, clock and port buffers)
      - 77
+     -
    * - kit tap, fill and decap cells
-     - 243
+     - 231
+     -
    * - design area and utilisation after the flow
-     - 1498 um2, 59%
-   * - worst setup slack, paths captured by wclk
-     - 3.728 ns
-   * - worst hold slack, paths captured by wclk
-     - 1.003 ns
-   * - worst setup slack, paths captured by rclk
-     - 5.541 ns
-   * - worst hold slack, paths captured by rclk
-     - 1.453 ns
-   * - worst slack against the 2.0 ns bound, wclk to rclk
+     - 1499 um2, 59%
+     -
+   * - worst setup slack, wclk
+     - 1.441 ns
+     - rbin[3] to rptr_sync3/D, the crossing's bound
+   * - worst hold slack, wclk
+     - 0.570 ns
+     - wbin[3] to wbin[3]/D
+   * - worst recovery slack, wclk
+     - 3.745 ns
+     - wrst_n to wptr[1]/RESET_B
+   * - worst removal slack, wclk
+     - 0.972 ns
+     - wrst_n to wfull/RESET_B
+   * - worst setup slack, rclk
+     - 1.429 ns
+     - wbin[3] to wptr_sync3/D, the crossing's bound
+   * - worst hold slack, rclk
+     - 0.389 ns
+     - wfull_sync.stage1/Q to wfull_sync.stage2/D
+   * - worst recovery slack, rclk
+     - 5.540 ns
+     - rrst_n to rempty/SET_B
+   * - worst removal slack, rclk
      - 1.448 ns
+     - rrst_n to rbin[2]/RESET_B
+   * - worst slack against the 2.0 ns bound, wclk to rclk
+     - 1.429 ns
+     - wbin[3] to wptr_sync3/D
    * - worst slack against the 2.0 ns bound, rclk to wclk
-     - 1.444 ns
+     - 1.441 ns
+     - rbin[3] to rptr_sync3/D
    * - router's DRC violations
      - 0
+     -
    * - signoff routed check
-     - no DRC violation in KLayout or Magic, LVS 1518 devices matched
+     - no DRC violation in KLayout or Magic, LVS 1447 devices matched
+     -
    * - least access count (access_min_points)
      - 2, with no pin below two
-   * - flow time, 8 cores
-     - 106 s (the flow's own stages 59 s)
+     -
+   * - flow time, six cores
+     - 99 s
+     -
    * - flow time, pinned to 2 cores
-     - 118 s (the flow's own stages 76 s)
+     - 128 s
+     -
+
+Until commit 0cb55ce the report took the first path group that OpenSTA returned for each
+clock. For both clocks that group was a reset pin's recovery or removal, so the report of
+the run of d237f1f gave 3.728 ns of setup and 1.003 ns of hold slack for wclk and 5.541 and
+1.453 ns for rclk, which are the recovery and removal figures. The worst register paths of
+that block had 1.444 ns of setup and 0.560 ns of hold slack for wclk, and rclk's worst
+hold path, 0.396 ns between the two stages of wfull_sync, was not shown at all.
 
 The CORE_UTILIZATION of 45% counts the synthesised area only, and the flow's port and
 clock buffers raise the utilisation to 59%.
@@ -299,6 +337,16 @@ remaining points of wptr_sync3's CLK, and ``sorrel access`` on that block printe
 min_points = 1. The strip now reaches down to 0.765 um above the wide nfet too, and CLK
 has three points in every orientation again.
 
+The 32-site sosy_sync2_1 of commit 7113347, with two fingers on each clock driver, moved
+every cell of the block. In its routed block, run by ``.ci/run`` on a clean clone of that
+commit on 8 cores, ``sorrel access`` gave rptr_sync3's CLK (orientation FS) one point, and
+access_min_points failed. Its own D net, rbin[3], and the net _02_ ran in met1 along two of
+CLK's three tracks over the pin, and the third was CLK's own wire. The block of the layout
+before it (commit 1dfd8aa) gave the same miss on the same instance. The CLK strip of
+sosy_sync2_1 now reaches up to 1.955 um, so that it takes the 1.87 um track too, and CLK
+has four points in every orientation of the fixture. The block routed with it gives no pin
+below two. sosy_dfxmh_1 keeps its three-track strip.
+
 The fault pin_off_grid (tests/faults/pin_off_grid.patch) moves D's strip and label
 0.23 um to the left, off its li1 column. signoff's faults check runs ``sorrel access
 --fixture --check`` on the patched copy, which prints "pin D has 0 access points" in all
@@ -308,31 +356,31 @@ four orientations and exits 1.
 =======
 
 The plan gives the block 6 minutes and the fixture under one minute on two cores. The
-step times of the two runs of section 3, ``.ci/run`` on clean clones of commit d237f1f on
-8 cores and pinned to two, are given below.
+step times of the two runs of section 3, ``.ci/run`` on clean clones of commit 8946997,
+one pinned to cores 2 to 7 and one pinned to cores 0 and 1 at the same time, are given
+below.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - step
-     - 8 cores
+     - six cores
      - 2 cores
    * - ``make block`` (flow and report)
-     - 109 s
-     - 120 s
+     - 100 s
+     - 129 s
    * - ``make block-sim`` and ``make block-sim-routed``
      - 2 s and 2 s
-     - 2 s and 2 s
+     - 1 s and 2 s
    * - ``make access-fixture``
-     - 8 s
+     - 7 s
      - 14 s
    * - signoff's routed check
-     - 75 s
-     - 546 s
+     - 56 s
+     - 26 s
 
-The block takes 2 minutes on two cores, a third of the plan's 6, and hardly less on 8,
-so the flow gains little from more cores for a block of this size. The fixture's four
-orientations take 14 s on two cores. signoff runs its checks side by side (the check
-times of the 8-core run add up to 1132 s within its 408 s), so on two cores the routed
-check shares them with the simulating checks, and its time grows sevenfold.
+The block takes about 2 minutes on two cores, a third of the plan's 6, and hardly less on
+six, so the flow gains little from more cores for a block of this size. signoff runs its
+checks side by side, so on two cores the routed check shares them with the simulating
+checks and takes longer.

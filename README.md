@@ -38,23 +38,23 @@ The targets are given in the next table.
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit d237f1f, the first with sosy_sync2_1, are given below, one on all 8 cores of this machine and one pinned to two of them (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 8946997, with the redrawn sosy_sync2_1, are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open.
 
-| step | 8 cores | 2 cores |
+| step | 6 cores | 2 cores |
 |---|---|---|
-| venv | 17 s | 17 s |
-| cdl, layout and extract | 17 s | 17 s |
-| lib | 456 s | 1180 s |
-| verilog | 2 s | 1 s |
-| tau-kit | 197 s | 289 s |
-| block | 109 s | 120 s |
-| block-sim and block-sim-routed | 4 s | 4 s |
-| access-fixture | 8 s | 14 s |
-| unit | 354 s | 315 s |
-| signoff | 408 s | 1145 s |
-| .ci/run, whole | 1573 s | 3102 s |
+| venv | 16 s | 16 s |
+| cdl, layout and extract | 16 s | 14 s |
+| lib | 487 s | 1168 s |
+| verilog | 1 s | 0 s |
+| tau-kit | 209 s | 341 s |
+| block | 100 s | 129 s |
+| block-sim and block-sim-routed | 4 s | 3 s |
+| access-fixture | 7 s | 14 s |
+| unit | 335 s | 391 s |
+| signoff | 535 s | 1215 s |
+| .ci/run, whole | 1711 s | 3292 s |
 
-The 2-core run takes 51.7 minutes against the plan's budget of 60. sosy_sync2_1 added 1530 s to it, against the 1572 s of commit 6a551c7 with sosy_dfxmh_1 alone. Most of that is its characterisation (652 s at tt and 841 s at ss on one core each, against 287 s and about 380 s for sosy_dfxmh_1), signoff's arcs check (950 s on two cores) and its tau bench at both corners. The 2-core run of commit 6a551c7 took lib 390 s, tau-kit 343 s, unit 200 s and signoff 467 s. Step times on this machine vary by about 15% between runs of one commit.
+The 2-core run takes 54.9 minutes against the plan's budget of 60. The two runs shared the machine's memory and caches, so each is a little slower than it would be alone. A run of commit df8fa10 pinned to cores 0 and 1 with nothing else running took lib 1100 s, tau-kit 329 s, block 121 s and unit 349 s, and stopped there on two unit tests that commit 8946997 mends, so it has no signoff step. Beside the runs of d237f1f (lib 1180 s, tau-kit 289 s, unit 315 s and signoff 1145 s on two cores, 3102 s whole, on this machine or another of the same kind), the redraw adds one clock transient a tau bench, and the master_loop_cut fault now runs the tau bench of sosy_dfxmh_1 to its end at both corners where it stopped early before. Step times on this machine vary by about 15% between runs of one commit.
 
 ## 3. Commands
 
@@ -110,10 +110,10 @@ The characterisation of both cells at tt and ss in the two runs of section 2 is 
 
 | run | jobs | transients of sosy_dfxmh_1 (tt, ss) | transients of sosy_sync2_1 (tt, ss) | wall time |
 |---|---|---|---|---|
-| `make lib`, 8 cores | 8 | 296, 304 | 304, 328 | 456 s |
-| `make lib`, pinned to two cores | 4 | 296, 304 | 304, 328 | 1180 s |
+| `make lib`, pinned to six cores | 6 | 296, 304 | 301, 307 | 487 s |
+| `make lib`, pinned to two cores | 4 | 296, 304 | 301, 307 | 1168 s |
 
-On 8 cores the longest job is sosy_sync2_1's delay, pulse, static and energy groups at ss, at 455 s. A transient of sosy_sync2_1 costs about twice one of sosy_dfxmh_1, as the plan's rates for two stages in series give. On two cores each cell and corner is one session, and sosy_sync2_1 took 652 s at tt and 841 s at ss. The first characterisation of sosy_sync2_1, with no committed Liberty to centre its brackets, took 720 transients a corner in its constraint group alone, against about 170 once the Liberty was committed.
+On six cores the longest job is sosy_sync2_1's delay, pulse, static and energy groups at ss, at 486 s. A transient of sosy_sync2_1 costs about twice one of sosy_dfxmh_1, as the plan's rates for two stages in series give. On two cores each cell and corner is one session, and sosy_sync2_1 took 729 s at tt and 869 s at ss. The first characterisation of sosy_sync2_1, with no committed Liberty to centre its brackets, took 720 transients a corner in its constraint group alone, against about 170 once the Liberty was committed.
 
 ### 3.2 Metastability
 
@@ -137,16 +137,16 @@ Latch decay holds CLK at the level in which the latch holds. A switch first ties
 
 Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
-The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 93 at each corner, and the bench of sosy_sync2_1 97, since it decays four latches. Each bench's count includes its one clock run.
+The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 93 at each corner, and the bench of sosy_sync2_1 97 to 100, since it decays four latches. Each bench's count includes its one clock run.
 
-| step | 8 cores | 2 cores |
+| step | 6 cores | 2 cores |
 |---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 197 s | 289 s |
-| tau_dfxmh_1 at tt, ss (the bench's own time) | 181 s, 232 s | 217 s, 402 s |
-| tau_sync2_1 at tt, ss (the bench's own time) | 213 s, 350 s | 506 s, 533 s |
-| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 376 s | 1080 s |
-| `signoff run`, whole | 408 s | 1145 s |
-| .ci/run, whole | 1092 s | 1572 s |
+| `make tau-kit`, dfxtp_1 at tt and ss | 209 s | 341 s |
+| tau_dfxmh_1 at tt, ss (the bench's own time) | 211 s, 205 s | 262 s, 320 s |
+| tau_sync2_1 at tt, ss (the bench's own time) | 352 s, 461 s | 566 s, 634 s |
+| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 483 s | 1135 s |
+| `signoff run`, whole | 535 s | 1215 s |
+| .ci/run, whole | 1711 s | 3292 s |
 
 The clock run puts the cell and sosy_dfxmh_1 (build/extracted/sosy_dfxmh_1.spice) on one CLK with D low and 5 fF on each Q, and times a rising and a falling CLK edge with a 2 ps largest step. A latch's clocked gates are the gates of clkn and clkp on the devices whose drain or source is the latch's storage node (ma of a master, sa of a slave), found from the nets of the extracted netlist before any simulation. Where one net reaches a latch in two pieces, the later is taken. Each delay and slew is printed as clock_LATCH_NET_EDGE_delay_ps or _slew_ps, where EDGE is CLK's edge, beside sosy_dfxmh_1's (clock_ref_), and the last line names the figure that sets clock_rule_pct. signoff's spec row sync2_1_clock_rule holds clock_rule_pct to 5, and the rows dfxmh_1_window and sync2_1_window record both cells' Tw, so that `make signoff` can hold sosy_sync2_1's Tw within 5% of sosy_dfxmh_1's in the same run (tests/after_signoff/signoff_clock_rule.py). tests/test_clock_rule.py holds the committed least CLK high and low widths of sosy_sync2_1 within 5% of sosy_dfxmh_1's at every slew point.
 
