@@ -54,7 +54,7 @@ CI runs .ci/run, which checks the tools, runs `make test` and prints the time of
 | signoff | 535 s | 1215 s |
 | .ci/run, whole | 1711 s | 3292 s |
 
-The 2-core run takes 54.9 minutes against the plan's budget of 60. The two runs shared the machine's memory and caches, so each is a little slower than it would be alone. A run of commit df8fa10 pinned to cores 0 and 1 with nothing else running took lib 1100 s, tau-kit 329 s, block 121 s and unit 349 s, and stopped there on two unit tests that commit 8946997 mends, so it has no signoff step. Beside the runs of d237f1f (lib 1180 s, tau-kit 289 s, unit 315 s and signoff 1145 s on two cores, 3102 s whole, on this machine or another of the same kind), the redraw adds one clock transient a tau bench and a second Liberty file of sosy_sync2_1 whose runs take about a tenth longer on two cores. The 60-minute budget has about 5 minutes left on two cores, so the next cell needs the levers of the plan's section 11. Step times on this machine vary by about 15% between runs of one commit.
+The 2-core run takes 54.9 minutes against the plan's budget of 60. The two runs shared the machine's memory and caches, so each is a little slower than it would be alone. A run of commit df8fa10 pinned to cores 0 and 1 with nothing else running took lib 1100 s, tau-kit 329 s, block 121 s and unit 349 s, and stopped there on two unit tests that commit 8946997 mends, so it has no signoff step. Beside the runs of d237f1f (lib 1180 s, tau-kit 289 s, unit 315 s and signoff 1145 s on two cores, 3102 s whole, on this machine or another of the same kind), the redraw adds one clock transient a tau bench, and the characterisation of sosy_sync2_1 on two cores takes 729 s at tt and 869 s at ss against 652 s and 841 s. The 60-minute budget has about 5 minutes left on two cores, so the next cell needs the levers of the plan's section 11. Step times on this machine vary by about 15% between runs of one commit.
 
 ## 3. Commands
 
