@@ -451,7 +451,7 @@ class Row:
             if gate.kind == "clock_pin":
                 # Pad toward the supply, strip on the x = 0.23 um column. The
                 # strip reaches down to the 0.85 um track above a wide nfet too,
-                # so that CLK keeps three met1 tracks.
+                # so that CLK keeps its tracks up to clock_strip_top.
                 row = self.input_contact_row(gate)
                 self.poly_contact(cell, x - 115, row, False)
                 cell.box("locali", 145, POLY_CONTACT_ROW_N[0] - 80, 315, self.clock_strip_top)
