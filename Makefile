@@ -38,7 +38,7 @@ endif
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL: all test
-.PHONY: all test .venv cdl layout views views-drawn views-models extract extract-kit lib verilog tau-kit signoff unit clean \
+.PHONY: all test .venv cdl layout views views-drawn views-models views-offsets extract extract-kit lib verilog tau-kit signoff unit clean \
         block access access-fixture \
         $(CELLS:%=cdl-%) $(CELLS:%=layout-%) $(CELLS:%=views-drawn-%) $(CELLS:%=views-models-%) \
         $(CELLS:%=extract-%) $(CELLS:%=verilog-%)
@@ -99,6 +99,10 @@ $(CELLS:%=views-drawn-%): views-drawn-%:
 	cp build/mag/$*.mag mag/$*.mag
 	cp build/lef/$*.lef lef/$*.lef
 
+# the balance offsets of make tau-kit and of signoff's tau benches
+views-offsets: .venv/.done
+	$(SORREL) offsets --corners $(CORNERS) --commit
+
 views-models: $(CELLS:%=views-models-%)
 
 $(CELLS:%=views-models-%): views-models-%:
@@ -145,6 +149,9 @@ signoff: .venv/.done
 	echo; \
 	echo "== clock rule against sosy_dfxmh_1 in signoff's figures"; \
 	$(PY) -m pytest -q -rxX -p no:cacheprovider tests/after_signoff/signoff_clock_rule.py || status=1; \
+	echo; \
+	echo "== balance offsets found again by make tau-kit and the tau benches, against lib/*/balance_offsets.txt"; \
+	$(SORREL) offsets --corners $(CORNERS) || status=1; \
 	echo; \
 	echo "== signoff/pending"; \
 	if test -f signoff/pending; then cat signoff/pending; else echo "no file signoff/pending"; fi; \

@@ -15,14 +15,17 @@ sosy_sync2_1 is a two-stage synchroniser, in which two flop stages of the same h
 design share one clock inverter and one clock buffer of two fingers each, and Q follows
 D two rising CLK edges later. Its reference is two dfxtp_1 in series.
 
-The figures of sosy_dfxmh_1 are read from the committed lib/tt/sosy_dfxmh_1.lib and
-lib/ss/sosy_dfxmh_1.lib, which the ``sorrel char`` run of this commit wrote from the
-netlist that ``signoff extract`` gives with wire resistance (``parasitics = "rc"``).
-The figures of sosy_sync2_1 are read from lib/tt/sosy_sync2_1.lib and
-lib/ss/sosy_sync2_1.lib of commit df8fa10, called the Liberty of df8fa10 below. They were
-written on this machine by ``make lib CELL=sosy_sync2_1 JOBS=8``, with 272 constraint
-transients at tt and 279 at ss, from the netlist of the drawn cell (the layout of commit
-1c507f1), extracted in the same way. That layout differs from the layout of commit
+The figures of both cells are read from the committed lib/tt/CELL.lib and
+lib/ss/CELL.lib, which ``sorrel char --corners tt,ss -j 6`` wrote on this machine with the
+benches of the fifth change (transients that end at their measurement, README section
+3.1) from the netlists that ``signoff extract`` gives with wire resistance
+(``parasitics = "rc"``). Against the Liberty that the benches before them wrote (called
+the Liberty of df8fa10 below for sosy_sync2_1, where it was written by ``make lib
+CELL=sosy_sync2_1 JOBS=8`` from the netlist of the drawn cell, the layout of commit
+1c507f1), no delay, transition, setup, hold or pulse width moves by more than 0.7 ps,
+and the entries that moved by more than 0.5 ps or 0.5% are listed in README section 3.1
+with their reason; at the points of the tables below the figures moved by at most 0.4 ps
+and 0.1 fJ. That layout differs from the layout of commit
 418e0c0 only in the longer li1 strip of CLK (section 7.1). Against the Liberty of commit
 470d0c1, written from the layout of 418e0c0, the CLK pin capacitance is 1.5% higher
 (3.878 against 3.819 fF at tt), and no timing table value moves by more than 0.65 ps. The
@@ -90,7 +93,7 @@ linearly in slew and load, as a timer reads them.
    * - tt
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 724.1
+     - 724.0
      - 638.2
    * - ss
      - 10 ps, 0.5 fF
@@ -115,12 +118,12 @@ linearly in slew and load, as a timer reads them.
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1477.4
+     - 1477.7
      - 1479.9
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1117.2
+     - 1117.1
      - 1194.8
 
 At tt sosy_dfxmh_1 is 11% to 26% slower than the kit's tables of dfxtp_1 at these
@@ -245,7 +248,7 @@ and this commit's, both with wire resistance.
    * - tt
      - CLK to Q, Q fall, 650.7 ps, 61.8 fF
      - 661.1
-     - 724.1
+     - 724.0
      - +9.5%
    * - tt
      - setup, D rising, 10 ps
@@ -275,12 +278,12 @@ and this commit's, both with wire resistance.
    * - ss
      - CLK to Q, Q rise, 650.7 ps, 61.8 fF
      - 1340.2
-     - 1477.4
-     - +10.2%
+     - 1477.7
+     - +10.3%
    * - ss
      - CLK to Q, Q fall, 650.7 ps, 61.8 fF
      - 1044.8
-     - 1117.2
+     - 1117.1
      - +6.9%
    * - ss
      - setup, D rising, 10 ps
@@ -354,7 +357,7 @@ them.
    * - tt
      - 10 ps, 0.5 fF
      - Q rise
-     - 297.4
+     - 297.3
      - 269.2
    * - tt
      - 10 ps, 0.5 fF
@@ -404,12 +407,12 @@ them.
    * - ss
      - 650.7 ps, 61.8 fF
      - Q rise
-     - 1477.7
+     - 1478.1
      - 1479.9
    * - ss
      - 650.7 ps, 61.8 fF
      - Q fall
-     - 1116.6
+     - 1116.5
      - 1194.8
 
 At every point of both corners, both edges of sosy_sync2_1 are between 1.3% earlier than
@@ -558,13 +561,13 @@ below, in fJ.
      - 2 x dfxtp_1
      - sosy_sync2_1, D&!Q
    * - tt
-     - 82.4
+     - 82.5
      - 79.8
-     - 116.5
+     - 116.6
    * - ss
-     - 65.8
+     - 65.9
      - 61.5
-     - 93.3
+     - 93.5
 
 The steady figure of sosy_sync2_1 is 3.4% above that of two dfxtp_1 at tt and 7.0% above
 at ss. It was 77.4 and 61.6 fJ in the Liberty of commit e6cd9c1, before the clock drivers

@@ -476,9 +476,11 @@ the row of signoff/pending that holds the finding open.
        capacitance moved the figure above 190 ps, removing the wire resistance 0.3 ps.
        In the Liberty of commit df8fa10, on the redrawn cell, D falling sets up in 181.5 ps
        at tt against sosy_dfxmh_1's 181.7 ps.
-     - tests/test_setup_fall.py runs tests/cases/char/setup_fall.sp, a plain deck with its
-       own bisection, on the build's extracted netlist and holds the committed D-falling
-       setup at the middle slews within 2 ps.
+     - tests/test_setup_fall.py runs tests/cases/char/setup_fall.sp, a plain deck with
+       sorrel char's rule, on the build's extracted netlist, and holds the committed
+       D-falling setup at the middle slews within 2 ps: D 2 ps short of it is disturbed and
+       D 2 ps past it is not. Until the cut in the simulation cost (DR-26 below) the deck
+       found the figure by its own bisection to 0.5 ps.
    * - DR-25
      - 13 of 40 one-line changes passed the unit tests. A point on a pin's top edge, a blank
        or comment line inside a .subckt, a routed dump without wires and the miss count at

@@ -96,9 +96,22 @@ CELL_NETS = {
 
 GROUPS = ["delay", "constraint", "pulse", "static", "energy"]
 
-# transients of each group at one corner, for planning jobs; a chained
-# cell's transient costs about 1.75 times one flip-flop's a stage more
-COST = {"delay": 49, "constraint": 180, "pulse": 30, "static": 12, "energy": 28}
+# The sessions of one cell and corner: each reads the model library
+# once, and the groups of a session run in turn.
+SESSIONS = (("delay",), ("constraint",), ("pulse", "static", "energy"))
+
+# Seconds of one core that each group took, by cell and corner, as the
+# profile of `sorrel char --corners tt,ss -j 6` printed them on six cores
+# of the developers' machine, from the Liberty before the benches of the
+# fifth change (README section 3.1); jobs are given to workers by these.
+# A cell not listed is priced as sosy_dfxmh_1, times STAGE_COST more for
+# each further stage.
+MEASURED = {
+    ("sosy_dfxmh_1", "tt"): {"delay": 55.0, "constraint": 107.8, "pulse": 21.8, "static": 1.0, "energy": 20.3},
+    ("sosy_dfxmh_1", "ss"): {"delay": 76.2, "constraint": 139.8, "pulse": 27.3, "static": 1.2, "energy": 21.8},
+    ("sosy_sync2_1", "tt"): {"delay": 114.7, "constraint": 249.1, "pulse": 31.0, "static": 2.5, "energy": 51.1},
+    ("sosy_sync2_1", "ss"): {"delay": 156.1, "constraint": 275.7, "pulse": 37.9, "static": 3.0, "energy": 61.3},
+}
 STAGE_COST = 0.75
 
 
@@ -131,9 +144,11 @@ def deck(cell, corner, netlist):
     if missing:
         raise SorrelError(f"{cell} in {netlist} lacks ports {' '.join(missing)}")
     stages = CELL_NETS[cell]
-    nodeset = []
+    nodeset, forcing = [], []
     for name, (true, complement) in stages.latches.items():
         nodeset += [f"v({true})={{{name}*vdd}}", f"v({complement})={{(1-{name})*vdd}}"]
+        for end, net in (("t", true), ("c", complement)):
+            forcing += [f"VF_{name}_{end} f_{name}_{end} 0 0", f"SF_{name}_{end} {net} f_{name}_{end} hold 0 force"]
     lines = [
         f"* sorrel char {cell} {corner.name}",
         f".lib \"{paths.kit_file(MODELS)}\" {corner.process}",
@@ -146,6 +161,11 @@ def deck(cell, corner, netlist):
         "VD d 0 pwl(0 0 1 0)",
         f"XDUT {' '.join(nodes[port] for port in ports)} {cell}",
         "CLOAD q 0 1e-15",
+        # switches that hold each latch node at its preset level through
+        # a transient's operating point and let go by RELEASE
+        ".model force sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        "VHOLD hold 0 pwl(0 0 1 0)",
+        *forcing,
         ".nodeset " + " ".join(nodeset),
         ".end",
     ]
@@ -162,6 +182,7 @@ class Bench:
         self.vdd = corner.vdd
         self.stages = CELL_NETS[cell]
         self.transients = 0
+        self.forced = False
         self.session = spice.Session(deck(cell, corner, netlist), folder, timeout)
 
     def close(self):
@@ -169,21 +190,39 @@ class Bench:
 
     def run(self, clock, data, load, stop, extra=()):
         """A transient with CLK and D as pwl points (time, volts) and load
-        in farads; returns the waveforms of the ports and the supply."""
+        in farads; returns the waveforms of the ports and the supply. A
+        preset before it holds the latches through its operating point."""
+        hold = [(0.0, 1.0), (RELEASE / 2, 1.0), (RELEASE, 0.0)] if self.forced else [(0.0, 0.0), (1.0, 0.0)]
         self.session.command(f"alter @vclk[pwl] = {spice.pwl(clock)}",
                              f"alter @vd[pwl] = {spice.pwl(data)}",
+                             f"alter @vhold[pwl] = {spice.pwl(hold)}",
                              f"alter cload = {spice.number(load)}")
+        self.forced = False
         self.transients += 1
         vectors = ["v(clk)", "v(d)", "v(q)", "i(vpwr)", "i(vclk)", "i(vd)"] + list(extra)
         return self.session.tran(STEP, stop, vectors)
 
     def preset(self, states):
+        """Stored value of each latch for the next transient: switches hold
+        its nodes at their levels through the operating point and let go
+        by RELEASE. Setting a source needs no new parse of the deck."""
+        lines = []
+        for name in self.stages.latches:
+            lines += [f"alter vf_{name}_t dc = {spice.number(states[name] * self.vdd)}",
+                      f"alter vf_{name}_c dc = {spice.number((1 - states[name]) * self.vdd)}"]
+        self.session.command(*lines)
+        self.forced = True
+
+    def nodeset(self, states):
         """Stored value of each latch, as the .nodeset of the next
-        operating point and transient takes it."""
+        operating point takes it; the deck is parsed again."""
         self.session.command(*(f"alterparam {name}={states[name]}" for name in self.stages.latches), "reset")
 
     def op(self, clock, data, states):
-        self.preset(states)
+        """An operating point with the latches free, their values set by
+        .nodeset, so that no switch carries current into them."""
+        self.nodeset(states)
+        self.session.command(f"alter @vhold[pwl] = {spice.pwl([(0.0, 0.0), (1.0, 0.0)])}")
         self.session.command(f"alter @vclk[pwl] = {spice.pwl([(0, clock), (1, clock)])}",
                              f"alter @vd[pwl] = {spice.pwl([(0, data), (1, data)])}")
         return self.session.op(["v(q)", "i(vpwr)", f"v({self.stages.master[0]})", f"v({self.stages.slave[0]})"])
@@ -233,58 +272,166 @@ def supply_energy(bench, waves, start, end):
     return total - leakage * (end - start)
 
 
+def run_energy(bench, waves, start, end):
+    """Energy drawn from VPWR in a window of a run that starts at rest,
+    less the leakage that the second half of the run's first LEAD, after
+    the preset switches let go and before any input moves, shows. A
+    window may end before every node has settled, so its own tail does
+    not give the leakage."""
+    power = [-bench.vdd * current for current in waves["i(vpwr)"]]
+    leakage = measure.integral(waves.time, power, LEAD / 2, LEAD) / (LEAD / 2)
+    return measure.integral(waves.time, power, start, end) - leakage * (end - start)
+
+
 # ----------------------------------------------------------------------
 # Delay tables and the energy of Q's arcs
 # ----------------------------------------------------------------------
 
+# A delay run starts from a preset state, takes the CLK fall, the D edge
+# and the measured CLK rise, and ends once Q has settled. Its length
+# after that rise follows the delay and slew measured at the
+# neighbouring table point. Every run of sorrel char starts at rest.
+LEAD = 0.1 * NS           # quiet time before the first edge of a run
+RELEASE = 2e-12           # s, the preset switches are open from here
+SETTLE_SLEWS = 4.0        # Q's 20% to 80% slews after its 50% point
+SETTLE_MARGIN = 0.2 * NS
+MASTER_SETTLE = 0.7 * NS  # after the CLK fall and after the D edge, at tt
+PRESET_DATA = 0.5 * NS    # from the end of the first CLK ramp to D's move in a hold run
+
+
+def slowness(corner):
+    """How much longer than at tt a settle is allowed to take."""
+    return 1.0 if corner.process == "tt" else 1.8
+
+
 def half_period(slew_ns, load_pf, corner):
-    """CLK phase long enough for Q to settle at this slew and load."""
-    slow = 1.0 if corner.process == "tt" else 1.8
-    return ramp(slew_ns) + slow * (1.5 * NS + 60 * NS * load_pf)
+    """CLK phase long enough for Q to settle at this slew and load, by a
+    fixed rule for the heaviest settle: the full-length runs."""
+    return ramp(slew_ns) + slowness(corner) * (1.5 * NS + 60 * NS * load_pf)
 
 
-def delay_point(bench, slew_ns, load_pf):
-    vdd, r = bench.vdd, ramp(slew_ns)
-    h = half_period(slew_ns, load_pf, bench.corner)
-    rd = ramp(DATA_SLEW)
-    start = 0.2 * NS
+class Unsettled(SorrelError):
+    """A run that ended before Q settled."""
 
-    # CLK edges: preset Q low, then Q rises, then Q falls
-    edges = [start + k * h for k in range(6)]
-    clock = levels(vdd, 0, [(edge, r) for edge in edges[:5]])
-    if bench.stages.count == 1:
-        data = levels(vdd, 0, [(start + 1.5 * h, rd), (start + 3.5 * h, rd)])
+
+def delay_presets(stages, rising):
+    """D before and after the CLK fall that opens the masters, and the
+    value that each stage stores while CLK is high before it, so that
+    the rising edge after moves Q as a chain clocked from rest does: the
+    stage before the last takes Q's new value (D does in a flip-flop),
+    and a synchroniser's first stage changes on the same edge. A run
+    that moves Q up starts with CLK low and every slave at 0, as the
+    full-length runs did, and a first rising edge stores these values."""
+    new = 1 if rising else 0
+    if stages.count == 1:
+        return (1 - new, new), [1 - new]
+    if rising:
+        return (1, 0), [1] * (stages.count - 1) + [0]
+    return (0, 0), [0] * (stages.count - 1) + [1]
+
+
+def delay_schedule(corner, slew_ns):
+    """Start of the CLK fall, of the D edge and of the measured CLK rise
+    in a delay run. The fall comes first, because the feedback stack
+    nodes that CLK leaves floating carry the charge of the edge that
+    floated them, which an operating point does not give."""
+    r, rd = ramp(slew_ns), ramp(DATA_SLEW)
+    wait = slowness(corner) * MASTER_SETTLE
+    fall = LEAD
+    data = fall + r + wait
+    return fall, data, data + rd + wait
+
+
+def predicted_stop(neighbour, rising, slew_ns, load_pf):
+    """End of a delay run, from the start of its measured CLK ramp, sized
+    from the delay and transition in ns that the neighbouring point
+    measured: Q's transition grows at most in proportion to the load,
+    its delay by at most the growth of the transition and of the CLK
+    ramp. None where there is no neighbour."""
+    if neighbour is None:
+        return None
+    key = "rise" if rising else "fall"
+    slew, load, results = neighbour
+    delay, transition = results[f"cell_{key}"] * NS, results[f"{key}_transition"] * NS
+    grown = transition * max(1.0, load_pf / load) * (1.5 if slew_ns > slew else 1.0)
+    delay += grown - transition + max(0.0, ramp(slew_ns) - ramp(slew))
+    return ramp(slew_ns) / 2 + delay + SETTLE_SLEWS * grown + SETTLE_MARGIN
+
+
+def delay_run(bench, slew_ns, load_pf, rising, stop=None):
+    """The transient of delay_edge: its waveforms, the start of the
+    measured CLK ramp and the end of the run."""
+    vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
+    full = half_period(slew_ns, load_pf, bench.corner)
+    stop = full if stop is None else min(stop, full)
+    (before, after), stored = delay_presets(bench.stages, rising)
+    if rising:
+        # CLK low, every slave at 0 and the first rising edge storing D
+        bench.preset(stage_states(bench.stages, 0, before, [0] * bench.stages.count))
+        shift = r + slowness(bench.corner) * MASTER_SETTLE
+        fall, data_edge, edge = (when + shift for when in delay_schedule(bench.corner, slew_ns))
+        clock = levels(vdd, 0, [(LEAD, r), (fall, r), (edge, r)])
     else:
-        # every stage starts low, and stage 1 takes a 1 at the first edge
-        # and a 0 at the second, so Q rises and falls on the same edges
-        bench.preset({name: 0 for name in bench.stages.latches})
-        data = levels(vdd, 1, [(start + 1.5 * h, rd)])
-    waves = bench.run(clock, data, load_pf * PF, edges[5])
+        bench.preset(stage_states(bench.stages, 1, before, stored))
+        fall, data_edge, edge = delay_schedule(bench.corner, slew_ns)
+        clock = levels(vdd, 1, [(fall, r), (edge, r)])
+    data = levels(vdd, before, [(data_edge, rd)] if after != before else [])
+    return bench.run(clock, data, load_pf * PF, edge + stop), edge, edge + stop
 
-    results = {}
-    for rising, edge in ((True, 2), (False, 4)):
-        begin, end = edges[edge], edges[edge + 1]
-        what = f"CLK slew {slew_ns} ns, load {load_pf} pF, Q {'rise' if rising else 'fall'}"
-        settled(waves, "q", begin, 0 if rising else 1, vdd, what)
+
+def delay_edge(bench, slew_ns, load_pf, rising, stop=None):
+    """One CLK cycle that moves Q, from a state preset with CLK high: Q's
+    delay and 20% to 80% transition in ns, and the energy of the rising
+    edge in pJ. The run ends stop after the start of the rising CLK ramp
+    (the full-length rule where None), and Q must have settled by then."""
+    vdd = bench.vdd
+    waves, edge, end = delay_run(bench, slew_ns, load_pf, rising, stop)
+    stop = end - edge
+    what = f"CLK slew {slew_ns} ns, load {load_pf} pF, Q {'rise' if rising else 'fall'}"
+    settled(waves, "q", edge, 0 if rising else 1, vdd, what)
+    try:
         settled(waves, "q", end, 1 if rising else 0, vdd, what)
-        clock_time = measure.crossing(waves.time, waves["v(clk)"], 0.5 * vdd, True, begin, "CLK")
-        output_time = measure.crossing(waves.time, waves["v(q)"], 0.5 * vdd, rising, begin, "Q")
-        low, high = measure.transition(waves.time, waves["v(q)"], 0.2 * vdd, 0.8 * vdd, rising, begin, "Q")
-        energy = supply_energy(bench, waves, begin, end)
-        if rising:
-            energy -= load_pf * PF * vdd ** 2
-        key = "rise" if rising else "fall"
-        results[f"cell_{key}"] = (output_time - clock_time) / NS
-        results[f"{key}_transition"] = (high - low) / NS
-        results[f"{key}_power"] = energy / PJ
+    except SorrelError as error:
+        raise Unsettled(f"{error}, the run ended {stop / NS:.3f} ns after the CLK edge") from None
+    clock_time = measure.crossing(waves.time, waves["v(clk)"], 0.5 * vdd, True, edge, "CLK")
+    output_time = measure.crossing(waves.time, waves["v(q)"], 0.5 * vdd, rising, edge, "Q")
+    low, high = measure.transition(waves.time, waves["v(q)"], 0.2 * vdd, 0.8 * vdd, rising, edge, "Q")
+    energy = run_energy(bench, waves, edge, end)
+    if rising:
+        # the charge that the load took from VPWR
+        q = waves["v(q)"]
+        energy -= load_pf * PF * vdd * (measure.value_at(waves.time, q, end) - measure.value_at(waves.time, q, edge))
+    key = "rise" if rising else "fall"
+    return {f"cell_{key}": (output_time - clock_time) / NS, f"{key}_transition": (high - low) / NS,
+            f"{key}_power": energy / PJ}
+
+
+def delay_point(bench, slew_ns, load_pf, neighbour=None, note=print):
+    """Both Q edges at one table point, each run sized from the
+    neighbour's figures where given. A run that ends before Q settles
+    is named in one line and run again at full length."""
+    results = {}
+    for rising in (True, False):
+        stop = predicted_stop(neighbour, rising, slew_ns, load_pf)
+        try:
+            results.update(delay_edge(bench, slew_ns, load_pf, rising, stop))
+        except Unsettled as error:
+            if stop is None:
+                raise
+            note(f"{bench.cell} {bench.corner.name}: {error}; run again at full length")
+            results.update(delay_edge(bench, slew_ns, load_pf, rising))
     return results
 
 
 def delay_group(bench, guesses):
     tables = {}
+    measured = {}
     for i, slew in enumerate(liberty.SLEWS):
         for j, load in enumerate(liberty.LOADS):
-            for key, value in delay_point(bench, slew, load).items():
+            neighbour = (i, j - 1) if j else (i - 1, 0) if i else None
+            results = delay_point(bench, slew, load, measured.get(neighbour))
+            measured[(i, j)] = (slew, load, results)
+            for key, value in results.items():
                 tables.setdefault(key, [[None] * len(liberty.LOADS) for _ in liberty.SLEWS])[i][j] = value
     return tables
 
@@ -295,14 +442,16 @@ def delay_group(bench, guesses):
 
 def least_passing(passes, guess, wide, tolerance=TOLERANCE, widenings=WIDENINGS, what="bisection"):
     """Least value at which passes() holds, for a test that fails below
-    some value and passes above it. The bracket starts two tolerances
-    wide around a guess and widens fourfold until it holds a miss and a
-    pass, or spans the wide range when there is no guess; either way
-    the bracket ends no wider than the tolerance."""
+    some value and passes above it. The bracket starts one tolerance
+    wide just below a guess, which is the last result, so that a run
+    that finds that result again takes two steps and returns it; the
+    bracket widens fourfold until it holds a miss and a pass. Without a
+    guess it spans the wide range. Either way it ends no wider than the
+    tolerance."""
     if guess is None or not math.isfinite(guess):
         low, high = wide
     else:
-        low, high = guess - tolerance, guess + tolerance
+        low, high = guess - tolerance, guess
     low_passes, high_passes = passes(low), passes(high)
     width = high - low
     widened = 0
@@ -329,28 +478,51 @@ def least_passing(passes, guess, wide, tolerance=TOLERANCE, widenings=WIDENINGS,
     return high
 
 
-def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset):
+CONSTRAINT_SETTLE = 4.0    # settled delays of the first stage after the last input moves
+CONSTRAINT_FLOOR = 0.3 * NS
+SETTLED_SPAN = 2.0 * NS    # after the CLK edge, of a run with D far from it
+
+
+def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settled_delay=None):
     """One constraint transient. Setup: D takes the new value offset
     before the CLK edge (50% points). Hold: D holds the captured value
-    and leaves it offset after the edge. Returns Q's clock-to-output
-    delay in seconds, or None where the wrong value is captured."""
+    and leaves it offset after the edge. A first CLK cycle stores the old
+    value. The run ends CONSTRAINT_SETTLE times the settled delay after
+    the last input moves, or SETTLED_SPAN after the CLK edge where the
+    settled delay is not yet known, which is the run with D far from the
+    edge. Returns the first stage's clock-to-output delay in seconds, or
+    None where it does not end on the captured value."""
     vdd, rc, rd = bench.vdd, ramp(clock_slew_ns), ramp(data_slew_ns)
     stages = bench.stages
+    # The CLK phases are those of the full-length runs: the feedback stack
+    # nodes that CLK leaves floating carry the charge of its edges, and
+    # the masters drift for nanoseconds after they open, so that shorter
+    # phases move a setup or hold by up to 1.5 ps at ss. The slaves start
+    # at 0 and the masters follow D, so that a synchroniser's stage 2
+    # moves on the measured edge where stage 1 held a 1, loading the
+    # clock nets as a chain does.
     span = 1.0 * NS + rc + rd
-    first_edge = 0.2 * NS
-    edge = first_edge + 2 * span + 2 * abs(offset)
+    edge = LEAD + 2 * span + 2 * abs(offset)
     clock_middle = edge + rc / 2
-    clock = levels(vdd, 0, [(first_edge, rc), ((first_edge + edge) / 2, rc), (edge, rc)])
-
+    clock = levels(vdd, 0, [(LEAD, rc), ((LEAD + edge) / 2, rc), (edge, rc)])
     if kind == "setup":
         captured = 1 if data_rising else 0
-        data = levels(vdd, 1 - captured, [(clock_middle - offset - rd / 2, rd)])
+        data_edge = clock_middle - offset - rd / 2
+        data = levels(vdd, 1 - captured, [(data_edge, rd)])
     else:
         captured = 0 if data_rising else 1
-        preset_end = first_edge + rc + 0.5 * NS
-        data = levels(vdd, 1 - captured, [(preset_end, rd), (clock_middle + offset - rd / 2, rd)])
+        data_edge = clock_middle + offset - rd / 2
+        data = levels(vdd, 1 - captured, [(LEAD + rc + PRESET_DATA, rd), (data_edge, rd)])
+    bench.preset(stage_states(stages, 0, 1 - captured, [0] * stages.count))
 
-    stop = max(clock_middle, clock_middle + offset) + rd + 2.0 * NS
+    if settled_delay is None:
+        # D is far from the edge, before it (setup) or after it (hold),
+        # and the first stage has settled long before this
+        stop = clock_middle + SETTLED_SPAN
+    else:
+        moved = max(clock_middle, data_edge + rd)
+        stop = min(max(clock_middle, clock_middle + offset) + rd + SETTLED_SPAN,
+                   moved + max(CONSTRAINT_SETTLE * settled_delay, CONSTRAINT_FLOOR))
     first = f"v({stages.first})"
     extra = [] if stages.first == "q" else [first]
     waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=extra)
@@ -375,19 +547,28 @@ def constraint_group(bench, guesses):
             table = [[None] * count for _ in range(count)]
             for i, clock_slew in enumerate(liberty.CONSTRAINT_SLEWS):
                 for j, data_slew in enumerate(liberty.CONSTRAINT_SLEWS):
-                    settled_delay = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS)
-                    if settled_delay is None:
-                        raise SorrelError(f"{key} bench: no capture with D 3 ns clear of the edge")
-
-                    def passes(offset):
-                        delay = capture(bench, kind, data_rising, clock_slew, data_slew, offset)
-                        return delay is not None and delay <= PUSH_OUT * settled_delay
-
-                    guess = guess_at(guesses, key, i, j)
-                    value = least_passing(passes, guess, WIDE[kind], what=f"{key} at CLK {clock_slew} ns, D {data_slew} ns")
+                    value = constraint_point(bench, kind, data_rising, clock_slew, data_slew,
+                                             guess_at(guesses, key, i, j))
                     table[i][j] = value / NS
             tables[key] = table
     return tables
+
+
+def constraint_point(bench, kind, data_rising, clock_slew, data_slew, guess, ended=True):
+    """The least offset in seconds at which the first stage captures with
+    its delay within PUSH_OUT of settled, its bracket centred on guess.
+    ended=False runs every transient 2 ns past the last input edge, the
+    full-length form."""
+    key = f"{kind}_{'rise' if data_rising else 'fall'}"
+    settled_delay = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS)
+    if settled_delay is None:
+        raise SorrelError(f"{key} bench: no capture with D 3 ns clear of the edge")
+
+    def passes(offset):
+        delay = capture(bench, kind, data_rising, clock_slew, data_slew, offset, settled_delay if ended else None)
+        return delay is not None and delay <= PUSH_OUT * settled_delay
+
+    return least_passing(passes, guess, WIDE[kind], what=f"{key} at CLK {clock_slew} ns, D {data_slew} ns")
 
 
 def guess_at(guesses, key, i, j=None):
@@ -405,7 +586,9 @@ def guess_at(guesses, key, i, j=None):
 
 def pulse_holds(bench, high, slew_ns, width, value):
     """A CLK pulse of the given 50% width (high or low) that must move a
-    stored 1 - value to value, after which Q and every latch hold it."""
+    stored 1 - value to value, after which Q and every latch hold it. A
+    flip-flop is preset by CLK edges, a synchroniser by the operating
+    point."""
     if bench.stages.count > 1:
         return chain_pulse_holds(bench, high, slew_ns, width, value)
     vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
@@ -426,6 +609,9 @@ def pulse_holds(bench, high, slew_ns, width, value):
     data = levels(vdd, 1 - value, [(data_edge, rd)])
     stop = pulse + width + r + settle
     nets = ["q", stages.master[0], stages.slave[0]]
+    # the slave starts at 0 and the master follows D, as from the rest
+    # state of a fresh session
+    bench.preset(stage_states(stages, 0, 1 - value, [0] * stages.count))
     waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=[f"v({net})" for net in nets[1:]])
     settled(waves, "q", pulse, 1 - value, vdd, "pulse bench preset")
     return all(abs(measure.value_at(waves.time, waves[f"v({net})"], stop) - value * vdd) <= SETTLED * vdd
@@ -451,10 +637,11 @@ def pulse_expected(count, high, value):
 
 
 def chain_pulse_holds(bench, high, slew_ns, width, value):
-    """pulse_holds for a synchroniser. The stages are preset by the
-    operating point, so that one pulse must flip the slaves (high pulse)
-    or masters (low pulse) of every stage, and each latch is judged on
-    the value that it must end with."""
+    """pulse_holds for a synchroniser: whether the pulse moves D = value
+    into stage 1 and each stage's value on by one, after which Q and
+    every latch hold what they must. The stages are preset by the
+    operating point, so that the pulse must flip the slaves (high pulse)
+    or masters (low pulse) of every stage."""
     vdd, r, rd = bench.vdd, ramp(slew_ns), ramp(DATA_SLEW)
     stages = bench.stages
     count = stages.count
@@ -462,15 +649,10 @@ def chain_pulse_holds(bench, high, slew_ns, width, value):
     clock_level = 0 if high else 1
 
     # CLK low: each master follows the stage before; CLK high: it holds
-    states = {}
-    for number, stored in enumerate(presets, 1):
-        feed = (1 - value) if number == 1 else presets[number - 2]
-        states[f"master{number}"] = feed if high else stored
-        states[f"slave{number}"] = stored
-    bench.preset(states)
+    bench.preset(stage_states(stages, clock_level, 1 - value, presets))
 
     settle = 1.0 * NS + r
-    data_edge = 0.2 * NS + 0.5 * NS
+    data_edge = LEAD
     pulse = data_edge + rd + settle
     clock = levels(vdd, clock_level, [(pulse, r), (pulse + width, r)])
     data = levels(vdd, 1 - value, [(data_edge, rd)])
@@ -550,57 +732,70 @@ def static_group(bench, guesses):
 # Energy with Q unchanged
 # ----------------------------------------------------------------------
 
+ENERGY_SETTLE = 0.8 * NS     # after an input ramp, before the next edge or the end, at tt
+DATA_SETTLE = 2.0 * NS       # the same in the runs of D edges, at every corner
+
+
 def energy_group(bench, guesses):
+    """Energy of CLK and D edges that leave Q unchanged, each window from
+    one edge to the next. The runs start from a preset state and take the
+    CLK edges that the full-length runs took before their windows, since
+    the feedback stack nodes that CLK leaves floating carry the charge
+    of those edges; each phase is settle longer than its ramp."""
     vdd = bench.vdd
-    rd = ramp(DATA_SLEW)
-    start = 0.2 * NS
+    settle = slowness(bench.corner) * ENERGY_SETTLE
     tables = {}
+    stages = bench.stages
     for i, slew in enumerate(liberty.SLEWS):
         r = ramp(slew)
-        h = r + 2.0 * NS
+        h = r + settle
 
-        # CLK edges with D steady and Q equal to D
+        # CLK edges with D steady and every stage storing D: a cycle, then
+        # the rising and the falling edge measured
         for state in (0, 1):
-            if bench.stages.count > 1:
-                bench.preset({name: state for name in bench.stages.latches})
-            clock = levels(vdd, 0, [(start + k * h, r) for k in range(5)])
-            data = levels(vdd, state, [])
-            waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, start + 5 * h)
-            settled(waves, "q", start + 5 * h, state, vdd, f"CLK energy, D={state}")
+            bench.preset({name: state for name in stages.latches})
+            clock = levels(vdd, 0, [(LEAD + k * h, r) for k in range(4)])
+            stop = LEAD + 4 * h
+            waves = bench.run(clock, levels(vdd, state, []), CONSTRAINT_LOAD * PF, stop)
+            settled(waves, "q", stop, state, vdd, f"CLK energy, D={state}")
             for key, edge in (("rise", 2), ("fall", 3)):
-                begin = start + edge * h
-                value = supply_energy(bench, waves, begin, begin + h) / PJ
+                begin = LEAD + edge * h
+                value = run_energy(bench, waves, begin, begin + h) / PJ
                 tables.setdefault(f"clock_{state}_{key}", [None] * len(liberty.SLEWS))[i] = value
 
-        # D edges at each CLK level with Q steady low
+        # D edges at each CLK level with Q steady low, after a CLK rise
+        # (and fall, for CLK low) at the middle slew. The energy of a D
+        # edge while CLK is high is a tenth of a femtojoule, which the
+        # tail of a short window would move by half, so these runs keep
+        # the full-length phases and take the leakage from each window's
+        # own settled tail.
+        rd, full = ramp(DATA_SLEW), r + DATA_SETTLE
         for level in (0, 1):
-            if bench.stages.count > 1:
-                bench.preset({name: 0 for name in bench.stages.latches})
-            preset = [(start, rd)] if level else [(start, rd), (start + rd + h, rd)]
-            clock = levels(vdd, 0, preset)
-            ready = preset[-1][0] + rd + h
-            data = levels(vdd, 0, [(ready, r), (ready + r + h, r)])
-            stop = ready + 2 * (r + h)
-            waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop)
+            bench.preset({name: 0 for name in stages.latches})
+            preset = [(LEAD, rd)] if level else [(LEAD, rd), (LEAD + rd + full, rd)]
+            ready = preset[-1][0] + rd + full
+            data = levels(vdd, 0, [(ready, r), (ready + r + full, r)])
+            stop = ready + 2 * (r + full)
+            waves = bench.run(levels(vdd, 0, preset), data, CONSTRAINT_LOAD * PF, stop)
             settled(waves, "q", stop, 0, vdd, f"D energy, CLK={level}")
-            for key, begin in (("rise", ready), ("fall", ready + r + h)):
-                value = supply_energy(bench, waves, begin, begin + r + h) / PJ
+            for key, begin in (("rise", ready), ("fall", ready + r + full)):
+                value = supply_energy(bench, waves, begin, begin + r + full) / PJ
                 tables.setdefault(f"data_{level}_{key}", [None] * len(liberty.SLEWS))[i] = value
 
         # a synchroniser's first stage taking D while Q holds: stage 1
         # changes on the rising edge, stage 2's master on the falling one
-        if bench.stages.count > 1:
+        if stages.count > 1:
             for value in (0, 1):
-                bench.preset({name: 1 - value for name in bench.stages.latches})
-                clock = levels(vdd, 0, [(start, r), (start + h, r)])
-                stop = start + 2 * h
+                bench.preset(stage_states(stages, 0, value, [1 - value] * stages.count))
+                clock = levels(vdd, 0, [(LEAD, r), (LEAD + h, r)])
+                stop = LEAD + 2 * h
                 waves = bench.run(clock, levels(vdd, value, []), CONSTRAINT_LOAD * PF, stop,
-                                  extra=[f"v({bench.stages.first})"])
+                                  extra=[f"v({stages.first})"])
                 what = f"first-stage energy, D={value}"
                 settled(waves, "q", stop, 1 - value, vdd, what)
-                settled(waves, bench.stages.first, stop, bench.stages.first_level(value), vdd, what)
-                for key, begin in (("rise", start), ("fall", start + h)):
-                    energy = supply_energy(bench, waves, begin, begin + h) / PJ
+                settled(waves, stages.first, stop, stages.first_level(value), vdd, what)
+                for key, begin in (("rise", LEAD), ("fall", LEAD + h)):
+                    energy = run_energy(bench, waves, begin, begin + h) / PJ
                     tables.setdefault(f"first_{value}_{key}", [None] * len(liberty.SLEWS))[i] = energy
     return tables
 
@@ -621,29 +816,36 @@ class Job:
 
     @property
     def cost(self):
-        scale = 1 + STAGE_COST * (CELL_NETS[self.cell].count - 1) if self.cell in CELL_NETS else 1
-        return scale * sum(COST[group] for group in self.groups)
+        known = MEASURED.get((self.cell, self.corner.name))
+        if known is None:
+            stages = CELL_NETS[self.cell].count if self.cell in CELL_NETS else 1
+            flip_flop = MEASURED.get(("sosy_dfxmh_1", self.corner.name)) or MEASURED[("sosy_dfxmh_1", "tt")]
+            known = {group: (1 + STAGE_COST * (stages - 1)) * value for group, value in flip_flop.items()}
+        return sum(known[group] for group in self.groups)
 
     @property
     def name(self):
         return f"{self.cell} {self.corner.name} {'+'.join(self.groups)}"
 
 
+def assign(jobs, workers):
+    """Jobs by worker: the costliest first, each to the worker with the
+    least work so far (the lower number of two that have the same), so
+    that no worker carries two heavy jobs while another idles."""
+    if workers < 1:
+        raise SorrelError(f"{workers} workers, not at least one")
+    loads, lists = [0.0] * workers, [[] for _ in range(workers)]
+    for job in sorted(jobs, key=lambda job: (-job.cost, job.name)):
+        worker = min(range(workers), key=lambda number: (loads[number], number))
+        lists[worker].append(job)
+        loads[worker] += job.cost
+    return lists
+
+
 def plan(cells, corners, workers):
-    """Jobs for the given worker count. Each cell and corner starts as one
-    job that runs its groups in turn in one session, so that the model
-    library is read once; the costliest job then gives up its costliest
-    group to a job of its own while workers are left over."""
-    jobs = [Job(cell, corner, list(GROUPS)) for cell in cells for corner in corners]
-    while len(jobs) < workers:
-        splittable = [job for job in jobs if len(job.groups) > 1]
-        if not splittable:
-            break
-        job = max(splittable, key=lambda job: job.cost)
-        group = max(job.groups, key=lambda group: COST[group])
-        job.groups.remove(group)
-        jobs.append(Job(job.cell, job.corner, [group]))
-    return sorted(jobs, key=lambda job: -job.cost)
+    """The sessions of every cell and corner, shared among the workers."""
+    jobs = [Job(cell, corner, list(groups)) for cell in cells for corner in corners for groups in SESSIONS]
+    return assign(jobs, workers)
 
 
 def results_folder(build, cell, corner):
@@ -660,16 +862,18 @@ def committed_guesses(cell, corner):
 
 
 def run_job(job, build, netlists, guesses, timeout):
+    """One session's groups; returns its stalls, seconds and profile."""
     folder = results_folder(build, job.cell, job.corner)
     started = time.monotonic()
     bench = Bench(job.cell, job.corner, netlists[job.cell], folder / "run" / "+".join(job.groups), timeout)
     try:
         for group in job.groups:
+            bench.session.group = group
             result = RUNNERS[group](bench, guesses.get((job.cell, job.corner.name), {}))
             (folder / f"{group}.json").write_text(json.dumps(result, indent=1) + "\n")
     finally:
         bench.close()
-    return bench.transients, bench.session.stalls, time.monotonic() - started
+    return bench.session.stalls, time.monotonic() - started, bench.session.profile
 
 
 # ----------------------------------------------------------------------
@@ -881,20 +1085,28 @@ def run(args):
         netlists[cell] = netlist
     guesses = {(cell, corner.name): committed_guesses(cell, corner) for cell in cells for corner in args.corners}
 
-    jobs = plan(cells, args.corners, args.jobs)
-    print(f"sorrel char: {len(jobs)} jobs on {args.jobs} workers")
+    lists = plan(cells, args.corners, args.jobs)
+    count = sum(len(jobs) for jobs in lists)
+    print(f"sorrel char: {count} jobs on {args.jobs} workers")
     failures = []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(run_job, job, args.build, netlists, guesses, args.timeout): job for job in jobs}
-        for future, job in futures.items():
+
+    def work(jobs):
+        for job in jobs:
             try:
-                transients, stalls, seconds = future.result()
+                stalls, seconds, profile = run_job(job, args.build, netlists, guesses, args.timeout)
             except SorrelError as error:
                 failures.append(f"{job.name}: {error}")
                 print(f"{job.name}: failed", flush=True)
                 continue
             again = f" ({stalls} run again with a smaller step)" if stalls else ""
+            transients = sum(cost["transients"] for cost in profile.values())
             print(f"{job.name}: {transients} transients{again} in {seconds:.1f} s", flush=True)
+            for line in spice.profile_lines(f"  {job.cell} {job.corner.name}", profile):
+                print(line, flush=True)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for future in [pool.submit(work, jobs) for jobs in lists if jobs]:
+            future.result()
     if failures:
         raise SorrelError(failures[0] + (f" (and {len(failures) - 1} more failed jobs)" if len(failures) > 1 else ""))
 

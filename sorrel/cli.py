@@ -8,7 +8,8 @@ import sys
 from sorrel.errors import SorrelError
 
 # one module a subcommand, each with register(subparsers)
-COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "verilog", "tau", "access"]
+COMMANDS = ["contacts", "ring", "netlist", "layout", "lvs", "char", "libdiff", "verilog", "tau", "offsets",
+            "access"]
 
 
 class Parser(argparse.ArgumentParser):

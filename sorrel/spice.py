@@ -29,8 +29,10 @@ STALL = re.compile(r"timestep too small", re.IGNORECASE)
 RETRY_STEPS = (1.0, 0.97, 0.93)
 
 
-# the kit's ss models trip BSIM4's parameter check, which warns and goes on
-BENIGN = re.compile(r"^(Checking parameters for BSIM 4\.5 model \S+|Warning: Eta0 = \S+ is negative\.)$")
+# the kit's ss models trip BSIM4's parameter check, which warns and goes
+# on; a transient that a stop condition ends says so on standard error
+BENIGN = re.compile(r"^(Checking parameters for BSIM 4\.5 model \S+|Warning: Eta0 = \S+ is negative\.|"
+                    r"\d+ : condition met: stop +when .*|doAnalyses: pause requested|tran simulation interrupted)$")
 
 
 class Stalled(SorrelError):
@@ -125,6 +127,10 @@ class Session:
         self.timeout = timeout
         self.count = itertools.count(1)
         self.stalls = 0
+        # cost by the caller's group: transients, simulated and wall seconds
+        self.group = "other"
+        self.profile = {}
+        self.inside = True   # the set-up below is no group's
         self.transcript = self.folder / "session.txt"
         (self.folder / "deck.sp").write_text(deck)
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -147,6 +153,7 @@ class Session:
         except SorrelError:
             self.close()
             raise
+        self.inside = False
 
     def __enter__(self):
         return self
@@ -185,6 +192,14 @@ class Session:
         """Send lines and return what ngspice printed for them. A line
         that ngspice marks as an error, or any text on standard error,
         raises a SorrelError."""
+        if not self.inside:
+            started = time.monotonic()
+            self.inside = True
+            try:
+                return self.command(*lines)
+            finally:
+                self.inside = False
+                self.charge(0, 0.0, started)
         marker = f"@@sorrel {next(self.count)}"
         text = "\n".join(lines) + f"\necho {marker}\n"
         self.log.write(text)
@@ -261,8 +276,29 @@ class Session:
 
     # analyses
 
+    def charge(self, transients, simulated, started):
+        """Add the cost of a run or a command to the current group of the
+        profile: the transients, the time they simulated and the seconds
+        from started."""
+        cost = self.profile.setdefault(self.group, {"transients": 0, "simulated_s": 0.0, "seconds": 0.0})
+        cost["transients"] += transients
+        cost["simulated_s"] += simulated
+        cost["seconds"] += time.monotonic() - started
+
     def tran(self, step, stop, vectors, file="tran.txt"):
         """A transient with the given largest step, and its vectors."""
+        started = time.monotonic()
+        waves = None
+        self.inside = True
+        try:
+            waves = self.run_tran(step, stop, vectors, file)
+            return waves
+        finally:
+            self.inside = False
+            # a run that a stop condition ended early counts to its end
+            self.charge(1, stop if waves is None else waves.time[-1], started)
+
+    def run_tran(self, step, stop, vectors, file):
         path = self.folder / file
         for share in RETRY_STEPS:
             path.unlink(missing_ok=True)
@@ -277,6 +313,15 @@ class Session:
         self.fail(f"transient to {stop:.4g} s stalled at every step in {RETRY_STEPS}")
 
     def op(self, vectors, file="op.txt"):
+        started = time.monotonic()
+        self.inside = True
+        try:
+            return self.run_op(vectors, file)
+        finally:
+            self.inside = False
+            self.charge(0, 0.0, started)
+
+    def run_op(self, vectors, file):
         path = self.folder / file
         path.unlink(missing_ok=True)
         self.command("op", f"wrdata {file} " + " ".join(vectors))
@@ -293,3 +338,20 @@ class Session:
                 or len(values) != len(header):
             self.fail(f"operating point output {file} has columns {header}")
         return dict(zip((name.lower() for name in vectors), values[1:]))
+
+
+def merge_profiles(*profiles):
+    """The sum of several sessions' profiles, group by group."""
+    total = {}
+    for profile in profiles:
+        for group, cost in profile.items():
+            into = total.setdefault(group, {"transients": 0, "simulated_s": 0.0, "seconds": 0.0})
+            for key in into:
+                into[key] += cost[key]
+    return total
+
+
+def profile_lines(name, profile):
+    """One printed line a group: transients, simulated time and seconds."""
+    return [f"{name} {group}: {cost['transients']} transients, {cost['simulated_s'] / 1e-9:.1f} ns simulated, "
+            f"{cost['seconds']:.1f} s" for group, cost in profile.items()]

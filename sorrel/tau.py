@@ -13,7 +13,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sorrel import char, liberty, measure, paths, spice, subckt, tools
+from sorrel import char, liberty, measure, offsets, paths, spice, subckt, tools
 from sorrel import corners as corner_table
 from sorrel.errors import SorrelError
 
@@ -37,8 +37,12 @@ SLEW = 0.1224745           # ns, CLK and D, the middle of the kit's slew index
 OFFSETS = (1e-14, 1e-15, 1e-16)   # s, from the balance offset, both sides
 PRECISION = 1e-18          # s, final bracket of the balance offset
 COARSE = 1e-12             # s, bracket below which the tight settings apply
+TIGHT_REACH = 1e-15        # s, widest tight bracket around a committed offset
 SPREAD = 0.05              # largest relative spread of the local slopes
 RESOLVED = 1.2             # V between the latch nodes
+STOP_APART = RESOLVED + 0.1   # V between the latch nodes at which a bisection run ends
+BISECTION_EDGE = 1.5 * NS  # start of the CLK ramp that a bisection run times
+APART_FROM = BISECTION_EDGE + 0.3 * NS   # after the end of that ramp
 RESOLVE_SPAN = {"tt": 3.0 * NS, "ss": 6.0 * NS}
 LOOSE = ("reltol=1e-3 abstol=1e-12 vntol=1e-6", 10 * PS)
 TIGHT = ("reltol=1e-6 abstol=1e-15 vntol=1e-9", 1 * PS)
@@ -46,6 +50,10 @@ TIGHT = ("reltol=1e-6 abstol=1e-15 vntol=1e-9", 1 * PS)
 NUDGE = 0.25e-3            # V on each node, so the two runs start 1 mV apart
 FIT_LOW, FIT_HIGH = 5e-3, 100e-3
 REGEN_SPAN = 1.0 * NS
+# hand taus after the release at which a decay run ends: from 1 mV apart
+# each run needs about 7.5 taus to pass half the supply, and the hand
+# check lies within 30% of the decay
+DECAY_TAUS = 15
 RELEASE = 2e-12            # s, the forcing switches are open from here
 
 CLOCK_PERIOD = 2.0 * NS    # 500 MHz
@@ -326,6 +334,10 @@ def latch_deck(cell, corner, netlist, header):
                       f"SF_{latch}_{end} {net} f_{latch}_{end} hold_{latch} 0 force"]
             nodeset.append(f"v({net})={{{latch}_{end}}}")
         lines.append(f".param {latch}_true=0 {latch}_complement=0")
+    # the first master's nodes apart once CLK has risen, which a
+    # bisection run stops on; zero before, while the latch holds the old D
+    true, complement = latch_nets(cell)[first_master(latch_nets(cell))]
+    lines.append(f"BAPART apart 0 V=u(time-{spice.number(APART_FROM)})*(v({true})-v({complement}))")
     lines += [".nodeset " + " ".join(nodeset), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -372,7 +384,7 @@ class Bisection:
         self.rising = rising
         vdd = bench.vdd
         self.ramp = char.ramp(SLEW)
-        self.edge = 1.5 * NS
+        self.edge = BISECTION_EDGE
         self.clock_middle = self.edge + self.ramp / 2
 
         # a first pulse stores the old D in both latches
@@ -386,6 +398,9 @@ class Bisection:
             params += [f"alterparam {latch}_true={old * vdd!r}", f"alterparam {latch}_complement={(1 - old) * vdd!r}"]
         bench.session.command(*params, "reset")
         bench.settings = None
+        # a run ends once the master has resolved past RESOLVED either way;
+        # one still balanced runs to the stop
+        bench.session.command(f"stop when v(apart) > {STOP_APART!r}", f"stop when v(apart) < {-STOP_APART!r}")
 
     def run(self, offset, settings):
         start = self.clock_middle - offset - self.ramp / 2
@@ -405,14 +420,21 @@ class Bisection:
         return (final > 0) == self.rising
 
     def balance(self, guess):
-        """The balance offset t0 to PRECISION: coarse steps with the loose
-        settings to COARSE, then tight steps from a bracket whose ends the
-        tight settings confirm."""
-        wide = (-0.5 * NS, 0.5 * NS)
-        if guess is None and (self.captures(wide[0], LOOSE) or not self.captures(wide[1], LOOSE)):
+        """The balance offset t0 to PRECISION. A committed offset centres a
+        tight bracket, which widens fourfold while its ends do not miss
+        and capture, up to TIGHT_REACH. Past that, and without a guess,
+        coarse steps with the loose settings go from the wide range to
+        COARSE, then tight steps from a bracket whose ends the tight
+        settings confirm, as if there were no committed offset."""
+        if guess is not None and abs(guess) < offsets.LIMIT:
+            found = self.tight_bracket(guess - PRECISION / 2, guess + PRECISION / 2, TIGHT_REACH)
+            if found is not None:
+                return self.halve(*found)
+        wide = (-offsets.LIMIT, offsets.LIMIT)
+        if self.captures(wide[0], LOOSE) or not self.captures(wide[1], LOOSE):
             raise NoFit(f"the master does not capture with D {wide[1] / NS:g} ns ahead of CLK "
                         f"and miss with D {-wide[0] / NS:g} ns behind it")
-        high = char.least_passing(lambda offset: self.captures(offset, LOOSE), guess, wide,
+        high = char.least_passing(lambda offset: self.captures(offset, LOOSE), None, wide,
                                   tolerance=COARSE, what=f"balance offset, D {'rise' if self.rising else 'fall'}")
         low = high - COARSE
         for _ in range(char.WIDENINGS):
@@ -426,6 +448,30 @@ class Bisection:
         else:
             raise NoFit("balance offset: the tight settings found no miss and capture within "
                         f"{char.WIDENINGS} ps of the coarse bracket")
+        return self.halve(low, high)
+
+    def tight_bracket(self, low, high, reach):
+        """A bracket (low, high) whose high end captures and low end misses
+        with the tight settings, widened fourfold from the one given,
+        keeping the end that is right; None once it would span more than
+        reach."""
+        low_captures, high_captures = self.captures(low, TIGHT), self.captures(high, TIGHT)
+        width = high - low
+        while not (high_captures and not low_captures):
+            width *= 4
+            if width > reach:
+                return None
+            if not high_captures:
+                low, low_captures = high, False
+                high += width
+                high_captures = self.captures(high, TIGHT)
+            else:
+                high, high_captures = low, True
+                low -= width
+                low_captures = self.captures(low, TIGHT)
+        return low, high
+
+    def halve(self, low, high):
         while high - low > PRECISION:
             middle = (low + high) / 2
             if self.captures(middle, TIGHT):
@@ -460,7 +506,9 @@ def bisection_edge(bench, rising, guess):
     sides = {"capture": [], "miss": []}
     result = {"points": sides}
     try:
+        bench.session.group = "offset bisection"
         t0 = result["t0"] = bisection.balance(guess)
+        bench.session.group = "resolution"
         for d in OFFSETS:
             sides["capture"].append((d, bisection.resolution(t0 + d)))
             sides["miss"].append((d, bisection.resolution(t0 - d)))
@@ -520,21 +568,19 @@ def decay_latch(bench, latch, netlist, cell, start="balance"):
     if start == "tied":
         balance = (tied, tied)
 
-    # two runs pushed apart along the difference
-    stop = RELEASE + max(REGEN_SPAN, RESOLVE_SPAN[bench.corner.name])
-    # a control edge of 1 ps, since a sharper one can stall the first step
-    session.command(f"alter @vhold_{latch}[pwl] = {spice.pwl([(0.0, 1.0), (RELEASE / 2, 1.0), (RELEASE, 0.0)])}")
-    runs = {}
-    for sense in (1, -1):
-        session.command(f"alter vf_{latch}_true dc = {spice.number(balance[0] + sense * NUDGE)}",
-                        f"alter vf_{latch}_complement dc = {spice.number(balance[1] - sense * NUDGE)}")
-        runs[sense] = bench.tran(TIGHT, stop, names)
-    session.command(f"alter @vhold_{latch}[pwl] = {spice.pwl([(0.0, 0.0), (1.0, 0.0)])}")
+    # two runs pushed apart along the difference, ended DECAY_TAUS hand
+    # taus after the release, or run again to the full span where they
+    # have not resolved apart by then
+    full = RELEASE + max(REGEN_SPAN, RESOLVE_SPAN[bench.corner.name])
+    stop = full if hand["tau"] is None else min(full, RELEASE + max(REGEN_SPAN, DECAY_TAUS * hand["tau"]))
 
-    plus, minus = runs[1], runs[-1]
-    times = [t for t in plus.time if t >= RELEASE]
     def apart(waves, t):
         return measure.value_at(waves.time, waves[names[0]], t) - measure.value_at(waves.time, waves[names[1]], t)
+
+    plus, minus = pushed_runs(bench, latch, balance, names, stop)
+    if stop < full and not resolved_apart((apart(plus, plus.time[-1]), apart(minus, minus.time[-1])), vdd):
+        plus, minus = pushed_runs(bench, latch, balance, names, full)
+    times = [t for t in plus.time if t >= RELEASE]
     difference = [apart(plus, t) - apart(minus, t) for t in times]
     tau, regen_db, reason = decay_fit(times, difference)
     ends = (apart(plus, times[-1]), apart(minus, times[-1]))
@@ -544,6 +590,21 @@ def decay_latch(bench, latch, netlist, cell, start="balance"):
         tau, reason = None, note
     return {"tied": tied, "balance": list(balance), "tau": tau, "regen_db": regen_db,
             "no_fit": reason, "hand": hand, "ends": list(ends), "start": difference[0]}
+
+
+def pushed_runs(bench, latch, balance, names, stop):
+    """The two decay runs of a latch, its nodes pushed NUDGE each way off
+    the balance point and let go at RELEASE."""
+    session = bench.session
+    # a control edge of 1 ps, since a sharper one can stall the first step
+    session.command(f"alter @vhold_{latch}[pwl] = {spice.pwl([(0.0, 1.0), (RELEASE / 2, 1.0), (RELEASE, 0.0)])}")
+    runs = {}
+    for sense in (1, -1):
+        session.command(f"alter vf_{latch}_true dc = {spice.number(balance[0] + sense * NUDGE)}",
+                        f"alter vf_{latch}_complement dc = {spice.number(balance[1] - sense * NUDGE)}")
+        runs[sense] = bench.tran(TIGHT, stop, names)
+    session.command(f"alter @vhold_{latch}[pwl] = {spice.pwl([(0.0, 0.0), (1.0, 0.0)])}")
+    return runs[1], runs[-1]
 
 
 def resolved_apart(ends, vdd):
@@ -784,6 +845,7 @@ def cycle_energy(session, vdd, state):
 
 def pair_group(cell, reference, corner, netlists, header, folder, timeout):
     session = spice.Session(pair_deck(cell, reference, corner, netlists, header), folder, timeout)
+    session.group = "pair runs"
     try:
         vdd = corner.vdd
         result = {"loads": reference_loads(reference, corner), "transients": 0}
@@ -806,6 +868,7 @@ def pair_group(cell, reference, corner, netlists, header, folder, timeout):
             result["energy"] = energy
         except NoFit as error:
             result["energy_no_fit"] = str(error)
+        result["profile"] = session.profile
         return result
     finally:
         session.close()
@@ -924,6 +987,7 @@ def clock_group(cell, corner, netlists, header, folder, timeout):
     gates = {"dut": clocked_gates(netlists[cell], cell),
              "ref": clocked_gates(netlists[CLOCK_REFERENCE], CLOCK_REFERENCE)}
     session = spice.Session(clock_deck(cell, corner, netlists, header), folder, timeout)
+    session.group = "clock"
     try:
         vdd = corner.vdd
         measured = {"rise": 0.2 * NS, "fall": 0.2 * NS + CLOCK_PHASE}
@@ -941,6 +1005,7 @@ def clock_group(cell, corner, netlists, header, folder, timeout):
             result["edges"] = {tag: clock_edges(waves, tag, gates[tag], measured, vdd) for tag in gates}
         except NoFit as error:
             result["clock_no_fit"] = str(error)
+        result["profile"] = session.profile
         return result
     finally:
         session.close()
@@ -1095,42 +1160,80 @@ def window_deviation(values, figures, bench, corner):
 # Runs
 # ----------------------------------------------------------------------
 
-def latch_job(kind, cell, corner, netlist, header, folder, timeout):
+# Seconds that each job of sosy_sync2_1's run at tt took with its five
+# sessions on two cores, as its profile printed them (README section
+# 3.2); the two data edges share the bisection's and resolution's. Jobs
+# start longest first, so that the shortest fill in at the end.
+JOB_COST = {"pair": 71.8, "rise": 70.3, "fall": 70.3, "decay": 40.8, "clock": 12.3}
+
+
+def latch_job(kind, cell, corner, netlist, header, folder, timeout, guess=None):
+    """One data edge's bisection (kind rise or fall), from the committed
+    balance offset guess where there is one, or the decay of every latch."""
     bench = LatchBench(cell, corner, netlist, header, folder / kind, timeout)
     try:
         if kind in ("rise", "fall"):
-            result = bisection_edge(bench, kind == "rise", None)
+            result = bisection_edge(bench, kind == "rise", guess)
         else:
+            bench.session.group = "decay"
             result = {"latches": {latch: decay_latch(bench, latch, netlist, cell) for latch in bench.nets}}
         result["transients"] = bench.transients
+        result["profile"] = bench.session.profile
         return result
     finally:
         bench.close()
 
 
-def measure_cell(cell, corner, netlist, header, folder, workers, timeout, reference=None, clock=None):
-    """Every run of one cell at one corner, in parallel sessions: each
-    data sense of the bisection, the decay of every latch and, beside a
-    reference, clock to Q and energy. clock holds the netlists of the
-    clock edge run beside sosy_dfxmh_1."""
+def cell_jobs(cell, corner, netlist, header, folder, timeout, guesses=None, reference=None, clock=None):
+    """The jobs of one cell at one corner, by kind: each data sense of the
+    bisection, the decay of every latch and, beside a reference, clock to
+    Q and energy. guesses holds the committed balance offsets by data
+    edge; clock holds the netlists of the clock edge run beside
+    sosy_dfxmh_1."""
     subckt.read(netlist, cell).require(char.probes(latch_nets(cell).values()))
     if clock is not None:
         for name, path in clock.items():
             clocked_gates(path, name)
-    started = time.monotonic()
-    jobs = {kind: (latch_job, (kind, cell, corner, netlist, header, folder, timeout))
-            for kind in ("rise", "fall", "decay")}
+    guesses = guesses or {}
+    jobs = {kind: (latch_job, (kind, cell, corner, netlist, header, folder, timeout, guesses.get(kind)))
+            for kind in ("rise", "fall")}
+    jobs["decay"] = (latch_job, ("decay", cell, corner, netlist, header, folder, timeout))
     if reference is not None:
         netlists = {cell: netlist, reference[0]: reference[1]}
         jobs["pair"] = (pair_group, (cell, reference[0], corner, netlists, header, folder / "pair", timeout))
     if clock is not None:
         jobs["clock"] = (clock_group, (cell, corner, clock, header, folder / "clock", timeout))
+    return jobs
+
+
+def job_order(keys):
+    """Job keys, whose last part is the kind, longest first by JOB_COST."""
+    return sorted(keys, key=lambda key: (-JOB_COST.get(key[-1] if isinstance(key, tuple) else key, 0.0), str(key)))
+
+
+def run_jobs(jobs, workers):
+    """Results of each job by key, run on workers sessions at once, the
+    longest first."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {kind: pool.submit(function, *arguments) for kind, (function, arguments) in jobs.items()}
-        results = {kind: future.result() for kind, future in futures.items()}
+        futures = {key: pool.submit(jobs[key][0], *jobs[key][1]) for key in job_order(jobs)}
+        return {key: futures[key].result() for key in jobs}
+
+
+def totals(results, started):
+    """Seconds, transients and the merged profile of one cell's runs."""
+    runs = [result for result in results.values() if isinstance(result, dict)]
     results["seconds"] = time.monotonic() - started
-    results["transients"] = sum(result["transients"] for result in results.values() if isinstance(result, dict))
+    results["transients"] = sum(result["transients"] for result in runs)
+    results["profile"] = spice.merge_profiles(*(result.get("profile", {}) for result in runs))
     return results
+
+
+def measure_cell(cell, corner, netlist, header, folder, workers, timeout, reference=None, clock=None, guesses=None):
+    """Every run of one cell at one corner, in parallel sessions (see
+    cell_jobs)."""
+    jobs = cell_jobs(cell, corner, netlist, header, folder, timeout, guesses, reference, clock)
+    started = time.monotonic()
+    return totals(run_jobs(jobs, workers), started)
 
 
 def summary(results):
@@ -1203,35 +1306,41 @@ def read_reference(path, reference, corner, netlist, models_used):
     return figures
 
 
-SESSIONS = 3    # of a reference's run: each data sense and the decay
-
-
 def kit(cells, corners, netlists, out, workers, timeout):
-    """make tau-kit: each reference at each corner into OUT/CORNER.json,
-    the corners side by side where the workers allow."""
-    with ThreadPoolExecutor(max_workers=max(1, workers // SESSIONS)) as pool:
-        for future in [pool.submit(kit_corner, cells, corner, netlists, out, workers, timeout) for corner in corners]:
-            future.result()
-
-
-def kit_corner(cells, corner, netlists, out, workers, timeout):
-    entries = {}
-    for cell in cells:
-        netlist = netlists[cell]
-        folder = BUILD / "tau" / "run" / cell / corner.name
-        results = measure_cell(cell, corner, netlist, None, folder, min(workers, SESSIONS), timeout)
-        figures, reasons = summary(results)
-        (folder / "results.json").write_text(json.dumps({"results": results, "figures": figures,
-                                                         "reasons": reasons}, indent=1, default=str) + "\n")
-        if reasons:
-            raise SorrelError(f"{cell} at {corner.name}: " + "; ".join(reasons))
-        entries[cell] = {"netlist": str(paths.shown(netlist)), "sha256": netlist_digest(netlist),
-                         "models": model_set(corner, None), "figures": figures,
-                         "transients": results["transients"], "seconds": round(results["seconds"], 1)}
-        print(f"{cell} {corner.name}: {results['transients']} transients in {results['seconds']:.1f} s")
-    target = Path(out) / f"{corner.name}.json"
-    paths.write_file(target, json.dumps({"corner": corner.name, "cells": entries}, indent=1) + "\n")
-    print(f"wrote {paths.shown(target)}")
+    """make tau-kit: each reference at each corner into OUT/CORNER.json.
+    The jobs of every corner share the workers, longest first."""
+    guesses = {(cell, corner.name): offsets.guesses(cell, corner.name) for cell in cells for corner in corners}
+    jobs, folders = {}, {}
+    for corner in corners:
+        for cell in cells:
+            folder = folders[(corner.name, cell)] = BUILD / "tau" / "run" / cell / corner.name
+            for kind, job in cell_jobs(cell, corner, netlists[cell], None, folder, timeout,
+                                       guesses[(cell, corner.name)]).items():
+                jobs[(corner.name, cell, kind)] = job
+    started = time.monotonic()
+    done = run_jobs(jobs, workers)
+    for corner in corners:
+        entries = {}
+        for cell in cells:
+            results = totals({kind: done[(corner.name, cell, kind)] for kind in ("rise", "fall", "decay")}, started)
+            figures, reasons = summary(results)
+            folder = folders[(corner.name, cell)]
+            (folder / "results.json").write_text(json.dumps({"cell": cell, "corner": corner.name, "results": results,
+                                                             "figures": figures, "reasons": reasons},
+                                                            indent=1, default=str) + "\n")
+            if reasons:
+                raise SorrelError(f"{cell} at {corner.name}: " + "; ".join(reasons))
+            netlist = netlists[cell]
+            entries[cell] = {"netlist": str(paths.shown(netlist)), "sha256": netlist_digest(netlist),
+                             "models": model_set(corner, None), "figures": figures,
+                             "t0": offsets.found(results), "transients": results["transients"]}
+            print(f"{cell} {corner.name}: {results['transients']} transients")
+            for line in spice.profile_lines(f"  {cell} {corner.name}", results["profile"]):
+                print(line)
+        target = Path(out) / f"{corner.name}.json"
+        paths.write_file(target, json.dumps({"corner": corner.name, "cells": entries}, indent=1) + "\n")
+        print(f"wrote {paths.shown(target)}")
+    print(f"sorrel tau --kit: {sum(len(corners) for _ in cells)} runs in {time.monotonic() - started:.1f} s")
 
 
 # ----------------------------------------------------------------------
@@ -1288,14 +1397,17 @@ def run(args):
     kit_figures = read_reference(args.reference or BUILD / "tau" / "kit" / f"{corner.name}.json",
                                  reference, corner, reference_netlist, model_set(corner, args.header))
 
+    guesses = offsets.guesses(cell, corner.name)
+
     folder = args.work or BUILD / "tau" / "run" / cell / corner.name
     results = measure_cell(cell, corner, netlist, args.header, folder, args.jobs, args.timeout,
-                           (reference, reference_netlist), clock_netlists)
+                           (reference, reference_netlist), clock_netlists, guesses)
     figures, reasons = summary(results)
     figures.update(ratios(figures, kit_figures, results["pair"], count, reasons, list(results["decay"]["latches"])))
     figures.update(clock_figures(results["clock"], reasons))
-    (folder / "results.json").write_text(json.dumps({"results": results, "figures": figures,
-                                                     "reasons": reasons}, indent=1, default=str) + "\n")
+    (folder / "results.json").write_text(json.dumps({"cell": cell, "corner": corner.name, "results": results,
+                                                     "figures": figures, "reasons": reasons},
+                                                    indent=1, default=str) + "\n")
     for name in FIGURES + sorted(set(figures) - set(FIGURES)):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
@@ -1303,6 +1415,12 @@ def run(args):
         print(f"sorrel tau: {reason}")
     if "worst" in results["clock"]:
         print(f"sorrel tau: clock_rule_pct is set by the {results['clock']['worst']}")
+    for edge in ("rise", "fall"):
+        if guesses[edge] is None:
+            print(f"sorrel tau: no committed balance offset of {cell} D {edge} at {corner.name}, "
+                  f"so its bisection started wide")
+    for line in spice.profile_lines(f"sorrel tau: {cell} {corner.name}", results["profile"]):
+        print(line)
     print(f"sorrel tau: {cell} {corner.name}, {results['transients']} transients in {results['seconds']:.1f} s")
     return 0
 

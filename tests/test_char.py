@@ -122,22 +122,23 @@ class RecordingSession:
         raise Stop
 
 
-def data_vector(offset):
+def stimulus(offset):
+    """The CLK and D vectors that a setup run sends, as one text."""
     bench = char.Bench.__new__(char.Bench)
     bench.vdd, bench.stages, bench.transients = 1.8, char.CELL_NETS[CELL], 0
     bench.session = RecordingSession()
     with pytest.raises(Stop):
         char.capture(bench, "setup", True, 0.01, 0.01, offset)
-    [line] = [line for line in bench.session.lines if line.startswith("alter @vd[pwl]")]
-    return line
+    return [line for line in bench.session.lines if line.startswith(("alter @vclk[pwl]", "alter @vd[pwl]"))]
 
 
 def test_offsets_reach_ngspice_in_full():
+    # D moves first and CLK follows it by the offset
     t0 = 0.0753173828125e-9
-    texts = {data_vector(t0 + delta) for delta in (0.0, 1e-15, 1e-16)}
+    texts = {"\n".join(stimulus(t0 + delta)) for delta in (0.0, 1e-15, 1e-16)}
     assert len(texts) == 3
-    vector = data_vector(t0 + 1e-16).split("= [")[1].rstrip(" ]").split()
-    times = [float(value) for value in vector[::2]]
+    clock = stimulus(t0 + 1e-16)[0].split("= [")[1].rstrip(" ]").split()
+    times = [float(value) for value in clock[::2]]
     assert any(abs(time - round(time, 15)) > 0 for time in times)
 
 
@@ -145,21 +146,56 @@ def test_offsets_reach_ngspice_in_full():
 # Jobs and the command
 # ----------------------------------------------------------------------
 
-def test_jobs_fill_the_workers():
+def test_every_group_of_every_cell_and_corner_is_planned_once():
     both = list(corners.CORNERS.values())
-    jobs = char.plan([CELL], both, 8)
-    assert len(jobs) == 8
-    for corner in both:
-        groups = sorted(group for job in jobs if job.corner == corner for group in job.groups)
-        assert groups == sorted(char.GROUPS)
-    assert jobs[0].groups == ["constraint"]
+    lists = char.plan(paths.CELLS, both, 2)
+    jobs = [job for jobs in lists for job in jobs]
+    assert len(jobs) == len(paths.CELLS) * len(both) * len(char.SESSIONS)
+    for cell in paths.CELLS:
+        for corner in both:
+            groups = sorted(group for job in jobs if (job.cell, job.corner) == (cell, corner) for group in job.groups)
+            assert groups == sorted(char.GROUPS)
 
 
-@pytest.mark.parametrize("workers", [1, 2])
-def test_few_workers_keep_one_session_a_corner(workers):
-    jobs = char.plan([CELL], list(corners.CORNERS.values()), workers)
-    assert len(jobs) == 2
-    assert all(job.groups == char.GROUPS for job in jobs)
+class Priced(char.Job):
+    def __init__(self, name, cost):
+        super().__init__(name, corners.CORNERS["tt"], [name])
+        self.price = cost
+
+    @property
+    def cost(self):
+        return self.price
+
+
+@pytest.mark.parametrize("costs", [(900.0, 700.0, 300.0, 200.0, 100.0), (100.0, 200.0, 300.0, 700.0, 900.0)])
+def test_the_two_heaviest_jobs_go_to_different_workers_in_both_orders(costs):
+    jobs = [Priced(f"job{cost:g}", cost) for cost in costs]
+    lists = char.assign(jobs, 2)
+    names = [[job.cell for job in worker] for worker in lists]
+    assert names == [["job900", "job200"], ["job700", "job300", "job100"]]
+    # longest first on each worker, and the work even
+    assert [sum(job.cost for job in worker) for worker in lists] == [1100.0, 1100.0]
+
+
+def test_one_worker_takes_every_job_longest_first():
+    jobs = [Priced(f"job{cost:g}", cost) for cost in (300.0, 900.0, 100.0)]
+    [worker] = char.assign(jobs, 1)
+    assert [job.cell for job in worker] == ["job900", "job300", "job100"]
+
+
+def test_no_workers_is_refused():
+    with pytest.raises(SorrelError, match="not at least one"):
+        char.assign([], 0)
+
+
+def test_measured_costs_price_each_cell_and_corner():
+    for cell in paths.CELLS:
+        for corner in corners.CORNERS:
+            assert set(char.MEASURED[(cell, corner)]) == set(char.GROUPS)
+    sync = char.Job("sosy_sync2_1", corners.CORNERS["ss"], ["delay"])
+    flop = char.Job("sosy_dfxmh_1", corners.CORNERS["ss"], ["delay"])
+    assert sync.cost == char.MEASURED[("sosy_sync2_1", "ss")]["delay"]
+    assert sync.cost > flop.cost
 
 
 @pytest.mark.parametrize("argv, message", [

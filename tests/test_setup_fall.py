@@ -23,13 +23,18 @@ def written_setup_fall():
 
 
 def test_setup_of_d_falling_against_a_plain_deck(tmp_path):
-    # the deck's ramps are for the middle constraint slews
+    # the deck's ramps are for the middle constraint slews; it judges D
+    # 2 ps short of the written setup and 2 ps past it
     table = written_setup_fall()
     assert liberty.CONSTRAINT_SLEWS[1] == 0.5
     assert table.index_1[1] == table.index_2[1] == 0.5
+    written = table.values[1][1] * NS
 
-    measured = plain_deck(CASES / "setup_fall.sp", tmp_path, NETLIST)
+    case = tmp_path / "case" / "setup_fall.sp"
+    case.parent.mkdir()
+    text = (CASES / "setup_fall.sp").read_text()
+    case.write_text(text.replace("{low}", repr(written - 2 * PS)).replace("{high}", repr(written + 2 * PS)))
+    measured = plain_deck(case, tmp_path, NETLIST)
     assert measured["preset_level"] < 0.018
     assert measured["settled_delay"] > 0
     assert (measured["low_end_passes"], measured["high_end_passes"]) == (0, 1)
-    assert measured["setup"] == pytest.approx(table.values[1][1] * NS, abs=2 * PS)

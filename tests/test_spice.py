@@ -230,3 +230,46 @@ def test_operating_point_that_is_not_a_number_fails(standin, value, message):
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert "cannot run ngspice" in one_line_error(spice.Session, DECK, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------
+# Profile
+# ----------------------------------------------------------------------
+
+def test_profile_counts_each_group_apart(session):
+    session.group = "first"
+    session.tran(1e-11, 5e-9, ["v(out)"])
+    session.tran(1e-11, 3e-9, ["v(out)"])
+    session.group = "second"
+    session.op(["v(out)"])
+    session.command("alter r1 = 2k")
+    first, second = session.profile["first"], session.profile["second"]
+    assert first["transients"] == 2
+    assert first["simulated_s"] == pytest.approx(8e-9, rel=1e-6)
+    assert second["transients"] == 0 and second["simulated_s"] == 0.0
+    assert first["seconds"] > 0 and second["seconds"] > 0
+
+
+def test_run_that_a_stop_condition_ends_counts_to_its_end(session):
+    session.group = "stopped"
+    session.command("stop when v(out) > 0.8")
+    waves = session.tran(1e-11, 5e-9, ["v(out)"])
+    assert waves.time[-1] < 3e-9
+    assert session.profile["stopped"]["simulated_s"] == pytest.approx(waves.time[-1], rel=1e-9)
+    assert measure.value_at(waves.time, waves["v(out)"], waves.time[-1]) > 0.8
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_profiles_merge_group_by_group_in_both_orders(order):
+    a = {"delay": {"transients": 2, "simulated_s": 1e-9, "seconds": 3.0}}
+    b = {"delay": {"transients": 1, "simulated_s": 2e-9, "seconds": 1.5},
+         "energy": {"transients": 4, "simulated_s": 4e-9, "seconds": 2.0}}
+    merged = spice.merge_profiles(*[(a, b)[k] for k in order])
+    assert merged["delay"] == {"transients": 3, "simulated_s": pytest.approx(3e-9), "seconds": 4.5}
+    assert merged["energy"]["transients"] == 4
+    assert a["delay"]["transients"] == 2
+
+
+def test_profile_line_gives_transients_nanoseconds_and_seconds():
+    [line] = spice.profile_lines("cell tt", {"delay": {"transients": 3, "simulated_s": 2.5e-9, "seconds": 4.25}})
+    assert line == "cell tt delay: 3 transients, 2.5 ns simulated, 4.2 s"

@@ -149,11 +149,12 @@ def test_setup_judged_at_q_collapses_to_the_balance_point(bench):
     slew = liberty.CONSTRAINT_SLEWS[0]
     setup = liberty.read_table(timing(CELL, "D", "setup_rising").first("rise_constraint")).values[0][0] * NS
 
-    # the least offset at which stage 1 ends on the new value at all
+    # the least offset at which stage 1 ends on the new value at all, to 0.5 ps
     balance = char.least_passing(lambda offset: char.capture(bench, "setup", True, slew, slew, offset) is not None,
-                                 setup, (-1.5 * NS, 2.5 * NS), what="balance")
+                                 setup, (-1.5 * NS, 2.5 * NS), tolerance=0.5 * PS, what="balance")
 
-    # the 10% push-out rule applied at Q
+    # the 10% push-out rule applied at Q holds 1 ps past the balance point
+    # and fails 1 ps short of it, far short of the written setup
     settled = capture_at_q(bench, slew, 3.0 * NS)
     assert settled is not None
 
@@ -161,9 +162,9 @@ def test_setup_judged_at_q_collapses_to_the_balance_point(bench):
         delay = capture_at_q(bench, slew, offset)
         return delay is not None and delay <= char.PUSH_OUT * settled
 
-    at_q = char.least_passing(passes, setup, (-1.5 * NS, 2.5 * NS), what="setup at Q")
-    assert abs(at_q - balance) < 1 * PS
-    assert setup - at_q > 10 * PS
+    assert passes(balance + 1 * PS)
+    assert not passes(balance - 1 * PS)
+    assert setup - balance > 10 * PS
 
 
 # signoff's arcs check cannot simulate the setup and hold of a cell whose

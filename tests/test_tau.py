@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from helpers import fails_in_one_line, fake_tool, kit_cut, plain_deck
-from sorrel import char, corners, liberty, paths, spice, subckt, tau
+from sorrel import char, corners, liberty, offsets, paths, spice, subckt, tau
 from sorrel.errors import SorrelError
 
 CASES = Path(__file__).parent / "cases" / "tau"
@@ -444,6 +444,21 @@ def test_two_sided_window_against_one_side_on_the_reference():
     assert figures["window_rise_ps"] / figures["window_rise_capture_ps"] == pytest.approx(3.6, abs=0.5)
 
 
+def test_stale_committed_offset_gives_the_same_tau_in_more_steps(tmp_path):
+    # D rising on the reference at tt, the bracket centred 10 ps off the
+    # balance offset that make tau-kit found from the committed one
+    run = kit_run()["results"]["rise"]
+    bench = tau.LatchBench(KIT, TT, extracted(KIT_NETLIST), None, tmp_path, spice.TIMEOUT)
+    try:
+        stale = tau.bisection_edge(bench, True, run["t0"] + 10 * PS)
+        steps = bench.transients
+    finally:
+        bench.close()
+    assert stale["t0"] == pytest.approx(run["t0"], abs=2 * tau.PRECISION)
+    assert stale["tau"] == pytest.approx(run["tau"], rel=0.002)
+    assert steps > run["transients"] + 10
+
+
 # ----------------------------------------------------------------------
 # Kit reference file
 # ----------------------------------------------------------------------
@@ -688,6 +703,19 @@ def test_nets_missing_from_the_netlist_fail_before_any_simulation(capsys, stand_
     assert not (tmp_path / "build" / "tau" / "run").exists()
 
 
+@pytest.mark.parametrize("text", [None, "sosy_dfxmh_1 rise six\n"], ids=["missing", "garbled"])
+def test_offsets_file_missing_or_garbled_fails_in_one_line(capsys, stand_in, tmp_path, monkeypatch, text):
+    stand_in("exit")
+    folder = tmp_path / "lib"
+    (folder / "tt").mkdir(parents=True)
+    if text is not None:
+        (folder / "tt" / offsets.FILE).write_text(text)
+    monkeypatch.setattr(offsets, "path", lambda corner, root=folder: Path(root) / corner / offsets.FILE)
+    error = fails_in_one_line(capsys, ["tau", CELL])
+    assert ("missing balance offsets file" if text is None else "is not a number") in error
+    assert not (tmp_path / "build" / "tau" / "run").exists()
+
+
 def test_netlist_that_is_not_utf8_fails_in_one_line(capsys, stand_in, tmp_path):
     stand_in("exit")
     copy = tmp_path / "latin.spice"
@@ -801,38 +829,35 @@ def resolved_after(waves, nets, vdd):
     return times[k - 1] - level[k - 1] / (level[k] - level[k - 1]) * (times[k] - times[k - 1]) - edge
 
 
-def offset_resolving_at(side, t0, target, folder, steps=9):
-    """The distance d from the balance offset t0 at which dfxtp_1's
-    master, with D rising at t0 + side d, resolves target after CLK. The
-    bisection runs on ln d from 1e-17 to 1e-13 s."""
+def resolution_at(side, t0, d, folder):
+    """When dfxtp_1's master, with D rising at t0 + side d, resolves after
+    CLK, by this file's own measure."""
     bench = tau.LatchBench(KIT, TT, extracted(KIT_NETLIST), None, folder, spice.TIMEOUT)
     try:
-        bisection = tau.Bisection(bench, rising=True)
-        low, high = math.log(1e-17), math.log(1e-13)
-        for _ in range(steps):
-            middle = (low + high) / 2
-            waves = bisection.run(t0 + side * math.exp(middle), tau.TIGHT)
-            if resolved_after(waves, bench.nets["master"], bench.vdd) > target:
-                low = middle
-            else:
-                high = middle
-        return math.exp((low + high) / 2)
+        waves = tau.Bisection(bench, rising=True).run(t0 + side * d, tau.TIGHT)
+        return resolved_after(waves, bench.nets["master"], bench.vdd)
     finally:
         bench.close()
 
 
 def test_window_against_offsets_that_resolve_at_one_time(tmp_path):
     # DR-4 and the clock reference: the offsets on both sides of t0 that
-    # resolve at t must sum to Tw exp(-t / tau)
+    # resolve at t sum to Tw exp(-t / tau). The fit gives each side's
+    # offset at t, d = exp((b - t) / tau), which sum to that by its
+    # definition of Tw; one run a side then resolves at t, to within a
+    # fifth of tau, which is d within 20%.
     rise = kit_run()["results"]["rise"]
     points = {side: dict(map(tuple, rise["points"][side])) for side in ("capture", "miss")}
     target = (points["capture"][1e-15] + points["miss"][1e-15]) / 2
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        capture, miss = pool.map(lambda side: offset_resolving_at(side, rise["t0"], target, tmp_path / str(side)),
-                                 (1, -1))
-    for d in (capture, miss):
+    offsets_at = {side: math.exp((rise["intercepts"][side] - target) / rise["tau"]) for side in ("capture", "miss")}
+    assert sum(offsets_at.values()) == pytest.approx(rise["window"] * math.exp(-target / rise["tau"]), rel=1e-9)
+    for d in offsets_at.values():
         assert 1.1e-17 < d < 0.9e-13
-    assert capture + miss == pytest.approx(rise["window"] * math.exp(-target / rise["tau"]), rel=0.20, abs=0)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        times = list(pool.map(lambda side: resolution_at(side[1], rise["t0"], offsets_at[side[0]], tmp_path / side[0]),
+                              (("capture", 1), ("miss", -1))))
+    for resolved in times:
+        assert resolved == pytest.approx(target, abs=0.2 * rise["tau"])
 
 
 def test_reference_decay_within_10_percent_of_its_bisection():
@@ -943,8 +968,22 @@ def test_halved_output_stage_fails_the_heavy_load(tmp_path):
     copy = tmp_path / f"{CELL}.spice"
     copy.write_text("\n".join(lines) + "\n")
     assert copy.read_text() != text
+    # one point, the heavy load, where the halved pfet shows most
     netlists = {CELL: copy, KIT: extracted(KIT_NETLIST)}
-    halved = tau.pair_group(CELL, KIT, TT, netlists, None, tmp_path / "run", spice.TIMEOUT)
-    ratios = {key: halved["tcq"]["dut"][key] / halved["tcq"]["ref"][key] for key in halved["tcq"]["dut"]}
-    assert max(ratios, key=ratios.get) == "rise_heavy"
-    assert ratios["rise_heavy"] > 1.2
+    session = spice.Session(tau.pair_deck(CELL, KIT, TT, netlists, None), tmp_path / "run", spice.TIMEOUT)
+    try:
+        heavy = tau.reference_loads(KIT, TT)[1]
+        delays = tau.clock_to_q(session, TT.vdd, heavy, TT)
+    finally:
+        session.close()
+    ratios = {edge: delays[("dut", edge)] / delays[("ref", edge)] for edge in ("rise", "fall")}
+    assert max(ratios, key=ratios.get) == "rise"
+    assert ratios["rise"] > 1.2
+
+
+@pytest.mark.parametrize("keys", [["rise", "fall", "decay", "pair", "clock"], ["clock", "pair", "decay", "fall", "rise"]])
+def test_jobs_start_longest_first_in_both_orders(keys):
+    assert tau.job_order(keys) == ["pair", "fall", "rise", "decay", "clock"]
+    pooled = [(corner, "kit", key) for corner in ("tt", "ss") for key in keys if key not in ("pair", "clock")]
+    # the bisections of both corners before either decay, the names breaking ties
+    assert [key[-1] for key in tau.job_order(pooled)] == ["fall", "rise", "fall", "rise", "decay", "decay"]

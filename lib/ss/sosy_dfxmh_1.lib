@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 3.0047952798;
+        cell_leakage_power : 3.0048002103;
         leakage_power () {
-            value : 3.6063826510;
+            value : 3.6063875933;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 4.5169222424;
+            value : 4.5169272081;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 1.4928553334;
+            value : 1.4928598775;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 2.4028714409;
+            value : 2.4028767462;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 2.3994418007;
+            value : 2.3994470943;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 3.6081615217;
+            value : 3.6081660775;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 2.4017638658;
+            value : 2.4017691594;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 3.6099633822;
+            value : 3.6099679263;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0156939145, 0.0156654790, 0.0155947015, 0.0154294835, 0.0151375624, 0.0148963477, 0.0148570859");
+                    values("0.0156824666, 0.0156540207, 0.0155827704, 0.0154169395, 0.0151230924, 0.0148768977, 0.0148311408");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0208304561, 0.0207905421, 0.0206960584, 0.0205541347, 0.0203588606, 0.0201338715, 0.0200701358");
+                    values("0.0208236503, 0.0207841497, 0.0206904799, 0.0205503647, 0.0203585097, 0.0201399493, 0.0200841471");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0156383682, 0.0156087703, 0.0155362998, 0.0153696693, 0.0150761851, 0.0148254650, 0.0147689918");
+                    values("0.0156768629, 0.0156476972, 0.0155751959, 0.0154086630, 0.0151159407, 0.0148674784, 0.0148150442");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0208820679, 0.0208429330, 0.0207507163, 0.0206119682, 0.0204222964, 0.0202066276, 0.0201539370");
+                    values("0.0208844152, 0.0208455262, 0.0207536033, 0.0206153497, 0.0204259512, 0.0202103669, 0.0201570069");
                 }
             }
             timing () {
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0121979328, 0.0121431766, 0.0120551708, 0.0119656663, 0.0118860366, 0.0118716438, 0.0121124032");
+                    values("0.0121812846, 0.0121264013, 0.0120381279, 0.0119480796, 0.0118674052, 0.0118514826, 0.0120906626");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175775622, 0.0175345286, 0.0174551329, 0.0173635370, 0.0172760248, 0.0172704756, 0.0175357164");
+                    values("0.0175732405, 0.0175301692, 0.0174507173, 0.0173590122, 0.0172711992, 0.0172653161, 0.0175302896");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005965686, 0.0005196064, 0.0003809302, 0.0002389940, 0.0001526659, 0.0001723789, 0.0004004940");
+                    values("0.0005955889, 0.0005185934, 0.0003798167, 0.0002376300, 0.0001507328, 0.0001691951, 0.0003949574");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0049362522, 0.0048472737, 0.0047258386, 0.0046408906, 0.0046061585, 0.0046492312, 0.0048629260");
+                    values("0.0049354293, 0.0048464222, 0.0047249349, 0.0046398871, 0.0046049228, 0.0046475720, 0.0048606094");
                 }
             }
             timing () {
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7260968993;
+            max_transition : 2.7260972936;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0333104444, 0.0333728969, 0.0334995501, 0.0337036728, 0.0339341616, 0.0340741535, 0.0341125162", \
-                        "0.0332812871, 0.0333442394, 0.0334705014, 0.0336751401, 0.0339054700, 0.0340455268, 0.0340892244", \
-                        "0.0332103469, 0.0332734777, 0.0333998558, 0.0336048310, 0.0338351786, 0.0339758642, 0.0340193588", \
-                        "0.0330361439, 0.0330992394, 0.0332256086, 0.0334305926, 0.0336616834, 0.0338030199, 0.0338475331", \
-                        "0.0326786979, 0.0327421044, 0.0328675625, 0.0330733281, 0.0333048262, 0.0334492520, 0.0334948924", \
-                        "0.0323386771, 0.0324025062, 0.0325288117, 0.0327349741, 0.0329690885, 0.0331172299, 0.0331671659", \
-                        "0.0321867658, 0.0322496957, 0.0323755084, 0.0325808312, 0.0328164949, 0.0329736233, 0.0330329803");
+                    values("0.0333825532, 0.0333798275, 0.0335135556, 0.0337311602, 0.0339836697, 0.0341573930, 0.0342482001", \
+                        "0.0332555886, 0.0333517407, 0.0334854092, 0.0337033132, 0.0339557159, 0.0341293472, 0.0342208437", \
+                        "0.0331909274, 0.0332828125, 0.0334163129, 0.0336341956, 0.0338864687, 0.0340602217, 0.0341512013", \
+                        "0.0330293042, 0.0331106425, 0.0332445365, 0.0334622044, 0.0337145521, 0.0338882365, 0.0339797835", \
+                        "0.0326923941, 0.0327590807, 0.0328925599, 0.0331098913, 0.0333622799, 0.0335365204, 0.0336279892", \
+                        "0.0323860333, 0.0324303579, 0.0325634063, 0.0327801719, 0.0330321506, 0.0332081885, 0.0333007887", \
+                        "0.0322803384, 0.0322912563, 0.0324235427, 0.0326388610, 0.0328900213, 0.0330702540, 0.0331661913");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0348810102, 0.0349837913, 0.0351700021, 0.0353879784, 0.0355557903, 0.0356649811, 0.0357423381", \
-                        "0.0348519962, 0.0349551794, 0.0351411627, 0.0353592044, 0.0355266936, 0.0356354017, 0.0357168198", \
-                        "0.0347741103, 0.0348780010, 0.0350632056, 0.0352809771, 0.0354481361, 0.0355570052, 0.0356382572", \
-                        "0.0345830205, 0.0346867203, 0.0348720104, 0.0350899567, 0.0352568630, 0.0353654390, 0.0354463617", \
-                        "0.0342653526, 0.0343683089, 0.0345554403, 0.0347728534, 0.0349382596, 0.0350479956, 0.0351289021", \
-                        "0.0340313389, 0.0341361251, 0.0343222721, 0.0345401502, 0.0347060355, 0.0348147520, 0.0348962983", \
-                        "0.0340283950, 0.0341322788, 0.0343184091, 0.0345358231, 0.0347003071, 0.0348083346, 0.0348903776");
+                    values("0.0349510136, 0.0349813491, 0.0351689083, 0.0353868402, 0.0355506462, 0.0356524169, 0.0357238207", \
+                        "0.0348327904, 0.0349538169, 0.0351410142, 0.0353584859, 0.0355222235, 0.0356240914, 0.0356955147", \
+                        "0.0347592290, 0.0348767637, 0.0350643066, 0.0352817055, 0.0354456068, 0.0355473793, 0.0356188073", \
+                        "0.0345763050, 0.0346881135, 0.0348751457, 0.0350926878, 0.0352563262, 0.0353580964, 0.0354295421", \
+                        "0.0342742363, 0.0343745045, 0.0345614745, 0.0347792570, 0.0349426527, 0.0350442851, 0.0351158799", \
+                        "0.0340675510, 0.0341463558, 0.0343341794, 0.0345513956, 0.0347142939, 0.0348158754, 0.0348878036", \
+                        "0.0340997641, 0.0341471975, 0.0343350153, 0.0345525348, 0.0347144581, 0.0348155889, 0.0348877936");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4954402325, 0.5079941956, 0.5368937803, 0.6062462430, 0.7817732786, 1.2359558507, 2.4239218389", \
-                        "0.5011369276, 0.5137042880, 0.5426040147, 0.6119713606, 0.7875064606, 1.2416881414, 2.4292751241", \
-                        "0.5142019420, 0.5267596537, 0.5556694666, 0.6250300092, 0.8005538665, 1.2547408858, 2.4423296709", \
-                        "0.5438342079, 0.5564016710, 0.5853046331, 0.6546709348, 0.8302063095, 1.2843915990, 2.4719822343", \
-                        "0.6113879312, 0.6239521226, 0.6528452265, 0.7222020624, 0.8977445693, 1.3519442188, 2.5395498982", \
-                        "0.7368004606, 0.7493833698, 0.7782635730, 0.8476236134, 1.0231918049, 1.4774337926, 2.6650902036", \
-                        "0.9333989604, 0.9459953437, 0.9748795021, 1.0442607273, 1.2198558654, 1.6741920110, 2.8619614372");
+                    values("0.4954342538, 0.5079937167, 0.5369073199, 0.6062946508, 0.7819027091, 1.2362537291, 2.4241120311", \
+                        "0.5011323125, 0.5137051124, 0.5426184551, 0.6120198688, 0.7876358729, 1.2419829923, 2.4298420044", \
+                        "0.5142002807, 0.5267633303, 0.5556866472, 0.6250809382, 0.8006846444, 1.2550373109, 2.4428958670", \
+                        "0.5438390124, 0.5564117985, 0.5853278368, 0.6547270926, 0.8303413810, 1.2846889320, 2.4725496106", \
+                        "0.6114062521, 0.6239750702, 0.6528813638, 0.7222673639, 0.8978806479, 1.3522341707, 2.5400958043", \
+                        "0.7368380927, 0.7494257325, 0.7783155809, 0.8476984651, 1.0233213165, 1.4776853656, 2.6655594813", \
+                        "0.9334452689, 0.9460438142, 0.9749322474, 1.0443241051, 1.2199481267, 1.6743503312, 2.8622508068");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0449699170, 0.0569721272, 0.0894324205, 0.1794275769, 0.4209460674, 1.0569987723, 2.7260926893", \
-                        "0.0446187653, 0.0566749073, 0.0894655536, 0.1794061417, 0.4209187989, 1.0569849686, 2.7260931839", \
-                        "0.0449096841, 0.0567867206, 0.0895278028, 0.1794438772, 0.4209393247, 1.0569959885, 2.7260894690", \
-                        "0.0446495351, 0.0566894198, 0.0894757075, 0.1794110451, 0.4209209769, 1.0569860149, 2.7260926612", \
-                        "0.0449652432, 0.0569860693, 0.0893551359, 0.1794059212, 0.4209430756, 1.0569995810, 2.7260968993", \
-                        "0.0449733368, 0.0568822371, 0.0892546075, 0.1793478441, 0.4209303817, 1.0569952452, 2.7260967107", \
-                        "0.0449266679, 0.0567893956, 0.0893998487, 0.1793814877, 0.4209363475, 1.0569961452, 2.7260966818");
+                    values("0.0449701732, 0.0569727949, 0.0894338521, 0.1794288328, 0.4209465427, 1.0569989935, 2.7260931763", \
+                        "0.0446202607, 0.0566755109, 0.0894652200, 0.1794050241, 0.4209172545, 1.0569831266, 2.7260953646", \
+                        "0.0449104777, 0.0567873390, 0.0895282610, 0.1794437562, 0.4209386061, 1.0569947998, 2.7260900965", \
+                        "0.0446494099, 0.0566893237, 0.0894750304, 0.1794098218, 0.4209194266, 1.0569839962, 2.7260957772", \
+                        "0.0449651316, 0.0569875333, 0.0893598836, 0.1794081885, 0.4209440009, 1.0570003806, 2.7260965960", \
+                        "0.0449771524, 0.0568881620, 0.0892526799, 0.1793515666, 0.4209319372, 1.0569962095, 2.7260972936", \
+                        "0.0449352282, 0.0567989091, 0.0893952096, 0.1793792460, 0.4209380708, 1.0569969467, 2.7260969082");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5269212829, 0.5360557080, 0.5547816680, 0.5925993356, 0.6756749274, 0.8808669877, 1.4156919580", \
-                        "0.5327057605, 0.5417804020, 0.5604920673, 0.5983426838, 0.6814173776, 0.8866085777, 1.4210472077", \
-                        "0.5456223256, 0.5547359661, 0.5734727833, 0.6113207099, 0.6943945442, 0.8995783559, 1.4340202948", \
-                        "0.5749303576, 0.5840202334, 0.6027407240, 0.6405933822, 0.7236653831, 0.9288506196, 1.4632869568", \
-                        "0.6415002617, 0.6506234633, 0.6692866418, 0.7071042669, 0.7901652157, 0.9953586592, 1.5297871757", \
-                        "0.7632449548, 0.7723692948, 0.7911125133, 0.8289538270, 0.9120142808, 1.1171815520, 1.6516096826", \
-                        "0.9522981749, 0.9614085033, 0.9801483177, 1.0179959220, 1.1010494723, 1.3062108690, 1.8406250813");
+                    values("0.5269210707, 0.5360530665, 0.5547706794, 0.5925668514, 0.6755950483, 0.8807083752, 1.4150491341", \
+                        "0.5327053139, 0.5417775922, 0.5604812817, 0.5983112163, 0.6813396232, 0.8864519944, 1.4207940377", \
+                        "0.5456217908, 0.5547334529, 0.5734635846, 0.6112916301, 0.6943206393, 0.8994263500, 1.4337728995", \
+                        "0.5749301064, 0.5840181987, 0.6027319779, 0.6405662139, 0.7235954968, 0.9287061370, 1.4630495110", \
+                        "0.6415004624, 0.6506220985, 0.6692791957, 0.7070806302, 0.7901032157, 0.9952266843, 1.5295661300", \
+                        "0.7632463673, 0.7723685050, 0.7911075283, 0.8289366255, 0.9119663541, 1.1170748482, 1.6514237149", \
+                        "0.9522982186, 0.9614081976, 0.9801455947, 1.0179856443, 1.1010181863, 1.3061347587, 1.8404846836");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0329681399, 0.0390769756, 0.0538296866, 0.0911139059, 0.1904567884, 0.4614980311, 1.1828621853", \
-                        "0.0332623242, 0.0393346726, 0.0537965945, 0.0908447671, 0.1903892686, 0.4615252837, 1.1828708139", \
-                        "0.0330601032, 0.0394096352, 0.0536138054, 0.0909970368, 0.1904504022, 0.4615104626, 1.1828598385", \
-                        "0.0331972744, 0.0393868068, 0.0537811202, 0.0908535136, 0.1904127712, 0.4615228532, 1.1828677807", \
-                        "0.0332918975, 0.0389042914, 0.0538800333, 0.0910608584, 0.1903973210, 0.4615227693, 1.1828724567", \
-                        "0.0330502708, 0.0394140459, 0.0536198610, 0.0910305931, 0.1904612657, 0.4615076188, 1.1828576656", \
-                        "0.0331428984, 0.0394460154, 0.0537650148, 0.0909240921, 0.1904411649, 0.4615276836, 1.1828670547");
+                    values("0.0329674754, 0.0390729475, 0.0538230198, 0.0911041386, 0.1904393024, 0.4614842685, 1.1828637713", \
+                        "0.0332615561, 0.0393315531, 0.0537886159, 0.0908328991, 0.1903762361, 0.4615089379, 1.1828649744", \
+                        "0.0330592531, 0.0394063675, 0.0536046245, 0.0909895431, 0.1904358577, 0.4614932566, 1.1828541641", \
+                        "0.0331965847, 0.0393838638, 0.0537734061, 0.0908473903, 0.1903998669, 0.4615069325, 1.1828621378", \
+                        "0.0332913664, 0.0389017021, 0.0538739209, 0.0910511817, 0.1903806720, 0.4615091938, 1.1828693277", \
+                        "0.0330499425, 0.0394117103, 0.0536150617, 0.0910241479, 0.1904489820, 0.4614931936, 1.1828528740", \
+                        "0.0331427395, 0.0394443998, 0.0537604193, 0.0909192448, 0.1904316733, 0.4615159915, 1.1828636395");
                 }
             }
         }

@@ -58,37 +58,37 @@ library ("sosy_sync2_1__ss_100C_1v60") {
 
     cell ("sosy_sync2_1") {
         area : 40.038400000;
-        cell_leakage_power : 5.9913803696;
+        cell_leakage_power : 5.9913903172;
         leakage_power () {
-            value : 6.5932779236;
+            value : 6.5932871607;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 7.5035561764;
+            value : 7.5035664793;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 4.4794891352;
+            value : 4.4794992604;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 5.3897677432;
+            value : 5.3897773356;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 5.3859759319;
+            value : 5.3859862348;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 6.5944369965;
+            value : 6.5944472993;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 5.3880388151;
+            value : 5.3880487627;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 6.5965002349;
+            value : 6.5965100049;
             when : "CLK&D&Q";
         }
         ff ("IQ1","IQ1_N") {
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0276562443, 0.0276019862, 0.0274599906, 0.0271553790, 0.0266276050, 0.0261760048, 0.0260650576");
+                    values("0.0277016783, 0.0276491828, 0.0275061908, 0.0272018287, 0.0266746656, 0.0262227040, 0.0261092146");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0390744138, 0.0389967324, 0.0388079625, 0.0385318164, 0.0381766291, 0.0377798334, 0.0376334397");
+                    values("0.0390852130, 0.0390077028, 0.0388182105, 0.0385426412, 0.0381854599, 0.0377872251, 0.0376402400");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0282110491, 0.0281546146, 0.0280107626, 0.0277079501, 0.0271849150, 0.0267256674, 0.0265911133");
+                    values("0.0282878677, 0.0282330661, 0.0280878886, 0.0277852310, 0.0272637825, 0.0268091163, 0.0266828411");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0385969904, 0.0385204849, 0.0383340015, 0.0380590275, 0.0377042737, 0.0373094284, 0.0371685239");
+                    values("0.0386019117, 0.0385259818, 0.0383393819, 0.0380662740, 0.0377112601, 0.0373167733, 0.0371747521");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0438693263, 0.0438122311, 0.0436615012, 0.0433368802, 0.0428007165, 0.0423798404, 0.0423276551");
+                    values("0.0439804418, 0.0439270531, 0.0437791021, 0.0434624390, 0.0429432048, 0.0425540311, 0.0425458479");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0561404183, 0.0560654763, 0.0558788937, 0.0555950472, 0.0551956421, 0.0547511010, 0.0546998688");
+                    values("0.0562281937, 0.0561542543, 0.0559691684, 0.0556910283, 0.0552995208, 0.0548732895, 0.0548535023");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0427778317, 0.0427239248, 0.0425820414, 0.0422644302, 0.0416562408, 0.0410926022, 0.0408658973");
+                    values("0.0428747612, 0.0428240674, 0.0426842322, 0.0423736417, 0.0417805308, 0.0412458069, 0.0410606144");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0516032944, 0.0515279834, 0.0513415439, 0.0510590614, 0.0506615728, 0.0501488955, 0.0499073995");
+                    values("0.0516644982, 0.0515911202, 0.0514073930, 0.0511328082, 0.0507476026, 0.0502586964, 0.0500538220");
                 }
             }
             timing () {
@@ -194,11 +194,11 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0123352201, 0.0122820953, 0.0121945420, 0.0121041549, 0.0120196279, 0.0119977400, 0.0122308057");
+                    values("0.0123352239, 0.0122820953, 0.0121945420, 0.0121041549, 0.0120196279, 0.0119977400, 0.0122308057");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0174536944, 0.0174113041, 0.0173337487, 0.0172410966, 0.0171494758, 0.0171353813, 0.0173934976");
+                    values("0.0174536945, 0.0174113041, 0.0173337487, 0.0172410966, 0.0171494758, 0.0171353813, 0.0173934976");
                 }
             }
             internal_power () {
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__ss_100C_1v60") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.7272721209;
+            max_transition : 2.7272716360;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0609933534, 0.0610567588, 0.0611879792, 0.0614044887, 0.0616485628, 0.0618062210, 0.0618894961", \
-                        "0.0609401265, 0.0610049847, 0.0611324037, 0.0613492653, 0.0615924974, 0.0617507740, 0.0618394844", \
-                        "0.0607925864, 0.0608566191, 0.0609870603, 0.0612034522, 0.0614466923, 0.0616040541, 0.0616931049", \
-                        "0.0604612315, 0.0605252500, 0.0606556857, 0.0608719408, 0.0611149777, 0.0612725542, 0.0613616874", \
-                        "0.0598551922, 0.0599191932, 0.0600496354, 0.0602659348, 0.0605083751, 0.0606693946, 0.0607590216", \
-                        "0.0593329390, 0.0593975126, 0.0595278589, 0.0597444073, 0.0599915536, 0.0601563857, 0.0602483567", \
-                        "0.0591656703, 0.0592293557, 0.0593584632, 0.0595737351, 0.0598238893, 0.0599994236, 0.0600983830");
+                    values("0.0611505263, 0.0610558983, 0.0612081400, 0.0614598185, 0.0617484196, 0.0619623130, 0.0621177338", \
+                        "0.0608635198, 0.0610046214, 0.0611567899, 0.0614081832, 0.0616963886, 0.0619097852, 0.0620654970", \
+                        "0.0607282527, 0.0608586225, 0.0610110371, 0.0612620849, 0.0615506537, 0.0617640008, 0.0619204043", \
+                        "0.0604205820, 0.0605306288, 0.0606827089, 0.0609339745, 0.0612221002, 0.0614356452, 0.0615917031", \
+                        "0.0598587115, 0.0599309140, 0.0600828379, 0.0603342602, 0.0606230418, 0.0608373290, 0.0609936012", \
+                        "0.0594071311, 0.0594201787, 0.0595718454, 0.0598226775, 0.0601120060, 0.0603288312, 0.0604852841", \
+                        "0.0593233422, 0.0592631196, 0.0594130787, 0.0596617389, 0.0599514017, 0.0601741208, 0.0603326289");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0468785982, 0.0469815706, 0.0471680133, 0.0473843012, 0.0475537515, 0.0476588395, 0.0477313740", \
-                        "0.0468258022, 0.0469304342, 0.0471120473, 0.0473291563, 0.0474981888, 0.0476043701, 0.0476756988", \
-                        "0.0466788051, 0.0467818629, 0.0469669673, 0.0471832872, 0.0473518503, 0.0474566373, 0.0475278380", \
-                        "0.0463550940, 0.0464580746, 0.0466428462, 0.0468590747, 0.0470273064, 0.0471316919, 0.0472024888", \
-                        "0.0458127284, 0.0459158486, 0.0461006657, 0.0463158972, 0.0464835029, 0.0465879528, 0.0466588154", \
-                        "0.0453862985, 0.0454894759, 0.0456742301, 0.0458886422, 0.0460543884, 0.0461594263, 0.0462314496", \
-                        "0.0453271880, 0.0454305927, 0.0456147911, 0.0458281133, 0.0459901762, 0.0460944666, 0.0461673134");
+                    values("0.0469363248, 0.0469884397, 0.0471724983, 0.0473852249, 0.0475475958, 0.0476483019, 0.0477184852", \
+                        "0.0468331111, 0.0469369745, 0.0471208611, 0.0473336755, 0.0474962181, 0.0475969260, 0.0476653690", \
+                        "0.0466869490, 0.0467909885, 0.0469747099, 0.0471873530, 0.0473498632, 0.0474505094, 0.0475189981", \
+                        "0.0463659441, 0.0464697843, 0.0466534858, 0.0468660566, 0.0470284581, 0.0471290184, 0.0471974224", \
+                        "0.0458308028, 0.0459330166, 0.0461167343, 0.0463285979, 0.0464903762, 0.0465913332, 0.0466601330", \
+                        "0.0454215952, 0.0455157901, 0.0456992756, 0.0459104516, 0.0460708030, 0.0461725861, 0.0462423795", \
+                        "0.0453970947, 0.0454666223, 0.0456500706, 0.0458607574, 0.0460184178, 0.0461202930, 0.0461912436");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4914693746, 0.5040654934, 0.5331420756, 0.6032687823, 0.7798344833, 1.2343551548, 2.4225973080", \
-                        "0.4972580546, 0.5098297067, 0.5389365499, 0.6090519168, 0.7855873780, 1.2401140324, 2.4279404442", \
-                        "0.5103413348, 0.5229178531, 0.5520110776, 0.6221261949, 0.7986647243, 1.2531949846, 2.4410207970", \
-                        "0.5401778418, 0.5527499393, 0.5818564947, 0.6519698193, 0.8285036721, 1.2830298866, 2.4708546336", \
-                        "0.6082229506, 0.6208204408, 0.6499003687, 0.7200263408, 0.8965974475, 1.3511299444, 2.5389564083", \
-                        "0.7347309716, 0.7473230016, 0.7764198833, 0.8465476567, 1.0231375812, 1.4777154327, 2.6655618839", \
-                        "0.9291915781, 0.9417748936, 0.9708994323, 1.0410215473, 1.2176452380, 1.6723511234, 2.8602739864");
+                    values("0.4914777748, 0.5040826072, 0.5331790102, 0.6033562618, 0.7800352360, 1.2347588055, 2.4228472476", \
+                        "0.4972659505, 0.5098456081, 0.5389730809, 0.6091394139, 0.7857899035, 1.2405179768, 2.4286076403", \
+                        "0.5103485421, 0.5229333441, 0.5520481823, 0.6222153241, 0.7988670933, 1.2536000888, 2.4416906684", \
+                        "0.5401834188, 0.5527639189, 0.5818921780, 0.6520578405, 0.8287077933, 1.2834376364, 2.4715295230", \
+                        "0.6082271111, 0.6208331674, 0.6499339557, 0.7201107604, 0.8967923449, 1.3515232753, 2.5396169629", \
+                        "0.7347345329, 0.7473342280, 0.7764482698, 0.8466180418, 1.0233007150, 1.4780524328, 2.6661485468", \
+                        "0.9291944952, 0.9417820138, 0.9709173667, 1.0410654833, 1.2177473979, 1.6725690297, 2.8606780886");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0448427077, 0.0569078263, 0.0901209900, 0.1811241884, 0.4228668170, 1.0581790688, 2.7272719260", \
-                        "0.0450432913, 0.0571443789, 0.0902970943, 0.1812062825, 0.4228574030, 1.0581724824, 2.7272624181", \
-                        "0.0450125366, 0.0572071033, 0.0901819017, 0.1811989122, 0.4228710230, 1.0581797585, 2.7272673399", \
-                        "0.0450466722, 0.0571420693, 0.0903004347, 0.1812064367, 0.4228570873, 1.0581721080, 2.7272653821", \
-                        "0.0448264636, 0.0568884116, 0.0901464247, 0.1811235514, 0.4228679106, 1.0581795539, 2.7272721209", \
-                        "0.0447332546, 0.0568443680, 0.0902013860, 0.1811061546, 0.4228602574, 1.0581773154, 2.7272717579", \
-                        "0.0450780629, 0.0570840332, 0.0903641956, 0.1812089777, 0.4228696068, 1.0581793949, 2.7272687092");
+                    values("0.0448453144, 0.0569122610, 0.0901188392, 0.1811275327, 0.4228665190, 1.0581791156, 2.7272715825", \
+                        "0.0450442524, 0.0571442829, 0.0902999156, 0.1812065897, 0.4228538796, 1.0581688486, 2.7272654730", \
+                        "0.0450131575, 0.0572087110, 0.0901865676, 0.1812008739, 0.4228688348, 1.0581783034, 2.7272668021", \
+                        "0.0450475385, 0.0571420152, 0.0903031047, 0.1812067240, 0.4228536159, 1.0581684474, 2.7272667395", \
+                        "0.0448282548, 0.0568920282, 0.0901446492, 0.1811270576, 0.4228683159, 1.0581797453, 2.7272716360", \
+                        "0.0447351458, 0.0568441555, 0.0902004322, 0.1811097196, 0.4228612870, 1.0581777617, 2.7272714824", \
+                        "0.0450786717, 0.0570840070, 0.0903654423, 0.1812091517, 0.4228678692, 1.0581805708, 2.7272691333");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5217051561, 0.5307492836, 0.5493885713, 0.5870569066, 0.6699168639, 0.8750123104, 1.4095194498", \
-                        "0.5274699658, 0.5365788496, 0.5552222996, 0.5928506262, 0.6757094546, 0.8808108397, 1.4153191253", \
-                        "0.5406333567, 0.5497283145, 0.5683139457, 0.6059504437, 0.6888049462, 0.8939113249, 1.4284182173", \
-                        "0.5703082811, 0.5794190157, 0.5980637601, 0.6356926235, 0.7185526884, 0.9236558930, 1.4581657540", \
-                        "0.6381363794, 0.6471960324, 0.6658445627, 0.7035154355, 0.7863754753, 0.9914721791, 1.5259863228", \
-                        "0.7632347835, 0.7723363820, 0.7910013566, 0.8286616691, 0.9115156711, 1.1166104288, 1.6511232741", \
-                        "0.9547081754, 0.9637397214, 0.9823612839, 1.0200246037, 1.1028734338, 1.3079880054, 1.8425097987");
+                    values("0.5216920604, 0.5307371313, 0.5493752643, 0.5870360136, 0.6698645619, 0.8748596056, 1.4091881221", \
+                        "0.5274578010, 0.5365672971, 0.5552092760, 0.5928299610, 0.6756576744, 0.8806602868, 1.4149913424", \
+                        "0.5406210411, 0.5497167501, 0.5683006721, 0.6059303672, 0.6887550339, 0.8937641299, 1.4280967834", \
+                        "0.5702963368, 0.5794076643, 0.5980511297, 0.6356730876, 0.7185040978, 0.9235127910, 1.4578503450", \
+                        "0.6381239440, 0.6471844252, 0.6658321138, 0.7034968207, 0.7863298370, 0.9913356288, 1.5256832914", \
+                        "0.7632231722, 0.7723255083, 0.7909898077, 0.8286451462, 0.9114761399, 1.1164896475, 1.6508461704", \
+                        "0.9546964230, 0.9637286164, 0.9823500112, 1.0200097822, 1.1028405750, 1.3078865682, 1.8422689467");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0331865003, 0.0392665210, 0.0536182586, 0.0905427501, 0.1902343673, 0.4618049894, 1.1840850534", \
-                        "0.0329655604, 0.0389002643, 0.0537015218, 0.0908312820, 0.1902701875, 0.4617882927, 1.1840902836", \
-                        "0.0332170656, 0.0387979658, 0.0537217022, 0.0907637652, 0.1902105589, 0.4618065974, 1.1840975162", \
-                        "0.0329731271, 0.0389029135, 0.0537067009, 0.0908346591, 0.1902756386, 0.4617948653, 1.1840943096", \
-                        "0.0331416291, 0.0393110913, 0.0536089691, 0.0906041605, 0.1902589687, 0.4618122084, 1.1840995462", \
-                        "0.0329768146, 0.0393293519, 0.0534850323, 0.0907718131, 0.1903002364, 0.4617967274, 1.1840908268", \
-                        "0.0333074498, 0.0391587292, 0.0536394392, 0.0906510030, 0.1902149386, 0.4618533923, 1.1841238861");
+                    values("0.0331847669, 0.0392646398, 0.0536105543, 0.0905345824, 0.1902037586, 0.4617197097, 1.1839959140", \
+                        "0.0329673133, 0.0388943531, 0.0536954999, 0.0908201250, 0.1902367380, 0.4617067178, 1.1840098915", \
+                        "0.0332177287, 0.0387960821, 0.0537151559, 0.0907525004, 0.1901768515, 0.4617256987, 1.1840170853", \
+                        "0.0329748378, 0.0388972489, 0.0537011725, 0.0908247847, 0.1902443779, 0.4617173239, 1.1840165832", \
+                        "0.0331395714, 0.0393093215, 0.0536020937, 0.0905972509, 0.1902324378, 0.4617358146, 1.1840210920", \
+                        "0.0329752165, 0.0393266715, 0.0534814397, 0.0907649900, 0.1902757545, 0.4617261968, 1.1840180694", \
+                        "0.0333068448, 0.0391585520, 0.0536345359, 0.0906434656, 0.1901967151, 0.4617953470, 1.1840611916");
                 }
             }
         }

@@ -58,37 +58,37 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
 
     cell ("sosy_dfxmh_1") {
         area : 23.772800000;
-        cell_leakage_power : 0.5192612211;
+        cell_leakage_power : 0.5192678468;
         leakage_power () {
-            value : 0.6029942941;
+            value : 0.6030007765;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.8112046184;
+            value : 0.8112111140;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2273781611;
+            value : 0.2273849729;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.4354700375;
+            value : 0.4354759797;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.4354421186;
+            value : 0.4354506432;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.5965033748;
+            value : 0.5965093302;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.4420772439;
+            value : 0.4420840689;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.6030199205;
+            value : 0.6030258890;
             when : "CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -124,22 +124,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0195218358, 0.0194644570, 0.0193214123, 0.0190148007, 0.0186877394, 0.0186162985, 0.0192000713");
+                    values("0.0195089569, 0.0194510332, 0.0193080169, 0.0190017629, 0.0186737311, 0.0185997283, 0.0191803570");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0264113153, 0.0263288410, 0.0261413938, 0.0259306746, 0.0256971008, 0.0256682382, 0.0262509066");
+                    values("0.0264076256, 0.0263258090, 0.0261390335, 0.0259288992, 0.0256972029, 0.0256720411, 0.0262597160");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0195334441, 0.0194757221, 0.0193325385, 0.0190287571, 0.0187016720, 0.0186205461, 0.0191887023");
+                    values("0.0195705460, 0.0195117327, 0.0193676109, 0.0190628288, 0.0187344258, 0.0186530351, 0.0192225508");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0264136368, 0.0263322962, 0.0261466538, 0.0259378017, 0.0257087526, 0.0256861653, 0.0262758228");
+                    values("0.0264201975, 0.0263400330, 0.0261553950, 0.0259470025, 0.0257180549, 0.0256943506, 0.0262815526");
                 }
             }
             timing () {
@@ -168,22 +168,22 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0149761287, 0.0149003143, 0.0147857090, 0.0146987007, 0.0146584760, 0.0149088289, 0.0159402068");
+                    values("0.0149629715, 0.0148870244, 0.0147721732, 0.0146846010, 0.0146432858, 0.0148919875, 0.0159214852");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0218815530, 0.0218218118, 0.0216805016, 0.0215557222, 0.0215196122, 0.0218698302, 0.0230753031");
+                    values("0.0218779120, 0.0218181753, 0.0216767936, 0.0215518590, 0.0215154835, 0.0218653283, 0.0230704281");
                 }
             }
             internal_power () {
                 when : "CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0005132229, 0.0003961931, 0.0002088293, 0.0000727464, 0.0000831883, 0.0004007801, 0.0014679405");
+                    values("0.0005130433, 0.0003960134, 0.0002086996, 0.0000724236, 0.0000827061, 0.0003995769, 0.0014651891");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0059456013, 0.0058228710, 0.0056857377, 0.0056413781, 0.0057161989, 0.0060524659, 0.0070568872");
+                    values("0.0059452724, 0.0058225567, 0.0056853738, 0.0056409521, 0.0057156237, 0.0060515440, 0.0070552443");
                 }
             }
             timing () {
@@ -227,7 +227,7 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0585430943;
+            max_transition : 2.0585431377;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -235,24 +235,24 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0413904796, 0.0414664188, 0.0416264773, 0.0419046560, 0.0422261354, 0.0424093789, 0.0422480455", \
-                        "0.0413292491, 0.0414063646, 0.0415669755, 0.0418269851, 0.0421668985, 0.0423498507, 0.0421903958", \
-                        "0.0411870121, 0.0412681374, 0.0414291052, 0.0417070925, 0.0420292722, 0.0422135388, 0.0420559383", \
-                        "0.0408420387, 0.0409176936, 0.0410811408, 0.0413597043, 0.0416811154, 0.0418676190, 0.0417150841", \
-                        "0.0404129290, 0.0404896049, 0.0406502735, 0.0409283370, 0.0412514759, 0.0414426033, 0.0413033266", \
-                        "0.0402342440, 0.0403119840, 0.0404728927, 0.0407486735, 0.0410704554, 0.0412734246, 0.0411732602", \
-                        "0.0407059539, 0.0407804124, 0.0409374552, 0.0412074185, 0.0415277607, 0.0417470600, 0.0417296987");
+                    values("0.0414605761, 0.0414925574, 0.0416586367, 0.0419448914, 0.0422783646, 0.0424977739, 0.0426108764", \
+                        "0.0413317874, 0.0414331883, 0.0415993510, 0.0418865152, 0.0422195396, 0.0424384734, 0.0425520015", \
+                        "0.0412020853, 0.0412974872, 0.0414632476, 0.0417494473, 0.0420828493, 0.0423022145, 0.0424155629", \
+                        "0.0408649612, 0.0409497870, 0.0411173468, 0.0414037250, 0.0417369096, 0.0419566387, 0.0420705214", \
+                        "0.0404562323, 0.0405259584, 0.0406913852, 0.0409769568, 0.0413097134, 0.0415311581, 0.0416459365", \
+                        "0.0403057097, 0.0403528945, 0.0405181840, 0.0408016670, 0.0411337686, 0.0413595040, 0.0414765858", \
+                        "0.0408107162, 0.0408942320, 0.0409883352, 0.0412635148, 0.0415962686, 0.0418313559, 0.0419539398");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0435327127, 0.0436494164, 0.0438741169, 0.0441393477, 0.0443429619, 0.0444598562, 0.0445335767", \
-                        "0.0434679302, 0.0435919490, 0.0438096846, 0.0440585792, 0.0442819473, 0.0443987782, 0.0444709349", \
-                        "0.0432900438, 0.0434190646, 0.0436420357, 0.0439097285, 0.0441132085, 0.0442302286, 0.0443013707", \
-                        "0.0429398067, 0.0430650487, 0.0432937653, 0.0435647541, 0.0437684492, 0.0438847074, 0.0439564972", \
-                        "0.0426132217, 0.0427422396, 0.0429745260, 0.0432476452, 0.0434507558, 0.0435668553, 0.0436383238", \
-                        "0.0426036375, 0.0427297849, 0.0429631299, 0.0432356610, 0.0434367330, 0.0435519590, 0.0436240726", \
-                        "0.0433219648, 0.0434476218, 0.0436786323, 0.0439486545, 0.0441432511, 0.0442553074, 0.0443268708");
+                    values("0.0435701000, 0.0436532964, 0.0438859989, 0.0441592926, 0.0443595060, 0.0444705477, 0.0445384517", \
+                        "0.0434552199, 0.0435939324, 0.0438266917, 0.0440995360, 0.0442992585, 0.0444102730, 0.0444781903", \
+                        "0.0432906158, 0.0434265614, 0.0436592838, 0.0439321818, 0.0441323086, 0.0442432650, 0.0443111941", \
+                        "0.0429561472, 0.0430848847, 0.0433175969, 0.0435904631, 0.0437902909, 0.0439011203, 0.0439692514", \
+                        "0.0426532367, 0.0427705051, 0.0430032382, 0.0432760072, 0.0434751928, 0.0435863268, 0.0436548738", \
+                        "0.0426660745, 0.0427605229, 0.0429944380, 0.0432664335, 0.0434646048, 0.0435759115, 0.0436450772", \
+                        "0.0434049178, 0.0435845605, 0.0437861578, 0.0439824740, 0.0441733732, 0.0442840031, 0.0443538243");
                 }
             }
             timing () {
@@ -262,46 +262,46 @@ library ("sosy_dfxmh_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3002654578, 0.3093835262, 0.3304472742, 0.3817200578, 0.5121409869, 0.8495226972, 1.7314820423", \
-                        "0.3050541330, 0.3141036030, 0.3351839705, 0.3865455321, 0.5169041525, 0.8542764567, 1.7362382042", \
-                        "0.3162849879, 0.3253968553, 0.3464605003, 0.3977331652, 0.5281537328, 0.8655359476, 1.7474950431", \
-                        "0.3415797923, 0.3506912398, 0.3717505741, 0.4230255323, 0.5534357796, 0.8908156952, 1.7727752508", \
-                        "0.3884109469, 0.3975243695, 0.4185903752, 0.4698634757, 0.6002902483, 0.9376975097, 1.8196671149", \
-                        "0.4530801258, 0.4621517754, 0.4832227487, 0.5345241929, 0.6649507968, 1.0023784412, 1.8843764588", \
-                        "0.5281051874, 0.5372072430, 0.5582659908, 0.6095203805, 0.7399403401, 1.0774279908, 1.9594866584");
+                    values("0.3002633683, 0.3093818729, 0.3304468404, 0.3817230039, 0.5121527684, 0.8495558874, 1.7315588343", \
+                        "0.3050521091, 0.3141020907, 0.3351837212, 0.3864905729, 0.5169162419, 0.8543100091, 1.7363154780", \
+                        "0.3162761415, 0.3253957871, 0.3464607310, 0.3977368243, 0.5281664624, 0.8655698723, 1.7475732517", \
+                        "0.3415793468, 0.3506912780, 0.3717518896, 0.4230301381, 0.5534488050, 0.8908492116, 1.7728515163", \
+                        "0.3884126337, 0.3975264418, 0.4185934585, 0.4698692125, 0.6003028843, 0.9377265928, 1.8197320438", \
+                        "0.4530833022, 0.4621550294, 0.4832266068, 0.5345292391, 0.6649590320, 1.0023949302, 1.8844119357", \
+                        "0.5281016804, 0.5372036045, 0.5582621530, 0.6095159219, 0.7399347811, 1.0774199682, 1.9594745087");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0319771900, 0.0407645141, 0.0653807422, 0.1337059008, 0.3165286568, 0.7972649634, 2.0585355067", \
-                        "0.0319740193, 0.0405434456, 0.0653431382, 0.1336754701, 0.3165242964, 0.7972590697, 2.0585388261", \
-                        "0.0319896686, 0.0407559142, 0.0653821828, 0.1337070821, 0.3165275963, 0.7972677971, 2.0585348576", \
-                        "0.0314053144, 0.0409771435, 0.0652363583, 0.1336554143, 0.3165514325, 0.7972713215, 2.0585337004", \
-                        "0.0321111353, 0.0405274412, 0.0653693077, 0.1337168492, 0.3165058109, 0.7972596892, 2.0585401889", \
-                        "0.0320725577, 0.0404604058, 0.0653715094, 0.1337071400, 0.3165448442, 0.7972725018, 2.0585369706", \
-                        "0.0315665242, 0.0410014018, 0.0652683463, 0.1336064121, 0.3165635268, 0.7972906250, 2.0585430943");
+                    values("0.0319768088, 0.0407647611, 0.0653807533, 0.1337059722, 0.3165284966, 0.7972647415, 2.0585348695", \
+                        "0.0319742558, 0.0405430691, 0.0653431632, 0.1336771370, 0.3165245130, 0.7972593050, 2.0585390203", \
+                        "0.0319883640, 0.0407560866, 0.0653822114, 0.1337071653, 0.3165274215, 0.7972645655, 2.0585356247", \
+                        "0.0314052682, 0.0409771653, 0.0652365475, 0.1336556261, 0.3165514634, 0.7972713597, 2.0585339249", \
+                        "0.0321112873, 0.0405270100, 0.0653692526, 0.1337169018, 0.3165055808, 0.7972594710, 2.0585399579", \
+                        "0.0320723376, 0.0404614140, 0.0653715699, 0.1337073307, 0.3165447998, 0.7972724876, 2.0585370459", \
+                        "0.0315677643, 0.0410011948, 0.0652687670, 0.1336061943, 0.3165635153, 0.7972906080, 2.0585431377");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3346177749, 0.3411486322, 0.3545561084, 0.3810242671, 0.4380394128, 0.5768242614, 0.9374767454", \
-                        "0.3392972574, 0.3459848423, 0.3592794671, 0.3858698756, 0.4428057925, 0.5815963525, 0.9422486052", \
-                        "0.3504519693, 0.3569622152, 0.3703758449, 0.3968367654, 0.4538501548, 0.5926376736, 0.9532839302", \
-                        "0.3751993763, 0.3817548404, 0.3951568823, 0.4216623737, 0.4786662880, 0.6174452237, 0.9780993303", \
-                        "0.4204113206, 0.4268691794, 0.4403281882, 0.4667737465, 0.5237821816, 0.6625579364, 1.0232044333", \
-                        "0.4818708362, 0.4883764633, 0.5018149561, 0.5282927352, 0.5852901793, 0.7240721305, 1.0847118286", \
-                        "0.5513903465, 0.5580367905, 0.5713926862, 0.5979167118, 0.6548956724, 0.7936732951, 1.1543095322");
+                    values("0.3346210177, 0.3411507918, 0.3545531633, 0.3810089400, 0.4379979426, 0.5767375856, 0.9373329475", \
+                        "0.3392978319, 0.3459850078, 0.3592762201, 0.3857964899, 0.4427663098, 0.5815124312, 0.9421079537", \
+                        "0.3504402989, 0.3569609852, 0.3703728099, 0.3968245127, 0.4538139308, 0.5925536453, 0.9531492590", \
+                        "0.3751989560, 0.3817549655, 0.3951553141, 0.4216526320, 0.4786341443, 0.6173722532, 0.9779731175", \
+                        "0.4204127462, 0.4268708300, 0.4403278369, 0.4667662613, 0.5237562839, 0.6624964604, 1.0230947291", \
+                        "0.4818712279, 0.4883770322, 0.5018141712, 0.5282868524, 0.5852704594, 0.7240235671, 1.0846219160", \
+                        "0.5513922958, 0.5580385683, 0.5713932300, 0.5979139270, 0.6548828440, 0.7936391791, 1.1542424531");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0239843702, 0.0278720415, 0.0376847349, 0.0626877009, 0.1288876330, 0.3095988924, 0.7929430124", \
-                        "0.0241486034, 0.0283864215, 0.0381368890, 0.0627662915, 0.1288936755, 0.3096391689, 0.7929285211", \
-                        "0.0239793220, 0.0278295358, 0.0376943524, 0.0627033639, 0.1288832633, 0.3095716334, 0.7929430472", \
-                        "0.0236223902, 0.0277849306, 0.0379771126, 0.0628911511, 0.1287542935, 0.3096135423, 0.7929323829", \
-                        "0.0237899573, 0.0276269006, 0.0377404993, 0.0628038994, 0.1288353452, 0.3095728134, 0.7929420594", \
-                        "0.0234561880, 0.0277201375, 0.0378164932, 0.0627858826, 0.1289013216, 0.3096463361, 0.7929333980", \
-                        "0.0239883570, 0.0282156676, 0.0381438589, 0.0628698373, 0.1288512895, 0.3096422600, 0.7929216497");
+                    values("0.0239869389, 0.0278735666, 0.0376829958, 0.0626851250, 0.1288776533, 0.3095865959, 0.7929395348", \
+                        "0.0241501119, 0.0283871425, 0.0381347652, 0.0627535530, 0.1288865762, 0.3096288439, 0.7929260430", \
+                        "0.0239805576, 0.0278298778, 0.0376927572, 0.0627006561, 0.1288738303, 0.3095844233, 0.7929396476", \
+                        "0.0236240436, 0.0277855657, 0.0379754339, 0.0628874027, 0.1287481057, 0.3096051119, 0.7929281203", \
+                        "0.0237924855, 0.0276273961, 0.0377390842, 0.0628010352, 0.1288268498, 0.3095653745, 0.7929387204", \
+                        "0.0234583037, 0.0277207344, 0.0378153805, 0.0627824334, 0.1288957724, 0.3096383042, 0.7929311216", \
+                        "0.0239890454, 0.0282160437, 0.0381432053, 0.0628677966, 0.1288476617, 0.3096363474, 0.7929199446");
                 }
             }
         }

@@ -58,37 +58,37 @@ library ("sosy_sync2_1__tt_025C_1v80") {
 
     cell ("sosy_sync2_1") {
         area : 40.038400000;
-        cell_leakage_power : 1.0286592078;
+        cell_leakage_power : 1.0286721225;
         leakage_power () {
-            value : 1.1126130017;
+            value : 1.1126259913;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.3207634986;
+            value : 1.3207770877;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.7369385102;
+            value : 0.7369513000;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.9450876082;
+            value : 0.9451009975;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.9446805338;
+            value : 0.9446939231;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 1.1056807470;
+            value : 1.1056933369;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.9512550747;
+            value : 0.9512672650;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 1.1122546884;
+            value : 1.1122670784;
             when : "CLK&D&Q";
         }
         ff ("IQ1","IQ1_N") {
@@ -128,44 +128,44 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0345024603, 0.0344023003, 0.0341388932, 0.0336090055, 0.0330228497, 0.0328344711, 0.0336451851");
+                    values("0.0345193452, 0.0344186542, 0.0341553512, 0.0336269840, 0.0330443838, 0.0328638667, 0.0336822467");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0496784518, 0.0494933489, 0.0491260229, 0.0487222273, 0.0483039234, 0.0481948680, 0.0489922884");
+                    values("0.0497268010, 0.0495422552, 0.0491744231, 0.0487655814, 0.0483392448, 0.0482167489, 0.0490022463");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0353271483, 0.0352260796, 0.0349653332, 0.0344478609, 0.0338699766, 0.0336718197, 0.0344611251");
+                    values("0.0353951729, 0.0352924171, 0.0350299362, 0.0345110408, 0.0339314271, 0.0337340488, 0.0345275353");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0489532844, 0.0487705543, 0.0484038236, 0.0479981228, 0.0475774733, 0.0474658660, 0.0482608138");
+                    values("0.0489724054, 0.0487917088, 0.0484272918, 0.0480208709, 0.0475994900, 0.0474841898, 0.0482727087");
                 }
             }
             internal_power () {
                 when : "!D&Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0544191428, 0.0543140067, 0.0540320592, 0.0534938339, 0.0529596597, 0.0528741300, 0.0538519476");
+                    values("0.0544021567, 0.0542990450, 0.0540220639, 0.0534954816, 0.0529870141, 0.0529463386, 0.0539796462");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0714720158, 0.0712906697, 0.0709221962, 0.0704946510, 0.0700041180, 0.0699641277, 0.0710029452");
+                    values("0.0715788488, 0.0713983045, 0.0710309892, 0.0706022600, 0.0701082650, 0.0700673619, 0.0711179471");
                 }
             }
             internal_power () {
                 when : "D&!Q";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0533383967, 0.0532361292, 0.0529736725, 0.0523850492, 0.0516773543, 0.0513748548, 0.0520734035");
+                    values("0.0533451690, 0.0532437303, 0.0529847359, 0.0524049112, 0.0517150045, 0.0514448971, 0.0521879213");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0651098837, 0.0649299533, 0.0645568186, 0.0641277575, 0.0636080081, 0.0633948236, 0.0642788836");
+                    values("0.0651229786, 0.0649478407, 0.0645826179, 0.0641636039, 0.0636618245, 0.0634738585, 0.0643902997");
                 }
             }
             timing () {
@@ -194,11 +194,11 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 when : "!CLK";
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0151610661, 0.0150848896, 0.0149720519, 0.0148814741, 0.0148347189, 0.0150758777, 0.0160988096");
+                    values("0.0151610661, 0.0150848896, 0.0149720519, 0.0148814741, 0.0148347190, 0.0150758777, 0.0160988097");
                 }
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0217254289, 0.0216680398, 0.0215291890, 0.0214012672, 0.0213554186, 0.0216931008, 0.0228919524");
+                    values("0.0217254289, 0.0216680398, 0.0215291889, 0.0214012672, 0.0213554186, 0.0216931008, 0.0228919524");
                 }
             }
             internal_power () {
@@ -253,7 +253,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.1620580000;
-            max_transition : 2.0595113332;
+            max_transition : 2.0595113883;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
@@ -261,24 +261,24 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0756834480, 0.0757588166, 0.0759252662, 0.0762192165, 0.0765523900, 0.0767415952, 0.0766080729", \
-                        "0.0755794964, 0.0756542598, 0.0758208658, 0.0760787501, 0.0764464805, 0.0766358482, 0.0765024857", \
-                        "0.0752886942, 0.0753743909, 0.0755417780, 0.0758362436, 0.0761679350, 0.0763577630, 0.0762254503", \
-                        "0.0746949072, 0.0747742126, 0.0749437850, 0.0752387005, 0.0755691177, 0.0757588398, 0.0756307053", \
-                        "0.0740308961, 0.0741101549, 0.0742803180, 0.0745734454, 0.0749031472, 0.0750971552, 0.0749806923", \
-                        "0.0738300400, 0.0739078761, 0.0740745479, 0.0743607932, 0.0746871851, 0.0748920016, 0.0748126071", \
-                        "0.0746757855, 0.0747490021, 0.0749089109, 0.0751871454, 0.0755094010, 0.0757302496, 0.0757317393");
+                    values("0.0758274843, 0.0757903412, 0.0759779057, 0.0762955953, 0.0766545171, 0.0769027905, 0.0770739312", \
+                        "0.0755545519, 0.0756902784, 0.0758732188, 0.0761917170, 0.0765503248, 0.0767984415, 0.0769696269", \
+                        "0.0752893054, 0.0754109025, 0.0755981386, 0.0759157193, 0.0762745049, 0.0765230325, 0.0766943994", \
+                        "0.0747148607, 0.0748182259, 0.0750036917, 0.0753217658, 0.0756804884, 0.0759293370, 0.0761007040", \
+                        "0.0740992656, 0.0741580272, 0.0743441578, 0.0746610262, 0.0750207251, 0.0752710604, 0.0754418441", \
+                        "0.0739552335, 0.0739500890, 0.0741354299, 0.0744503621, 0.0748104857, 0.0750652095, 0.0752363560", \
+                        "0.0748509676, 0.0749498038, 0.0749927369, 0.0752698145, 0.0756326879, 0.0758971985, 0.0760701575");
                 }
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0584958828, 0.0586195645, 0.0588546560, 0.0591277068, 0.0593330218, 0.0594415699, 0.0595025257", \
-                        "0.0583907143, 0.0585171667, 0.0587501113, 0.0590243979, 0.0592278684, 0.0593367559, 0.0593966130", \
-                        "0.0581118386, 0.0582377354, 0.0584684298, 0.0587412751, 0.0589461374, 0.0590535533, 0.0591130184", \
-                        "0.0575607989, 0.0576878035, 0.0579167848, 0.0581895582, 0.0583942535, 0.0585010642, 0.0585603309", \
-                        "0.0570090187, 0.0571353676, 0.0573647486, 0.0576359586, 0.0578401957, 0.0579485644, 0.0580083128", \
-                        "0.0569045525, 0.0570302185, 0.0572599370, 0.0575299632, 0.0577319229, 0.0578412781, 0.0579015542", \
-                        "0.0578696571, 0.0579955648, 0.0582250582, 0.0584926323, 0.0586879686, 0.0587953476, 0.0588561103");
+                    values("0.0585341155, 0.0586398429, 0.0588707284, 0.0591424360, 0.0593426094, 0.0594456721, 0.0595065952", \
+                        "0.0584144670, 0.0585360828, 0.0587666204, 0.0590390419, 0.0592390662, 0.0593421375, 0.0594029376", \
+                        "0.0581341061, 0.0582565813, 0.0584871136, 0.0587587143, 0.0589587294, 0.0590616678, 0.0591225215", \
+                        "0.0575846925, 0.0577094381, 0.0579396462, 0.0582105513, 0.0584102446, 0.0585136043, 0.0585747667", \
+                        "0.0570380963, 0.0571646837, 0.0573933654, 0.0576635238, 0.0578627289, 0.0579675948, 0.0580297855", \
+                        "0.0569516927, 0.0570680477, 0.0572969645, 0.0575652070, 0.0577628830, 0.0578697447, 0.0579333802", \
+                        "0.0579437019, 0.0582864713, 0.0584467117, 0.0585558907, 0.0587259356, 0.0588337490, 0.0588993649");
                 }
             }
             timing () {
@@ -288,46 +288,46 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2973648147, 0.3064517251, 0.3275470675, 0.3792638500, 0.5105458313, 0.8483690172, 1.7305586308", \
-                        "0.3022452045, 0.3113422956, 0.3324463080, 0.3842014180, 0.5154752359, 0.8532995261, 1.7354931707", \
-                        "0.3136510529, 0.3227412693, 0.3438432808, 0.3955628657, 0.5268441847, 0.8646625227, 1.7468579794", \
-                        "0.3390780011, 0.3481390234, 0.3692546856, 0.4209957257, 0.5522852984, 0.8901091603, 1.7723032333", \
-                        "0.3853722788, 0.3944817461, 0.4155939174, 0.4673186891, 0.5986234585, 0.9364729758, 1.8186726832", \
-                        "0.4479952448, 0.4571113577, 0.4782277611, 0.5299579474, 0.6613023997, 0.9991890142, 1.8814164411", \
-                        "0.5154609190, 0.5245288307, 0.5456496690, 0.5973991629, 0.7287641701, 1.0667449568, 1.9490397979");
+                    values("0.2973399782, 0.3064351638, 0.3275465506, 0.3792830631, 0.5105867141, 0.8484534780, 1.7307120789", \
+                        "0.3022255614, 0.3113299259, 0.3324473981, 0.3841806153, 0.5155165737, 0.8533837494, 1.7356464814", \
+                        "0.3136354184, 0.3227351757, 0.3438467684, 0.3955805497, 0.5268838964, 0.8647525261, 1.7470122354", \
+                        "0.3390745801, 0.3481380863, 0.3692592543, 0.4210108990, 0.5523214911, 0.8901879581, 1.7724494158", \
+                        "0.3853707181, 0.3944815834, 0.4155972362, 0.4673302952, 0.5986529560, 0.9365381142, 1.8187952644", \
+                        "0.4479940985, 0.4571110431, 0.4782295236, 0.5299647198, 0.6613200030, 0.9992268977, 1.8814885035", \
+                        "0.5154596250, 0.5245273878, 0.5456489126, 0.5974009835, 0.7287672412, 1.0667503670, 1.9490493131");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0312040884, 0.0409180326, 0.0654961032, 0.1348685646, 0.3181860505, 0.7983203691, 2.0594856523", \
-                        "0.0319963410, 0.0405070334, 0.0656684733, 0.1348951570, 0.3181556745, 0.7983054808, 2.0594872428", \
-                        "0.0312634465, 0.0409251932, 0.0655360294, 0.1348784568, 0.3181834121, 0.7983215952, 2.0594861519", \
-                        "0.0316848241, 0.0407289699, 0.0655722180, 0.1347840363, 0.3181975722, 0.7983232977, 2.0594812233", \
-                        "0.0314576411, 0.0409280067, 0.0656198235, 0.1349078260, 0.3181915451, 0.7983210290, 2.0594872193", \
-                        "0.0315489434, 0.0409486193, 0.0656541058, 0.1348599360, 0.3182426008, 0.7983329906, 2.0594822622", \
-                        "0.0320608690, 0.0404835025, 0.0656689861, 0.1348610955, 0.3182382882, 0.7983900594, 2.0595113332");
+                    values("0.0311994284, 0.0409177045, 0.0654963100, 0.1348693233, 0.3181846757, 0.7983196208, 2.0594858819", \
+                        "0.0319952642, 0.0405100576, 0.0656686647, 0.1348954695, 0.3181553376, 0.7983055741, 2.0594870979", \
+                        "0.0312617210, 0.0409252953, 0.0655366122, 0.1348789170, 0.3181820995, 0.7983186605, 2.0594863587", \
+                        "0.0316856567, 0.0407288590, 0.0655720157, 0.1347849029, 0.3181968310, 0.7983230017, 2.0594816462", \
+                        "0.0314570781, 0.0409279441, 0.0656200780, 0.1349080832, 0.3181906350, 0.7983205769, 2.0594873746", \
+                        "0.0315485775, 0.0409486132, 0.0656542771, 0.1348598332, 0.3182425214, 0.7983330941, 2.0594821579", \
+                        "0.0320610269, 0.0404831552, 0.0656690845, 0.1348612361, 0.3182383623, 0.7983901785, 2.0595113883");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.3303970903, 0.3369886673, 0.3503195619, 0.3767457741, 0.4335496312, 0.5722016677, 0.9327889490", \
-                        "0.3354457892, 0.3419575234, 0.3553345685, 0.3817009895, 0.4385236907, 0.5771678897, 0.9377546290", \
-                        "0.3467169043, 0.3532910944, 0.3666357819, 0.3930582842, 0.4498653859, 0.5885144017, 0.9491031764", \
-                        "0.3722911100, 0.3789587867, 0.3922275998, 0.4186551519, 0.4754581836, 0.6141102877, 0.9746967076", \
-                        "0.4187105180, 0.4252453057, 0.4386170130, 0.4650179032, 0.5218299125, 0.6604740250, 1.0210630612", \
-                        "0.4810530745, 0.4875955378, 0.5009652506, 0.5273671864, 0.5841782604, 0.7228371050, 1.0834197124", \
-                        "0.5478315068, 0.5545033124, 0.5677666237, 0.5941553586, 0.6509606522, 0.7896168790, 1.1502040683");
+                    values("0.3303943276, 0.3369875012, 0.3503189674, 0.3767420519, 0.4335322394, 0.5721400747, 0.9326372531", \
+                        "0.3354431890, 0.3419563675, 0.3553338371, 0.3816973804, 0.4385068942, 0.5771073722, 0.9376046711", \
+                        "0.3467140974, 0.3532898061, 0.3666349481, 0.3930546415, 0.4498492333, 0.5884560083, 0.9489569263", \
+                        "0.3722886905, 0.3789575922, 0.3922268040, 0.4186517667, 0.4754428708, 0.6140539916, 0.9745545363", \
+                        "0.4187079899, 0.4252440209, 0.4386147850, 0.4650151011, 0.5218168705, 0.6604237376, 1.0209323957", \
+                        "0.4810504364, 0.4875939045, 0.5009639066, 0.5273643895, 0.5841673305, 0.7227944076, 1.0833052255", \
+                        "0.5478293072, 0.5545014207, 0.5677649403, 0.5941523373, 0.6509513417, 0.7895821065, 1.1501087240");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0238213259, 0.0279878511, 0.0380104227, 0.0626807073, 0.1285686100, 0.3096237667, 0.7935329529", \
-                        "0.0239606995, 0.0278148350, 0.0376143891, 0.0625130838, 0.1286261979, 0.3095826734, 0.7935560612", \
-                        "0.0237471949, 0.0278821786, 0.0379803317, 0.0626914697, 0.1285464051, 0.3096228004, 0.7935407972", \
-                        "0.0241244761, 0.0283436633, 0.0380568604, 0.0625590990, 0.1286556930, 0.3096352021, 0.7935418510", \
-                        "0.0235434500, 0.0277374397, 0.0378594428, 0.0626965260, 0.1285180899, 0.3096091207, 0.7935464290", \
-                        "0.0235746695, 0.0277522999, 0.0378821121, 0.0624775165, 0.1286517773, 0.3096367981, 0.7935493465", \
-                        "0.0241179065, 0.0282962521, 0.0377782409, 0.0624197467, 0.1286897251, 0.3096282747, 0.7935673456");
+                    values("0.0238238361, 0.0279895154, 0.0380090202, 0.0626769824, 0.1285576929, 0.3095860804, 0.7934817550", \
+                        "0.0239633269, 0.0278158188, 0.0376131962, 0.0625100255, 0.1286137712, 0.3095434625, 0.7935062249", \
+                        "0.0237495980, 0.0278838181, 0.0379790408, 0.0626880709, 0.1285363047, 0.3095869822, 0.7934908689", \
+                        "0.0241263569, 0.0283449004, 0.0380556765, 0.0625558342, 0.1286455961, 0.3096002517, 0.7934961393", \
+                        "0.0235454996, 0.0277383512, 0.0378585675, 0.0626938668, 0.1285095102, 0.3095780745, 0.7935014982", \
+                        "0.0235763609, 0.0277530056, 0.0378813113, 0.0624749095, 0.1286439299, 0.3096085756, 0.7935103734", \
+                        "0.0241183058, 0.0282963351, 0.0377772046, 0.0624179743, 0.1286840688, 0.3096062142, 0.7935349997");
                 }
             }
         }

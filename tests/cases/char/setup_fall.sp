@@ -1,4 +1,4 @@
-* sosy_sync2_1 setup of D falling at the middle constraint slews, plain deck with its own bisection
+* sosy_sync2_1 setup of D falling at the middle constraint slews, plain deck judged at two offsets
 * CLK and D slews 0.5 ns (20% to 80%), so each ramp is 833.33 ps. CLK rises at 0.2 ns, which
 * puts a 1 in stage 1, falls at 2.2 ns and rises again at 6.5 ns. D falls with its 50% point
 * off before the 50% point of that edge. A run passes when sb1 ends high and has crossed 50%
@@ -22,8 +22,8 @@ CLOAD q 0 0.5f
 .control
 set num_threads=1
 let settled = 0
-let low = 120e-12
-let high = 248e-12
+let low = {low}
+let high = {high}
 let low_passes = 0
 let high_passes = 0
 let count = 0
@@ -69,25 +69,5 @@ destroy all
 echo "low_end_passes = $&low_passes"
 echo "high_end_passes = $&high_passes"
 
-* bisection to 0.5 ps
-while count < 8
-  let middle = (low + high) / 2
-  alterparam off=$&middle
-  reset
-  tran 10p 9.75n 0 10p
-  meas tran tc when v(clk)=0.9 rise=2
-  let limit = tc + 1.1 * settled
-  meas tran vat find v(xdut.sb1) at=$&limit
-  meas tran vworst min v(xdut.sb1) from=$&limit to=9.745n
-  meas tran vend find v(xdut.sb1) at=9.745n
-  if vend > 1.782 & vat > 0.9 & vworst > 0.9
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let count = count + 1
-end
-echo "setup = $&high"
 .endc
 .end

@@ -36,6 +36,7 @@ The targets are given in the next table.
 | `signoff` | runs `signoff run signoff/sorrel.toml` and prints signoff/pending |
 | `unit` | runs the unit tests in tests/ |
 | `views` | copies every built view over the committed one (`views-drawn` for CDL, .mag and LEF, `views-models` for Liberty and Verilog) |
+| `views-offsets` | copies the balance offsets that `make tau-kit` and the last `signoff run` found over lib/CORNER/balance_offsets.txt (section 3.2) |
 | `clean` | removes build/ |
 
 CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 8946997, with the redrawn sosy_sync2_1, are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open.
@@ -71,6 +72,8 @@ The `sorrel` command is installed into .venv, and its subcommands are given in t
 | `sorrel verilog CELL [--lib FILE] [--out DIR]` | writes the behavioural model with its specify block from the typical Liberty |
 | `sorrel tau CELL [--corner tt\|ss] [--netlist FILE] [--header FILE] [--work DIR] [-j N]` | measures tau, Tw, clock to Q and energy beside the kit reference, and prints them as name = value |
 | `sorrel tau --kit REFERENCE ... [--corners tt,ss]` | measures kit references into build/tau/kit/CORNER.json |
+| `sorrel offsets [--corners tt,ss] [--commit]` | gathers the balance offsets of the last tau runs into build/lib/CORNER/balance_offsets.txt and compares them with the committed ones, or copies them over those |
+| `sorrel libdiff OLD NEW` | compares two Liberty files of one cell entry by entry, prints the worst difference of each table and figure, and names every entry that moved by more than 0.5 ps (times) or 0.5% (other figures) |
 | `sorrel access --odb FILE [--netlist FILE] \| --fixture [--work DIR] [--lef DIR] [--check]` | counts the on-grid met1 access points of every signal pin of every sorrel instance |
 
 The cut layers of `sorrel contacts` are licon and mcon, or a Magic contact type (ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont, viali). A licon array takes its contact type from the layer under it, given with `--on` as ndiff, pdiff, psubdiff, nsubdiff or poly, or a Magic alias such as ptap. The default is ndiff. The via layers above met1 are not drawn, because a row cell uses li1 and met1 only. A licon array is drawn with li1 that runs 0.08 um past the cuts along the axis of the larger enclosure and is flush along the other, because li.5 asks its enclosure on one of two adjacent edges only. A box side may be at most 100 um, and every coordinate must be finite and within 10 mm of the origin.
@@ -92,8 +95,8 @@ Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and
 
 | group | Liberty | method |
 |---|---|---|
-| delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | one transient per table point, Q rising then falling, 10 ps largest step; a synchroniser's earlier stages are preset by .nodeset, so Q moves on the same edges |
-| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which the first stage's output captures the new value with its delay no more than 10% above settled, within one CLK edge, 0.05 ps final bracket |
+| delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | two transients per table point, one for Q rising and one for Q falling, 10 ps largest step. Each starts from a state preset with CLK high, takes a CLK fall, the D edge and the measured CLK rise, and ends once Q has settled (see below) |
+| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which the first stage's output captures the new value with its delay no more than 10% above settled, within one CLK edge, 0.05 ps final bracket. Each run starts from a preset state and takes one CLK cycle before the measured edge |
 | pulse | minimum CLK high and low width at three CLK slews | least width after which Q and every latch hold their new values, the wider of the two stored values, and never narrower than the ramp |
 | static | leakage in every state of CLK, D and the stages, and the CLK and D capacitance | operating points with the latches preset by .nodeset, and charge drawn over swing |
 | energy | CLK energy with D and every stage steady (when D&Q and !D&!Q), D energy at each CLK level, and in a synchroniser CLK energy with the first stage changing while Q holds (when D&!Q and !D&Q) | supply energy of each edge, less leakage |
@@ -104,16 +107,25 @@ A synchroniser's Liberty has one ff group for each stage (IQ1 takes D, IQ takes 
 
 signoff's arcs check notes the setup and hold of sosy_sync2_1 as not simulated, since no input sequence of one edge shows them at Q. tests/test_sync2.py checks them instead, at the middle slews. The first stage works at each written value and is disturbed 30% short of it, and judged at Q, three of the four are disturbed 30% short. The fourth, hold of D falling, is a listed miss (an expected failure), because stage 1 pushes out but still resolves long before the edge that moves Q.
 
-One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A job is one group of one cell at one corner. When fewer workers than jobs are given, the groups of a corner share one session. Times reach ngspice as full doubles. Each bisection starts two tolerances wide around the value in the committed Liberty and widens fourfold at most ten times, so a library rebuilt from the same netlist lies within 0.05 ps of the committed one. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
+One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A cell and corner is three jobs: the delay group, the constraint group, and the pulse, static and energy groups together. The jobs go to the workers by the seconds that each group took in a measured run (MEASURED in sorrel/char.py), the costliest first, each to the worker with the least work so far, so that on two cores the two heaviest jobs run side by side (tests/test_char.py, test_the_two_heaviest_jobs_go_to_different_workers_in_both_orders). Times reach ngspice as full doubles. Each bisection starts from a bracket one tolerance wide just below the value in the committed Liberty, so that a library rebuilt from the same netlist takes two runs a point after the settled one and returns the committed value, and the bracket widens fourfold at most ten times. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
-The characterisation of both cells at tt and ss in the two runs of section 2 is given below. Both started from the committed libraries, as CI does, and each wrote all four Liberty files equal to the committed ones byte for byte.
+Every transient starts at rest from a state preset by switches that hold each latch's two nodes at their levels through the operating point and let go within 2 ps, so that setting a preset needs no new parse of the deck (a `reset` costs 0.7 s a time). The feedback stack nodes that CLK leaves floating carry the charge of the edges that floated them, which no operating point gives, so each run still takes the CLK edges that come before its measured edge: without them a setup moved by up to 12 ps and an energy by 5%. A run ends once its last measurement is taken:
 
-| run | jobs | transients of sosy_dfxmh_1 (tt, ss) | transients of sosy_sync2_1 (tt, ss) | wall time |
-|---|---|---|---|---|
-| `make lib`, pinned to six cores | 6 | 296, 304 | 301, 307 | 487 s |
-| `make lib`, pinned to two cores | 4 | 296, 304 | 301, 307 | 1168 s |
+- A delay run ends Q's delay plus four of its 20% to 80% transitions and 0.2 ns after the measured CLK edge, sized from the delay and transition of the table point before it at the same slew (the first point of a row, from the row before): Q's transition grows at most in proportion to the load and its delay by at most the growth of the transition and of the CLK ramp. The first point uses the full-length rule, 1.5 ns plus 60 ns a pF (1.8 times that at ss). A run that ends before Q has settled is named in one line and run again at full length. The energy of a rising Q is less the charge that the load took from VPWR over the window, and the leakage is that of the first 0.1 ns at rest.
+- A constraint run ends four settled delays (at least 0.3 ns) after its last input moves, and the run with D 3 ns clear of the edge 2 ns after the edge. Its CLK phases are those of the full-length runs, since the masters drift for nanoseconds after they open.
+- An energy run of CLK edges takes one CLK cycle before its two windows, each 0.8 ns (1.44 ns at ss) past its ramp. The runs of D edges keep their 2 ns phases, since a D edge while CLK is high draws about 0.1 fJ, which a short window's tail would move by half.
 
-On six cores the longest job is sosy_sync2_1's delay, pulse, static and energy groups at ss, at 486 s. A transient of sosy_sync2_1 costs about twice one of sosy_dfxmh_1, as the plan's rates for two stages in series give. On two cores each cell and corner is one session, and sosy_sync2_1 took 729 s at tt and 869 s at ss. The first characterisation of sosy_sync2_1, with no committed Liberty to centre its brackets, took 720 transients a corner in its constraint group alone, against about 170 once the Liberty was committed.
+tests/test_ended.py holds, for each cell, one delay point (within 0.2 ps and 0.5%), one setup point (within 0.2 ps) and one decay of the first master (within 0.2%) to the same runs at full length; a delay run 10 ps short of Q's settle fails in one line and one 10 ps past it measures. The largest step stays at 10 ps: at 20 ps a setup moved by 1.1 ps and at 40 ps a delay by 17 ps, on sosy_dfxmh_1 at tt.
+
+The Liberty files were written again by these benches. `sorrel libdiff` on each against the committed one before found 8 (sosy_dfxmh_1, tt), 7 (sosy_sync2_1, tt), 9 (sosy_dfxmh_1, ss) and 6 (sosy_sync2_1, ss) entries that moved by more than 0.5 ps or 0.5%, listed below with the reason; no delay, transition, constraint or pulse width moved by more than 0.7 ps.
+
+| entries | moved by | reason |
+|---|---|---|
+| internal energy of Q rising at the heaviest load (0.162 pF), each CLK slew, both cells at tt and sosy_dfxmh_1 at ss | +0.50% to +0.86% | the full-length runs took the tail of Q still charging, 34 uV below VPWR after 11 ns, as leakage over the whole window; the charge that the load takes is now counted from Q's own swing |
+| CLK to Q rising at the heaviest load at ss, CLK slews 0.023 to 0.28 ns | +0.55 to +0.68 ps of 2.43 to 2.67 ns | not traced; the measured edge follows one CLK cycle of 1.26 ns phases, where the full-length runs' followed one of 20 ns phases |
+| CLK to Q falling at 0.01 ns and 0.162 pF, sosy_dfxmh_1 at ss | -0.64 ps of 1.416 ns | not traced, as the row above |
+| D rising while CLK is high, sosy_dfxmh_1 at tt (one slew) and ss (four slews) | -0.57% to -1.85% of 0.08 to 0.40 fJ | not traced; the run's phases are the full-length ones but start 0.1 ns earlier, and these entries are tenths of a femtojoule |
+| CLK energy with stage 1 changing while Q holds (!D&Q), sosy_sync2_1 at ss, CLK slew 1.5 ns | +0.52% | the window ends 1.44 ns past the ramp, against 2 ns |
 
 ### 3.2 Metastability
 
@@ -131,9 +143,9 @@ On six cores the longest job is sosy_sync2_1's delay, pulse, static and energy g
 | energy_ratio | VPWR energy of one CLK cycle with D steady, over the reference's times its count (two dfxtp_1 for sosy_sync2_1), the worse of D = 0 and D = 1 |
 | clock_rule_pct | delay from CLK's 50% point and 20% to 80% slew of clkn and clkp at the clocked gates of every latch, both CLK edges, against the same latch of sosy_dfxmh_1; the worst departure in percent |
 
-The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. Its steps use 10 ps as the largest step and reltol 1e-3 down to a 1 ps bracket, and then a 1 ps largest step and reltol 1e-6 down to 1e-18 s. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
+The offset bisection drives CLK and D with 122.5 ps slews. A first CLK pulse stores the old value of D in both latches, and the data edge is then moved against the next rising CLK edge. The balance offset of each cell and kit reference, by corner and data edge, is committed in lib/CORNER/balance_offsets.txt, a generated file, and centres a bracket 1e-18 s wide, which two runs with a 1 ps largest step and reltol 1e-6 confirm when the offset has not moved. A bracket whose ends do not capture and miss widens fourfold up to 1 fs. Past that, or for a cell or edge without a committed offset, the bisection starts as if there were none: steps with 10 ps as the largest step and reltol 1e-3 from 0.5 ns either side down to a 1 ps bracket, and then the tight settings down to 1e-18 s. A stale offset therefore costs steps and never accuracy (tests/test_tau.py, test_stale_committed_offset_gives_the_same_tau_in_more_steps, runs dfxtp_1 from an offset 10 ps off). Each run ends once the master's nodes are 1.3 V apart either way after the CLK ramp, through an ngspice stop condition on a behavioural source that reads their difference, or at its full span of 3 ns (tt) or 6 ns (ss) after the edge. A missing or garbled offsets file ends the command in one line before any simulation. `make signoff` gathers the offsets that `make tau-kit` and signoff's benches found into build/lib/CORNER/balance_offsets.txt with `sorrel offsets` and fails where one differs from the committed one by more than 1e-17 s; `make views-offsets` copies them over the committed ones. The resolution time is taken from CLK's 50% point to the last time the master's nodes come 1.2 V apart in the sense that they end in. It is measured at offsets d of 1e-14, 1e-15 and 1e-16 s on both sides of the balance offset t0. tau is the negative slope of resolution time against ln d, shared by both sides, and the fit fails when the four local slopes of an edge spread by more than 5%. Each side then has an intercept b, and Tw is the sum over both sides of exp(b / tau), so that the offsets left unresolved t after the clock edge span Tw exp(-t / tau).
 
-Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it. The pieces of a net that wire resistance splits are taken as one node.
+Latch decay holds CLK at the level in which the latch holds. A switch first ties the latch's two nodes to find the tied voltage, and the loop's own balance point is then found by an operating point from a .nodeset at that voltage. Two runs start from the balance point pushed 0.25 mV along the difference on each node, so they start 1 mV apart, and each latch must resolve the two runs in opposite directions. They end 15 hand-check taus after they are let go (at least 1 ns, for regen_db), and are run again to the full span where they have not resolved apart by then. Decay tau is the inverse slope of the logarithm of their difference between 5 mV and 100 mV. The hand check beside it is C / gm of the same latch at its balance point, from ngspice's operating-point values of the devices that each node touches, with the nodes that an on device joins to it. The pieces of a net that wire resistance splits are taken as one node.
 
 Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
