@@ -468,7 +468,9 @@ def least_passing(passes, guess, wide, tolerance=TOLERANCE, widenings=WIDENINGS,
             high, high_passes = low, True
             low = low - width
             low_passes = passes(low)
-    steps = max(0, math.ceil(math.log2((high - low) / tolerance)))
+    # a bracket one tolerance wide, as a guess gives, takes no halving,
+    # though its width in floating point may be a hair over
+    steps = max(0, math.ceil(math.log2((high - low) / tolerance) - 1e-9))
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):

@@ -333,3 +333,11 @@ def test_tables_land_on_their_arcs():
     leakage = {item.value("when"): item.value("value") for item in cell.all("leakage_power")}
     assert leakage["CLK&!D&Q"] == pytest.approx(5.1)
     assert cell.value("cell_leakage_power") == pytest.approx(3.6)
+
+
+def test_a_guess_that_holds_takes_two_steps_and_is_returned():
+    # the threshold just above the guess's lower end, as a rebuilt library finds it
+    guess = 0.3550529536697242e-9
+    test = Counter(guess - TOLERANCE * 0.4)
+    assert char.least_passing(test, guess, WIDE) == guess
+    assert test.points == [guess - TOLERANCE, guess]
