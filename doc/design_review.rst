@@ -503,8 +503,25 @@ the row of signoff/pending that holds the finding open.
        test_the_shared_suffix_is_the_one_named.
    * - DR-26
      - The project's own simulations are about 85% of a 2-core CI run.
-     - None yet.
-     - plan:review4:simulation_cost.
+     - Every transient of ``sorrel char`` starts from a state preset by switches, keeps
+       the CLK edges before its measured edge that the floating feedback stack nodes need,
+       and ends once its measurement is taken: a delay run four of Q's transitions past its
+       50% point, sized from the neighbouring table point; a constraint run four settled
+       delays past its last input. A bisection starts one tolerance below the committed
+       value. ``sorrel tau`` centres its offset bisection on the balance offsets committed
+       in lib/CORNER/balance_offsets.txt, ends each bisection run once the master has
+       resolved, and ends each decay run 15 hand taus after release. Both print their
+       transients, simulated time and seconds by group (README sections 3.1 and 3.2).
+     - Clean-clone runs of ``.ci/run`` pinned to cores 0 and 1 of one machine, of commit
+       1ae940d (before) and 0a4f6a5 (after): lib 1270 and 728 s, tau-kit 391 and 89 s,
+       unit 355 and 469 s, signoff's spec check (the tau benches) 1217 and 305 s, the whole
+       run 3495 and 2120 s. The four together took 1591 s against 3233 s, half as long and
+       not a third, so plan:review4:simulation_cost stays open. Every tau figure is the
+       same to six digits. ``sorrel libdiff`` found no delay, transition, constraint or
+       pulse width of the rewritten Liberty more than 0.7 ps from the one before; the
+       entries past 0.5 ps or 0.5% are listed in README section 3.1 with their reason.
+       tests/test_ended.py holds one delay, setup and decay point of each cell to the same
+       runs at full length.
    * - DR-27
      - A driver pair for each stage puts sosy_sync2_1 at about 35 sites against its locked
        40.04 um2, and sosy_sync3r_1's goal is the 29-site cap itself.
@@ -532,6 +549,18 @@ the row of signoff/pending that holds the finding open.
    * - DR-30, DR-31
      - Two levers save nothing on two cores, and halving the cost does not reach 60
        minutes on the slower machine.
-     - None yet.
-     - plan:review4:simulation_cost.
+     - The balance offsets are committed, and a stale one costs steps: the bracket widens
+       fourfold up to 1 fs and then starts wide. The jobs go to the workers by their
+       measured seconds, longest first (sorrel/char.py MEASURED, sorrel/tau.py JOB_COST).
+     - In the 2-core run of 0a4f6a5 each bisection took two runs a data edge (34 before),
+       a tau bench 25 or 29 transients (92 or 96 before), and the heavier of the two
+       characterisation workers carried 727 s of 1402 s. ``make signoff`` gathers the
+       offsets found again and holds them to the committed ones; the worst difference in
+       that run was 0 s.
+       tests/test_tau.py runs dfxtp_1 from an offset 10 ps off
+       (test_stale_committed_offset_gives_the_same_tau_in_more_steps) and
+       tests/test_char.py gives unequal job costs in both orders
+       (test_the_two_heaviest_jobs_go_to_different_workers_in_both_orders). The simulation
+       cost fell to a half, not a third, so the Release 1 budget of the plan's section 11
+       is still open in plan:review4:simulation_cost.
 

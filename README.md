@@ -39,23 +39,23 @@ The targets are given in the next table.
 | `views-offsets` | copies the balance offsets that `make tau-kit` and the last `signoff run` found over lib/CORNER/balance_offsets.txt (section 3.2) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 8946997, with the redrawn sosy_sync2_1, are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 0a4f6a5, with the benches that end at their measurement and the committed balance offsets (sections 3.1 and 3.2), are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open. The last column is a run of commit 1ae940d, the commit before the redraw of sosy_sync2_1 that the plan's section 11 prices, pinned to cores 0 and 1 on the same machine four hours before, while other work ran on cores 2 to 7.
 
-| step | 6 cores | 2 cores |
-|---|---|---|
-| venv | 16 s | 16 s |
-| cdl, layout and extract | 16 s | 14 s |
-| lib | 487 s | 1168 s |
-| verilog | 1 s | 0 s |
-| tau-kit | 209 s | 341 s |
-| block | 100 s | 129 s |
-| block-sim and block-sim-routed | 4 s | 3 s |
-| access-fixture | 7 s | 14 s |
-| unit | 335 s | 391 s |
-| signoff | 535 s | 1215 s |
-| .ci/run, whole | 1711 s | 3292 s |
+| step | 0a4f6a5, 6 cores | 0a4f6a5, 2 cores | 1ae940d, 2 cores |
+|---|---|---|---|
+| venv | 19 s | 19 s | 18 s |
+| cdl, layout and extract | 16 s | 15 s | 18 s |
+| lib | 278 s | 728 s | 1270 s |
+| verilog | 1 s | 1 s | 1 s |
+| tau-kit | 32 s | 89 s | 391 s |
+| block | 96 s | 134 s | 121 s |
+| block-sim and block-sim-routed | 4 s | 4 s | 4 s |
+| access-fixture | 7 s | 13 s | 12 s |
+| unit | 541 s | 469 s | 355 s |
+| signoff | 367 s | 647 s | 1304 s |
+| .ci/run, whole | 1361 s | 2120 s | 3495 s |
 
-The 2-core run takes 54.9 minutes against the plan's budget of 60. The two runs shared the machine's memory and caches, so each is a little slower than it would be alone. A run of commit df8fa10 pinned to cores 0 and 1 with nothing else running took lib 1100 s, tau-kit 329 s, block 121 s and unit 349 s, and stopped there on two unit tests that commit 8946997 mends, so it has no signoff step. Beside the runs of d237f1f (lib 1180 s, tau-kit 289 s, unit 315 s and signoff 1145 s on two cores, 3102 s whole, on this machine or another of the same kind), the redraw adds one clock transient a tau bench, and the characterisation of sosy_sync2_1 on two cores takes 729 s at tt and 869 s at ss against 652 s and 841 s. The 60-minute budget has about 5 minutes left on two cores, so the next cell needs the levers of the plan's section 11. Step times on this machine vary by about 15% between runs of one commit.
+The 2-core run takes 35.3 minutes against the plan's budget of 60. lib, tau-kit, unit and the tau benches (signoff's spec check) took 1591 s against 3233 s, half as long and not the third that the plan asks for, so the row plan:review4:simulation_cost of signoff/pending stays open. By cell and corner, the characterisation and the tau bench took 544 s against 1345 s for sosy_sync2_1 at tt, 588 s against 1688 s at ss, 272 s against 526 s for sosy_dfxmh_1 at tt and 292 s against 728 s at ss, and the kit reference 89 s against 391 s for both corners. The unit step grew by 114 s with the tests of this change (tests/test_ended.py and the stale-offset test of tests/test_tau.py take about 180 s on two cores), and the faults check by 204 s (288 s against 84 s), because the planted fault that cuts the master loop leaves its bisection without a committed offset that holds, so it starts wide. In the 6-core run the unit step, single-threaded, ran beside the 2-core run's characterisation and took 541 s. Step times on this machine vary by about 15% between runs of one commit.
 
 ## 3. Commands
 
@@ -127,6 +127,17 @@ The Liberty files were written again by these benches. `sorrel libdiff` on each 
 | D rising while CLK is high, sosy_dfxmh_1 at tt (one slew) and ss (four slews) | -0.57% to -1.85% of 0.08 to 0.40 fJ | not traced; the run's phases are the full-length ones but start 0.1 ns earlier, and these entries are tenths of a femtojoule |
 | CLK energy with stage 1 changing while Q holds (!D&Q), sosy_sync2_1 at ss, CLK slew 1.5 ns | +0.52% | the window ends 1.44 ns past the ramp, against 2 ns |
 
+The characterisation in the two runs of commit 0a4f6a5 (section 2) started from the committed libraries, as CI does, and each wrote all four Liberty files equal to the committed ones. `sorrel char` prints, for each job, its transients and seconds, and for each group the transients, the time that they simulated and the seconds of its session. The profile of the 2-core run is given below: transients, simulated time and seconds of one core, by cell, corner and group. On two cores the twelve jobs shared two workers, the heavier of which carried 727 s of the 1402 s of work (the lib step took 728 s).
+
+| cell | corner | delay | constraint | pulse | static | energy |
+|---|---|---|---|---|---|---|
+| sosy_dfxmh_1 | tt | 98, 568 ns, 56 s | 108, 1235 ns, 88 s | 47, 248 ns, 24 s | 2, 9 ns, 3 s | 28, 234 ns, 21 s |
+| sosy_dfxmh_1 | ss | 98, 798 ns, 70 s | 108, 1292 ns, 87 s | 53, 275 ns, 28 s | 2, 9 ns, 3 s | 28, 269 ns, 23 s |
+| sosy_sync2_1 | tt | 98, 568 ns, 108 s | 108, 1222 ns, 215 s | 41, 155 ns, 31 s | 2, 9 ns, 9 s | 42, 275 ns, 59 s |
+| sosy_sync2_1 | ss | 98, 798 ns, 118 s | 108, 1281 ns, 223 s | 47, 175 ns, 40 s | 2, 9 ns, 10 s | 42, 329 ns, 67 s |
+
+The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 ns and 2165 ns for the six half periods of the full-length rule (the plan's 1.3 us at tt). The constraint group is now the costliest: its runs with D 3 ns clear of the edge keep the full-length CLK phases, and they are a third of its runs and 44% of its simulated time (sosy_sync2_1 and sosy_dfxmh_1 at tt). A constraint point takes three runs when its value has not moved: the settled one and the two ends of the bracket.
+
 ### 3.2 Metastability
 
 `sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1, two of them for sosy_sync2_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's benches tau_dfxmh_1 and tau_sync2_1 run the command on signoff's own netlist and model header, in signoff's run folder, and judge the figures in the table below at tt and ss.
@@ -149,16 +160,27 @@ Latch decay holds CLK at the level in which the latch holds. A switch first ties
 
 Latch decay runs for the master and the slave of every stage, each in its own holding phase. Clock to Q and energy put the cell and its reference in one deck on one CLK, each with its own D, supply and load. Each D moves as many edges ahead of the timed edges as the cell's stages, so that both cells' Q rise and fall on the same CLK edges. The energy runs last twelve cycles at 500 MHz with 5 fF on Q, and the last ten are averaged. The printed mtbf_s has data edges at 50 MHz and a 500 MHz clock, and sums the latches of every stage but the last, each resolving for half a period: exp(sum of (T / 2) / tau) / (Tw fc fd). The last stage only samples, so sosy_sync2_1 and two sosy_dfxmh_1 in series give the same MTBF at equal taus, and sosy_dfxmh_1 alone is taken with a second flip-flop after it.
 
-The metastability steps of the two runs of section 2 are given below. A reference takes 91 transients at tt and 88 at ss, the bench of sosy_dfxmh_1 93 at each corner, and the bench of sosy_sync2_1 97 to 100, since it decays four latches. Each bench's count includes its one clock run.
+The metastability steps of the runs of commit 0a4f6a5 (section 2) are given below, beside the run of commit 1ae940d pinned to two cores. A reference now takes 20 transients a corner (91 and 88 before), the bench of sosy_dfxmh_1 25 (92) and the bench of sosy_sync2_1 29 (96), and every figure that they print is the same as before to six digits.
 
-| step | 6 cores | 2 cores |
-|---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 209 s | 341 s |
-| tau_dfxmh_1 at tt, ss (the bench's own time) | 211 s, 205 s | 262 s, 320 s |
-| tau_sync2_1 at tt, ss (the bench's own time) | 352 s, 461 s | 566 s, 634 s |
-| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 483 s | 1135 s |
-| `signoff run`, whole | 535 s | 1215 s |
-| .ci/run, whole | 1711 s | 3292 s |
+| step | 0a4f6a5, 6 cores | 0a4f6a5, 2 cores | 1ae940d, 2 cores |
+|---|---|---|---|
+| `make tau-kit`, dfxtp_1 at tt and ss | 32 s | 89 s | 391 s |
+| tau_dfxmh_1 at tt, ss (the bench's own time) | 33 s, 29 s | 51 s, 51 s | 270 s, 378 s |
+| tau_sync2_1 at tt, ss (the bench's own time) | 58 s, 59 s | 93 s, 99 s | 587 s, 769 s |
+| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 103 s | 305 s | 1217 s |
+| `signoff run`, whole | 367 s | 647 s | 1304 s |
+| .ci/run, whole | 1361 s | 2120 s | 3495 s |
+
+`sorrel tau` prints its profile by group: the transients, the time that they simulated and the seconds of the sessions that ran them. A bench runs five sessions at once (the two data edges' bisections, the decays, the pair runs and the clock run), the longest first by the seconds in JOB_COST of sorrel/tau.py; `make tau-kit` pools the sessions of every corner. The profile of the 2-core run is given below (each bench's five sessions shared two cores, so its seconds add to more than its own time).
+
+| cell | corner | offset bisection | resolution | decay | pair runs | clock |
+|---|---|---|---|---|---|---|
+| sosy_dfxmh_1 | tt | 4, 10 ns, 29 s | 12, 27 ns, 60 s | 4, 4 ns, 10 s | 4, 85 ns, 36 s | 1, 4 ns, 6 s |
+| sosy_dfxmh_1 | ss | 4, 12 ns, 28 s | 12, 32 ns, 61 s | 4, 4 ns, 10 s | 4, 143 ns, 46 s | 1, 4 ns, 10 s |
+| sosy_sync2_1 | tt | 4, 10 ns, 48 s | 12, 27 ns, 101 s | 8, 8 ns, 49 s | 4, 100 ns, 54 s | 1, 4 ns, 12 s |
+| sosy_sync2_1 | ss | 4, 12 ns, 51 s | 12, 32 ns, 134 s | 8, 8 ns, 43 s | 4, 181 ns, 86 s | 1, 4 ns, 8 s |
+| dfxtp_1 (make tau-kit) | tt | 4, 12 ns, 11 s | 12, 30 ns, 26 s | 4, 4 ns, 5 s | - | - |
+| dfxtp_1 (make tau-kit) | ss | 4, 20 ns, 18 s | 12, 44 ns, 40 s | 4, 8 ns, 9 s | - | - |
 
 The clock run puts the cell and sosy_dfxmh_1 (build/extracted/sosy_dfxmh_1.spice) on one CLK with D low and 5 fF on each Q, and times a rising and a falling CLK edge with a 2 ps largest step. A latch's clocked gates are the gates of clkn and clkp on the devices whose drain or source is the latch's storage node (ma of a master, sa of a slave), found from the nets of the extracted netlist before any simulation. Where one net reaches a latch in two pieces, the later is taken. Each delay and slew is printed as clock_LATCH_NET_EDGE_delay_ps or _slew_ps, where EDGE is CLK's edge, beside sosy_dfxmh_1's (clock_ref_), and the last line names the figure that sets clock_rule_pct. signoff's spec row sync2_1_clock_rule holds clock_rule_pct to 5, and the rows dfxmh_1_window and sync2_1_window record both cells' Tw, so that `make signoff` can hold sosy_sync2_1's Tw within 5% of sosy_dfxmh_1's in the same run (tests/after_signoff/signoff_clock_rule.py). tests/test_clock_rule.py holds the committed least CLK high and low widths of sosy_sync2_1 within 5% of sosy_dfxmh_1's at every slew point.
 
