@@ -512,14 +512,15 @@ the row of signoff/pending that holds the finding open.
        in lib/CORNER/balance_offsets.txt, ends each bisection run once the master has
        resolved, and ends each decay run 15 hand taus after release. Both print their
        transients, simulated time and seconds by group (README sections 3.1 and 3.2).
-     - Clean-clone runs of ``.ci/run`` pinned to cores 0 and 1 of one machine, of commit
-       1ae940d (before) and 0a4f6a5 (after): lib 1270 and 728 s, tau-kit 391 and 89 s,
-       unit 355 and 469 s, signoff's spec check (the tau benches) 1217 and 305 s, the whole
-       run 3495 and 2120 s. The four together took 1591 s against 3233 s, half as long and
-       not a third, so plan:review4:simulation_cost stays open. Every tau figure is the
-       same to six digits. ``sorrel libdiff`` found no delay, transition, constraint or
-       pulse width of the rewritten Liberty more than 0.7 ps from the one before; the
-       entries past 0.5 ps or 0.5% are listed in README section 3.1 with their reason.
+     - Clean-clone runs of ``.ci/run`` pinned to cores 0 and 1 of one machine, back to
+       back, of commit 0a4f6a5 (after) and 1ae940d (before): lib 728 and 1139 s, tau-kit
+       89 and 260 s, unit 469 and 330 s, signoff's spec check (the tau benches) 305 and
+       1033 s, the whole run 2120 and 2991 s. The four together took 1591 s against
+       2762 s, 58% as long and not a third, so plan:review4:simulation_cost stays open.
+       Every tau figure is the same to six digits. ``sorrel libdiff`` found no delay,
+       transition, constraint or pulse width of the rewritten Liberty more than 0.7 ps
+       from the one before; the entries past 0.5 ps or 0.5% are listed in README section
+       3.1 with their reason.
        tests/test_ended.py holds one delay, setup and decay point of each cell to the same
        runs at full length.
    * - DR-27
@@ -561,6 +562,6 @@ the row of signoff/pending that holds the finding open.
        (test_stale_committed_offset_gives_the_same_tau_in_more_steps) and
        tests/test_char.py gives unequal job costs in both orders
        (test_the_two_heaviest_jobs_go_to_different_workers_in_both_orders). The simulation
-       cost fell to a half, not a third, so the Release 1 budget of the plan's section 11
-       is still open in plan:review4:simulation_cost.
+       cost fell to 58%, not a third, so the Release 1 budget of the plan's section 11 is
+       still open in plan:review4:simulation_cost.
 

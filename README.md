@@ -39,23 +39,23 @@ The targets are given in the next table.
 | `views-offsets` | copies the balance offsets that `make tau-kit` and the last `signoff run` found over lib/CORNER/balance_offsets.txt (section 3.2) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 0a4f6a5, with the benches that end at their measurement and the committed balance offsets (sections 3.1 and 3.2), are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open. The last column is a run of commit 1ae940d, the commit before the redraw of sosy_sync2_1 that the plan's section 11 prices, pinned to cores 0 and 1 on the same machine four hours before, while other work ran on cores 2 to 7.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 0a4f6a5, with the benches that end at their measurement and the committed balance offsets (sections 3.1 and 3.2), are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open. Right after the 2-core run ended, a run of commit 1ae940d, the commit that the plan's section 11 prices, started on cores 0 and 1 of the same machine, beside a second 6-core run of 0a4f6a5 (green, 1198 s) that ended after 20 of its 50 minutes; it is the last column.
 
 | step | 0a4f6a5, 6 cores | 0a4f6a5, 2 cores | 1ae940d, 2 cores |
 |---|---|---|---|
-| venv | 19 s | 19 s | 18 s |
-| cdl, layout and extract | 16 s | 15 s | 18 s |
-| lib | 278 s | 728 s | 1270 s |
-| verilog | 1 s | 1 s | 1 s |
-| tau-kit | 32 s | 89 s | 391 s |
-| block | 96 s | 134 s | 121 s |
-| block-sim and block-sim-routed | 4 s | 4 s | 4 s |
-| access-fixture | 7 s | 13 s | 12 s |
-| unit | 541 s | 469 s | 355 s |
-| signoff | 367 s | 647 s | 1304 s |
-| .ci/run, whole | 1361 s | 2120 s | 3495 s |
+| venv | 19 s | 19 s | 15 s |
+| cdl, layout and extract | 16 s | 15 s | 16 s |
+| lib | 278 s | 728 s | 1139 s |
+| verilog | 1 s | 1 s | 0 s |
+| tau-kit | 32 s | 89 s | 260 s |
+| block | 96 s | 134 s | 115 s |
+| block-sim and block-sim-routed | 4 s | 4 s | 3 s |
+| access-fixture | 7 s | 13 s | 11 s |
+| unit | 541 s | 469 s | 330 s |
+| signoff | 367 s | 647 s | 1102 s |
+| .ci/run, whole | 1361 s | 2120 s | 2991 s |
 
-The 2-core run takes 35.3 minutes against the plan's budget of 60. lib, tau-kit, unit and the tau benches (signoff's spec check) took 1591 s against 3233 s, half as long and not the third that the plan asks for, so the row plan:review4:simulation_cost of signoff/pending stays open. By cell and corner, the characterisation and the tau bench took 544 s against 1345 s for sosy_sync2_1 at tt, 588 s against 1688 s at ss, 272 s against 526 s for sosy_dfxmh_1 at tt and 292 s against 728 s at ss, and the kit reference 89 s against 391 s for both corners. The unit step grew by 114 s with the tests of this change (tests/test_ended.py and the stale-offset test of tests/test_tau.py take about 180 s on two cores), and the faults check by 204 s (288 s against 84 s), because the planted fault that cuts the master loop leaves its bisection without a committed offset that holds, so it starts wide. In the 6-core run the unit step, single-threaded, ran beside the 2-core run's characterisation and took 541 s. Step times on this machine vary by about 15% between runs of one commit.
+The 2-core run takes 35.3 minutes against the plan's budget of 60. lib, tau-kit, unit and the tau benches (signoff's spec check, 305 s against 1033 s) took 1591 s against 2762 s, 58% as long and not the third that the plan asks for, so the row plan:review4:simulation_cost of signoff/pending stays open. By cell and corner, the characterisation and the tau bench took 544 s against 1168 s for sosy_sync2_1 at tt, 588 s against 1390 s at ss, 272 s against 519 s for sosy_dfxmh_1 at tt and 292 s against 619 s at ss, and the kit reference 89 s against 260 s for both corners. The unit step grew by 139 s with the tests of this change (tests/test_ended.py and the stale-offset test of tests/test_tau.py take about 180 s on two cores), and the faults check by 222 s (288 s against 66 s), because the planted fault that cuts the master loop no longer fails its bisection at the wide ends: its runs now stop on the master's early sign, so the bisection goes on from the wide range and the fault is caught later, at its resolution runs. In the 6-core run the unit step, single-threaded, ran beside the 2-core run's characterisation and took 541 s (469 s in the second 6-core run). An earlier run of 1ae940d on cores 0 and 1 of this machine, beside other work on cores 2 to 7, took 3495 s (lib 1270 s, tau-kit 391 s, unit 355 s, spec check 1217 s). Step times on this machine vary by about 15% between runs of one commit.
 
 ## 3. Commands
 
@@ -164,12 +164,12 @@ The metastability steps of the runs of commit 0a4f6a5 (section 2) are given belo
 
 | step | 0a4f6a5, 6 cores | 0a4f6a5, 2 cores | 1ae940d, 2 cores |
 |---|---|---|---|
-| `make tau-kit`, dfxtp_1 at tt and ss | 32 s | 89 s | 391 s |
-| tau_dfxmh_1 at tt, ss (the bench's own time) | 33 s, 29 s | 51 s, 51 s | 270 s, 378 s |
-| tau_sync2_1 at tt, ss (the bench's own time) | 58 s, 59 s | 93 s, 99 s | 587 s, 769 s |
-| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 103 s | 305 s | 1217 s |
-| `signoff run`, whole | 367 s | 647 s | 1304 s |
-| .ci/run, whole | 1361 s | 2120 s | 3495 s |
+| `make tau-kit`, dfxtp_1 at tt and ss | 32 s | 89 s | 260 s |
+| tau_dfxmh_1 at tt, ss (the bench's own time) | 33 s, 29 s | 51 s, 51 s | 233 s, 327 s |
+| tau_sync2_1 at tt, ss (the bench's own time) | 58 s, 59 s | 93 s, 99 s | 479 s, 544 s |
+| `signoff run`, spec check (both tau benches at tt and ss, and the access bench) | 103 s | 305 s | 1033 s |
+| `signoff run`, whole | 367 s | 647 s | 1102 s |
+| .ci/run, whole | 1361 s | 2120 s | 2991 s |
 
 `sorrel tau` prints its profile by group: the transients, the time that they simulated and the seconds of the sessions that ran them. A bench runs five sessions at once (the two data edges' bisections, the decays, the pair runs and the clock run), the longest first by the seconds in JOB_COST of sorrel/tau.py; `make tau-kit` pools the sessions of every corner. The profile of the 2-core run is given below (each bench's five sessions shared two cores, so its seconds add to more than its own time).
 
