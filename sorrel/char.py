@@ -296,7 +296,6 @@ RELEASE = 2e-12           # s, the preset switches are open from here
 SETTLE_SLEWS = 4.0        # Q's 20% to 80% slews after its 50% point
 SETTLE_MARGIN = 0.2 * NS
 MASTER_SETTLE = 0.7 * NS  # after the CLK fall and after the D edge, at tt
-PRESET_DATA = 0.5 * NS    # from the end of the first CLK ramp to D's move in a hold run
 
 
 def slowness(corner):
@@ -380,8 +379,8 @@ def delay_run(bench, slew_ns, load_pf, rising, stop=None):
 
 
 def delay_edge(bench, slew_ns, load_pf, rising, stop=None):
-    """One CLK cycle that moves Q, from a state preset with CLK high: Q's
-    delay and 20% to 80% transition in ns, and the energy of the rising
+    """The CLK edges of delay_run, the last of which moves Q: Q's delay
+    and 20% to 80% transition in ns, and the energy of the measured
     edge in pJ. The run ends stop after the start of the rising CLK ramp
     (the full-length rule where None), and Q must have settled by then."""
     vdd = bench.vdd
@@ -483,6 +482,7 @@ def least_passing(passes, guess, wide, tolerance=TOLERANCE, widenings=WIDENINGS,
 CONSTRAINT_SETTLE = 4.0    # settled delays of the first stage after the last input moves
 CONSTRAINT_FLOOR = 0.3 * NS
 SETTLED_SPAN = 2.0 * NS    # after the CLK edge, of a run with D far from it
+PRESET_DATA = 0.5 * NS     # from the end of the first CLK ramp to D's move in a hold run
 
 
 def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settled_delay=None):
@@ -558,9 +558,9 @@ def constraint_group(bench, guesses):
 
 def constraint_point(bench, kind, data_rising, clock_slew, data_slew, guess, ended=True):
     """The least offset in seconds at which the first stage captures with
-    its delay within PUSH_OUT of settled, its bracket centred on guess.
-    ended=False runs every transient 2 ns past the last input edge, the
-    full-length form."""
+    its delay within PUSH_OUT of settled, its bracket starting just below
+    guess (least_passing). ended=False runs every transient to the
+    full-length stop, SETTLED_SPAN past the last input edge."""
     key = f"{kind}_{'rise' if data_rising else 'fall'}"
     settled_delay = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS)
     if settled_delay is None:

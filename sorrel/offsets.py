@@ -75,9 +75,9 @@ def found(results):
     """The balance offsets of one run of sorrel tau, by data edge."""
     offsets = {}
     for edge in EDGES:
-        value = results.get(edge, {}).get("t0") if isinstance(results.get(edge), dict) else None
-        if value is not None:
-            offsets[edge] = value
+        run = results.get(edge)
+        if isinstance(run, dict) and run.get("t0") is not None:
+            offsets[edge] = run["t0"]
     return offsets
 
 

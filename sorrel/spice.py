@@ -192,14 +192,9 @@ class Session:
         """Send lines and return what ngspice printed for them. A line
         that ngspice marks as an error, or any text on standard error,
         raises a SorrelError."""
-        if not self.inside:
-            started = time.monotonic()
-            self.inside = True
-            try:
-                return self.command(*lines)
-            finally:
-                self.inside = False
-                self.charge(0, 0.0, started)
+        return self.timed(lambda: self.send(*lines))
+
+    def send(self, *lines):
         marker = f"@@sorrel {next(self.count)}"
         text = "\n".join(lines) + f"\necho {marker}\n"
         self.log.write(text)
@@ -276,27 +271,29 @@ class Session:
 
     # analyses
 
-    def charge(self, transients, simulated, started):
-        """Add the cost of a run or a command to the current group of the
-        profile: the transients, the time they simulated and the seconds
-        from started."""
-        cost = self.profile.setdefault(self.group, {"transients": 0, "simulated_s": 0.0, "seconds": 0.0})
-        cost["transients"] += transients
-        cost["simulated_s"] += simulated
-        cost["seconds"] += time.monotonic() - started
-
-    def tran(self, step, stop, vectors, file="tran.txt"):
-        """A transient with the given largest step, and its vectors."""
-        started = time.monotonic()
-        waves = None
+    def timed(self, work, transients=0, simulated=lambda result: 0.0):
+        """work(), its seconds added to the current group of the profile
+        with the transients and the time simulated(result) that it ran.
+        A call inside another is part of the outer one's cost."""
+        if self.inside:
+            return work()
+        started, result = time.monotonic(), None
         self.inside = True
         try:
-            waves = self.run_tran(step, stop, vectors, file)
-            return waves
+            result = work()
+            return result
         finally:
             self.inside = False
-            # a run that a stop condition ended early counts to its end
-            self.charge(1, stop if waves is None else waves.time[-1], started)
+            cost = self.profile.setdefault(self.group, {"transients": 0, "simulated_s": 0.0, "seconds": 0.0})
+            cost["transients"] += transients
+            cost["simulated_s"] += simulated(result)
+            cost["seconds"] += time.monotonic() - started
+
+    def tran(self, step, stop, vectors, file="tran.txt"):
+        """A transient with the given largest step, and its vectors. A run
+        that a stop condition ended early counts to its end."""
+        return self.timed(lambda: self.run_tran(step, stop, vectors, file), 1,
+                          lambda waves: stop if waves is None else waves.time[-1])
 
     def run_tran(self, step, stop, vectors, file):
         path = self.folder / file
@@ -313,13 +310,7 @@ class Session:
         self.fail(f"transient to {stop:.4g} s stalled at every step in {RETRY_STEPS}")
 
     def op(self, vectors, file="op.txt"):
-        started = time.monotonic()
-        self.inside = True
-        try:
-            return self.run_op(vectors, file)
-        finally:
-            self.inside = False
-            self.charge(0, 0.0, started)
+        return self.timed(lambda: self.run_op(vectors, file))
 
     def run_op(self, vectors, file):
         path = self.folder / file
