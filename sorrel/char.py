@@ -485,24 +485,24 @@ SETTLED_SPAN = 2.0 * NS    # after the CLK edge, of a run with D far from it
 PRESET_DATA = 0.5 * NS     # from the end of the first CLK ramp to D's move in a hold run
 
 
-def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settled_delay=None):
+def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settled_delay=None, later=0):
     """One constraint transient. Setup: D takes the new value offset
     before the CLK edge (50% points). Hold: D holds the captured value
     and leaves it offset after the edge. A first CLK cycle stores the old
-    value. The run ends CONSTRAINT_SETTLE times the settled delay after
-    the last input moves, or SETTLED_SPAN after the CLK edge where the
-    settled delay is not yet known, which is the run with D far from the
-    edge. Returns the first stage's clock-to-output delay in seconds, or
-    None where it does not end on the captured value."""
+    value in stage 1 and later in every later stage. The run ends
+    CONSTRAINT_SETTLE times the settled delay after the last input
+    moves, or SETTLED_SPAN after the CLK edge where the settled delay is
+    not yet known, which is the run with D far from the edge. Returns
+    the first stage's clock-to-output delay in seconds, or None where it
+    does not end on the captured value."""
     vdd, rc, rd = bench.vdd, ramp(clock_slew_ns), ramp(data_slew_ns)
     stages = bench.stages
     # The CLK phases are those of the full-length runs: the feedback stack
     # nodes that CLK leaves floating carry the charge of its edges, and
     # the masters drift for nanoseconds after they open, so that shorter
-    # phases move a setup or hold by up to 1.5 ps at ss. The slaves start
-    # at 0 and the masters follow D, so that a synchroniser's stage 2
-    # moves on the measured edge where stage 1 held a 1, loading the
-    # clock nets as a chain does.
+    # phases move a setup or hold by up to 1.5 ps at ss. The masters
+    # follow D and every slave starts at later, which the first CLK rise
+    # moves on into stage 2.
     span = 1.0 * NS + rc + rd
     edge = LEAD + 2 * span + 2 * abs(offset)
     clock_middle = edge + rc / 2
@@ -515,7 +515,7 @@ def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settl
         captured = 0 if data_rising else 1
         data_edge = clock_middle + offset - rd / 2
         data = levels(vdd, 1 - captured, [(LEAD + rc + PRESET_DATA, rd), (data_edge, rd)])
-    bench.preset(stage_states(stages, 0, 1 - captured, [0] * stages.count))
+    bench.preset(stage_states(stages, 0, 1 - captured, [later] * stages.count))
 
     if settled_delay is None:
         # D is far from the edge, before it (setup) or after it (hold),
@@ -526,12 +526,14 @@ def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settl
         stop = min(max(clock_middle, clock_middle + offset) + rd + SETTLED_SPAN,
                    moved + max(CONSTRAINT_SETTLE * settled_delay, CONSTRAINT_FLOOR))
     first = f"v({stages.first})"
-    extra = [] if stages.first == "q" else [first]
+    held = [f"v({slave[0]})" for _, slave in stages.pairs[1:]]
+    extra = ([] if stages.first == "q" else [first]) + held
     waves = bench.run(clock, data, CONSTRAINT_LOAD * PF, stop, extra=extra)
     level = stages.first_level(captured)
-    before = measure.value_at(waves.time, waves[first], edge)
-    if abs(before - (1 - level) * vdd) > SETTLED * vdd:
-        raise SorrelError(f"{kind} bench: the preset state did not hold at {edge / NS:.3f} ns")
+    before = [(first, 1 - level)] + [(net, later) for net in held]
+    for net, value in before:
+        if abs(measure.value_at(waves.time, waves[net], edge) - value * vdd) > SETTLED * vdd:
+            raise SorrelError(f"{kind} bench: the preset state did not hold at {edge / NS:.3f} ns ({net})")
     after = measure.value_at(waves.time, waves[first], stop)
     if abs(after - level * vdd) > SETTLED * vdd:
         return None
@@ -556,19 +558,28 @@ def constraint_group(bench, guesses):
     return tables
 
 
-def constraint_point(bench, kind, data_rising, clock_slew, data_slew, guess, ended=True):
+def constraint_point(bench, kind, data_rising, clock_slew, data_slew, guess, ended=True, states=None):
     """The least offset in seconds at which the first stage captures with
-    its delay within PUSH_OUT of settled, its bracket starting just below
-    guess (least_passing). ended=False runs every transient to the
-    full-length stop, SETTLED_SPAN past the last input edge."""
+    its delay within PUSH_OUT of the settled delay of the same state, in
+    every state of the later stages given as their levels (0 where none
+    are given), so the larger of the states' offsets. The bracket starts
+    just below guess (least_passing). ended=False runs every transient
+    to the full-length stop, SETTLED_SPAN past the last input edge."""
     key = f"{kind}_{'rise' if data_rising else 'fall'}"
-    settled_delay = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS)
-    if settled_delay is None:
-        raise SorrelError(f"{key} bench: no capture with D 3 ns clear of the edge")
+    states = (0,) if states is None else states
+    settled_delays = {}
+    for later in states:
+        settled_delays[later] = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS, later=later)
+        if settled_delays[later] is None:
+            raise SorrelError(f"{key} bench: no capture with D 3 ns clear of the edge (later stages at {later})")
 
     def passes(offset):
-        delay = capture(bench, kind, data_rising, clock_slew, data_slew, offset, settled_delay if ended else None)
-        return delay is not None and delay <= PUSH_OUT * settled_delay
+        for later, settled_delay in settled_delays.items():
+            delay = capture(bench, kind, data_rising, clock_slew, data_slew, offset,
+                            settled_delay if ended else None, later)
+            if delay is None or delay > PUSH_OUT * settled_delay:
+                return False
+        return True
 
     return least_passing(passes, guess, WIDE[kind], what=f"{key} at CLK {clock_slew} ns, D {data_slew} ns")
 

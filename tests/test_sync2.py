@@ -207,6 +207,23 @@ def test_first_stage_is_disturbed_30_percent_short(bench, kind, edge):
 
 
 # ----------------------------------------------------------------------
+# Setup with stage 2 changing on the timed edge
+# ----------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the Liberty's setup is characterised with stage 2 holding 0 only; stage 2 falling "
+    "from 1 on the timed edge needs 8.58 against the written 4.48 ps at tt"))
+def test_setup_holds_with_stage_2_holding_or_changing(bench):
+    # tt, CLK 1.5 ns, D 10 ps, D rising: stage 2 holds 0 through the timed
+    # edge, or falls from 1 on it as data toggling every cycle leaves it
+    table = liberty.read_table(timing(CELL, "D", "setup_rising").first("rise_constraint"))
+    assert (table.index_1[2], table.index_2[0]) == (1.5, 0.01)
+    written = table.values[2][0] * NS
+    needed = [char.constraint_point(bench, "setup", True, 1.5, 0.01, written, states=(later,)) for later in (0, 1)]
+    larger = max(needed)
+    assert abs(written - larger) <= max(0.05 * abs(larger), 2 * PS)
+
+
+# ----------------------------------------------------------------------
 # DR-14: the written CLK pulse widths hold every latch
 # ----------------------------------------------------------------------
 @pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
