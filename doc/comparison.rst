@@ -17,15 +17,16 @@ D two rising CLK edges later. Its reference is two dfxtp_1 in series.
 
 The figures of both cells are read from the committed lib/tt/CELL.lib and
 lib/ss/CELL.lib, which ``sorrel char --corners tt,ss -j 6`` wrote on this machine with the
-benches of the fifth change (transients that end at their measurement, README section
-3.1) from the netlists that ``signoff extract`` gives with wire resistance
-(``parasitics = "rc"``). Against the Liberty that the benches before them wrote (called
-the Liberty of df8fa10 below for sosy_sync2_1, where it was written by ``make lib
-CELL=sosy_sync2_1 JOBS=8`` from the netlist of the drawn cell, the layout of commit
-1c507f1), no delay, transition, setup, hold or pulse width moves by more than 0.7 ps,
-and the entries that moved by more than 0.5 ps or 0.5% are listed in README section 3.1
-with their reason; at the points of the tables below the figures moved by at most 0.4 ps
-and 0.1 fJ. That layout differs from the layout of commit
+benches of README section 3.1 (transients that end at their measurement, and constraints
+of sosy_sync2_1 taken in both states of stage 2) from the netlists that ``signoff
+extract`` gives with wire resistance (``parasitics = "rc"``). Against the Liberty that the
+full-length benches wrote (called the Liberty of df8fa10 below for sosy_sync2_1, where it
+was written by ``make lib CELL=sosy_sync2_1 JOBS=8`` from the netlist of the drawn cell,
+the layout of commit 1c507f1), no delay, transition or pulse width and no setup or hold of
+sosy_dfxmh_1 moves by more than 0.7 ps, and the entries that moved by more than 0.5 ps or
+0.5% are listed in README section 3.1 with their reason. The setup and hold of
+sosy_sync2_1 are up to 4.75 ps larger (section 6), as ``sorrel libdiff`` of both Liberty
+files prints. That layout differs from the layout of commit
 418e0c0 only in the longer li1 strip of CLK (section 7.1). Against the Liberty of commit
 470d0c1, written from the layout of 418e0c0, the CLK pin capacitance is 1.5% higher
 (3.878 against 3.819 fF at tt), and no timing table value moves by more than 0.65 ps. The
@@ -441,9 +442,9 @@ read as in section 3.
      - dfxtp_1 largest
    * - tt
      - setup, D rising
-     - 91.0
+     - 91.3
      - 50.8
-     - 295.9
+     - 296.6
      - 243.5
    * - tt
      - setup, D falling
@@ -459,7 +460,7 @@ read as in section 3.
      - 57.9
    * - tt
      - hold, D falling
-     - -14.7
+     - -14.5
      - -46.8
      - 161.1
      - 140.9
@@ -467,7 +468,7 @@ read as in section 3.
      - setup, D rising
      - 145.7
      - 122.8
-     - 550.6
+     - 551.4
      - 511.6
    * - ss
      - setup, D falling
@@ -489,18 +490,17 @@ read as in section 3.
      - 261.2
 
 Setup and hold are judged on the first stage's output within one clock edge, so they
-compare with those of one dfxtp_1 and are close to those of sosy_dfxmh_1. At tt with 500
-ps slews on CLK and D, the setup of D rising and falling is 115.6 and 181.5 ps for
-sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1. At ss the same figures are
-177.2 and 199.8 ps against 186.6 and 201.6 ps. At tt the setup of D rising is 5.16 ps
-shorter than that of sosy_dfxmh_1, past the 5 ps that tests/test_sync2.py allows at this
-point, so test_setup_agrees_with_the_flip_flop[rise] is a listed miss (a strict xfail).
-Its cause has not been traced. The setup of D falling differs by 0.16 ps, inside the
-limit. In the Liberty of commit 470d0c1 the setup of D rising was 4.99 ps shorter and
-passed. The setup of D falling at this point was 167.8 ps at tt in the Liberty of commit
-e6cd9c1. A plain ngspice deck with its own bisection (tests/cases/char/setup_fall.sp) on
-the extracted netlist of the layout of 1c507f1 gives the figure of the Liberty of df8fa10
-within 2 ps, and tests/test_setup_fall.py holds the Liberty to that deck.
+compare with those of one dfxtp_1 and are close to those of sosy_dfxmh_1. Each point is the
+larger of two states of stage 2 on the timed edge, holding its value or changing it, since
+at slow CLK edges the first stage's capture moves by up to 5 ps with that state (README
+section 3.1). At tt with 500 ps slews on CLK and D, the setup of D rising and falling is
+117.7 and 182.7 ps for sosy_sync2_1 against 120.7 and 181.7 ps for sosy_dfxmh_1. At ss the
+same figures are 179.3 and 200.8 ps against 186.6 and 201.6 ps. tests/test_sync2.py holds
+both edges at tt within 5 ps of sosy_dfxmh_1 (test_setup_agrees_with_the_flip_flop). A
+plain ngspice deck with its own CLK and D ramps (tests/cases/char/setup_fall.sp) judges D
+falling 2 ps short of the written setup at 500 ps slews and 2 ps past it, with stage 2
+holding a 1 through the edge, and tests/test_setup_fall.py requires the first to be
+disturbed and the second not.
 
 The least CLK pulse widths at a CLK slew of 10 ps are given below, in ps. The high pulse
 is the rise_constraint of the min_pulse_width group on CLK, and the low pulse is its

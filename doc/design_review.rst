@@ -145,11 +145,8 @@ built yet, the row names the line of signoff/pending that holds it open.
      - sorrel char judges setup and hold on the first stage's output within one clock
        edge: Q in sosy_dfxmh_1, and the labelled net sb1 in sosy_sync2_1.
        tests/test_sync2.py: test_setup_agrees_with_the_flip_flop holds each data edge at
-       the middle slews to within 5 ps of sosy_dfxmh_1 at tt. In the Liberty of commit
-       df8fa10, on the two-finger clock drivers, D falling sets up in 181.5 against
-       181.7 ps, and D rising in 115.6 against 120.7 ps, 5.16 ps apart, is a listed miss
-       (in the Liberty of 470d0c1 it was 4.99 ps apart and passed). D falling was the
-       listed miss on the first drawing's drivers (167.8 ps).
+       the middle slews to within 5 ps of sosy_dfxmh_1 at tt. In the committed Liberty
+       D falling sets up in 182.7 against 181.7 ps and D rising in 117.7 against 120.7 ps.
        test_setup_judged_at_q_collapses_to_the_balance_point shows the case itself: with
        the 10% rule applied at Q after the next edge, the bisection ends within 1 ps of
        the least offset at which stage 1 captures at all, more than 10 ps short of the
@@ -478,9 +475,10 @@ the row of signoff/pending that holds the finding open.
        at tt against sosy_dfxmh_1's 181.7 ps.
      - tests/test_setup_fall.py runs tests/cases/char/setup_fall.sp, a plain deck with
        sorrel char's rule, on the build's extracted netlist, and holds the committed
-       D-falling setup at the middle slews within 2 ps: D 2 ps short of it is disturbed and
-       D 2 ps past it is not. Until the cut in the simulation cost (DR-26 below) the deck
-       found the figure by its own bisection to 0.5 ps.
+       D-falling setup at the middle slews within 2 ps, with stage 2 holding a 1 through
+       the edge: D 2 ps short of it is disturbed and D 2 ps past it is not. Until the cut
+       in the simulation cost (DR-26 below) the deck found the figure by its own bisection
+       to 0.5 ps.
    * - DR-25
      - 13 of 40 one-line changes passed the unit tests. A point on a pin's top edge, a blank
        or comment line inside a .subckt, a routed dump without wires and the miss count at
@@ -565,3 +563,22 @@ the row of signoff/pending that holds the finding open.
        cost fell to 58%, not a third, so the Release 1 budget of the plan's section 11 is
        still open in plan:review4:simulation_cost.
 
+7. Cases filed after the reviews
+================================
+
+The case below was filed after the fourth review. Its row gives the repair and the test
+that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 28 26
+
+   * - case
+     - what was found
+     - repair
+     - test
+   * - stage 2 state
+     - Setup of sosy_sync2_1 was run with stage 2 in one state only, and was short at slow
+       CLK edges where stage 2 held a 1.
+     - Each constraint point takes the larger of both states.
+     - test_setup_holds_with_stage_2_holding_or_changing.

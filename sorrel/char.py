@@ -485,6 +485,16 @@ SETTLED_SPAN = 2.0 * NS    # after the CLK edge, of a run with D far from it
 PRESET_DATA = 0.5 * NS     # from the end of the first CLK ramp to D's move in a hold run
 
 
+def later_levels(stages):
+    """Levels that the later stages of a synchroniser hold before the
+    timed edge, one constraint run each. Stage 2 changing on that edge
+    or holding moves the first stage's capture by up to 5 ps at slow CLK
+    edges, and a Liberty constraint carries no state. The level of 1
+    comes first, the worse state of both setup tables, so that a missed
+    offset usually takes one run."""
+    return (1, 0) if stages.count > 1 else (0,)
+
+
 def capture(bench, kind, data_rising, clock_slew_ns, data_slew_ns, offset, settled_delay=None, later=0):
     """One constraint transient. Setup: D takes the new value offset
     before the CLK edge (50% points). Hold: D holds the captured value
@@ -561,12 +571,12 @@ def constraint_group(bench, guesses):
 def constraint_point(bench, kind, data_rising, clock_slew, data_slew, guess, ended=True, states=None):
     """The least offset in seconds at which the first stage captures with
     its delay within PUSH_OUT of the settled delay of the same state, in
-    every state of the later stages given as their levels (0 where none
-    are given), so the larger of the states' offsets. The bracket starts
+    every state of the later stages (later_levels, or the levels given
+    as states), so the larger of the states' offsets. The bracket starts
     just below guess (least_passing). ended=False runs every transient
     to the full-length stop, SETTLED_SPAN past the last input edge."""
     key = f"{kind}_{'rise' if data_rising else 'fall'}"
-    states = (0,) if states is None else states
+    states = later_levels(bench.stages) if states is None else states
     settled_delays = {}
     for later in states:
         settled_delays[later] = capture(bench, kind, data_rising, clock_slew, data_slew, 3.0 * NS, later=later)

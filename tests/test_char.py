@@ -103,6 +103,55 @@ def test_pulse_width_is_the_wider_stored_value(monkeypatch, widths):
     assert tables["pulse_low"] == pytest.approx([0.301] * 3)
 
 
+class LaterStates:
+    """A capture whose first stage, in each state of the later stages,
+    takes D from its own least offset, 5% slower than its own settled
+    delay."""
+
+    def __init__(self, least):
+        self.least = least
+        self.settled = {0: 50e-12, 1: 100e-12}
+        self.runs = []
+
+    def __call__(self, bench, kind, data_rising, clock_slew, data_slew, offset, settled_delay=None, later=0):
+        self.runs.append(later)
+        if offset == 3e-9:
+            return self.settled[later]
+        return 1.05 * self.settled[later] if offset >= self.least[later] else None
+
+
+def later_bench(cell):
+    bench = char.Bench.__new__(char.Bench)
+    bench.stages = char.CELL_NETS[cell]
+    return bench
+
+
+@pytest.mark.parametrize("least", [{0: 12e-12, 1: 7e-12}, {0: 7e-12, 1: 12e-12}])
+def test_synchroniser_constraint_is_the_larger_state(monkeypatch, least):
+    states = LaterStates(least)
+    monkeypatch.setattr(char, "capture", states)
+    found = char.constraint_point(later_bench("sosy_sync2_1"), "setup", True, 1.5, 0.01, None)
+    assert 12e-12 <= found <= 12e-12 + TOLERANCE
+    assert set(states.runs) == {0, 1}
+
+
+def test_synchroniser_state_with_a_delay_past_the_other_settled_delay(monkeypatch):
+    # state 1's delay is 2.1 times state 0's settled delay, so a state
+    # judged against the other's settled delay never passes
+    states = LaterStates({0: 7e-12, 1: 12e-12})
+    monkeypatch.setattr(char, "capture", states)
+    found = char.constraint_point(later_bench("sosy_sync2_1"), "hold", False, 0.01, 1.5, 7e-12)
+    assert 12e-12 <= found <= 12e-12 + TOLERANCE
+
+
+def test_flip_flop_constraint_runs_one_state(monkeypatch):
+    states = LaterStates({0: 7e-12, 1: 12e-12})
+    monkeypatch.setattr(char, "capture", states)
+    found = char.constraint_point(later_bench("sosy_dfxmh_1"), "setup", False, 0.5, 0.5, None)
+    assert 7e-12 <= found <= 7e-12 + TOLERANCE
+    assert set(states.runs) == {0}
+
+
 # ----------------------------------------------------------------------
 # Full-precision edges (DR-2)
 # ----------------------------------------------------------------------

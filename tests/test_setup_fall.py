@@ -24,7 +24,8 @@ def written_setup_fall():
 
 def test_setup_of_d_falling_against_a_plain_deck(tmp_path):
     # the deck's ramps are for the middle constraint slews; it judges D
-    # 2 ps short of the written setup and 2 ps past it
+    # 2 ps short of the written setup and 2 ps past it, with stage 2
+    # holding a 1 through the edge, the worse state of this table
     table = written_setup_fall()
     assert liberty.CONSTRAINT_SLEWS[1] == 0.5
     assert table.index_1[1] == table.index_2[1] == 0.5
@@ -36,5 +37,6 @@ def test_setup_of_d_falling_against_a_plain_deck(tmp_path):
     case.write_text(text.replace("{low}", repr(written - 2 * PS)).replace("{high}", repr(written + 2 * PS)))
     measured = plain_deck(case, tmp_path, NETLIST)
     assert measured["preset_level"] < 0.018
+    assert measured["stage_2_level"] > 1.782
     assert measured["settled_delay"] > 0
     assert (measured["low_end_passes"], measured["high_end_passes"]) == (0, 1)

@@ -104,13 +104,7 @@ def test_leakage_of_a_hidden_stage_is_averaged():
 # ----------------------------------------------------------------------
 # DR-9: setup judged at the first stage, not at Q
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("edge", [
-    pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: at the middle slews D rising sets up 5.2 ps shorter on sosy_sync2_1 (115.6 ps) "
-        "than on sosy_dfxmh_1 (120.7 ps) at tt, in the Liberty characterised on the two-finger clock "
-        "drivers with the longer CLK strip; not traced"))),
-    "fall",
-])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_setup_agrees_with_the_flip_flop(edge):
     # one table point, the middle slews
     ours = liberty.read_table(timing(CELL, "D", "setup_rising").first(f"{edge}_constraint")).values[1][1]
@@ -209,9 +203,6 @@ def test_first_stage_is_disturbed_30_percent_short(bench, kind, edge):
 # ----------------------------------------------------------------------
 # Setup with stage 2 changing on the timed edge
 # ----------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the Liberty's setup is characterised with stage 2 holding 0 only; stage 2 falling "
-    "from 1 on the timed edge needs 8.58 against the written 4.48 ps at tt"))
 def test_setup_holds_with_stage_2_holding_or_changing(bench):
     # tt, CLK 1.5 ns, D 10 ps, D rising: stage 2 holds 0 through the timed
     # edge, or falls from 1 on it as data toggling every cycle leaves it

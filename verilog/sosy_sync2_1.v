@@ -47,7 +47,7 @@ module sosy_sync2_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.3693, 0.3922);
-        $setuphold(posedge CLK, posedge D, 0.2959, 0.0201, notifier);
+        $setuphold(posedge CLK, posedge D, 0.2966, 0.0201, notifier);
         $setuphold(posedge CLK, negedge D, 0.5887, 0.1611, notifier);
     endspecify
 

@@ -218,16 +218,16 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1457208496, 0.3246762695, 0.5506235840", \
-                        "0.0026873535, 0.1771777344, 0.3854315918", \
-                        "-0.1065943848, 0.0611100586, 0.2596524414");
+                    values("0.1457208496, 0.3251262695, 0.5513735840", \
+                        "0.0047373535, 0.1792777344, 0.3874315918", \
+                        "-0.1019443848, 0.0658600586, 0.2642024414");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1548725098, 0.3845650391, 0.7528141113", \
-                        "-0.0247972168, 0.1998193848, 0.5557138184", \
-                        "-0.2351491699, -0.0122831055, 0.3327227539");
+                        "-0.0236972168, 0.2008193848, 0.5569638184", \
+                        "-0.2308991699, -0.0081331055, 0.3368727539");
                 }
             }
             timing () {
@@ -243,8 +243,8 @@ library ("sosy_sync2_1__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0154100098, -0.2278392090, -0.5175746094", \
-                        "0.1487556641, -0.0674439453, -0.3731738281", \
+                    values("-0.0154100098, -0.2266392090, -0.5162246094", \
+                        "0.1487556641, -0.0674439453, -0.3728738281", \
                         "0.3429387207, 0.1258554687, -0.1841689453");
                 }
             }

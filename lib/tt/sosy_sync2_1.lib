@@ -218,16 +218,16 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0910327148, 0.2094967773, 0.2958618652", \
-                        "0.0074812988, 0.1155635254, 0.1889089844", \
-                        "0.0044817871, 0.1067322266, 0.1742234863");
+                    values("0.0913327148, 0.2098967773, 0.2965618652", \
+                        "0.0096312988, 0.1177135254, 0.1910589844", \
+                        "0.0085817871, 0.1109322266, 0.1782734863");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0924193359, 0.3010969727, 0.5887344727", \
-                        "-0.0206619141, 0.1815382324, 0.4637320312", \
-                        "-0.0953629395, 0.1037971680, 0.3815776367");
+                        "-0.0194119141, 0.1827382324, 0.4651320312", \
+                        "-0.0917129395, 0.1073971680, 0.3852776367");
                 }
             }
             timing () {
@@ -243,7 +243,7 @@ library ("sosy_sync2_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0147152832, -0.1997438477, -0.4245453125", \
+                    values("-0.0145152832, -0.1990938477, -0.4232953125", \
                         "0.0950966797, -0.0950093750, -0.3377501465", \
                         "0.1610643555, -0.0250133789, -0.2701228027");
                 }

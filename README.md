@@ -96,7 +96,7 @@ Every Liberty file is a whole library with one cell, at lib/CORNER/CELL.lib, and
 | group | Liberty | method |
 |---|---|---|
 | delay | CLK to Q delay and slew (7 x 7) and the internal energy of Q's arcs | two transients per table point, one for Q rising and one for Q falling, 10 ps largest step. Each starts from a state preset with CLK high, takes a CLK fall, the D edge and the measured CLK rise, and ends once Q has settled (see below) |
-| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which the first stage's output captures the new value with its delay no more than 10% above settled, within one CLK edge, 0.05 ps final bracket. Each run starts from a preset state and takes one CLK cycle before the measured edge |
+| constraint | setup and hold, rise and fall, 3 x 3 (CLK slew by D slew) | least offset at which the first stage's output captures the new value with its delay no more than 10% above settled, within one CLK edge, 0.05 ps final bracket. Each run starts from a preset state and takes one CLK cycle before the measured edge. In a synchroniser the larger of two states is written: stage 2 holding its value through the measured edge, and stage 2 changing on it |
 | pulse | minimum CLK high and low width at three CLK slews | least width after which Q and every latch hold their new values, the wider of the two stored values, and never narrower than the ramp |
 | static | leakage in every state of CLK, D and the stages, and the CLK and D capacitance | operating points with the latches preset by .nodeset, and charge drawn over swing |
 | energy | CLK energy with D and every stage steady (when D&Q and !D&!Q), D energy at each CLK level, and in a synchroniser CLK energy with the first stage changing while Q holds (when D&!Q and !D&Q) | supply energy of each edge, less leakage |
@@ -105,7 +105,7 @@ Internal energy is the energy drawn from VPWR in the event, less leakage and, fo
 
 A synchroniser's Liberty has one ff group for each stage (IQ1 takes D, IQ takes IQ1, and Q is IQ), so that OpenSTA, Yosys and the Verilog model all carry its latency of two edges. Its first stage's output (sb1 in sosy_sync2_1, the complement of the stored value) is the net on which setup and hold are judged. Judged at Q, the 10% rule never trips, because the first stage resolves long before the edge that moves Q, and the bisection ends at the balance point (tests/test_sync2.py shows both). Its leakage is written for the states of CLK, D and Q, each the mean over the states of the earlier stages, which no when condition can name. For a CLK pulse each stage is preset so that the pulse must flip the slave (high pulse) or the master (low pulse) of every stage, and each latch is judged on the value that it must end with.
 
-signoff's arcs check notes the setup and hold of sosy_sync2_1 as not simulated, since no input sequence of one edge shows them at Q. tests/test_sync2.py checks them instead, at the middle slews. The first stage works at each written value and is disturbed 30% short of it, and judged at Q, three of the four are disturbed 30% short. The fourth, hold of D falling, is a listed miss (an expected failure), because stage 1 pushes out but still resolves long before the edge that moves Q.
+signoff's arcs check notes the setup and hold of sosy_sync2_1 as not simulated, since no input sequence of one edge shows them at Q. At slow CLK edges the first stage's capture in sosy_sync2_1 moves by up to 5 ps with the state of stage 2, which holds its value through the same edge under steady data and changes on it under data that toggles every cycle, so each constraint point is run in both states and the larger is written. Each state has its own settled delay. tests/test_sync2.py holds the setup of D rising at tt, CLK 1.5 ns and D 10 ps, within 5% or 2 ps of the larger of both states (test_setup_holds_with_stage_2_holding_or_changing), and checks every constraint at the middle slews. The first stage works at each written value and is disturbed 30% short of it, and judged at Q, three of the four are disturbed 30% short. The fourth, hold of D falling, is a listed miss (an expected failure), because stage 1 pushes out but still resolves long before the edge that moves Q.
 
 One ngspice process is held open for each job and driven through its pipe mode, so that the model library is read once. Every session solves with KLU (`.options klu`), which takes back about half of what wire resistance adds to a transient and gives the same figures to five digits (doc/metastability.rst, section 4). Each runs one thread in its own folder under build/char. A cell and corner is three jobs: the delay group, the constraint group, and the pulse, static and energy groups together. The jobs go to the workers by the seconds that each group took in a measured run (MEASURED in sorrel/char.py), the costliest first, each to the worker with the least work so far, so that on two cores the two heaviest jobs run side by side (tests/test_char.py, test_the_two_heaviest_jobs_go_to_different_workers_in_both_orders). Times reach ngspice as full doubles. Each bisection starts from a bracket one tolerance wide just below the value in the committed Liberty, so that a library rebuilt from the same netlist takes two runs a point after the settled one and returns the committed value, and the bracket widens fourfold at most ten times. ngspice can stop a transient with "Timestep too small" when a time step lands next to a pwl breakpoint. Such a transient is run again with a largest step of 9.7 ps, then 9.3 ps, and the count of such runs is printed.
 
@@ -136,7 +136,7 @@ The characterisation in the two runs of commit 0a4f6a5 (section 2) started from 
 | sosy_sync2_1 | tt | 98, 568 ns, 108 s | 108, 1222 ns, 215 s | 41, 155 ns, 31 s | 2, 9 ns, 9 s | 42, 275 ns, 59 s |
 | sosy_sync2_1 | ss | 98, 798 ns, 118 s | 108, 1281 ns, 223 s | 47, 175 ns, 40 s | 2, 9 ns, 10 s | 42, 329 ns, 67 s |
 
-The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 ns and 2165 ns for the six half periods of the full-length rule (the plan's 1.3 us at tt). The constraint group is now the costliest: its runs with D 3 ns clear of the edge keep the full-length CLK phases, and they are a third of its runs and 44% of its simulated time (sosy_sync2_1 and sosy_dfxmh_1 at tt). A constraint point takes three runs when its value has not moved: the settled one and the two ends of the bracket.
+The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 ns and 2165 ns for the six half periods of the full-length rule (the plan's 1.3 us at tt). The constraint group is now the costliest: its runs with D 3 ns clear of the edge keep the full-length CLK phases, and they are a third of its runs and 44% of its simulated time (sosy_sync2_1 and sosy_dfxmh_1 at tt). A constraint point takes three runs when its value has not moved: the settled one and the two ends of the bracket. In sosy_sync2_1 it takes at most six, three for each state of stage 2, and a state that misses at the lower end spares the other its run there.
 
 ### 3.2 Metastability
 
