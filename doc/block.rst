@@ -126,9 +126,8 @@ build/block with block/config.mk. The settings are given below.
      - the platform's sky130_fd_sc_hd__tapvpwrvgnd_1
 
 The figures of the block are given below. They come from ``.ci/run`` on a clean clone of
-commit 8946997 pinned to cores 2 to 7 of this machine (six cores), beside another clean
-clone of the same commit pinned to cores 0 and 1, whose flow time is the last row. The run
-of commit df8fa10 pinned to cores 0 and 1 gave the same cell counts, area and slacks. The
+commit f59cba4 on all eight cores of this machine, and a clean clone of the same tree
+pinned to cores 0 and 1 gave the same figures, with the flow time of the last row. The
 cell counts, area and slacks are printed by block/report.tcl from 6_final.odb with the
 flow's SPEF at tt. For each clock the report takes the worst path of every endpoint in
 every path group, so setup and hold take in register inputs, output ports and max-delay
@@ -153,23 +152,23 @@ that of the router's final report, and the DRC and LVS results are signoff's rou
      - 77
      -
    * - kit tap, fill and decap cells
-     - 231
+     - 227
      -
    * - design area and utilisation after the flow
-     - 1499 um2, 59%
+     - 1515 um2, 60%
      -
    * - worst setup slack, wclk
-     - 1.441 ns
+     - 1.450 ns
      - rbin[3] to rptr_sync3/D, the crossing's bound
    * - worst hold slack, wclk
      - 0.570 ns
      - wbin[3] to wbin[3]/D
    * - worst recovery slack, wclk
-     - 3.745 ns
-     - wrst_n to wptr[1]/RESET_B
-   * - worst removal slack, wclk
-     - 0.972 ns
+     - 3.725 ns
      - wrst_n to wfull/RESET_B
+   * - worst removal slack, wclk
+     - 0.993 ns
+     - wrst_n to wbin[3]/RESET_B
    * - worst setup slack, rclk
      - 1.429 ns
      - wbin[3] to wptr_sync3/D, the crossing's bound
@@ -177,31 +176,31 @@ that of the router's final report, and the DRC and LVS results are signoff's rou
      - 0.389 ns
      - wfull_sync.stage1/Q to wfull_sync.stage2/D
    * - worst recovery slack, rclk
-     - 5.540 ns
+     - 5.527 ns
      - rrst_n to rempty/SET_B
    * - worst removal slack, rclk
-     - 1.448 ns
+     - 1.455 ns
      - rrst_n to rbin[2]/RESET_B
    * - worst slack against the 2.0 ns bound, wclk to rclk
      - 1.429 ns
      - wbin[3] to wptr_sync3/D
    * - worst slack against the 2.0 ns bound, rclk to wclk
-     - 1.441 ns
+     - 1.450 ns
      - rbin[3] to rptr_sync3/D
    * - router's DRC violations
      - 0
      -
    * - signoff routed check
-     - no DRC violation in KLayout or Magic, LVS 1447 devices matched
+     - no DRC violation in KLayout or Magic, LVS 1534 devices matched
      -
    * - least access count (access_min_points)
      - 2, with no pin below two
      -
-   * - flow time, six cores
-     - 99 s
+   * - flow time, eight cores
+     - 39 s
      -
    * - flow time, pinned to 2 cores
-     - 128 s
+     - 46 s
      -
 
 Until commit 0cb55ce the report took the first path group that OpenSTA returned for each
@@ -212,7 +211,7 @@ that block had 1.444 ns of setup and 0.560 ns of hold slack for wclk, and rclk's
 hold path, 0.396 ns between the two stages of wfull_sync, was not shown at all.
 
 The CORE_UTILIZATION of 45% counts the synthesised area only, and the flow's port and
-clock buffers raise the utilisation to 59%.
+clock buffers raise the utilisation to 60%.
 
 The testbench (block/bench/tb_cdc_gray_ptr.v) runs both clocks at their SDC periods from
 seed 1 for 4000 rclk cycles, with requests that fill, drain and balance the FIFO in turn.
@@ -282,8 +281,8 @@ them.
      - routed block, least
    * - sosy_sync2_1
      - CLK
+     - 4
      - 3
-     - 2
    * - sosy_sync2_1
      - D
      - 2
@@ -291,7 +290,7 @@ them.
    * - sosy_sync2_1
      - Q
      - 6
-     - 6
+     - 5
    * - sosy_dfxmh_1
      - CLK
      - 3
@@ -303,13 +302,14 @@ them.
    * - sosy_dfxmh_1
      - Q
      - 6
-     - 6
+     - 5
 
-In the routed block other nets' wires cover one CLK point of wptr_sync3 (sosy_sync2_1)
-and of wfull_sync.stage1 (sosy_dfxmh_1), and no point of any D or Q pin, so the least is
-2. The router's own points in the routed block are exactly the fixture's placed in the two
-variants that the block uses (N and FS, for both cells), which ``sorrel access`` requires
-before it counts.
+In the routed block other nets' wires cover one CLK point of rptr_sync2, rptr_sync3 and
+wptr_sync3 (sosy_sync2_1) and of wfull_sync.stage1 (sosy_dfxmh_1), one Q point of
+wptr_sync0 and of wfull_sync.stage1, and no point of any D pin, so the least is 2, on every
+D pin and on the CLK of wfull_sync.stage1. Every sorrel instance of the block is placed in
+FS, and the router's own points in the routed block are exactly the fixture's placed in
+that variant, which ``sorrel access`` requires before it counts.
 
 The first fixture run of sosy_dfxmh_1, on the layout of commit ce0f7c1 and made while the
 command was written, found one access point on D in every orientation, against three on
@@ -356,8 +356,8 @@ four orientations and exits 1.
 =======
 
 The plan gives the block 6 minutes and the fixture under one minute on two cores. The
-step times of the two runs of section 3, ``.ci/run`` on clean clones of commit 8946997,
-one pinned to cores 2 to 7 and one pinned to cores 0 and 1 at the same time, are given
+step times of the two runs of section 3, ``.ci/run`` on clean clones of the tree of
+commit f59cba4, one on all eight cores and then one pinned to cores 0 and 1, are given
 below.
 
 .. list-table::
@@ -365,22 +365,22 @@ below.
    :widths: 40 30 30
 
    * - step
-     - six cores
+     - eight cores
      - 2 cores
    * - ``make block`` (flow and report)
-     - 100 s
-     - 129 s
+     - 39 s
+     - 47 s
    * - ``make block-sim`` and ``make block-sim-routed``
-     - 2 s and 2 s
-     - 1 s and 2 s
+     - 1 s and 1 s
+     - 0 s and 1 s
    * - ``make access-fixture``
-     - 7 s
-     - 14 s
+     - 2 s
+     - 5 s
    * - signoff's routed check
-     - 56 s
-     - 26 s
+     - 10 s
+     - 33 s
 
-The block takes about 2 minutes on two cores, a third of the plan's 6, and hardly less on
-six, so the flow gains little from more cores for a block of this size. signoff runs its
+The block takes under a minute on two cores, against the plan's 6, and hardly less on
+eight, so the flow gains little from more cores for a block of this size. signoff runs its
 checks side by side, so on two cores the routed check shares them with the simulating
 checks and takes longer.

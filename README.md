@@ -39,7 +39,25 @@ The targets are given in the next table.
 | `views-offsets` | copies the balance offsets that `make tau-kit` and the last `signoff run` found over lib/CORNER/balance_offsets.txt (section 3.2) |
 | `clean` | removes build/ |
 
-CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of two runs on clean clones of commit 0a4f6a5, with the benches that end at their measurement and the committed balance offsets (sections 3.1 and 3.2), are given below. They ran at the same time on this 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). Both were green, with SIGNOFF OPEN and only rows of signoff/pending open. Right after the 2-core run ended, a run of commit 1ae940d, the commit that the plan's section 11 prices, started on cores 0 and 1 of the same machine, beside a second 6-core run of 0a4f6a5 (green, 1198 s) that ended after 20 of its 50 minutes; it is the last column.
+CI runs .ci/run, which checks the tools, runs `make test` and prints the time of each step. The step times of three runs on clean clones with an empty HOME are given below: commit f59cba4 on all eight cores of this machine, and then f59cba4 and 396b9b6, the commit before the constraints of sosy_sync2_1 took both states of stage 2 (section 3.1), back to back pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). The 2-core run of f59cba4 checked out the same tree under an earlier commit message. All three were green, with SIGNOFF OPEN and only rows of signoff/pending open.
+
+| step | f59cba4, 8 cores | f59cba4, 2 cores | 396b9b6, 2 cores |
+|---|---|---|---|
+| venv | 6 s | 7 s | 7 s |
+| cdl, layout and extract | 6 s | 5 s | 6 s |
+| lib | 153 s | 334 s | 265 s |
+| verilog | 1 s | 0 s | 1 s |
+| tau-kit | 14 s | 30 s | 30 s |
+| block | 39 s | 47 s | 47 s |
+| block-sim and block-sim-routed | 2 s | 1 s | 2 s |
+| access-fixture | 2 s | 5 s | 4 s |
+| unit | 195 s | 193 s | 181 s |
+| signoff | 103 s | 246 s | 258 s |
+| .ci/run, whole | 521 s | 868 s | 801 s |
+
+The 2-core run takes 14.5 minutes against the plan's budget of 60. Both states of stage 2 added 69 s to the lib step on two cores, and the unit step took 12 s longer.
+
+The simulation cost that the plan's section 11 prices was measured in an earlier session, and its times compare only with each other. The step times of two runs on clean clones of commit 0a4f6a5, with the benches that end at their measurement and the committed balance offsets (sections 3.1 and 3.2), are given below. They ran at the same time on that session's 8-core machine with an empty HOME, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`, six cores) and one pinned to cores 0 and 1. Both were green, with SIGNOFF OPEN and only rows of signoff/pending open. Right after the 2-core run ended, a run of commit 1ae940d, the commit that the plan's section 11 prices, started on cores 0 and 1 of the same machine, beside a second 6-core run of 0a4f6a5 (green, 1198 s) that ended after 20 of its 50 minutes; it is the last column.
 
 | step | 0a4f6a5, 6 cores | 0a4f6a5, 2 cores | 1ae940d, 2 cores |
 |---|---|---|---|
@@ -55,7 +73,7 @@ CI runs .ci/run, which checks the tools, runs `make test` and prints the time of
 | signoff | 367 s | 647 s | 1102 s |
 | .ci/run, whole | 1361 s | 2120 s | 2991 s |
 
-The 2-core run takes 35.3 minutes against the plan's budget of 60. lib, tau-kit, unit and the tau benches (signoff's spec check, 305 s against 1033 s) took 1591 s against 2762 s, 58% as long and not the third that the plan asks for, so the row plan:review4:simulation_cost of signoff/pending stays open. By cell and corner, the characterisation and the tau bench took 544 s against 1168 s for sosy_sync2_1 at tt, 588 s against 1390 s at ss, 272 s against 519 s for sosy_dfxmh_1 at tt and 292 s against 619 s at ss, and the kit reference 89 s against 260 s for both corners. The unit step grew by 139 s with the tests of this change (tests/test_ended.py and the stale-offset test of tests/test_tau.py take about 180 s on two cores), and the faults check by 222 s (288 s against 66 s), because the planted fault that cuts the master loop no longer fails its bisection at the wide ends: its runs now stop on the master's early sign, so the bisection goes on from the wide range and the fault is caught later, at its resolution runs. In the 6-core run the unit step, single-threaded, ran beside the 2-core run's characterisation and took 541 s (469 s in the second 6-core run). An earlier run of 1ae940d on cores 0 and 1 of this machine, beside other work on cores 2 to 7, took 3495 s (lib 1270 s, tau-kit 391 s, unit 355 s, spec check 1217 s). Step times on this machine vary by about 15% between runs of one commit.
+The 2-core run of 0a4f6a5 took 35.3 minutes. lib, tau-kit, unit and the tau benches (signoff's spec check, 305 s against 1033 s) took 1591 s against 2762 s, 58% as long and not the third that the plan asks for, so the row plan:review4:simulation_cost of signoff/pending stays open. By cell and corner, the characterisation and the tau bench took 544 s against 1168 s for sosy_sync2_1 at tt, 588 s against 1390 s at ss, 272 s against 519 s for sosy_dfxmh_1 at tt and 292 s against 619 s at ss, and the kit reference 89 s against 260 s for both corners. The unit step grew by 139 s with the tests of this change (tests/test_ended.py and the stale-offset test of tests/test_tau.py take about 180 s on two cores), and the faults check by 222 s (288 s against 66 s), because the planted fault that cuts the master loop no longer fails its bisection at the wide ends: its runs now stop on the master's early sign, so the bisection goes on from the wide range and the fault is caught later, at its resolution runs. In the 6-core run the unit step, single-threaded, ran beside the 2-core run's characterisation and took 541 s (469 s in the second 6-core run). An earlier run of 1ae940d on cores 0 and 1 of that machine, beside other work on cores 2 to 7, took 3495 s (lib 1270 s, tau-kit 391 s, unit 355 s, spec check 1217 s). Step times on that machine varied by about 15% between runs of one commit.
 
 ## 3. Commands
 
@@ -127,16 +145,16 @@ The Liberty files were written again by these benches. `sorrel libdiff` on each 
 | D rising while CLK is high, sosy_dfxmh_1 at tt (one slew) and ss (four slews) | -0.57% to -1.85% of 0.08 to 0.40 fJ | not traced; the run's phases are the full-length ones but start 0.1 ns earlier, and these entries are tenths of a femtojoule |
 | CLK energy with stage 1 changing while Q holds (!D&Q), sosy_sync2_1 at ss, CLK slew 1.5 ns | +0.52% | the window ends 1.44 ns past the ramp, against 2 ns |
 
-The characterisation in the two runs of commit 0a4f6a5 (section 2) started from the committed libraries, as CI does, and each wrote all four Liberty files equal to the committed ones. `sorrel char` prints, for each job, its transients and seconds, and for each group the transients, the time that they simulated and the seconds of its session. The profile of the 2-core run is given below: transients, simulated time and seconds of one core, by cell, corner and group. On two cores the twelve jobs shared two workers, the heavier of which carried 727 s of the 1402 s of work (the lib step took 728 s).
+The characterisation in the runs of commit f59cba4 (section 2) started from the committed libraries, as CI does, and signoff's rebuilt check found all four Liberty files equal to the committed ones. `sorrel char` prints, for each job, its transients and seconds, and for each group the transients, the time that they simulated and the seconds of its session. The profile of the 2-core run of f59cba4 is given below: transients, simulated time and seconds of one core, by cell, corner and group. On two cores the twelve jobs shared two workers, the heavier of which carried 334 s of the 657 s of work (the lib step took 334 s).
 
 | cell | corner | delay | constraint | pulse | static | energy |
 |---|---|---|---|---|---|---|
-| sosy_dfxmh_1 | tt | 98, 568 ns, 56 s | 108, 1235 ns, 88 s | 47, 248 ns, 24 s | 2, 9 ns, 3 s | 28, 234 ns, 21 s |
-| sosy_dfxmh_1 | ss | 98, 798 ns, 70 s | 108, 1292 ns, 87 s | 53, 275 ns, 28 s | 2, 9 ns, 3 s | 28, 269 ns, 23 s |
-| sosy_sync2_1 | tt | 98, 568 ns, 108 s | 108, 1222 ns, 215 s | 41, 155 ns, 31 s | 2, 9 ns, 9 s | 42, 275 ns, 59 s |
-| sosy_sync2_1 | ss | 98, 798 ns, 118 s | 108, 1281 ns, 223 s | 47, 175 ns, 40 s | 2, 9 ns, 10 s | 42, 329 ns, 67 s |
+| sosy_dfxmh_1 | tt | 98, 568 ns, 20 s | 108, 1235 ns, 38 s | 47, 248 ns, 8 s | 2, 9 ns, 1 s | 28, 234 ns, 7 s |
+| sosy_dfxmh_1 | ss | 98, 798 ns, 26 s | 108, 1292 ns, 39 s | 53, 275 ns, 9 s | 2, 9 ns, 1 s | 28, 269 ns, 8 s |
+| sosy_sync2_1 | tt | 98, 568 ns, 39 s | 198, 2276 ns, 147 s | 41, 155 ns, 11 s | 2, 9 ns, 3 s | 42, 275 ns, 18 s |
+| sosy_sync2_1 | ss | 98, 798 ns, 53 s | 198, 2365 ns, 152 s | 47, 175 ns, 12 s | 2, 9 ns, 3 s | 42, 329 ns, 21 s |
 
-The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 ns and 2165 ns for the six half periods of the full-length rule (the plan's 1.3 us at tt). The constraint group is now the costliest: its runs with D 3 ns clear of the edge keep the full-length CLK phases, and they are a third of its runs and 44% of its simulated time (sosy_sync2_1 and sosy_dfxmh_1 at tt). A constraint point takes three runs when its value has not moved: the settled one and the two ends of the bracket. In sosy_sync2_1 it takes at most six, three for each state of stage 2, and a state that misses at the lower end spares the other its run there.
+The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 ns and 2165 ns for the six half periods of the full-length rule (the plan's 1.3 us at tt). The constraint group is the costliest: its runs with D 3 ns clear of the edge keep the full-length CLK phases, and at tt they are 36 of the 108 runs of sosy_dfxmh_1 and 44% of its simulated time, and 72 of the 198 runs of sosy_sync2_1, which takes one in each state, and 48% of its time (the lengths of those runs as the bench sets them, summed over the table points, against the profile above). A constraint point takes three runs when its value has not moved: the settled one and the two ends of the bracket. In sosy_sync2_1 it takes at most six, three for each state of stage 2, and a state that misses at the lower end spares the other its run there.
 
 ### 3.2 Metastability
 
