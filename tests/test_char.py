@@ -115,7 +115,7 @@ class LaterStates:
 
     def __call__(self, bench, kind, data_rising, clock_slew, data_slew, offset, settled_delay=None, later=0):
         self.runs.append(later)
-        if offset == 3e-9:
+        if offset == 3.0 * char.NS:
             return self.settled[later]
         return 1.05 * self.settled[later] if offset >= self.least[later] else None
 
@@ -136,8 +136,8 @@ def test_synchroniser_constraint_is_the_larger_state(monkeypatch, least):
 
 
 def test_synchroniser_state_with_a_delay_past_the_other_settled_delay(monkeypatch):
-    # state 1's delay is 2.1 times state 0's settled delay, so a state
-    # judged against the other's settled delay never passes
+    # state 1's delay is 2.1 times state 0's settled delay, so state 1
+    # judged against state 0's settled delay would never pass
     states = LaterStates({0: 7e-12, 1: 12e-12})
     monkeypatch.setattr(char, "capture", states)
     found = char.constraint_point(later_bench("sosy_sync2_1"), "hold", False, 0.01, 1.5, 7e-12)
