@@ -566,8 +566,8 @@ the row of signoff/pending that holds the finding open.
 7. Cases filed after the reviews
 ================================
 
-The case below was filed after the fourth review. Its row gives the repair and the test
-that holds it.
+The cases below were filed after the fourth review. Each row gives the repair and the
+test that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -582,3 +582,8 @@ that holds it.
        CLK edges where stage 2 held a 1.
      - Each constraint point takes the larger of both states.
      - test_setup_holds_with_stage_2_holding_or_changing.
+   * - resolution corners
+     - The documents gave tau, Tw and MTBF without their corners. ss at 100 C is not the
+       slow corner for resolution.
+     - Metastability section 1 and README section 3.2 name tt and ss only.
+     - None, documents only.

@@ -18,6 +18,10 @@ on a clean clone of commit 311bb5f pinned to two cores. The dfxtp_1 figures come
 ``make tau-kit`` in the same run, on the kit's layout extracted the same way through
 signoff/kit.toml. Both cells are therefore compared with their wiring resistance, wiring
 capacitance and junction capacitance. The methods are those of README section 3.2.
+These figures, and the MTBF of sections 3 and 6.4, hold at tt and ss (1.60 V, 100 C) only.
+ss at 100 C is not the slow corner for resolution. The latches resolve more slowly at low
+temperature and 1.60 V, where the library is not characterised, so these figures bound no
+MTBF there.
 
 The resolution figures at tt and ss are given in the next table, in ps.
 

@@ -158,7 +158,7 @@ The delay group simulated 568 ns a corner at tt and 798 ns at ss, against 1285 n
 
 ### 3.2 Metastability
 
-`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1, two of them for sosy_sync2_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's benches tau_dfxmh_1 and tau_sync2_1 run the command on signoff's own netlist and model header, in signoff's run folder, and judge the figures in the table below at tt and ss.
+`sorrel tau CELL --corner tt|ss` measures how fast the cell's latches resolve, on the flat netlist that `signoff extract` writes, and sets the result beside the cell's kit reference (sky130_fd_sc_hd__dfxtp_1 for sosy_dfxmh_1, two of them for sosy_sync2_1), extracted the same way. `make tau-kit` measures the references once per corner with `sorrel tau --kit` into build/tau/kit/CORNER.json, which records the corner and the path and SHA-256 of the netlist that it was made from. A cell's run fails when that file is missing, or was made at another corner, from a netlist that has changed since, or with another section of the kit's model library than the run loads (signoff's header includes a section's files one by one, and is matched to the section that has the same files). The references are extracted with wire resistance, as the cells are, through signoff/kit.toml, a configuration that serves only `signoff extract`. Before any simulation, both `sorrel tau` and `sorrel char` look for every latch node that their benches probe in the netlist, and stop on the first that is missing, because ngspice would make a floating node of it and simulate on. signoff's benches tau_dfxmh_1 and tau_sync2_1 run the command on signoff's own netlist and model header, in signoff's run folder, and judge the figures in the table below at tt and ss. tau, Tw and MTBF are measured at tt and ss only, and ss at 100 C does not bound them at the kit's cold corners (doc/metastability.rst, section 1).
 
 | figure | method |
 |---|---|
