@@ -145,8 +145,9 @@ built yet, the row names the line of signoff/pending that holds it open.
      - sorrel char judges setup and hold on the first stage's output within one clock
        edge: Q in sosy_dfxmh_1, and the labelled net sb1 in sosy_sync2_1.
        tests/test_sync2.py: test_setup_agrees_with_the_flip_flop holds each data edge at
-       the middle slews to within 5 ps of sosy_dfxmh_1 at tt. In the committed Liberty
-       D falling sets up in 182.7 against 181.7 ps and D rising in 117.7 against 120.7 ps.
+       the middle slews to within 5 ps of sosy_dfxmh_1 at tt. In the Liberty of commit
+       f59cba4 for sosy_sync2_1 and of commit 0561818 for sosy_dfxmh_1, D falling sets up
+       in 182.7 against 181.7 ps and D rising in 117.7 against 120.7 ps.
        test_setup_judged_at_q_collapses_to_the_balance_point shows the case itself: with
        the 10% rule applied at Q after the next edge, the bisection ends within 1 ps of
        the least offset at which stage 1 captures at all, more than 10 ps short of the

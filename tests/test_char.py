@@ -120,7 +120,8 @@ class LaterStates:
         return 1.05 * self.settled[later] if offset >= self.least[later] else None
 
 
-def later_bench(cell):
+def bare_bench(cell):
+    """A bench of the cell's nets that has started no ngspice."""
     bench = char.Bench.__new__(char.Bench)
     bench.stages = char.CELL_NETS[cell]
     return bench
@@ -130,7 +131,7 @@ def later_bench(cell):
 def test_synchroniser_constraint_is_the_larger_state(monkeypatch, least):
     states = LaterStates(least)
     monkeypatch.setattr(char, "capture", states)
-    found = char.constraint_point(later_bench("sosy_sync2_1"), "setup", True, 1.5, 0.01, None)
+    found = char.constraint_point(bare_bench("sosy_sync2_1"), "setup", True, 1.5, 0.01, None)
     assert 12e-12 <= found <= 12e-12 + TOLERANCE
     assert set(states.runs) == {0, 1}
 
@@ -140,14 +141,14 @@ def test_synchroniser_state_with_a_delay_past_the_other_settled_delay(monkeypatc
     # judged against state 0's settled delay would never pass
     states = LaterStates({0: 7e-12, 1: 12e-12})
     monkeypatch.setattr(char, "capture", states)
-    found = char.constraint_point(later_bench("sosy_sync2_1"), "hold", False, 0.01, 1.5, 7e-12)
+    found = char.constraint_point(bare_bench("sosy_sync2_1"), "hold", False, 0.01, 1.5, 7e-12)
     assert 12e-12 <= found <= 12e-12 + TOLERANCE
 
 
 def test_flip_flop_constraint_runs_one_state(monkeypatch):
     states = LaterStates({0: 7e-12, 1: 12e-12})
     monkeypatch.setattr(char, "capture", states)
-    found = char.constraint_point(later_bench("sosy_dfxmh_1"), "setup", False, 0.5, 0.5, None)
+    found = char.constraint_point(bare_bench("sosy_dfxmh_1"), "setup", False, 0.5, 0.5, None)
     assert 7e-12 <= found <= 7e-12 + TOLERANCE
     assert set(states.runs) == {0}
 
@@ -173,8 +174,8 @@ class RecordingSession:
 
 def stimulus(offset):
     """The CLK and D vectors that a setup run sends, as one text."""
-    bench = char.Bench.__new__(char.Bench)
-    bench.vdd, bench.stages, bench.transients = 1.8, char.CELL_NETS[CELL], 0
+    bench = bare_bench(CELL)
+    bench.vdd, bench.transients = 1.8, 0
     bench.session = RecordingSession()
     with pytest.raises(Stop):
         char.capture(bench, "setup", True, 0.01, 0.01, offset)
